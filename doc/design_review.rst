@@ -1,0 +1,138 @@
+Design review
+=============
+
+This table holds the findings of the review of the first plan and names the
+test, bench row or run in KHORIL that covers each one. The fixes are part of
+the plan in "KHORIL architecture", and the failing cases are worked out in
+full in "Design review of the first plan".
+
+Findings of the first review
+----------------------------
+
+Nothing of the pulse generator is built yet, so a test that belongs to it is
+marked as not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - WIN opens and the enable switch conducts only after the first lobe of
+       YP has peaked, so every pulse keeps one lobe and every uwb_tx row fails.
+     - serious
+     - A launch delay of at least 400 ps at tt, built from the same starved
+       delay-stage cells as the window, so the margin tracks the corners.
+     - lead_margin_ps and lag_margin_ps of the bpsk bench at all seven
+       corners. Not written yet.
+   * - R2
+     - With 250 mV peaks on YP and YN the driver pair steers its full tail,
+       so the monocycle is clipped into a doublet and the fitted tau grows
+       past the limit (tau_bpsk, tau_ook).
+     - serious
+     - YP and YN at 50 to 90 mV peak and the pair at about 0.6 steering, sized
+       from the bias line at ss_cold.
+     - A steering-curve bench of the chosen pair at tt, ss_cold and ff_hot,
+       and the tau_bpsk and tau_ook rows at all corners. Not written yet.
+   * - R3
+     - A quartered differentiator capacitor shortens the time constant, so
+       tau falls and the maximum-tau row cannot catch the fault.
+     - serious
+     - The entry against spec:tau_bpsk stays as specified and is listed in
+       signoff/pending with the simulated tau before and after the patch. A
+       second entry catches the halved amplitude through spec:vpp_bpsk.
+     - Fault entries cap_quartered_tau and cap_quartered_vpp. Not written
+       yet.
+   * - R4
+     - With the leg A tail cut, every '1' period is flat. The first plan
+       made the post-processing exit non-zero on such a pulse, so the run
+       was void and counted as a crash instead of a caught fault.
+     - serious
+     - Peak-to-peak is computed for every period before any fit, a failed
+       fit leaves only the tau figures unprinted, and only a missing or
+       garbled waveform exits non-zero. lvs and vpp each get a named entry.
+     - Pulse analysis tests with an empty period and a failed fit, and the
+       fault entries tail_open_lvs and tail_open_vpp. Not written yet.
+   * - R5
+     - A differentiator time constant of 100 to 200 ps passes part of the X
+       pulse and leaves a slow tail, so the fit and FFT values of tau
+       disagree by 27 to 67 % and tau_agree_bpsk and tau_agree_ook fail.
+     - serious
+     - R (C + Cg) at or below about 50 ps, tau budgeted at the worse of
+       ss_cold and ss_hot, and the impulse width taken from plain inverters.
+     - The tau and tau_agree rows at all corners, and a schematic-level
+       differentiator bench run before layout. Not written yet.
+   * - R6
+     - A fixed window lets the tail charge follow the PTAT current, which is
+       about 1.47 times nominal at ff_hot, so OOK energy per pulse exceeds
+       20 pJ.
+     - serious
+     - The window width is set by starved delay stages, the window and
+       launch delay are gated by FIRE, and energy is integrated over the
+       whole pattern.
+     - The energy_ook and energy_bpsk rows at all corners, and an energy
+       test against a resistor load of known energy. Not written yet.
+   * - R7
+     - At a 1 ps step the generator sign-off alone takes about 85 minutes on
+       two cores, past the 60 minute CI limit.
+     - serious
+     - A 5 ps maximum step with resampling to 1 ps for the analysis, short
+       patterns, one thread per run, KLU where faster, and a time budget for
+       each CI stage.
+     - A timed ``.ci/run`` on two cores (``taskset -c 0,1``), each stage
+       against its budget. The primitive stages are timed in this release.
+       The uwb_tx stage is timed at the first extracted sign-off of the
+       generator, which does not exist yet.
+   * - R8
+     - xschem comments out the ``.subckt`` and ``.ends`` lines of the top
+       cell, so netgen finds no ports and every cell fails lvs.
+     - serious
+     - Netlisting uses ``--tcl 'set top_is_subckt 1'``.
+     - tests/test_xschem.py checks that every generated netlist opens with
+       ``.subckt CELL`` and the symbol's pin order.
+   * - R9
+     - Resistor figures were taken from the legacy model, which would set
+       the PTAT current about 22 % low.
+     - minor
+     - The plan quotes the combined library that sign-off simulates (1461
+       ohm for a 0.5 um unit at tt).
+     - The resarr bench prints the unit value at each corner. Not written
+       yet.
+
+Cases of the second review
+--------------------------
+
+The second review of the plan (issue 6) found two further cases by reading
+the plan. Nothing was simulated for them, because the pulse generator does
+not exist yet. Both are listed in signoff/pending until their tests are
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 38 25
+
+   * - id
+     - failing case
+     - rule
+     - status
+   * - C1
+     - No figure checks pulse polarity. A BPSK transmitter whose leg B
+       drains are wired like leg A, or whose DATA decode is inverted or
+       late, passes every locked row while sending no data.
+     - For every BPSK pulse the sign of the fitted amplitude must match the
+       DATA of its slot (1 means a positive first lobe). Any wrong sign
+       leaves vpp_min_mv unprinted, so the vpp_bpsk row fails. A pulse
+       analysis test case with swapped legs goes with the rule.
+     - Not built yet, listed in signoff/pending.
+   * - C2
+     - XP and XN float between pulses. After a long idle the leakage moves
+       them (1 nA on 100 fF moves a node 0.5 V in 50 us at ff_hot), so the
+       first pulse is lopsided. The short ook bench cannot see this.
+     - Weak keepers hold XP at VSS and XN at VDD between pulses in the
+       combining stages. An OOK run at the hot corners judges the first '1'
+       after a long idle.
+     - Not built yet, listed in signoff/pending.

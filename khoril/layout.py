@@ -1,0 +1,113 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import magic
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+GRID = 0.005
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def um(value):
+    return f"{snap(value):.3f}um"
+
+
+@dataclass
+class Cell:
+    name: str
+    build_dir: str = "build"
+    lines: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    order: tuple = ()
+
+    def paint(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"{self.name}: empty {layer} box {x0} {y0} {x1} {y1}")
+        self.lines.append(f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}\npaint {layer}")
+
+    def port(self, net, layer, x0, y0, x1, y1, use="signal", direction="inout"):
+        self.paint(layer, x0, y0, x1, y1)
+        index = self.order.index(net) + 1 if net in self.order else len(self.order) + len(self.ports) + 1
+        self.ports.append(net)
+        self.lines.append(
+            f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}\n"
+            f"label {net} c {layer}\n"
+            f"port make {index}\nport use {use}\nport class {direction}")
+
+    def device(self, instance, model, w, l, nf, x, y, extra=None):
+        """Place a kit device with its lower-left reference at (x, y)."""
+        geometry = magic.probe(model, w, l, nf, self.build_dir, extra)
+        self.lines.append(magic.device_tcl(instance, model, w, l, nf, snap(x), snap(y), extra).rstrip())
+        return Placed(geometry, snap(x), snap(y))
+
+    def tcl(self, mag_path, gds_path):
+        body = [f"load {self.name} -silent", "snap internal"]
+        body += self.lines
+        body += ["select top cell",
+                 "writeall force",
+                 f"gds write {gds_path}"]
+        return "\n".join(line for line in body if line) + "\n"
+
+    def write(self):
+        """Run Magic and leave build/mag/CELL.mag and build/gds/CELL.gds, or nothing."""
+        build = Path(self.build_dir).resolve()
+        mag_dir, gds_dir = build / "mag", build / "gds"
+        mag_dir.mkdir(parents=True, exist_ok=True)
+        gds_dir.mkdir(parents=True, exist_ok=True)
+        final = gds_dir / f"{self.name}.gds"
+        partial = gds_dir / f"{self.name}.partial.gds"
+        for stale in (final, partial):
+            stale.unlink(missing_ok=True)
+        script = self.tcl(mag_dir / self.name, partial)
+        try:
+            magic.run(script, mag_dir, self.name)
+            if not partial.is_file() or partial.stat().st_size == 0:
+                raise magic.MagicError(f"{self.name}: magic wrote no GDS")
+        except Exception:
+            partial.unlink(missing_ok=True)
+            raise
+        partial.rename(final)
+        return final
+
+
+class Placed:
+    """A device's probed geometry moved to its place in the cell."""
+
+    def __init__(self, geometry, x, y):
+        self.x, self.y = x, y
+        self.geometry = geometry
+
+    def _move(self, box):
+        return [box[0] + self.x, box[1] + self.y, box[2] + self.x, box[3] + self.y]
+
+    @property
+    def diff(self):
+        return self._move(self.geometry["diff"])
+
+    @property
+    def poly(self):
+        return self._move(self.geometry["poly"])
+
+    @property
+    def extent(self):
+        return self._move(self.geometry["extent"])
+
+    @property
+    def stripes(self):
+        return [self._move(box) for box in self.geometry["stripes"]]
+
+    @property
+    def top_pads(self):
+        return [self._move(box) for box in self.geometry["top_pads"]]
+
+    @property
+    def bottom_pads(self):
+        return [self._move(box) for box in self.geometry["bottom_pads"]]

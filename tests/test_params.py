@@ -1,0 +1,211 @@
+import dataclasses
+import math
+
+import pytest
+
+from khoril.params import (
+    FINGERS_MAX,
+    L_MAX_UM,
+    W_MAX_UM,
+    DelayParams,
+    GateParams,
+    ParameterError,
+)
+
+# kit minimums are stated here, not imported, so a changed constant fails
+KIT_W_MIN_UM = 0.42
+KIT_L_MIN_UM = 0.15
+GRID_UM = 0.005
+
+RANGES = {
+    "wn": (KIT_W_MIN_UM, W_MAX_UM),
+    "wp": (KIT_W_MIN_UM, W_MAX_UM),
+    "l": (KIT_L_MIN_UM, L_MAX_UM),
+    "starve_l": (KIT_L_MIN_UM, L_MAX_UM),
+    "fingers": (1, FINGERS_MAX),
+}
+
+GOOD = {"wn": 1.0, "wp": 2.0, "l": 0.5, "fingers": 2, "starve_l": 1.0}
+
+LENGTHS = [
+    (GateParams, "wn"),
+    (GateParams, "wp"),
+    (GateParams, "l"),
+    (DelayParams, "wn"),
+    (DelayParams, "wp"),
+    (DelayParams, "l"),
+    (DelayParams, "starve_l"),
+]
+
+COUNTS = [(GateParams, "fingers"), (DelayParams, "fingers")]
+
+
+def case_id(value):
+    if isinstance(value, type):
+        return value.__name__
+    return None
+
+
+def build(cls, **changes):
+    arguments = {field.name: GOOD[field.name] for field in dataclasses.fields(cls)}
+    arguments.update(changes)
+    return cls(**arguments)
+
+
+def assert_rejected(cls, field, value, value_text):
+    with pytest.raises(ParameterError) as caught:
+        build(cls, **{field: value})
+    message = str(caught.value)
+    low, high = RANGES[field]
+
+    assert message.startswith(f"{field} = "), message
+    assert value_text in message, message
+    assert f"{low:g} to {high:g}" in message, message
+
+
+# limits, one grid step outside
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+def test_length_below_minimum(cls, field):
+    low, _ = RANGES[field]
+    value = round(low - GRID_UM, 3)
+    assert_rejected(cls, field, value, f"{value:g}")
+
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+def test_length_above_maximum(cls, field):
+    _, high = RANGES[field]
+    value = round(high + GRID_UM, 3)
+    assert_rejected(cls, field, value, f"{value:g}")
+
+
+def test_named_values_below_minimum():
+    assert_rejected(GateParams, "wn", 0.415, "0.415")
+    assert_rejected(GateParams, "l", 0.145, "0.145")
+    assert_rejected(DelayParams, "starve_l", 0.145, "0.145")
+
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+def test_negative_length(cls, field):
+    assert_rejected(cls, field, -1.0, "-1")
+
+
+@pytest.mark.parametrize("cls, field", COUNTS, ids=case_id)
+@pytest.mark.parametrize("value", [0, -1, FINGERS_MAX + 1])
+def test_fingers_outside_range(cls, field, value):
+    assert_rejected(cls, field, value, str(value))
+
+
+# limits, exactly on the edge
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+@pytest.mark.parametrize("edge", [0, 1], ids=["minimum", "maximum"])
+def test_length_at_limit(cls, field, edge):
+    value = RANGES[field][edge]
+    params = build(cls, **{field: value})
+    assert getattr(params, field) == value
+
+
+@pytest.mark.parametrize("cls, field", COUNTS, ids=case_id)
+@pytest.mark.parametrize("value", [1, FINGERS_MAX])
+def test_fingers_at_limit(cls, field, value):
+    assert getattr(build(cls, **{field: value}), field) == value
+
+
+def test_integer_length_accepted():
+    assert build(GateParams, wn=1).wn == 1
+
+
+# grid
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+def test_off_grid_length(cls, field):
+    assert_rejected(cls, field, 1.002, "1.002")
+
+
+def test_off_grid_message_names_grid():
+    with pytest.raises(ParameterError, match="grid"):
+        build(GateParams, wn=1.002)
+
+
+# wrong types and unreadable values
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+@pytest.mark.parametrize(
+    "value, value_text",
+    [
+        ("1.0", "'1.0'"),
+        ("1.0um", "1.0um"),
+        (True, "True"),
+        (None, "None"),
+        (math.nan, "nan"),
+        (math.inf, "inf"),
+        (-math.inf, "-inf"),
+    ],
+    ids=["string", "garbled", "bool", "none", "nan", "inf", "minus-inf"],
+)
+def test_length_wrong_value(cls, field, value, value_text):
+    assert_rejected(cls, field, value, value_text)
+
+
+@pytest.mark.parametrize("cls, field", COUNTS, ids=case_id)
+@pytest.mark.parametrize(
+    "value, value_text",
+    [
+        ("2", "'2'"),
+        (True, "True"),
+        (2.0, "2.0"),
+        (1.5, "1.5"),
+        (None, "None"),
+        (math.nan, "nan"),
+    ],
+    ids=["string", "bool", "float", "fraction", "none", "nan"],
+)
+def test_fingers_wrong_type(cls, field, value, value_text):
+    assert_rejected(cls, field, value, value_text)
+
+
+@pytest.mark.parametrize("cls, field", LENGTHS, ids=case_id)
+def test_length_huge_integer(cls, field):
+    # an int too large for a float must still give a ParameterError
+    value = 10**400
+    with pytest.raises(ParameterError) as caught:
+        build(cls, **{field: value})
+    assert str(caught.value).startswith(f"{field} = ")
+
+
+# frozen
+
+@pytest.mark.parametrize("cls", [GateParams, DelayParams], ids=case_id)
+def test_frozen(cls):
+    params = build(cls)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        params.wn = 3.0
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        params.fingers = 4
+    assert params.wn == GOOD["wn"]
+
+
+# no output on a rejected value
+
+@pytest.mark.parametrize(
+    "cls, changes",
+    [
+        (GateParams, {"wn": 0.415}),
+        (GateParams, {"fingers": 0}),
+        (GateParams, {"l": "1.0um"}),
+        (DelayParams, {"starve_l": 0.145}),
+        (DelayParams, {"wp": math.nan}),
+    ],
+    ids=["wn", "fingers", "l", "starve_l", "wp"],
+)
+def test_rejected_value_writes_nothing(tmp_path, monkeypatch, cls, changes):
+    build_folder = tmp_path / "build"
+    build_folder.mkdir()
+    monkeypatch.chdir(tmp_path)
+
+    with pytest.raises(ParameterError):
+        build(cls, **changes)
+
+    assert [path.name for path in tmp_path.iterdir()] == ["build"]
+    assert list(build_folder.iterdir()) == []
