@@ -1,0 +1,21 @@
+PYTHON ?= python3
+DESIGNS = primitives uwb_tx ring_osc
+
+.PHONY: all test pytest signoff clean
+
+all:
+	$(PYTHON) -m khoril.build
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# every design is run, and the target fails afterwards if any run failed
+signoff:
+	@status=0; for design in $(DESIGNS); do \
+		signoff run signoff/$$design.toml || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+import argparse
+import sys
+
+from . import params as params_module
+from .magic import MagicError
+from .layout import LayoutError
+from .primitives import delay, gate, inverter, sweep
+
+PARAMS = {"inv": params_module.GateParams, "nand2": params_module.GateParams,
+          "nand3": params_module.GateParams, "dly": params_module.DelayParams}
+
+
+def layout(family, cell, params, build_dir="build"):
+    if family == "inv":
+        return inverter.layout(cell, params, build_dir)
+    if family in ("nand2", "nand3"):
+        return gate.layout(cell, family, params, build_dir)
+    if family == "dly":
+        return delay.layout(cell, params, build_dir)
+    raise LayoutError(f"unknown family {family}")
+
+
+def build_cell(family, cell, params, build_dir="build"):
+    from . import xschem
+
+    layout(family, cell, params, build_dir).write()
+    xschem.netlist(cell, family, params, build_dir)
+
+
+def _parse_value(text):
+    try:
+        return int(text)
+    except ValueError:
+        pass
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m khoril.build",
+                                     description="Build layouts and netlists into build/.")
+    parser.add_argument("--build-dir", default="build")
+    parser.add_argument("--family", choices=sorted(PARAMS))
+    parser.add_argument("--cell", help="cell name, with --family and key=value sizes")
+    parser.add_argument("sizes", nargs="*", help="key=value, for example wn=1.0 fingers=2")
+    parser.add_argument("--only", nargs="*", default=None, help="sweep cells to build")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.family or args.cell:
+            if not (args.family and args.cell):
+                parser.error("--family and --cell go together")
+            sizes = {}
+            for item in args.sizes:
+                key, _, value = item.partition("=")
+                if not value:
+                    parser.error(f"size {item!r} is not key=value")
+                sizes[key] = _parse_value(value)
+            try:
+                params = PARAMS[args.family](**sizes)
+            except TypeError as error:
+                raise params_module.ParameterError(str(error)) from None
+            jobs = [(args.family, args.cell, params)]
+        else:
+            jobs = [job for job in sweep.cells() if args.only is None or job[1] in args.only]
+            if args.only is not None and len(jobs) != len(args.only):
+                known = {job[1] for job in sweep.cells()}
+                parser.error(f"unknown sweep cells: {sorted(set(args.only) - known)}")
+        for family, cell, params in jobs:
+            build_cell(family, cell, params, args.build_dir)
+            print(f"built {cell}")
+    except params_module.ParameterError as error:
+        print(f"khoril: bad parameter: {error}", file=sys.stderr)
+        return 2
+    except (LayoutError, MagicError, RuntimeError, OSError) as error:
+        print(f"khoril: build failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+# KHORIL
+
+KHORIL is a layout library of matched SKY130 primitives, generated as Magic Tcl from
+Python, with xschem symbols and schematics and ngspice testbenches for each family.
+A differential Gaussian monocycle impulse-radio transmitter, a ring oscillator clock
+and the transmitter's hand-over views are to be built from these primitives.
+
+## Set-up
+
+The SKY130 PDK must be installed under `$PDK_ROOT`, and magic, netgen, klayout,
+xschem, ngspice and `signoff` must be on the PATH. `signoff` is the project's sign-off
+tool and is needed for `make test`. Install the Python package with
+`pip install -e ".[test]"`, then:
+
+    make          # build every layout, netlist and view into build/
+    make test     # run pytest and every signoff run
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, with its reason.
+
+A single cell can be built with its own sizes, for example
+`python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.0 fingers=2`.
+
+The reference manual is in `doc/`: `doc/primitives.rst` for the library and
+`doc/design_review.rst` for the review findings and the tests that cover them.
