@@ -1,12 +1,16 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 DONE = "KHORIL_DONE"
 FAILED = "KHORIL_FAILED"
+
+# magic reports many command errors on the console and carries on
+COMPLAINT = re.compile(r"^(Unrecognized|Unknown|Error|Cannot|Couldn't|No such|Bad )")
 
 
 class MagicError(RuntimeError):
@@ -51,6 +55,9 @@ def run(body, workdir, log_name):
     if result.returncode != 0 or DONE not in lines:
         reason = next((line for line in lines if line.startswith(FAILED)), "no end marker")
         raise MagicError(f"magic failed ({reason}), see {log}")
+    complaints = [line for line in (result.stdout + result.stderr).splitlines() if COMPLAINT.match(line)]
+    if complaints:
+        raise MagicError(f"magic complained ({complaints[0]}), see {log}")
     return log
 
 

@@ -1,0 +1,114 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from khoril import build, magic
+from khoril.layout import Cell, LayoutError
+from khoril.params import GateParams
+from khoril.primitives import gate, inverter, stack, sweep
+
+
+def _layers(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        if not region.is_empty():
+            found[(info.layer, info.datatype)] = region
+    return layout, top, found
+
+
+def test_probe_finds_one_stripe_per_diffusion_edge(tmp_path):
+    for fingers in (1, 2, 3):
+        geometry = magic.probe(stack.NFET, 1.0, 0.15, fingers, tmp_path)
+        assert len(geometry["stripes"]) == fingers + 1
+        assert geometry["top_pads"] and geometry["bottom_pads"]
+
+
+def test_inverter_gds_has_labelled_ports_and_taps(tmp_path):
+    path = inverter.layout("inv_t", GateParams(wn=1.0, wp=2.0, fingers=2), tmp_path).write()
+    layout, top, layers = _layers(path)
+    labels = {shape.text.string for shape in top.shapes(layout.layer(68, 5)).each()}
+    labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
+    assert labels == {"A", "Y", "VDD", "VSS"}
+    assert (65, 44) in layers, "no tap"
+    assert (64, 20) in layers, "no nwell"
+
+
+def test_magic_error_leaves_no_gds(tmp_path):
+    cell = Cell("broken", str(tmp_path))
+    cell.lines.append("paint nosuchlayer")
+    with pytest.raises(magic.MagicError):
+        cell.write()
+    assert not (tmp_path / "gds" / "broken.gds").exists()
+    assert not (tmp_path / "gds" / "broken.partial.gds").exists()
+
+
+def test_stale_gds_is_removed_when_a_rebuild_fails(tmp_path):
+    good = inverter.layout("inv_t", GateParams(wn=1.0, wp=2.0), tmp_path).write()
+    assert good.is_file()
+    cell = Cell("inv_t", str(tmp_path))
+    cell.lines.append("error deliberate")
+    with pytest.raises(magic.MagicError):
+        cell.write()
+    assert not good.exists()
+
+
+def test_overlapping_met2_bars_are_refused(tmp_path):
+    n = stack.Device("XN", 1.0, 0.15, 2, even="VSS", odd="Y", gate="A")
+    p = stack.Device("XP", 2.0, 0.15, 2, even="VDD", odd="Y", gate="A")
+    n2 = stack.Device("XN2", 1.0, 0.15, 2, even="Y", odd="m", gate="B")
+    p2 = stack.Device("XP2", 2.0, 0.15, 2, even="VDD", odd="Y", gate="B")
+    levels = {("n", "Y"): "channel", ("p", "Y"): "channel", ("n", "m"): "channel"}
+    with pytest.raises(LayoutError, match="overlap"):
+        stack.build("bad", [stack.Column(n, p), stack.Column(n2, p2)], levels, "Y",
+                    ("A", "B", "Y", "VDD", "VSS"), tmp_path)
+
+
+def test_missing_met2_level_is_refused(tmp_path):
+    n = stack.Device("XN", 1.0, 0.15, 1, even="VSS", odd="Y", gate="A")
+    p = stack.Device("XP", 2.0, 0.15, 1, even="VDD", odd="Y", gate="A")
+    with pytest.raises(LayoutError, match="no met2 level"):
+        stack.build("bad", [stack.Column(n, p)], {("p", "Y"): "channel"}, "Y",
+                    ("A", "Y", "VDD", "VSS"), tmp_path)
+
+
+def test_port_list_must_match_the_schematic(tmp_path):
+    with pytest.raises(LayoutError, match="differ"):
+        stack.build("bad", [stack.Column(
+            stack.Device("XN", 1.0, 0.15, 1, even="VSS", odd="Y", gate="A"),
+            stack.Device("XP", 2.0, 0.15, 1, even="VDD", odd="Y", gate="A"))],
+            {("n", "Y"): "channel", ("p", "Y"): "channel"}, "Y", ("A", "B", "Y", "VDD", "VSS"),
+            tmp_path)
+
+
+def test_nand3_stack_nets_alternate_levels(tmp_path):
+    cell = gate.layout("nand3_t", "nand3", GateParams(wn=1.0, wp=1.0, fingers=1), tmp_path)
+    assert cell.ports and set(cell.ports) == {"A", "B", "C", "Y", "VDD", "VSS"}
+
+
+def test_sweep_has_three_sizes_per_family():
+    for family, members in sweep.SWEEP.items():
+        assert sorted(members) == sorted(f"{family}_{size}" for size in "sml")
+
+
+def test_bad_parameter_gives_one_line_and_writes_nothing(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "khoril.build", "--build-dir", str(tmp_path), "--family", "inv",
+         "--cell", "my_inv", "wn=0.3", "wp=2.0"], capture_output=True, text=True)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert "wn" in lines[0] and "0.3" in lines[0] and "0.42" in lines[0]
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_size_name_is_a_parameter_error(tmp_path):
+    assert build.main(["--build-dir", str(tmp_path), "--family", "inv", "--cell", "x",
+                       "width=1.0"]) == 2
+    assert not any(tmp_path.iterdir())
