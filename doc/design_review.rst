@@ -84,9 +84,11 @@ marked as not written yet.
        patterns, one thread per run, KLU where faster, and a time budget for
        each CI stage.
      - A timed ``.ci/run`` on two cores (``taskset -c 0,1``), each stage
-       against its budget. The primitive stages are timed in this release.
-       The uwb_tx stage is timed at the first extracted sign-off of the
-       generator, which does not exist yet.
+       against its budget. On a fresh clone with the four logic families the
+       build took 14 s (budget 5 min), pytest 10 s (3 min) and the
+       primitives sign-off 35 s (10 min); the whole ``.ci/run`` took about
+       70 s. The uwb_tx stage is timed at the first extracted sign-off of
+       the generator, which does not exist yet.
    * - R8
      - xschem comments out the ``.subckt`` and ``.ends`` lines of the top
        cell, so netgen finds no ports and every cell fails lvs.
@@ -113,16 +115,18 @@ written.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 32 38 25
+   :widths: 5 30 8 34 23
 
    * - id
      - failing case
+     - severity
      - rule
      - status
    * - C1
      - No figure checks pulse polarity. A BPSK transmitter whose leg B
        drains are wired like leg A, or whose DATA decode is inverted or
        late, passes every locked row while sending no data.
+     - serious
      - For every BPSK pulse the sign of the fitted amplitude must match the
        DATA of its slot (1 means a positive first lobe). Any wrong sign
        leaves vpp_min_mv unprinted, so the vpp_bpsk row fails. A pulse
@@ -132,7 +136,53 @@ written.
      - XP and XN float between pulses. After a long idle the leakage moves
        them (1 nA on 100 fF moves a node 0.5 V in 50 us at ff_hot), so the
        first pulse is lopsided. The short ook bench cannot see this.
+     - serious
      - Weak keepers hold XP at VSS and XN at VDD between pulses in the
        combining stages. An OOK run at the hot corners judges the first '1'
        after a long idle.
      - Not built yet, listed in signoff/pending.
+
+Findings from the work
+----------------------
+
+These cases were found while the library was built, by a test or by a
+simulation, and are kept with the test or run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - Magic prints an error for an unknown layer name in ``paint`` or
+       ``label`` and carries on, so a misspelt layer left a layout without
+       that layer and a build that passed.
+     - serious
+     - The Magic runner fails on any console line that starts with a Magic
+       complaint (Unrecognized, Unknown, Error and the like), and no GDS is
+       left behind.
+     - tests/test_layout.py, test_magic_error_leaves_no_gds
+   * - P2
+     - The FO4 skew of every static gate swings by 37 to 42 % from -40 C to
+       125 C at any one P/N ratio, because the NMOS current falls and the
+       PMOS current rises with temperature. The best ratio leaves the worst
+       corner near 20 % against the 25 % limit.
+     - minor
+     - None in the sizing; the ratio of each family centres the swing. A
+       lower skew would need a different gate structure, and the margin is
+       watched at every sign-off.
+     - inv_skew at all seven corners (19.8 % at tt_hot in the first
+       release run)
+   * - P3
+     - xschem evaluates a parameter expression such as ``W={wn*fingers}``
+       only in ngspice. netgen sized such devices from the subcircuit
+       defaults, so it reported a width error on every cell and could not
+       tell a wrong width from a right one.
+     - serious
+     - Each wrapper instance names its own ``CELL_core`` schematic, so
+       xschem writes the devices with numeric W, L and nf.
+     - tests/test_xschem.py (numeric sizes equal to w x fingers, L and nf)

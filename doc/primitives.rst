@@ -1,0 +1,207 @@
+Primitive library
+=================
+
+The library draws each primitive as Magic Tcl written by Python. Transistors
+are single kit devices placed with Magic's own sky130 generator
+(``magic::gencell``); wiring, taps, straps and port labels are drawn by
+KHORIL. Each family has an xschem symbol and a parameterised schematic, and
+the LVS reference netlist of every cell is written by xschem from that
+schematic. Every cell of the sweep is signed off stand-alone by
+``signoff run signoff/primitives.toml``.
+
+Logic families
+--------------
+
+The inverter, gate-stage and delay-stage families share one two-row
+arrangement (``khoril/primitives/stack.py``). NMOS devices sit above a VSS
+rail with a p-tap strip under it, and PMOS devices sit below a VDD rail with
+an n-tap strip, inside one n-well. Devices stand in columns, so a gate shared
+by an NMOS and a PMOS device is joined across the channel between the rows.
+
+Every device is drawn with its gate contacts on local interconnect only. For
+``l`` below 0.26 um the generator alternates gate contacts between the top
+and bottom of the fingers, so both rows of gate pads are joined on li and
+linked at the left end of the device. This keeps metal 1 free on the rail
+side, and the supply stripes run straight into their rail. Every other source
+and drain net runs on a metal 2 bar at one of two heights inside the
+diffusion, one near the channel and one near the rail, with a via on each of
+its stripes. Series nets of a stack alternate between the two heights. The
+output is joined between the rows on metal 2 at the left edge. Gate inputs
+are labelled on a metal 1 pad in the channel, the output on the metal 2
+joiner, and the supplies on the metal 1 rails.
+
+The generator refuses a stack whose metal 2 bars would overlap on one
+height, a net with no height, and a port list that differs from the
+schematic's, with a ``LayoutError`` that names the cell.
+
+Parameters
+----------
+
+Sizes are frozen dataclasses in ``khoril/params.py``, checked when they are
+made. A value off the 5 nm grid, outside its range or of the wrong type
+raises ``ParameterError`` with the field, the value and the allowed range,
+and nothing is written to ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - range
+     - used by
+   * - wn, wp
+     - um
+     - 0.42 to 20, finger width of the NMOS and PMOS devices
+     - inv, nand2, nand3, dly
+   * - l
+     - um
+     - 0.15 to 20
+     - inv, nand2, nand3, dly
+   * - fingers
+     - count
+     - 1 to 64
+     - inv, nand2, nand3, dly
+   * - starve_l
+     - um
+     - 0.15 to 20, length of the two starving devices
+     - dly
+
+Ports and devices
+-----------------
+
+The port order is the symbol's and the ``.subckt`` line's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - ports
+     - devices
+   * - inv
+     - A Y VDD VSS
+     - XN from Y to VSS and XP from Y to VDD, both gated by A
+   * - nand2
+     - A B Y VDD VSS
+     - XNA and XNB in series from Y to VSS (A at the top of the stack),
+       XPA and XPB in parallel from Y to VDD
+   * - nand3
+     - A B C Y VDD VSS
+     - XNA, XNB and XNC in series from Y to VSS, three PMOS in parallel
+   * - dly
+     - A Y VBP VBN VDD VSS
+     - XPS (gate VBP) and XP in series from VDD to Y, XN and XNS (gate
+       VBN) in series from Y to VSS; VBP and VBN come from the bias mirrors
+
+Sweep
+-----
+
+The sweep sizes are defined once, in ``khoril/primitives/sweep.py``. All
+devices use ``l`` = 0.15 um, and the starving devices of dly use 0.5 um. The
+P/N width ratio of each family was chosen from FO4 simulations at the seven
+corners, because the skew is set mainly by the temperature. From -40 C to
+125 C the NMOS on-current falls by about 19 % while the PMOS current rises by
+about 10 %, so a single ratio can only centre the swing, and the worst corner
+stays near 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - wn (um)
+     - wp (um)
+     - fingers of _s, _m, _l
+   * - inv
+     - 1.0
+     - 2.8
+     - 1, 2, 4
+   * - nand2
+     - 1.0
+     - 1.7
+     - 1, 2, 4
+   * - nand3
+     - 2.0
+     - 2.85
+     - 1, 2, 4
+   * - dly
+     - 1.0
+     - 2.8
+     - 1, 2, 4
+
+A cell with other sizes is built with, for example,
+``python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.8 fingers=2``.
+
+Testbench
+---------
+
+``benches/inv.sp`` measures the FO4 skew of the nine inverter and gate-stage
+cells. Each device under test is driven by a copy of its own cell, from a
+source with 50 ps edges, and loaded by four more copies. On nand2 and nand3
+input A switches, with the other inputs at VDD. tpLH and tpHL are taken at
+half the supply, and the deck prints the largest
+``abs(tpLH - tpHL) / mean`` of the nine cells as ``skew_pct``. A measure that
+finds no crossing prints no figure, so the row fails. ``khoril/skew.py`` holds
+the same arithmetic with its tests, which also run the deck's own ``let``
+lines in ngspice against it.
+
+The delays were compared once with a second estimate for inv_s, from the
+on-currents and the load charge simulated separately (t = C x 0.9 V / I). The
+bench gave 1.27 times the estimate at tt, tt_cold and tt_hot, which the finite
+input edge accounts for, and the ratio tpHL / tpLH agreed within 0.02 at each
+of the three corners.
+
+Sign-off results
+----------------
+
+The figures below come from ``signoff run signoff/primitives.toml`` on the
+extracted layouts, in the run made for the first release of these four
+families on 2026-12-19.
+
+All twelve cells pass drc (the kit's KLayout deck and Magic's full rules),
+lvs and pex. The dly cells have no electrical row.
+
+.. list-table:: inv_skew, largest of the nine cells (limit 25 %)
+   :header-rows: 1
+
+   * - corner
+     - skew (%)
+   * - tt
+     - 1.5
+   * - tt_cold
+     - 16.0
+   * - tt_hot
+     - 19.8
+   * - ss_cold
+     - 19.4
+   * - ss_hot
+     - 19.5
+   * - ff_cold
+     - 18.6
+   * - ff_hot
+     - 17.5
+
+.. list-table:: cell areas from lvs (um2)
+   :header-rows: 1
+
+   * - family
+     - _s
+     - _m
+     - _l
+   * - inv
+     - 26.0
+     - 30.3
+     - 38.1
+   * - nand2
+     - 34.8
+     - 42.1
+     - 55.7
+   * - nand3
+     - 61.3
+     - 75.7
+     - 102.3
+   * - dly
+     - 43.0
+     - 53.7
+     - 74.5
+
+The mirror, pair, capcc, resarr, pnparr and ring families are not drawn yet,
+and their rows are listed in ``signoff/pending``.
