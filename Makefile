@@ -1,15 +1,18 @@
 PYTHON ?= python3
 DESIGNS = primitives uwb_tx ring_osc
 
-.PHONY: all test pytest signoff clean
+.PHONY: all test pytest rules signoff clean
 
 all:
 	$(PYTHON) -m khoril.build
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+rules:
+	$(PYTHON) -m khoril.rules
 
 # every design is run, and the target fails afterwards if any run failed
 signoff:

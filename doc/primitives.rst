@@ -34,6 +34,42 @@ The generator refuses a stack whose metal 2 bars would overlap on one
 height, a net with no height, and a port list that differs from the
 schematic's, with a ``LayoutError`` that names the cell.
 
+Matched families
+----------------
+
+The current mirror and the differential pair draw all fingers of a row as a
+single device from the generator, with gate contacts on top only
+(``khoril/primitives/matched.py``). KHORIL assigns the net of every source or
+drain stripe and every gate. A unit is two fingers that share a drain stripe,
+with source stripes between the units. The dummy fingers at each end have
+gate, source and drain on the source net, tied together on metal 1, so the
+sign-off LVS drops them as shorted devices. Drains run on two metal 2 bars
+inside the diffusion height, one near the gates and one near the sources.
+Gates are taken up from every pad on a metal 1 column to a metal 2 bar
+above the row, one bar per gate net. Source stripes run down on metal 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - unit order
+     - sources
+   * - mirror
+     - output units split evenly on both sides of the reference units
+       (for 1:8, O O O O R O O O O); the reference is diode-connected on
+       metal 2 at its own drain stripe
+     - straight into the guard ring, which is the VSS (NMOS) or VDD (PMOS)
+       rail
+   * - pair
+     - ABBA, repeated for every two units of each device
+     - a metal 1 source bar S between the row and the ring; the ring is VSS
+
+The guard ring (``khoril/primitives/ring.py``) is a p-tap or n-tap ring
+closed on all four sides, with li and metal 1 over its whole width. Its
+contacts stop short of the corners. An n-tap ring lies in an n-well that
+covers the ring and everything inside it. Every family that has a ring
+draws it with this routine, and the ring family signs it off alone.
+
 Parameters
 ----------
 
@@ -65,6 +101,38 @@ and nothing is written to ``build/``.
      - um
      - 0.15 to 20, length of the two starving devices
      - dly
+   * - w
+     - um
+     - 1.0 to 20, finger width (two drain bars must fit in it)
+     - mirror, pair
+   * - l
+     - um
+     - 0.5 to 20
+     - mirror, pair
+   * - kind
+     - n or p
+     - NMOS in a p-tap ring, or PMOS in an n-tap ring
+     - mirror, ring
+   * - ref_units, ratio
+     - count
+     - 1 to 8 and 1 to 16, and ref_units x ratio even
+     - mirror
+   * - units
+     - count
+     - 2 to 32 per device, even
+     - pair
+   * - dummies
+     - count
+     - 1 to 4 dummy fingers at each end
+     - mirror, pair
+   * - ring_width
+     - um
+     - 0.29 to 5
+     - mirror, pair, ring
+   * - width, height
+     - um
+     - 1 to 200, clear area inside the ring
+     - ring
 
 Ports and devices
 -----------------
@@ -91,6 +159,20 @@ The port order is the symbol's and the ``.subckt`` line's.
      - A Y VBP VBN VDD VSS
      - XPS (gate VBP) and XP in series from VDD to Y, XN and XNS (gate
        VBN) in series from Y to VSS; VBP and VBN come from the bias mirrors
+   * - ring
+     - B
+     - none
+   * - mirror (kind n)
+     - IN OUT VSS
+     - XR from IN to VSS, diode-connected, and XO from OUT to VSS, gated by
+       IN
+   * - mirror (kind p)
+     - IN OUT VDD
+     - XR and XO as above, to VDD
+   * - pair
+     - INA INB DA DB S VSS
+     - XA from DA to S gated by INA, XB from DB to S gated by INB, body at
+       VSS
 
 Sweep
 -----

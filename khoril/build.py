@@ -4,10 +4,12 @@ import sys
 from . import params as params_module
 from .magic import MagicError
 from .layout import LayoutError
-from .primitives import delay, gate, inverter, sweep
+from .primitives import delay, gate, inverter, mirror, pair, ring, sweep
 
 PARAMS = {"inv": params_module.GateParams, "nand2": params_module.GateParams,
-          "nand3": params_module.GateParams, "dly": params_module.DelayParams}
+          "nand3": params_module.GateParams, "dly": params_module.DelayParams,
+          "ring": params_module.RingParams, "mirror": params_module.MirrorParams,
+          "pair": params_module.PairParams}
 
 
 def layout(family, cell, params, build_dir="build"):
@@ -17,6 +19,12 @@ def layout(family, cell, params, build_dir="build"):
         return gate.layout(cell, family, params, build_dir)
     if family == "dly":
         return delay.layout(cell, params, build_dir)
+    if family == "ring":
+        return ring.layout(cell, params, build_dir)
+    if family == "mirror":
+        return mirror.layout(cell, params, build_dir)
+    if family == "pair":
+        return pair.layout(cell, params, build_dir)
     raise LayoutError(f"unknown family {family}")
 
 

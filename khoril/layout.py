@@ -64,7 +64,8 @@ class Cell:
         gds_dir.mkdir(parents=True, exist_ok=True)
         final = gds_dir / f"{self.name}.gds"
         partial = gds_dir / f"{self.name}.partial.gds"
-        for stale in (final, partial):
+        # magic's load would read an old view of the cell and paint over it
+        for stale in (final, partial, mag_dir / f"{self.name}.mag"):
             stale.unlink(missing_ok=True)
         script = self.tcl(mag_dir / self.name, partial)
         try:

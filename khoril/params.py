@@ -85,3 +85,72 @@ class DelayParams:
 
 def as_dict(params):
     return {field.name: getattr(params, field.name) for field in fields(params)}
+
+
+def kind(field, value):
+    if value not in ("n", "p"):
+        raise ParameterError(f"{field} = {value!r}: allowed values are 'n' and 'p'")
+    return value
+
+
+@dataclass(frozen=True)
+class RingParams:
+    """Tap ring around a clear inner area of width x height."""
+
+    kind: str
+    width: float
+    height: float
+    ring_width: float = RING_WIDTH_MIN_UM
+
+    def __post_init__(self):
+        kind("kind", self.kind)
+        object.__setattr__(self, "width", length("width", self.width, 1.0, 200.0))
+        object.__setattr__(self, "height", length("height", self.height, 1.0, 200.0))
+        object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    """Current mirror; a unit is two fingers that share a drain stripe."""
+
+    kind: str
+    w: float
+    l: float = L_MATCHED_MIN_UM
+    ref_units: int = 1
+    ratio: int = 1
+    dummies: int = 1
+    ring_width: float = RING_WIDTH_MIN_UM
+
+    def __post_init__(self):
+        kind("kind", self.kind)
+        object.__setattr__(self, "w", length("w", self.w, 1.0, W_MAX_UM))
+        object.__setattr__(self, "l", length("l", self.l, L_MATCHED_MIN_UM, L_MAX_UM))
+        count("ref_units", self.ref_units, 1, 8)
+        count("ratio", self.ratio, 1, 16)
+        count("dummies", self.dummies, 1, 4)
+        object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+        if (self.ref_units * self.ratio) % 2:
+            raise ParameterError(f"ref_units x ratio = {self.ref_units * self.ratio}: the output units "
+                                 "are split evenly around the reference, so the product must be even")
+
+    @property
+    def out_units(self):
+        return self.ref_units * self.ratio
+
+
+@dataclass(frozen=True)
+class PairParams:
+    """Differential pair in ABBA order; units per device, two fingers each."""
+
+    w: float
+    l: float = L_MATCHED_MIN_UM
+    units: int = 2
+    dummies: int = 1
+    ring_width: float = RING_WIDTH_MIN_UM
+
+    def __post_init__(self):
+        object.__setattr__(self, "w", length("w", self.w, 1.0, W_MAX_UM))
+        object.__setattr__(self, "l", length("l", self.l, L_MATCHED_MIN_UM, L_MAX_UM))
+        count("units", self.units, 2, 32, even=True)
+        count("dummies", self.dummies, 1, 4)
+        object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))

@@ -9,11 +9,17 @@ from collections import namedtuple
 from dataclasses import is_dataclass
 from pathlib import Path
 
-from .params import DelayParams, GateParams, ParameterError, as_dict
+from .params import (DelayParams, GateParams, MirrorParams, PairParams, ParameterError,
+                     RingParams, as_dict)
 
 LIBRARY = Path(__file__).resolve().parent.parent / "xschem"
 RCFILE = LIBRARY / "xschemrc"
-FAMILIES = {"inv": GateParams, "nand2": GateParams, "nand3": GateParams, "dly": DelayParams}
+FAMILIES = {"inv": GateParams, "nand2": GateParams, "nand3": GateParams, "dly": DelayParams,
+            "ring": RingParams, "mirror_n": MirrorParams, "mirror_p": MirrorParams,
+            "pair": PairParams}
+LOGIC_FAMILIES = ("inv", "nand2", "nand3", "dly")
+# the mirror is one layout family with a symbol for each kind
+BY_KIND = {"mirror": MirrorParams}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 TIMEOUT_S = 120
 TOLERANCE = 1e-6
@@ -48,20 +54,54 @@ def core_name(cell):
 
 
 def _text(value):
+    if isinstance(value, str):
+        return value
     if isinstance(value, int):
         return str(value)
     return f"{value:.6g}"
 
 
-def _params(family, params):
-    if family not in FAMILIES:
-        raise ParameterError(f"unknown family {family!r}, expected one of {', '.join(FAMILIES)}")
-    kind = FAMILIES[family]
-    if isinstance(params, kind):
-        return params
-    if is_dataclass(params):
-        raise ParameterError(f"{family} takes {kind.__name__}, got {type(params).__name__}")
-    return kind(**params)
+def _resolve(family, params):
+    """Return the symbol family and the checked parameters of a cell."""
+    kind = FAMILIES.get(family) or BY_KIND.get(family)
+    if kind is None:
+        known = ", ".join([*FAMILIES, *BY_KIND])
+        raise ParameterError(f"unknown family {family!r}, expected one of {known}")
+    if params is None:
+        raise ParameterError(f"{family} needs its {kind.__name__}")
+    if not isinstance(params, kind):
+        if is_dataclass(params):
+            raise ParameterError(f"{family} takes {kind.__name__}, got {type(params).__name__}")
+        params = kind(**params)
+
+    if family in BY_KIND:
+        family = f"{family}_{params.kind}"
+    elif family.startswith("mirror_") and params.kind != family[-1]:
+        raise ParameterError(f"{family} takes kind={family[-1]!r}, got kind={params.kind!r}")
+    return family, params
+
+
+def ports_of(family, params=None):
+    if params is None and family in PORTS:
+        return PORTS[family]
+    return PORTS[_resolve(family, params)[0]]
+
+
+def expected_devices(family, params):
+    """Sizes per device of the analog families: model, W, L, nf."""
+    family, params = _resolve(family, params)
+    if family == "ring":
+        return {}
+    if family == "pair":
+        fingers = 2 * params.units
+        size = (params.w * fingers, params.l, fingers)
+        return {"XA": ("sky130_fd_pr__nfet_01v8", *size), "XB": ("sky130_fd_pr__nfet_01v8", *size)}
+    if family in ("mirror_n", "mirror_p"):
+        model = f"sky130_fd_pr__{family[-1]}fet_01v8"
+        reference, output = 2 * params.ref_units, 2 * params.out_units
+        return {"XR": (model, params.w * reference, params.l, reference),
+                "XO": (model, params.w * output, params.l, output)}
+    raise ParameterError(f"{family} has no device table")
 
 
 def _check_cell(cell):
@@ -74,7 +114,7 @@ def _check_cell(cell):
 
 
 def write_wrapper(cell, family, params, build_dir="build"):
-    params = _params(family, params)
+    family, params = _resolve(family, params)
     _check_cell(cell)
     values = " ".join(f"{key}={_text(value)}" for key, value in as_dict(params).items())
 
@@ -176,6 +216,7 @@ def _close(a, b):
 
 def check_netlist(text, cell, family, params):
     """Return a description of the first problem of the netlist, or None."""
+    family, params = _resolve(family, params)
     lines = _logical_lines(text)
     expected = [".subckt", cell, *PORTS[family]]
     if not lines:
@@ -190,10 +231,12 @@ def check_netlist(text, cell, family, params):
         devices = read_devices(text, cell)
     except XschemError as error:
         return str(error)
+    if family not in LOGIC_FAMILIES:
+        return _check_devices(devices, expected_devices(family, params))
     if not devices:
         return f"no devices below {cell}"
 
-    sizes = as_dict(_params(family, params))
+    sizes = as_dict(params)
     widths = [sizes["wn"] * sizes["fingers"], sizes["wp"] * sizes["fingers"]]
     lengths = [sizes["l"], sizes.get("starve_l", sizes["l"])]
     for device in devices:
@@ -203,6 +246,24 @@ def check_netlist(text, cell, family, params):
             return f"{device.name}: W={device.W:g}, expected one of {widths}"
         if not any(_close(device.L, length) for length in lengths):
             return f"{device.name}: L={device.L:g}, expected one of {lengths}"
+    return None
+
+
+def _check_devices(devices, expected):
+    found = {device.name.rsplit(".", 1)[-1]: device for device in devices}
+    if len(found) != len(devices) or sorted(found) != sorted(expected):
+        names = " ".join(sorted(expected)) or "none, a tap ring only"
+        return f"devices {' '.join(device.name for device in devices) or 'none'}, expected {names}"
+    for name, (model, width, length, fingers) in expected.items():
+        device = found[name]
+        if device.model != model:
+            return f"{device.name}: {device.model}, expected {model}"
+        if device.nf != fingers:
+            return f"{device.name}: nf={device.nf}, expected {fingers}"
+        if not _close(device.W, width):
+            return f"{device.name}: W={device.W:g}, expected {width:g}"
+        if not _close(device.L, length):
+            return f"{device.name}: L={device.L:g}, expected {length:g}"
     return None
 
 
@@ -216,7 +277,7 @@ def _failure(problem, command, result=None):
 
 
 def netlist(cell, family, params, build_dir="build"):
-    params = _params(family, params)
+    family, params = _resolve(family, params)
     target = Path(build_dir) / "spice" / f"{cell}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)
@@ -263,10 +324,12 @@ def netlist(cell, family, params, build_dir="build"):
 
 
 def _value(text):
-    try:
-        return int(text)
-    except ValueError:
-        return float(text)
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    return text
 
 
 def main(argv=None):

@@ -112,3 +112,15 @@ def test_unknown_size_name_is_a_parameter_error(tmp_path):
     assert build.main(["--build-dir", str(tmp_path), "--family", "inv", "--cell", "x",
                        "width=1.0"]) == 2
     assert not any(tmp_path.iterdir())
+
+
+def test_rebuild_starts_from_an_empty_cell(tmp_path):
+    first = Cell("again", str(tmp_path))
+    first.paint("metal1", 0, 0, 5, 5)
+    first.write()
+    second = Cell("again", str(tmp_path))
+    second.paint("metal1", 0, 0, 1, 1)
+    path = second.write()
+    layout, top, layers = _layers(path)
+    box = layers[(68, 20)].bbox()
+    assert round(box.right * layout.dbu, 3) == 1.0

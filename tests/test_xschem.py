@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from khoril import xschem
-from khoril.params import DelayParams, GateParams, ParameterError
+from khoril.params import (DelayParams, GateParams, MirrorParams, PairParams, ParameterError,
+                           RingParams)
 
 GATE = GateParams(wn=1.0, wp=2.0, l=0.15, fingers=2)
 DELAY = DelayParams(wn=1.0, wp=2.0, l=0.15, fingers=2, starve_l=0.5)
@@ -17,6 +18,11 @@ PORTS = {
               ("VDD", "inout"), ("VSS", "inout")),
     "dly": (("A", "in"), ("Y", "out"), ("VBP", "in"), ("VBN", "in"),
             ("VDD", "inout"), ("VSS", "inout")),
+    "ring": (("B", "inout"),),
+    "mirror_n": (("IN", "in"), ("OUT", "out"), ("VSS", "inout")),
+    "mirror_p": (("IN", "in"), ("OUT", "out"), ("VDD", "inout")),
+    "pair": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
+             ("VSS", "inout")),
 }
 
 # drain gate source body, kind, length parameter
@@ -46,6 +52,33 @@ DEVICES = {
         "XNS": ("n1 VBN VSS VSS", "nfet", "starve_l"),
     },
 }
+
+# symbol: family, parameters, devices as drain gate source body, kind, nf, W
+ANALOG = {
+    "ring": ("ring", RingParams("p", 2.0, 2.0), {}),
+    "mirror_n": ("mirror", MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=8), {
+        "XR": ("IN IN VSS VSS", "nfet", 2, 4.0),
+        "XO": ("OUT IN VSS VSS", "nfet", 16, 32.0),
+    }),
+    "mirror_p": ("mirror", MirrorParams("p", 2.0, ref_units=1, ratio=4), {
+        "XR": ("IN IN VDD VDD", "pfet", 2, 4.0),
+        "XO": ("OUT IN VDD VDD", "pfet", 8, 16.0),
+    }),
+    "pair": ("pair", PairParams(2.0, units=4), {
+        "XA": ("DA INA S VSS", "nfet", 8, 16.0),
+        "XB": ("DB INB S VSS", "nfet", 8, 16.0),
+    }),
+}
+
+MIRROR_NETLIST = """\
+.subckt mirror_t IN OUT VSS
+x1 IN OUT VSS mirror_t_core
+.ends
+.subckt mirror_t_core IN OUT VSS
+XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1
+XO OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width} nf={fingers} m=1
+.ends
+"""
 
 PIN_TYPES = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
@@ -94,7 +127,7 @@ def test_schematic_pins_match_symbol(family):
     assert sorted((name, PIN_TYPES[kind]) for kind, name in found) == sorted(PORTS[family])
 
 
-@pytest.mark.parametrize("family", PORTS)
+@pytest.mark.parametrize("family", PARAMS)
 def test_netlist(family, tmp_path, empty_home):
     cell = f"{family}_t"
     params = PARAMS[family]
@@ -131,7 +164,7 @@ def test_concurrent_runs(tmp_path, empty_home):
     jobs = [(f"{family}_{fingers}", family,
              DelayParams(wn=1.0, wp=2.0, fingers=fingers) if family == "dly"
              else GateParams(wn=1.0, wp=2.0, fingers=fingers))
-            for family in PORTS for fingers in (1, 3)]
+            for family in PARAMS for fingers in (1, 3)]
     with ThreadPoolExecutor(len(jobs)) as pool:
         paths = list(pool.map(lambda job: xschem.netlist(*job, build_dir=tmp_path), jobs))
     for path, (cell, family, params) in zip(paths, jobs):
@@ -190,3 +223,95 @@ def test_parameters_from_mapping(tmp_path):
     text = path.read_text()
     assert "schematic=dly_t_core wn=1 wp=2 l=0.15 fingers=2 starve_l=0.5" in text
     assert "khoril.xschem" in text
+
+
+@pytest.mark.parametrize("symbol", ANALOG)
+def test_analog_netlist(symbol, tmp_path, empty_home):
+    family, params, expected = ANALOG[symbol]
+    cell = f"{symbol}_t"
+    path = xschem.netlist(cell, family, params, build_dir=tmp_path / "build")
+    assert path == tmp_path / "build" / "spice" / f"{cell}.spice"
+    assert f"C {{{symbol}.sym}}" in (tmp_path / "build" / "xschem" / f"{cell}.sch").read_text()
+
+    text = path.read_text()
+    ports = " ".join(name for name, _ in PORTS[symbol])
+    assert first_line(text).split() == f".subckt {cell} {ports}".split()
+
+    devices = {local(device.name): device for device in xschem.read_devices(text, cell)}
+    assert sorted(devices) == sorted(expected)
+    for name, (nets, kind, fingers, width) in expected.items():
+        device = devices[name]
+        assert device.model == f"sky130_fd_pr__{kind}_01v8"
+        assert [local(net) for net in device.terminals] == nets.split()
+        assert device.nf == fingers
+        assert device.W == pytest.approx(width)
+        assert device.L == pytest.approx(params.l)
+
+
+def test_ports_of():
+    assert xschem.ports_of("mirror", ANALOG["mirror_n"][1]) == ("IN", "OUT", "VSS")
+    assert xschem.ports_of("mirror", {"kind": "p", "w": 2.0, "ratio": 2}) == ("IN", "OUT", "VDD")
+    assert xschem.ports_of("pair", ANALOG["pair"][1]) == xschem.PORTS["pair"]
+    for family, pins in PORTS.items():
+        assert xschem.ports_of(family) == tuple(name for name, _ in pins)
+    with pytest.raises(ParameterError):
+        xschem.ports_of("mirror")
+
+
+@pytest.mark.parametrize("width, fingers, problem", [
+    (32, 16, None),
+    (30, 16, "XO: W=30, expected 32"),
+    (32, 8, "XO: nf=8, expected 16"),
+])
+def test_mirror_sizes_are_checked(width, fingers, problem, tmp_path, fake_xschem):
+    netlist = MIRROR_NETLIST.format(width=width, fingers=fingers).replace("\n", "\\n")
+    fake_xschem(
+        'while [ $# -gt 0 ]; do\n'
+        '  case "$1" in -o) dir=$2; shift;; -N) name=$2; shift;; esac\n'
+        '  shift\n'
+        'done\n'
+        f'printf "{netlist}" > "$dir/$name"\n')
+    params = ANALOG["mirror_n"][1]
+    if problem is None:
+        path = xschem.netlist("mirror_t", "mirror", params, build_dir=tmp_path)
+        assert path.read_text() == MIRROR_NETLIST.format(width=width, fingers=fingers)
+        return
+    with pytest.raises(xschem.XschemError, match=problem):
+        xschem.netlist("mirror_t", "mirror", params, build_dir=tmp_path)
+    assert not (tmp_path / "spice" / "mirror_t.spice").exists()
+
+
+def test_only_the_ring_has_no_devices():
+    ring = ".subckt ring_t B\nx1 B ring_t_core\n.ends\n.subckt ring_t_core B\n.ends\n"
+    assert xschem.check_netlist(ring, "ring_t", "ring", ANALOG["ring"][1]) is None
+
+    pair = ".subckt pair_t INA INB DA DB S VSS\n.ends\n"
+    assert "expected XA XB" in xschem.check_netlist(pair, "pair_t", "pair", ANALOG["pair"][1])
+    mirror = MIRROR_NETLIST.split(".ends")[0] + ".ends\n"
+    assert "expected XO XR" in xschem.check_netlist(mirror.replace("x1 IN OUT VSS mirror_t_core\n", ""),
+                                                    "mirror_t", "mirror", ANALOG["mirror_n"][1])
+    inverter = ".subckt inv_t A Y VDD VSS\n.ends\n"
+    assert "no devices" in xschem.check_netlist(inverter, "inv_t", "inv", GATE)
+
+    stray = ring.replace(".subckt ring_t_core B\n",
+                         ".subckt ring_t_core B\nXD B B B B sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")
+    assert "expected none" in xschem.check_netlist(stray, "ring_t", "ring", ANALOG["ring"][1])
+
+
+def test_mirror_kind_picks_the_symbol(tmp_path):
+    path = xschem.write_wrapper("mirror_t", "mirror", {"kind": "p", "w": 2.0, "ratio": 2},
+                                build_dir=tmp_path)
+    text = path.read_text()
+    assert "C {mirror_p.sym}" in text
+    assert "schematic=mirror_t_core kind=p w=2 l=0.5 ref_units=1 ratio=2" in text
+    with pytest.raises(ParameterError, match="kind='n'"):
+        xschem.write_wrapper("mirror_t", "mirror_n", ANALOG["mirror_p"][1], build_dir=tmp_path)
+    with pytest.raises(ParameterError):
+        xschem.write_wrapper("pair_t", "pair", ANALOG["mirror_n"][1], build_dir=tmp_path)
+
+
+def test_command_line_takes_the_kind(tmp_path, monkeypatch, empty_home):
+    monkeypatch.chdir(tmp_path)
+    assert xschem.main(["mirror", "mirror_cli", "kind=p", "w=2.0", "ratio=4"]) == 0
+    text = (tmp_path / "build" / "spice" / "mirror_cli.spice").read_text()
+    assert first_line(text).split() == ".subckt mirror_cli IN OUT VDD".split()

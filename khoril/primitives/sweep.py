@@ -1,4 +1,4 @@
-from ..params import DelayParams, GateParams
+from ..params import DelayParams, GateParams, MirrorParams, PairParams, RingParams
 
 SWEEP = {
     "inv": {
@@ -20,6 +20,21 @@ SWEEP = {
         "dly_s": DelayParams(wn=1.0, wp=2.8, fingers=1),
         "dly_m": DelayParams(wn=1.0, wp=2.8, fingers=2),
         "dly_l": DelayParams(wn=1.0, wp=2.8, fingers=4),
+    },
+    "ring": {
+        "ring_s": RingParams(kind="p", width=2.0, height=2.0),
+        "ring_m": RingParams(kind="n", width=4.0, height=3.0, ring_width=0.5),
+        "ring_l": RingParams(kind="p", width=8.0, height=6.0, ring_width=1.0),
+    },
+    "mirror": {
+        "mirror_s": MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=1),
+        "mirror_m": MirrorParams(kind="p", w=2.0, l=0.5, ref_units=1, ratio=4),
+        "mirror_l": MirrorParams(kind="n", w=2.0, l=1.0, ref_units=1, ratio=8),
+    },
+    "pair": {
+        "pair_s": PairParams(w=1.0, l=0.5, units=2),
+        "pair_m": PairParams(w=2.0, l=0.5, units=4),
+        "pair_l": PairParams(w=4.0, l=0.5, units=4),
     },
 }
 

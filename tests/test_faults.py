@@ -1,0 +1,76 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+CELL = "pair_m"
+EXPECTED = {
+    "ring_removed": f"{CELL}: FAIL no closed tap ring (no tap shapes)",
+    "dummy_removed": (f"{CELL}: FAIL 17 gates in the row, expected 18 "
+                      "(8 units of two fingers and dummies 1 + 1)"),
+}
+
+
+def _run(command, cwd, timeout=300):
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                          stdin=subprocess.DEVNULL)
+
+
+def _copy(target):
+    skip = shutil.ignore_patterns("__pycache__", "*.egg-info")
+    for name in ("khoril", "xschem"):
+        shutil.copytree(ROOT / name, target / name, ignore=skip)
+    shutil.copytree(FAULTS, target / "tests" / "faults")
+    for name in ("pyproject.toml", "Makefile"):
+        shutil.copy2(ROOT / name, target / name)
+
+    found = _run([sys.executable, "-c", "import khoril; print(khoril.__file__)"], target)
+    assert found.returncode == 0, found.stderr
+    assert Path(found.stdout.strip()).resolve().is_relative_to(target.resolve()), \
+        f"the copy imports khoril from {found.stdout.strip()}"
+    return target
+
+
+def _build_and_check(copy):
+    built = _run([sys.executable, "-m", "khoril.build", "--build-dir", "build", "--only", CELL], copy)
+    assert built.returncode == 0, built.stdout + built.stderr
+    assert (copy / "build" / "gds" / f"{CELL}.gds").is_file()
+    return _run([sys.executable, "-m", "khoril.rules", "--build-dir", "build", CELL], copy)
+
+
+def _patch(name, cwd, *options):
+    return _run(["patch", "-p1", "--fuzz=0", "--forward", "--batch", "--no-backup-if-mismatch",
+                 *options, "-i", str(FAULTS / f"{name}.patch")], cwd)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_patch_is_marked_and_applies_to_the_tree(name):
+    text = (FAULTS / f"{name}.patch").read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug: ")
+    assert "deliberate test bug" in text.split("\n--- a/", 1)[1]
+    dry = _patch(name, ROOT, "--dry-run")
+    assert dry.returncode == 0, dry.stdout + dry.stderr
+    assert "Hunk" not in dry.stdout, dry.stdout
+
+
+def test_unpatched_copy_passes(tmp_path):
+    checked = _build_and_check(_copy(tmp_path))
+    assert checked.stdout.splitlines() == [f"{CELL}: pass (ring 0.29 um, dummies 1 + 1)",
+                                           "rules: 1 cell, 0 failed"]
+    assert checked.returncode == 0
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_fault_fails_the_rules(tmp_path, name):
+    copy = _copy(tmp_path)
+    applied = _patch(name, copy)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "Hunk" not in applied.stdout, applied.stdout
+
+    checked = _build_and_check(copy)
+    assert checked.stdout.splitlines() == [EXPECTED[name], "rules: 1 cell, 1 failed"]
+    assert checked.returncode == 1

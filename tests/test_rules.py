@@ -1,0 +1,232 @@
+import random
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from khoril import build, rules
+from khoril.primitives import sweep
+
+CELLS = ("pair_s", "mirror_s", "ring_s", "inv_s")
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+MCON = (67, 44)
+MET1 = (68, 20)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("rules_build")
+    for family, cell, params in sweep.cells():
+        if cell in CELLS:
+            build.layout(family, cell, params, root).write()
+    return root
+
+
+def _check(capsys, build_dir, *cells):
+    status = rules.main(["--build-dir", str(build_dir), *cells])
+    lines = capsys.readouterr().out.splitlines()
+    return status, lines
+
+
+def _region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+def _replace(layout, top, layer, region):
+    index = layout.layer(*layer)
+    for cell in layout.each_cell():
+        cell.shapes(index).clear()
+    top.shapes(index).insert(region)
+
+
+def _edited(built, tmp_path, cell, edit):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    edit(layout, layout.top_cell())
+    target = tmp_path / "gds" / f"{cell}.gds"
+    target.parent.mkdir(parents=True)
+    layout.write(str(target))
+    return tmp_path
+
+
+def _ring_width(cell):
+    return next(params.ring_width for _, name, params in sweep.cells() if name == cell)
+
+
+def _leftmost_gate(layout, top):
+    gates = _region(layout, top, DIFF) & _region(layout, top, POLY)
+    return min((polygon.bbox() for polygon in gates.merged().each()), key=lambda box: box.left)
+
+
+def _inner_cut(cell, depth):
+    """Box along the inner edge of the ring's left side, depth in dbu."""
+    def cut(layout, top):
+        box = _region(layout, top, TAP).merged().bbox()
+        width = round(_ring_width(cell) / layout.dbu)
+        inner = box.left + width
+        return db.Box(inner - depth, box.bottom + width, inner, box.top - width)
+    return cut
+
+
+def test_clean_cells_pass(built, capsys):
+    status, lines = _check(capsys, built, "pair_s", "mirror_s", "ring_s")
+    assert lines == ["pair_s: pass (ring 0.29 um, dummies 1 + 1)",
+                     "mirror_s: pass (ring 0.29 um, dummies 1 + 1)",
+                     "ring_s: pass (ring 0.29 um, no devices)",
+                     "rules: 3 cells, 0 failed"]
+    assert status == 0
+
+
+def test_logic_cell_needs_no_ring(built, capsys):
+    status, lines = _check(capsys, built, "inv_s")
+    assert lines[0] == "inv_s: pass (logic cell with 2 gates, no ring or dummy required)"
+    assert status == 0
+
+
+@pytest.mark.parametrize("cell", ["pair_s", "ring_s"])
+def test_open_ring_fails(built, tmp_path, capsys, cell):
+    def open_left_side(layout, top):
+        tap = _region(layout, top, TAP).merged()
+        box = tap.bbox()
+        side = db.Box(box.left, box.bottom, box.left + round(_ring_width(cell) / layout.dbu), box.top)
+        _replace(layout, top, TAP, tap - db.Region(side))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, cell, open_left_side), cell)
+    assert lines[0] == f"{cell}: FAIL no closed tap ring (no tap polygon has a hole)"
+    assert status == 1
+
+
+def test_narrow_met1_strap_fails(built, tmp_path, capsys):
+    def narrow(layout, top):
+        cut = _inner_cut("pair_s", 100)(layout, top)
+        _replace(layout, top, MET1, _region(layout, top, MET1) - db.Region(cut))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", narrow), "pair_s")
+    assert lines[0].startswith("pair_s: FAIL ring met1 leaves ")
+    assert lines[0].endswith(" um2 of the tap uncovered; ring met1 is 0.19 um wide at its narrowest, "
+                             "below ring_width 0.29 um")
+    assert status == 1
+
+
+@pytest.mark.parametrize("depth, passes", [(5, True), (10, False)])
+def test_narrow_tap_fails_past_one_grid_step(built, tmp_path, capsys, depth, passes):
+    def narrow(layout, top):
+        cut = _inner_cut("ring_s", depth)(layout, top)
+        _replace(layout, top, TAP, _region(layout, top, TAP) - db.Region(cut))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "ring_s", narrow), "ring_s")
+    if passes:
+        assert lines[0] == "ring_s: pass (ring 0.285 um, no devices)"
+        assert status == 0
+    else:
+        assert lines[0] == ("ring_s: FAIL ring tap is 0.28 um wide at its narrowest, below ring_width 0.29 um; "
+                            "ring li is 0.28 um wide at its narrowest, below ring_width 0.29 um; "
+                            "ring met1 is 0.28 um wide at its narrowest, below ring_width 0.29 um")
+        assert status == 1
+
+
+def test_ring_side_without_contacts_fails(built, tmp_path, capsys):
+    def strip_contacts(layout, top):
+        box = _region(layout, top, TAP).merged().bbox()
+        width = round(_ring_width("ring_s") / layout.dbu)
+        side = db.Region(db.Box(box.left, box.bottom, box.left + width, box.top))
+        _replace(layout, top, LICON, _region(layout, top, LICON) - side)
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "ring_s", strip_contacts), "ring_s")
+    assert lines[0] == "ring_s: FAIL ring has no licon on its left side"
+    assert status == 1
+
+
+def test_gate_outside_the_ring_fails(built, tmp_path, capsys):
+    def stray_gate(layout, top):
+        box = _region(layout, top, TAP).merged().bbox()
+        top.shapes(layout.layer(*DIFF)).insert(db.Box(box.right + 500, 0, box.right + 1500, 1000))
+        top.shapes(layout.layer(*POLY)).insert(db.Box(box.right + 800, -200, box.right + 1300, 1200))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", stray_gate), "pair_s")
+    assert lines[0] == ("pair_s: FAIL no closed tap ring encloses every gate (1 of 11 outside); "
+                        "11 gates in the row, expected 10 (4 units of two fingers and dummies 1 + 1)")
+    assert status == 1
+
+
+def test_deleted_dummy_poly_fails(built, tmp_path, capsys):
+    def delete_dummy(layout, top):
+        gate = _leftmost_gate(layout, top)
+        poly = _region(layout, top, POLY).merged()
+        _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", delete_dummy), "pair_s")
+    assert lines[0] == ("pair_s: FAIL 9 gates in the row, expected 10 "
+                        "(4 units of two fingers and dummies 1 + 1)")
+    assert status == 1
+
+
+def test_untied_dummy_gate_fails(built, tmp_path, capsys):
+    def untie(layout, top):
+        gate = _leftmost_gate(layout, top)
+        above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
+        mcon = _region(layout, top, MCON)
+        _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", untie), "pair_s")
+    assert lines[0].startswith("pair_s: FAIL gate 1 of 10 at x = ")
+    assert ";" not in lines[0]
+    assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
+    assert status == 1
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    target = tmp_path / "gds" / "pair_s.gds"
+    target.parent.mkdir()
+    target.write_bytes(random.Random(7).randbytes(4096))
+    status, lines = _check(capsys, tmp_path, "pair_s")
+    assert lines[0].startswith("pair_s: FAIL klayout cannot read pair_s.gds: ")
+    assert status == 1
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    status, lines = _check(capsys, tmp_path, "pair_s")
+    assert lines[0] == f"pair_s: FAIL no GDS at {tmp_path / 'gds' / 'pair_s.gds'}"
+    assert status == 1
+
+
+def test_unknown_cell_fails(built, capsys):
+    status, lines = _check(capsys, built, "pair_x", "inv_s")
+    assert lines == ["pair_x: FAIL unknown cell, not in the sweep table",
+                     "inv_s: pass (logic cell with 2 gates, no ring or dummy required)",
+                     "rules: 2 cells, 1 failed"]
+    assert status == 1
+
+
+def test_wrong_top_cell_fails(built, tmp_path, capsys):
+    target = tmp_path / "gds" / "pair_m.gds"
+    target.parent.mkdir()
+    target.write_bytes((built / "gds" / "pair_s.gds").read_bytes())
+    status, lines = _check(capsys, tmp_path, "pair_m")
+    assert lines[0] == f"pair_m: FAIL {target} has top cell pair_s, expected pair_m"
+    assert status == 1
+
+
+def test_missing_layers_fail(tmp_path, capsys):
+    layout = db.Layout()
+    layout.create_cell("pair_s").shapes(layout.layer(*MET1)).insert(db.Box(0, 0, 1000, 1000))
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "pair_s.gds"))
+    status, lines = _check(capsys, tmp_path, "pair_s")
+    assert lines[0] == ("pair_s: FAIL no shapes on diff 65/20, poly 66/20, licon 66/44, "
+                        "li 67/20, mcon 67/44, via 68/44, met2 69/20")
+    assert status == 1
+
+
+def test_command_line_exit_status(built):
+    command = [sys.executable, "-m", "khoril.rules", "--build-dir", str(built)]
+    clean = subprocess.run(command + ["pair_s", "inv_s"], capture_output=True, text=True, timeout=120)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert clean.stdout.splitlines()[-1] == "rules: 2 cells, 0 failed"
+    missing = subprocess.run(command + ["pair_s", "pair_l"], capture_output=True, text=True, timeout=120)
+    assert missing.returncode == 1
+    assert missing.stdout.splitlines()[1].startswith("pair_l: FAIL no GDS at ")
