@@ -11,11 +11,11 @@ vdiff ina inb 0
 * each load drops 0.7 V at balance at every corner, so the drains sit at the input common mode
 * and the gain around balance is about 5 to 7.
 
-* pair_s, 4 + 4 um
+* pair_s, 8 + 8 um
 xpair_s ina inb da_pair_s db_pair_s s_pair_s 0 pair_s
-itail_pair_s s_pair_s 0 80u
-rloada_pair_s vdd da_pair_s 17.5k
-rloadb_pair_s vdd db_pair_s 17.5k
+itail_pair_s s_pair_s 0 160u
+rloada_pair_s vdd da_pair_s 8.75k
+rloadb_pair_s vdd db_pair_s 8.75k
 
 * pair_m, 16 + 16 um
 xpair_m ina inb da_pair_m db_pair_m s_pair_m 0 pair_m

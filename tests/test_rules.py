@@ -141,6 +141,13 @@ def test_ring_side_without_contacts_fails(built, tmp_path, capsys):
     assert status == 1
 
 
+def _pair_s_gates():
+    params = sweep.SWEEP["pair"]["pair_s"]
+    assert params.dummies == 1
+    units = 2 * params.units
+    return 2 * units + 2 * params.dummies, units
+
+
 def test_gate_outside_the_ring_fails(built, tmp_path, capsys):
     def stray_gate(layout, top):
         box = _region(layout, top, TAP).merged().bbox()
@@ -148,8 +155,10 @@ def test_gate_outside_the_ring_fails(built, tmp_path, capsys):
         top.shapes(layout.layer(*POLY)).insert(db.Box(box.right + 800, -200, box.right + 1300, 1200))
 
     status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", stray_gate), "pair_s")
-    assert lines[0] == ("pair_s: FAIL no closed tap ring encloses every gate (1 of 11 outside); "
-                        "11 gates in the row, expected 10 (4 units of two fingers and dummies 1 + 1)")
+    gates, units = _pair_s_gates()
+    assert lines[0] == (f"pair_s: FAIL no closed tap ring encloses every gate (1 of {gates + 1} outside); "
+                        f"{gates + 1} gates in the row, expected {gates} "
+                        f"({units} units of two fingers and dummies 1 + 1)")
     assert status == 1
 
 
@@ -160,8 +169,9 @@ def test_deleted_dummy_poly_fails(built, tmp_path, capsys):
         _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
 
     status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", delete_dummy), "pair_s")
-    assert lines[0] == ("pair_s: FAIL 9 gates in the row, expected 10 "
-                        "(4 units of two fingers and dummies 1 + 1)")
+    gates, units = _pair_s_gates()
+    assert lines[0] == (f"pair_s: FAIL {gates - 1} gates in the row, expected {gates} "
+                        f"({units} units of two fingers and dummies 1 + 1)")
     assert status == 1
 
 
@@ -173,7 +183,7 @@ def test_untied_dummy_gate_fails(built, tmp_path, capsys):
         _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
 
     status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", untie), "pair_s")
-    assert lines[0].startswith("pair_s: FAIL gate 1 of 10 at x = ")
+    assert lines[0].startswith(f"pair_s: FAIL gate 1 of {_pair_s_gates()[0]} at x = ")
     assert ";" not in lines[0]
     assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
     assert status == 1

@@ -87,8 +87,10 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
     pads = placed.top_pads
     pad_top = max(pad[3] for pad in pads)
     for first, last in ((0, dummies), (len(gates) - dummies, len(gates))):
-        left = placed.stripes[first][0]
-        right = placed.stripes[last][2]
+        # the block stops short of the first real source stripe, so that stripe
+        # takes no second path from the source through the dummy stripes
+        left = placed.stripes[first if first == 0 else first + 1][0]
+        right = placed.stripes[last - 1 if first == 0 else last][2]
         cell.paint("metal1", left, diff[3] - 0.20, right, diff[3])
         if first == 0:
             right = pads[last - 1][2] + DUMMY_ENCLOSURE

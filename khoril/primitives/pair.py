@@ -11,7 +11,14 @@ RING_TO_SOURCE_BAR = 0.30
 
 
 def pattern(params):
-    """ABBA, repeated for every two units of each device."""
+    """ABBA BAAB, so each device owns one end of the row; ABBA for two units.
+
+    An end finger's outer source stripe carries one finger's current instead
+    of two, so the device at the ends sees less source resistance. With two
+    units per device both ends go to A, which costs about 0.5 mV of offset.
+    """
+    if params.units % 4 == 0:
+        return ["A", "B", "B", "A", "B", "A", "A", "B"] * (params.units // 4)
     return ["A", "B", "B", "A"] * (params.units // 2)
 
 

@@ -32,9 +32,9 @@ SWEEP = {
         "mirror_l": MirrorParams(kind="n", w=2.0, l=1.0, ref_units=1, ratio=8),
     },
     "pair": {
-        "pair_s": PairParams(w=1.0, l=0.5, units=2),
+        "pair_s": PairParams(w=1.0, l=0.5, units=4),
         "pair_m": PairParams(w=2.0, l=0.5, units=4),
-        "pair_l": PairParams(w=4.0, l=0.5, units=4),
+        "pair_l": PairParams(w=2.0, l=0.5, units=8),
     },
 }
 
