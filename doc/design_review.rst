@@ -186,3 +186,31 @@ simulation, and are kept with the test or run that covers them.
      - Each wrapper instance names its own ``CELL_core`` schematic, so
        xschem writes the devices with numeric W, L and nf.
      - tests/test_xschem.py (numeric sizes equal to w x fingers, L and nf)
+   * - P4
+     - Magic's ``load`` reads an existing ``build/mag/CELL.mag`` before the
+       Tcl paints, so a rebuild after a change kept the old shapes under the
+       new ones. A stale dummy tie caused false DRC errors in a rebuilt
+       pair.
+     - serious
+     - The writer deletes the cell's old ``.mag`` and GDS before Magic
+       runs.
+     - tests/test_layout.py, test_rebuild_starts_from_an_empty_cell
+   * - P5
+     - The outer source stripe of an end finger feeds one finger instead of
+       two, so through its contact resistance the device at both ends of
+       the row is stronger. ABBA pairs showed 0.26 to 0.49 mV of systematic
+       offset after extraction with resistance.
+     - minor
+     - The pair is drawn as ABBA BAAB (each device owns one end) for four or
+       more units per device, which brought the offset to 0.04 mV. The
+       mirrors keep output units at both ends (0.45 % in mirror_s).
+     - pair_offset and mirror_ratio at all seven corners, with
+       ``parasitics = "rc"``
+   * - P6
+     - signoff's lvs fails a cell whose schematic holds no device, so the
+       three bare ring cells cannot pass lvs.
+     - minor
+     - None in the design. The items stand in ``signoff/pending`` as a
+       'tool:' row, and the layout rule script checks each ring for
+       closure, strap width and contacts.
+     - ``make rules``, tests/test_rules.py

@@ -209,6 +209,26 @@ stays near 20 %.
      - 2.8
      - 1, 2, 4
 
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sizes
+   * - ring_s, ring_m, ring_l
+     - p-tap 2 x 2 um inside, ring 0.29 um; n-tap 4 x 3 um, ring 0.5 um;
+       p-tap 8 x 6 um, ring 1.0 um
+   * - mirror_s
+     - NMOS, w 1.0 um, l 0.5 um, 2 reference units, ratio 1 (O R R O)
+   * - mirror_m
+     - PMOS, w 2.0 um, l 0.5 um, 1 reference unit, ratio 4
+   * - mirror_l
+     - NMOS, w 2.0 um, l 1.0 um, 1 reference unit, ratio 8
+   * - pair_s, pair_m, pair_l
+     - w 1.0, 2.0 and 2.0 um, l 0.5 um, 4, 4 and 8 units per device
+
+Every mirror and pair has one dummy finger at each end and a 0.29 um
+p-tap or n-tap ring.
+
 A cell with other sizes is built with, for example,
 ``python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.8 fingers=2``.
 
@@ -261,7 +281,7 @@ lvs and pex. The dly cells have no electrical row.
    * - ff_hot
      - 17.5
 
-.. list-table:: cell areas from lvs (um2)
+.. list-table:: cell areas of the logic families from lvs (um2)
    :header-rows: 1
 
    * - family
@@ -285,5 +305,82 @@ lvs and pex. The dly cells have no electrical row.
      - 53.7
      - 74.5
 
-The mirror, pair, capcc, resarr, pnparr and ring families are not drawn yet,
-and their rows are listed in ``signoff/pending``.
+Matching
+--------
+
+The end stripes of a row carry a special hazard. A source stripe inside the
+row feeds two fingers, but the outer source stripe of each end finger feeds
+only one, because its other neighbour is a dummy. Through the contact
+resistance of that stripe the end fingers see less source degeneration, and
+a device that owns both ends of the row is the stronger one. In the first
+pair layouts (ABBA, A at both ends) this gave 0.26 to 0.49 mV of systematic
+offset in the extracted pairs. The pair is therefore drawn as ABBA BAAB
+whenever the units per device are a multiple of four, so each device owns
+one end. The mirrors keep their output units at both ends, which makes the
+output slightly strong (0.45 % in mirror_s at tt).
+
+``benches/mirror.sp`` forces the reference current into IN and holds OUT at
+the voltage of IN, and prints the largest ``abs(Iout / (ratio x Iin) - 1)``
+of the three mirrors as ``ratio_error_pct``. The reference currents give
+about 0.2 V of overdrive at tt (40, 15 and 25 uA). ``benches/pair.sp`` sets
+10 uA per um of device width (5 uA per um in pair_s) with equal load
+resistors, sweeps the differential input in 10 uV steps and prints the
+largest input at which the drains balance as ``offset_mv``. Both rows use
+``parasitics = "rc"``, so the wiring and contact resistance of the layout is
+in the figure. Planted asymmetries in hand-made netlists moved both figures
+by the amount a hand calculation gives (3.00 % for a 3 % larger output
+multiplier; 2.18 mV against 2.20 mV from (dW/W) x Id / gm for a 2 % wider
+pair device).
+
+The layout rule script (``make rules``, ``khoril/rules.py``) reads every
+generated GDS and checks what extraction cannot see: that every gate of a
+ring, mirror or pair cell lies inside a closed tap ring whose tap, li and
+metal 1 are each at least ring_width wide with contacts on all four sides,
+and that each end of a mirror or pair row holds its dummy fingers, found by
+connectivity. The planted faults ring_removed and dummy_removed
+(``tests/faults/``) remove the ring and the left dummy of pair_m, and the
+script fails on each.
+
+Results of the matched families
+-------------------------------
+
+From ``signoff run signoff/primitives.toml`` on 2026-12-19, with the sweep
+above. All nine cells pass drc and pex, and the six mirror and pair cells
+pass lvs. The three ring cells have no device, and signoff's lvs refuses a
+cell whose schematic holds none, so their lvs items stand in
+``signoff/pending`` as a tool row, with the layout rule script in their
+place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mirror_ratio (%, limit 2)
+     - pair_offset (mV, limit 1)
+   * - tt
+     - 0.45
+     - 0.043
+   * - tt_cold
+     - 0.52
+     - 0.043
+   * - tt_hot
+     - 0.38
+     - 0.043
+   * - ss_cold
+     - 0.51
+     - 0.043
+   * - ss_hot
+     - 0.37
+     - 0.043
+   * - ff_cold
+     - 0.54
+     - 0.043
+   * - ff_hot
+     - 0.39
+     - 0.042
+
+The worst mirror is mirror_s at every corner (0.45 % at tt, against 0.20 %
+for mirror_m and 0.07 % for mirror_l), and the worst pair is pair_s.
+
+The capcc, resarr and pnparr families are not drawn yet, and their rows are
+listed in ``signoff/pending``.
