@@ -1,15 +1,21 @@
 import argparse
+import importlib
 import sys
 
 from . import params as params_module
 from .magic import MagicError
 from .layout import LayoutError
-from .primitives import delay, gate, inverter, mirror, pair, ring, sweep
+from .primitives import delay, gate, inverter, sweep
 
 PARAMS = {"inv": params_module.GateParams, "nand2": params_module.GateParams,
           "nand3": params_module.GateParams, "dly": params_module.DelayParams,
           "ring": params_module.RingParams, "mirror": params_module.MirrorParams,
-          "pair": params_module.PairParams}
+          "pair": params_module.PairParams, "capcc": params_module.CapArrayParams,
+          "resarr": params_module.ResArrayParams, "pnparr": params_module.PnpArrayParams}
+
+# families whose module in khoril/primitives has layout(name, params, build_dir)
+MODULES = {"ring": "ring", "mirror": "mirror", "pair": "pair", "capcc": "capcc",
+           "resarr": "resarr", "pnparr": "pnparr"}
 
 
 def layout(family, cell, params, build_dir="build"):
@@ -19,12 +25,9 @@ def layout(family, cell, params, build_dir="build"):
         return gate.layout(cell, family, params, build_dir)
     if family == "dly":
         return delay.layout(cell, params, build_dir)
-    if family == "ring":
-        return ring.layout(cell, params, build_dir)
-    if family == "mirror":
-        return mirror.layout(cell, params, build_dir)
-    if family == "pair":
-        return pair.layout(cell, params, build_dir)
+    if family in MODULES:
+        module = importlib.import_module(f"khoril.primitives.{MODULES[family]}")
+        return module.layout(cell, params, build_dir)
     raise LayoutError(f"unknown family {family}")
 
 

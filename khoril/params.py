@@ -154,3 +154,63 @@ class PairParams:
         count("units", self.units, 2, 32, even=True)
         count("dummies", self.dummies, 1, 4)
         object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+
+
+@dataclass(frozen=True)
+class CapArrayParams:
+    """Common-centroid MiM array of two devices A and B, ringed by dummy units."""
+
+    unit_w: float
+    unit_l: float
+    units: int = 2
+    dummy_rings: int = 1
+
+    def __post_init__(self):
+        object.__setattr__(self, "unit_w", length("unit_w", self.unit_w, 2.0, 30.0))
+        object.__setattr__(self, "unit_l", length("unit_l", self.unit_l, 2.0, 30.0))
+        count("units", self.units, 2, 32, even=True)
+        count("dummy_rings", self.dummy_rings, 1, 2)
+
+
+@dataclass(frozen=True)
+class ResArrayParams:
+    """Two interdigitated groups A and B of unit high-resistance poly resistors."""
+
+    l: float
+    units: int = 2
+    connection: str = "series"
+    dummies: int = 1
+    ring_width: float = RING_WIDTH_MIN_UM
+
+    def __post_init__(self):
+        object.__setattr__(self, "l", length("l", self.l, 0.5, 50.0))
+        count("units", self.units, 1, 32)
+        if self.connection not in ("series", "parallel"):
+            raise ParameterError(f"connection = {self.connection!r}: allowed values are "
+                                 "'series' and 'parallel'")
+        count("dummies", self.dummies, 1, 4)
+        object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+
+
+@dataclass(frozen=True)
+class PnpArrayParams:
+    """Array of rows x columns unit PNPs; the centre unit is unit 1, the rest the N group."""
+
+    rows: int = 3
+    columns: int = 3
+    ring_width: float = RING_WIDTH_MIN_UM
+
+    def __post_init__(self):
+        count("rows", self.rows, 1, 7)
+        count("columns", self.columns, 1, 7)
+        for field_name in ("rows", "columns"):
+            if getattr(self, field_name) % 2 == 0:
+                raise ParameterError(f"{field_name} = {getattr(self, field_name)}: must be odd so that "
+                                     "unit 1 sits at the centre (allowed range 1 to 7, odd)")
+        if self.rows * self.columns < 3:
+            raise ParameterError(f"rows x columns = {self.rows * self.columns}: at least 3 units")
+        object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+
+    @property
+    def group(self):
+        return self.rows * self.columns - 1

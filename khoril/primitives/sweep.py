@@ -1,4 +1,5 @@
-from ..params import DelayParams, GateParams, MirrorParams, PairParams, RingParams
+from ..params import (CapArrayParams, DelayParams, GateParams, MirrorParams, PairParams,
+                      PnpArrayParams, ResArrayParams, RingParams)
 
 SWEEP = {
     "inv": {
@@ -35,6 +36,21 @@ SWEEP = {
         "pair_s": PairParams(w=1.0, l=0.5, units=4),
         "pair_m": PairParams(w=2.0, l=0.5, units=4),
         "pair_l": PairParams(w=2.0, l=0.5, units=8),
+    },
+    "capcc": {
+        "capcc_s": CapArrayParams(unit_w=4.0, unit_l=4.0, units=2),
+        "capcc_m": CapArrayParams(unit_w=4.0, unit_l=4.0, units=4),
+        "capcc_l": CapArrayParams(unit_w=6.0, unit_l=6.0, units=8),
+    },
+    "resarr": {
+        "resarr_s": ResArrayParams(l=2.0, units=2, connection="series"),
+        "resarr_m": ResArrayParams(l=4.0, units=4, connection="series"),
+        "resarr_l": ResArrayParams(l=1.0, units=8, connection="parallel"),
+    },
+    "pnparr": {
+        "pnparr_s": PnpArrayParams(rows=1, columns=3),
+        "pnparr_m": PnpArrayParams(rows=3, columns=3),
+        "pnparr_l": PnpArrayParams(rows=3, columns=5),
     },
 }
 
