@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import arithmetic, printed, run_ngspice
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 MIRROR = BENCHES / "mirror.sp"
@@ -26,14 +26,6 @@ def currents(errors):
     return {cell: (REFERENCES[cell], REFERENCES[cell] * RATIOS[cell] * (1 + error / 100)) for cell, error in errors.items()}
 
 
-def arithmetic(deck, first, last):
-    """The lines of a bench's control section from the first line starting with `first` to the line `last`."""
-    lines = deck.read_text().splitlines()
-    start = next(number for number, line in enumerate(lines) if line.startswith(first))
-    end = next(number for number, line in enumerate(lines) if line == last)
-    return lines[start:end + 1]
-
-
 def mirror_arithmetic():
     return arithmetic(MIRROR, "let error_mirror_", "print ratio_error_pct")
 
@@ -42,27 +34,12 @@ def pair_arithmetic():
     return arithmetic(PAIR, "let offset_pair_", "print offset_mv")
 
 
-def run_ngspice(folder, lines):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = folder / "match.sp"
-    deck.write_text("\n".join(["match arithmetic", ".control", "set numdgt=12", *lines, "quit", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout, done.stderr
-
-
 def mirror_inputs(pairs):
     return [f"let {name}_{cell} = {value!r}" for cell, pair in pairs.items() for name, value in zip(("iin", "iout"), pair)]
 
 
 def pair_inputs(offsets):
     return [f"let vos_{cell} = {value!r}" for cell, value in offsets.items()]
-
-
-def printed(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
-    assert len(found) == 1, text
-    return float(found[0])
 
 
 # deck structure

@@ -1,10 +1,10 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import arithmetic, printed, run_ngspice
 
 from khoril.skew import skew_pct, worst_skew
 
@@ -78,30 +78,11 @@ def test_no_cells_is_rejected():
 
 
 def deck_arithmetic():
-    """The lines of the bench's control section from the first skew let to the printed figure."""
-    lines = DECK.read_text().splitlines()
-    start = next(number for number, line in enumerate(lines) if line.startswith("let skew_"))
-    end = next(number for number, line in enumerate(lines) if line.startswith("print skew_pct"))
-    return lines[start:end + 1]
-
-
-def run_ngspice(folder, lines):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = folder / "skew.sp"
-    deck.write_text("\n".join(["skew arithmetic", ".control", "set numdgt=12", *lines, "quit", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout, done.stderr
+    return arithmetic(DECK, "let skew_", "print skew_pct")
 
 
 def assignments(pairs):
     return [f"let {edge}_{cell} = {delay!r}" for cell, pair in pairs.items() for edge, delay in zip(("tplh", "tphl"), pair)]
-
-
-def printed(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
-    assert len(found) == 1, text
-    return float(found[0])
 
 
 def test_deck_covers_the_nine_cells():
