@@ -7,6 +7,15 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 GRID = 0.005
 
+# cells read from the kit (a fixed device placed by reference) are made read-only,
+# so that writeall never saves them back over the kit's own files
+PROTECT_KIT = """foreach name [cellname list allcells] {
+    set folder [cellname list filepath $name]
+    if {[info exists env(PDK_ROOT)] && [string first $env(PDK_ROOT) $folder] == 0} {
+        cellname writeable $name false
+    }
+}"""
+
 
 class LayoutError(ValueError):
     pass
@@ -52,6 +61,7 @@ class Cell:
         body = [f"load {self.name} -silent", "snap internal"]
         body += self.lines
         body += ["select top cell",
+                 PROTECT_KIT,
                  "writeall force",
                  f"gds write {gds_path}"]
         return "\n".join(line for line in body if line) + "\n"

@@ -167,7 +167,8 @@ class CapArrayParams:
 
     def __post_init__(self):
         object.__setattr__(self, "unit_w", length("unit_w", self.unit_w, 2.0, 30.0))
-        object.__setattr__(self, "unit_l", length("unit_l", self.unit_l, 2.0, 30.0))
+        # two met5 lines must fit over each row of units
+        object.__setattr__(self, "unit_l", length("unit_l", self.unit_l, 4.0, 30.0))
         count("units", self.units, 2, 32, even=True)
         count("dummy_rings", self.dummy_rings, 1, 2)
 
@@ -183,8 +184,12 @@ class ResArrayParams:
     ring_width: float = RING_WIDTH_MIN_UM
 
     def __post_init__(self):
-        object.__setattr__(self, "l", length("l", self.l, 0.5, 50.0))
-        count("units", self.units, 1, 32)
+        # magic's generator draws the resistor length on a 10 nm step, and 0.5 um breaks P+poly.1a
+        object.__setattr__(self, "l", length("l", self.l, 0.51, 50.0))
+        if abs(self.l * 100 - round(self.l * 100)) > 1e-6:
+            raise ParameterError(f"l = {self.l:g} um: not on the 10 nm step of the resistor generator "
+                                 "(allowed range 0.51 to 50 um)")
+        count("units", self.units, 2, 32, even=True)
         if self.connection not in ("series", "parallel"):
             raise ParameterError(f"connection = {self.connection!r}: allowed values are "
                                  "'series' and 'parallel'")

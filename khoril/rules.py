@@ -4,16 +4,24 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .primitives import sweep
+from .primitives import capcc, sweep
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-          "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-          "met2": (69, 20)}
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+          "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "met3": (70, 20),
+          "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+          "capm": (89, 44)}
 LOGIC = ("inv", "nand2", "nand3", "dly")
 MATCHED = ("mirror", "pair")
 NEEDED = {"logic": ("diff", "poly"), "ring": ("licon", "li", "mcon", "met1"),
-          "matched": ("diff", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+          "matched": ("diff", "poly", "licon", "li", "mcon", "met1", "via", "met2"),
+          "capcc": ("met3", "capm", "via3", "met4", "via4", "met5"),
+          "resarr": ("poly", "polyres", "licon", "li", "mcon", "met1"),
+          "pnparr": ("nwell", "diff", "licon", "li", "mcon", "met1")}
 CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
+
+# label datatypes of the drawing layers
+LABEL_DATATYPES = (5, 16)
 
 # widths may lose one 5 nm grid step where a ring edge was snapped
 GRID_TOLERANCE_UM = 0.005
@@ -66,6 +74,31 @@ class Shapes:
     def gates(self):
         return (self.region("diff") & self.region("poly")).merged()
 
+    def bodies(self):
+        return (self.region("poly") & self.region("polyres")).merged()
+
+    def emitters(self):
+        return (self.region("diff") & self.region("nwell")).merged()
+
+    def flatten(self):
+        # a net inside a subcell has the same id in every instance of it, so the
+        # connectivity checks work on the flattened cell
+        self.layout.flatten(self.top.cell_index(), -1, True)
+
+    def labels(self, text):
+        """Points of every label with this text, with the drawing layer it names."""
+        drawing = {number: name for name, (number, datatype) in LAYERS.items() if datatype == 20}
+        found = []
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.datatype not in LABEL_DATATYPES or info.layer not in drawing:
+                continue
+            for item in self.top.begin_shapes_rec(index):
+                shape = item.shape()
+                if shape.is_text() and shape.text.string == text:
+                    found.append((drawing[info.layer], item.trans() * shape.text.trans.disp.to_p()))
+        return found
+
     def to_dbu(self, value):
         return round(value / self.dbu)
 
@@ -80,8 +113,21 @@ def _narrowest(region, limit):
     return min(pair.distance() for pair in pairs.each())
 
 
-def check_ring(shapes, ring_width):
-    """Return the narrowest tap width of the ring that encloses every gate."""
+def _inner_point(polygon):
+    """A point inside the polygon, halfway up its largest trapezoid."""
+    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
+    box = piece.bbox()
+    y = box.center().y
+    cut = (db.Region(piece) & db.Region(db.Box(box.left, y - 1, box.right, y + 1))).bbox()
+    return db.Point(cut.center().x, y)
+
+
+def enclosing_ring(shapes, devices=None, noun="gate", outermost=False):
+    """The smallest tap ring that holds every device in one hole, or the largest if outermost.
+
+    A tap grid of abutted units has a hole per unit, so it never counts as the
+    ring around all of them.
+    """
     tap = shapes.region("tap").merged()
     if tap.is_empty():
         raise Miss("no closed tap ring (no tap shapes)")
@@ -89,16 +135,26 @@ def check_ring(shapes, ring_width):
     if not closed:
         raise Miss("no closed tap ring (no tap polygon has a hole)")
 
-    gates = shapes.gates()
+    devices = shapes.gates() if devices is None else devices
     outside = {}
     for polygon in closed:
         ring = db.Region(polygon)
-        inside = db.Region(db.Polygon(list(polygon.each_point_hull()))) - ring
-        outside[(gates - inside).count(), inside.area()] = ring
-    (stray, _), ring = min(outside.items(), key=lambda item: item[0])
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            outside[(devices - inside).count(), inside.area()] = ring
+    sign = -1 if outermost else 1
+    (stray, _), ring = min(outside.items(), key=lambda item: (item[0][0], sign * item[0][1]))
     if stray:
-        raise Miss(f"no closed tap ring encloses every gate ({stray} of {gates.count()} outside)")
+        raise Miss(f"no closed tap ring encloses every {noun} ({stray} of {devices.count()} outside)")
+    return ring
 
+
+def check_ring(shapes, ring_width, devices=None, noun="gate"):
+    """Return the narrowest tap width of the ring that encloses every device (gates by default)."""
+    return measure_ring(shapes, enclosing_ring(shapes, devices, noun), ring_width)
+
+
+def measure_ring(shapes, ring, ring_width):
     # the largest distance across the ring bounds every width worth measuring
     box = ring.bbox()
     reach = max(box.width(), box.height()) + 1
@@ -134,33 +190,43 @@ def check_ring(shapes, ring_width):
     return shapes.to_um(width)
 
 
-def _netlist(shapes):
-    layout, top = shapes.layout, shapes.top
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for name in ("diff",) + CONDUCTORS:
-        index = shapes.index(name)
-        if index is None:
-            raise Miss(f"no {name} layer for the connectivity")
-        layers[name] = extractor.make_layer(index, name)
-    source_drain = layers["diff"] - layers["poly"]
-    extractor.register(source_drain, "source_drain")
+class Nets:
+    """Connectivity of the flattened cell, probed by layer and point.
 
-    for name in CONDUCTORS:
-        extractor.connect(layers[name])
-    extractor.connect(source_drain)
-    extractor.connect(source_drain, layers["licon"])
-    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
-    return extractor, layers["poly"], source_drain
+    derived maps a new layer name to a function of the drawn layers, and
+    links lists the pairs of layers that connect where they overlap.
+    """
+
+    def __init__(self, shapes, names, derived, links):
+        shapes.flatten()
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(shapes.layout, shapes.top, []))
+        self.layers = {}
+        for name in names:
+            index = shapes.index(name)
+            if index is None:
+                raise Miss(f"no {name} layer for the connectivity")
+            self.layers[name] = self.extractor.make_layer(index, name)
+        for name, make in derived.items():
+            self.layers[name] = make(self.layers)
+            self.extractor.register(self.layers[name], name)
+
+        for name in dict.fromkeys(name for link in links for name in link):
+            self.extractor.connect(self.layers[name])
+        for lower, upper in links:
+            self.extractor.connect(self.layers[lower], self.layers[upper])
+        self.extractor.extract_netlist()
+
+    def at(self, name, point):
+        net = self.extractor.probe_net(self.layers[name], point)
+        if net is None:
+            return None
+        return net.circuit().name, net.cluster_id
 
 
-def _net(extractor, region, x, y):
-    net = extractor.probe_net(region, db.Point(x, y))
-    if net is None:
-        return None
-    return net.circuit().name, net.cluster_id
+def _matched_nets(shapes):
+    links = [("source_drain", "licon")] + list(zip(CONDUCTORS, CONDUCTORS[1:]))
+    return Nets(shapes, ("diff",) + CONDUCTORS,
+                {"source_drain": lambda layers: layers["diff"] - layers["poly"]}, links)
 
 
 def check_dummies(shapes, units, dummies):
@@ -173,16 +239,16 @@ def check_dummies(shapes, units, dummies):
     if any(gate.bbox().bottom >= first.top or gate.bbox().top <= first.bottom for gate in gates):
         raise Miss("the gates are not in one row")
 
-    extractor, poly, source_drain = _netlist(shapes)
+    nets = _matched_nets(shapes)
     offset = shapes.to_dbu(PROBE_OFFSET_UM)
     problems = []
     for position, gate in enumerate(gates, start=1):
         box = gate.bbox()
         y = box.center().y
-        nets = {_net(extractor, poly, box.center().x, y),
-                _net(extractor, source_drain, box.left - offset, y),
-                _net(extractor, source_drain, box.right + offset, y)}
-        tied = len(nets) == 1 and None not in nets
+        found = {nets.at("poly", db.Point(box.center().x, y)),
+                 nets.at("source_drain", db.Point(box.left - offset, y)),
+                 nets.at("source_drain", db.Point(box.right + offset, y))}
+        tied = len(found) == 1 and None not in found
         end = position <= dummies or position > len(gates) - dummies
         where = f"gate {position} of {len(gates)} at x = {shapes.to_um(box.center().x):g} um"
         if end and not tied:
@@ -191,6 +257,113 @@ def check_dummies(shapes, units, dummies):
             problems.append(f"{where} is tied as a dummy inside the row")
     if problems:
         raise Miss("; ".join(problems))
+
+
+def check_resistors(shapes, units, dummies, ring):
+    bodies = sorted(shapes.bodies().each(), key=lambda polygon: polygon.bbox().left)
+    expected = 2 * units + 2 * dummies
+    if len(bodies) != expected:
+        raise Miss(f"{len(bodies)} resistor bodies in the row, expected {expected} "
+                   f"({units} A and {units} B units, dummies {dummies} + {dummies})")
+    first = bodies[0].bbox()
+    if any(body.bbox().bottom >= first.top or body.bbox().top <= first.bottom for body in bodies):
+        raise Miss("the resistor bodies are not in one row")
+
+    heads = (shapes.region("poly") - shapes.region("polyres")).merged()
+    links = [("tap", "licon"), ("heads", "licon"), ("licon", "li"), ("li", "mcon"),
+             ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+    nets = Nets(shapes, ("tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2"),
+                {"heads": lambda layers: layers["poly"] - layers["polyres"]}, links)
+    problems = []
+    guard = None
+    if ring is None:
+        problems.append("the dummy ties cannot be checked without a closed tap ring")
+    else:
+        guard = nets.at("tap", _inner_point(next(ring.each())))
+
+    offset = shapes.to_dbu(PROBE_OFFSET_UM)
+    for position, body in enumerate(bodies, start=1):
+        where = (f"resistor body {position} of {len(bodies)} "
+                 f"at x = {shapes.to_um(body.bbox().center().x):g} um")
+        ends = (heads & db.Region(body).sized(offset)).merged()
+        if ends.count() != 2:
+            problems.append(f"{where} has {ends.count()} poly ends, expected 2")
+            continue
+        found = {nets.at("heads", _inner_point(end)) for end in ends.each()}
+        if position <= dummies or position > len(bodies) - dummies:
+            if ring is not None and (found != {guard} or guard is None):
+                problems.append(f"{where} is not a dummy (both ends not on the guard ring tap)")
+        elif len(found) == 1:
+            problems.append(f"{where} has both ends on one net inside the row")
+    if problems:
+        raise Miss("; ".join(problems))
+
+
+def _clusters(values, gap):
+    """Index of the cluster of each value, splitting wherever sorted values step by more than gap."""
+    index, previous, found = 0, None, {}
+    for value in sorted(set(values)):
+        if previous is not None and value - previous > gap:
+            index += 1
+        found[value] = index
+        previous = value
+    return [found[value] for value in values], index + 1
+
+
+def check_capacitors(shapes, params):
+    """Return the rows and columns of the unit grid once its dummy ring and core check out."""
+    plates = list(shapes.region("capm").merged().each())
+    boxes = [plate.bbox() for plate in plates]
+    gap = min(min(box.width(), box.height()) for box in boxes) // 2
+    columns, width = _clusters([box.center().x for box in boxes], gap)
+    rows, height = _clusters([box.center().y for box in boxes], gap)
+    if len(set(zip(rows, columns))) != len(plates) or len(plates) != width * height:
+        raise Miss(f"{len(plates)} capm units do not fill a grid of {height} rows and {width} columns")
+
+    rings = params.dummy_rings
+    core = max(height - 2 * rings, 0) * max(width - 2 * rings, 0)
+    if core != 2 * params.units:
+        raise Miss(f"{core} core units inside {rings} dummy ring{'s' * (rings > 1)} of a "
+                   f"{height} x {width} grid, expected {2 * params.units}")
+    core_rows, core_columns = capcc.shape(params)
+    if (height, width) != (core_rows + 2 * rings, core_columns + 2 * rings):
+        raise Miss(f"units in a {height} x {width} grid, expected {core_rows + 2 * rings} x "
+                   f"{core_columns + 2 * rings} ({core_rows} x {core_columns} core units)")
+
+    # via3 over capm lands on the top plate, elsewhere on met3
+    links = [("capm", "via3_plate"), ("via3_plate", "met4"), ("met3", "via3_bottom"),
+             ("via3_bottom", "met4"), ("met4", "via4"), ("via4", "met5")]
+    nets = Nets(shapes, ("met3", "capm", "via3", "met4", "via4", "met5"),
+                {"via3_plate": lambda layers: layers["via3"] & layers["capm"],
+                 "via3_bottom": lambda layers: layers["via3"] - layers["capm"]}, links)
+    problems = []
+    dummies = set()
+    for row, column, plate in sorted(zip(rows, columns, plates), key=lambda item: item[:2]):
+        where = f"unit at row {row + 1}, column {column + 1}"
+        point = _inner_point(plate)
+        top, bottom = nets.at("capm", point), nets.at("met3", point)
+        if bottom is None:
+            problems.append(f"{where} has no met3 under its top plate")
+            continue
+        if min(row, column, height - 1 - row, width - 1 - column) < rings:
+            if top != bottom:
+                problems.append(f"{where} is not a dummy (top and bottom plates not on one net)")
+            else:
+                dummies.add(top)
+        elif top == bottom:
+            problems.append(f"{where} is tied as a dummy inside the core")
+
+    if len(dummies) > 1:
+        problems.append(f"the dummies are on {len(dummies)} nets, expected one")
+    vss = {nets.at(name, point) for name, point in shapes.labels("VSS") if name in nets.layers}
+    vss.discard(None)
+    if not vss:
+        problems.append("no VSS label on a met3, met4 or met5 shape")
+    elif dummies and not dummies & vss:
+        problems.append("the dummies are not on the VSS net")
+    if problems:
+        raise Miss("; ".join(problems))
+    return height, width
 
 
 def check(cell, build_dir="build"):
@@ -225,6 +398,46 @@ def check(cell, build_dir="build"):
         if problems:
             raise Miss("; ".join(problems))
         return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}"
+    if family == "capcc":
+        shapes.require(NEEDED["capcc"])
+        rows, columns = check_capacitors(shapes, params)
+        rings = params.dummy_rings
+        return (f"{rows} x {columns} units, {rows * columns - 2 * params.units} dummies "
+                f"in {rings} ring{'s' * (rings > 1)}")
+    if family == "resarr":
+        shapes.require(NEEDED["resarr"])
+        problems = []
+        ring = None
+        try:
+            ring = enclosing_ring(shapes, shapes.bodies(), "resistor body")
+            width = measure_ring(shapes, ring, params.ring_width)
+        except Miss as miss:
+            problems.append(str(miss))
+        try:
+            check_resistors(shapes, params.units, params.dummies, ring)
+        except Miss as miss:
+            problems.append(str(miss))
+        if problems:
+            raise Miss("; ".join(problems))
+        return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}"
+    if family == "pnparr":
+        shapes.require(NEEDED["pnparr"])
+        emitters = shapes.emitters()
+        problems = []
+        # every kit unit brings its own base and collector rings, so the guard ring is
+        # the outermost ring around the emitters
+        try:
+            ring = enclosing_ring(shapes, emitters, "emitter", outermost=True)
+            width = measure_ring(shapes, ring, params.ring_width)
+        except Miss as miss:
+            problems.append(str(miss))
+        expected = params.rows * params.columns
+        if emitters.count() != expected:
+            problems.append(f"{emitters.count()} emitters, expected {expected} "
+                            f"({params.rows} rows x {params.columns} columns)")
+        if problems:
+            raise Miss("; ".join(problems))
+        return f"ring {width:g} um, {expected} emitters"
     raise Miss(f"no rule for family {family}")
 
 

@@ -9,23 +9,30 @@ from collections import namedtuple
 from dataclasses import is_dataclass
 from pathlib import Path
 
-from .params import (DelayParams, GateParams, MirrorParams, PairParams, ParameterError,
-                     RingParams, as_dict)
+from .params import (CapArrayParams, DelayParams, GateParams, MirrorParams, PairParams,
+                     ParameterError, PnpArrayParams, ResArrayParams, RingParams, as_dict)
 
 LIBRARY = Path(__file__).resolve().parent.parent / "xschem"
 RCFILE = LIBRARY / "xschemrc"
 FAMILIES = {"inv": GateParams, "nand2": GateParams, "nand3": GateParams, "dly": DelayParams,
             "ring": RingParams, "mirror_n": MirrorParams, "mirror_p": MirrorParams,
-            "pair": PairParams}
+            "pair": PairParams, "capcc": CapArrayParams, "resarr_series": ResArrayParams,
+            "resarr_parallel": ResArrayParams, "pnparr": PnpArrayParams}
 LOGIC_FAMILIES = ("inv", "nand2", "nand3", "dly")
-# the mirror is one layout family with a symbol for each kind
-BY_KIND = {"mirror": MirrorParams}
+# layout families with a symbol for each value of one parameter
+BY_KIND = {"mirror": (MirrorParams, "kind"), "resarr": (ResArrayParams, "connection")}
+NFET = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_high_po_0p35"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+# sizes that each kit device must carry, by model prefix (a MOS carries W, L and nf)
+CARRIED = (("cap_mim_", ("W", "L", "m")), ("res_", ("L", "m")), ("pnp_", ("m",)))
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 TIMEOUT_S = 120
 TOLERANCE = 1e-6
 
 Pin = namedtuple("Pin", "name direction x y")
-Device = namedtuple("Device", "name model terminals W L nf")
+Device = namedtuple("Device", "name model terminals W L nf m")
 
 
 class XschemError(RuntimeError):
@@ -61,9 +68,17 @@ def _text(value):
     return f"{value:.6g}"
 
 
+def _variant(family):
+    """The layout family and the parameter that a symbol family stands for, if any."""
+    for layout, (_, field) in BY_KIND.items():
+        if family.startswith(f"{layout}_"):
+            return layout, field
+    return None, None
+
+
 def _resolve(family, params):
     """Return the symbol family and the checked parameters of a cell."""
-    kind = FAMILIES.get(family) or BY_KIND.get(family)
+    kind = FAMILIES.get(family) or BY_KIND.get(family, (None,))[0]
     if kind is None:
         known = ", ".join([*FAMILIES, *BY_KIND])
         raise ParameterError(f"unknown family {family!r}, expected one of {known}")
@@ -75,9 +90,12 @@ def _resolve(family, params):
         params = kind(**params)
 
     if family in BY_KIND:
-        family = f"{family}_{params.kind}"
-    elif family.startswith("mirror_") and params.kind != family[-1]:
-        raise ParameterError(f"{family} takes kind={family[-1]!r}, got kind={params.kind!r}")
+        return f"{family}_{getattr(params, BY_KIND[family][1])}", params
+    layout, field = _variant(family)
+    if layout:
+        wanted, value = family[len(layout) + 1:], getattr(params, field)
+        if value != wanted:
+            raise ParameterError(f"{family} takes {field}={wanted!r}, got {field}={value!r}")
     return family, params
 
 
@@ -88,19 +106,30 @@ def ports_of(family, params=None):
 
 
 def expected_devices(family, params):
-    """Sizes per device of the analog families: model, W, L, nf."""
+    """Model and sizes of each device of the analog families, in the order they are checked."""
     family, params = _resolve(family, params)
     if family == "ring":
         return {}
     if family == "pair":
         fingers = 2 * params.units
-        size = (params.w * fingers, params.l, fingers)
-        return {"XA": ("sky130_fd_pr__nfet_01v8", *size), "XB": ("sky130_fd_pr__nfet_01v8", *size)}
+        sizes = {"nf": fingers, "W": params.w * fingers, "L": params.l}
+        return {"XA": (NFET, sizes), "XB": (NFET, sizes)}
     if family in ("mirror_n", "mirror_p"):
         model = f"sky130_fd_pr__{family[-1]}fet_01v8"
         reference, output = 2 * params.ref_units, 2 * params.out_units
-        return {"XR": (model, params.w * reference, params.l, reference),
-                "XO": (model, params.w * output, params.l, output)}
+        return {"XR": (model, {"nf": reference, "W": params.w * reference, "L": params.l}),
+                "XO": (model, {"nf": output, "W": params.w * output, "L": params.l})}
+    if family == "capcc":
+        sizes = {"W": params.unit_w, "L": params.unit_l, "m": params.units}
+        return {"XCA": (MIM, sizes), "XCB": (MIM, sizes)}
+    if family == "resarr_series":
+        sizes = {"L": params.units * params.l, "m": 1}
+        return {"XRA": (POLY, sizes), "XRB": (POLY, sizes)}
+    if family == "resarr_parallel":
+        sizes = {"L": params.l, "m": params.units}
+        return {"XRA": (POLY, sizes), "XRB": (POLY, sizes)}
+    if family == "pnparr":
+        return {"XQ1": (PNP, {"m": 1}), "XQN": (PNP, {"m": params.group})}
     raise ParameterError(f"{family} has no device table")
 
 
@@ -198,13 +227,16 @@ def read_devices(text, cell):
                                   f"nor a subcircuit of the netlist")
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             values = {key.lower(): value for key, value in values.items()}
-            sizes = {key: _number(values.get(key.lower(), "")) for key in ("W", "L", "nf")}
+            carried = next((keys for part, keys in CARRIED
+                            if model.startswith(f"sky130_fd_pr__{part}")), ("W", "L", "nf"))
+            sizes = {key: _number(values.get(key.lower(), "")) for key in ("W", "L", "nf", "m")}
             for key, size in sizes.items():
-                if size is None:
+                if size is None and (key in carried or key.lower() in values):
                     raise XschemError(f"{prefix}{words[0]}: {key}={values.get(key.lower())!r} "
                                       f"is not a number")
-            devices.append(Device(prefix + words[0], model, tuple(local),
-                                  sizes["W"], sizes["L"], int(sizes["nf"])))
+            if sizes["nf"] is not None:
+                sizes["nf"] = int(sizes["nf"])
+            devices.append(Device(prefix + words[0], model, tuple(local), **sizes))
 
     expand(cell, {port: port for port in subckts[cell][0]}, "", 0)
     return devices
@@ -254,16 +286,16 @@ def _check_devices(devices, expected):
     if len(found) != len(devices) or sorted(found) != sorted(expected):
         names = " ".join(sorted(expected)) or "none, a tap ring only"
         return f"devices {' '.join(device.name for device in devices) or 'none'}, expected {names}"
-    for name, (model, width, length, fingers) in expected.items():
+    for name, (model, sizes) in expected.items():
         device = found[name]
         if device.model != model:
             return f"{device.name}: {device.model}, expected {model}"
-        if device.nf != fingers:
-            return f"{device.name}: nf={device.nf}, expected {fingers}"
-        if not _close(device.W, width):
-            return f"{device.name}: W={device.W:g}, expected {width:g}"
-        if not _close(device.L, length):
-            return f"{device.name}: L={device.L:g}, expected {length:g}"
+        for key, size in sizes.items():
+            value = getattr(device, key)
+            if value is None:
+                return f"{device.name}: no {key}, expected {size:g}"
+            if not _close(value, size):
+                return f"{device.name}: {key}={value:g}, expected {size:g}"
     return None
 
 

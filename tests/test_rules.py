@@ -6,15 +6,18 @@ import klayout.db as db
 import pytest
 
 from khoril import build, rules
-from khoril.primitives import sweep
+from khoril.primitives import capcc, sweep
 
-CELLS = ("pair_s", "mirror_s", "ring_s", "inv_s")
+CELLS = ("pair_s", "mirror_s", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLYRES = (66, 13)
 LICON = (66, 44)
 MCON = (67, 44)
 MET1 = (68, 20)
+VIA3 = (70, 44)
+CAPM = (89, 44)
 
 
 @pytest.fixture(scope="module")
@@ -72,6 +75,15 @@ def _inner_cut(cell, depth):
     return cut
 
 
+def _open_left_side(cell):
+    def cut(layout, top):
+        tap = _region(layout, top, TAP).merged()
+        box = tap.bbox()
+        side = db.Box(box.left, box.bottom, box.left + round(_ring_width(cell) / layout.dbu), box.top)
+        _replace(layout, top, TAP, tap - db.Region(side))
+    return cut
+
+
 def test_clean_cells_pass(built, capsys):
     status, lines = _check(capsys, built, "pair_s", "mirror_s", "ring_s")
     assert lines == ["pair_s: pass (ring 0.29 um, dummies 1 + 1)",
@@ -89,13 +101,7 @@ def test_logic_cell_needs_no_ring(built, capsys):
 
 @pytest.mark.parametrize("cell", ["pair_s", "ring_s"])
 def test_open_ring_fails(built, tmp_path, capsys, cell):
-    def open_left_side(layout, top):
-        tap = _region(layout, top, TAP).merged()
-        box = tap.bbox()
-        side = db.Box(box.left, box.bottom, box.left + round(_ring_width(cell) / layout.dbu), box.top)
-        _replace(layout, top, TAP, tap - db.Region(side))
-
-    status, lines = _check(capsys, _edited(built, tmp_path, cell, open_left_side), cell)
+    status, lines = _check(capsys, _edited(built, tmp_path, cell, _open_left_side(cell)), cell)
     assert lines[0] == f"{cell}: FAIL no closed tap ring (no tap polygon has a hole)"
     assert status == 1
 
@@ -240,3 +246,107 @@ def test_command_line_exit_status(built):
     missing = subprocess.run(command + ["pair_s", "pair_l"], capture_output=True, text=True, timeout=120)
     assert missing.returncode == 1
     assert missing.stdout.splitlines()[1].startswith("pair_l: FAIL no GDS at ")
+
+
+# capcc, resarr and pnparr
+
+def test_clean_array_cells_pass(built, capsys):
+    status, lines = _check(capsys, built, "capcc_s", "resarr_s", "pnparr_s")
+    assert lines == ["capcc_s: pass (4 x 4 units, 12 dummies in 1 ring)",
+                     "resarr_s: pass (ring 0.29 um, dummies 1 + 1)",
+                     "pnparr_s: pass (ring 0.29 um, 3 emitters)",
+                     "rules: 3 cells, 0 failed"]
+    assert status == 0
+
+
+def _capcc_s_grid():
+    params = sweep.SWEEP["capcc"]["capcc_s"]
+    rows, columns = capcc.shape(params)
+    return rows + 2 * params.dummy_rings, columns + 2 * params.dummy_rings
+
+
+def _top_right_plate(layout, top):
+    plates = _region(layout, top, CAPM).merged()
+    return max(plates.each(), key=lambda polygon: (polygon.bbox().top, polygon.bbox().right))
+
+
+def test_capcc_dummy_top_plate_cut_from_vss_fails(built, tmp_path, capsys):
+    def cut(layout, top):
+        plate = db.Region(_top_right_plate(layout, top))
+        _replace(layout, top, VIA3, _region(layout, top, VIA3) - plate)
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "capcc_s", cut), "capcc_s")
+    rows, columns = _capcc_s_grid()
+    assert lines[0] == (f"capcc_s: FAIL unit at row {rows}, column {columns} is not a dummy "
+                        "(top and bottom plates not on one net)")
+    assert status == 1
+
+
+def test_capcc_missing_dummy_unit_fails(built, tmp_path, capsys):
+    def delete(layout, top):
+        plate = db.Region(_top_right_plate(layout, top))
+        _replace(layout, top, CAPM, _region(layout, top, CAPM) - plate)
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "capcc_s", delete), "capcc_s")
+    rows, columns = _capcc_s_grid()
+    assert lines[0] == (f"capcc_s: FAIL {rows * columns - 1} capm units do not fill a grid "
+                        f"of {rows} rows and {columns} columns")
+    assert status == 1
+
+
+def _leftmost_body(layout, top):
+    bodies = (_region(layout, top, POLY) & _region(layout, top, POLYRES)).merged()
+    return min(bodies.each(), key=lambda polygon: polygon.bbox().left)
+
+
+def _resarr_s_bodies():
+    params = sweep.SWEEP["resarr"]["resarr_s"]
+    assert params.dummies == 1
+    return 2 * params.units + 2 * params.dummies, params.units
+
+
+def test_resarr_dummy_tie_cut_fails(built, tmp_path, capsys):
+    def cut(layout, top):
+        body = _leftmost_body(layout, top).bbox()
+        ring = next(polygon for polygon in _region(layout, top, TAP).merged().each() if polygon.holes())
+        hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        strap = db.Box(hole.left, body.center().y, body.left, hole.top)
+        _replace(layout, top, MET1, _region(layout, top, MET1) - db.Region(strap))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "resarr_s", cut), "resarr_s")
+    bodies, _ = _resarr_s_bodies()
+    assert lines[0].startswith(f"resarr_s: FAIL resistor body 1 of {bodies} at x = ")
+    assert ";" not in lines[0]
+    assert lines[0].endswith("is not a dummy (both ends not on the guard ring tap)")
+    assert status == 1
+
+
+def test_resarr_deleted_dummy_body_fails(built, tmp_path, capsys):
+    def delete(layout, top):
+        body = db.Region(_leftmost_body(layout, top))
+        _replace(layout, top, POLY, _region(layout, top, POLY) - body)
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "resarr_s", delete), "resarr_s")
+    bodies, units = _resarr_s_bodies()
+    assert lines[0] == (f"resarr_s: FAIL {bodies - 1} resistor bodies in the row, expected {bodies} "
+                        f"({units} A and {units} B units, dummies 1 + 1)")
+    assert status == 1
+
+
+def test_resarr_open_ring_fails(built, tmp_path, capsys):
+    status, lines = _check(capsys, _edited(built, tmp_path, "resarr_s", _open_left_side("resarr_s")),
+                           "resarr_s")
+    assert lines[0] == ("resarr_s: FAIL no closed tap ring (no tap polygon has a hole); "
+                        "the dummy ties cannot be checked without a closed tap ring")
+    assert status == 1
+
+
+def test_pnparr_open_ring_fails(built, tmp_path, capsys):
+    # the abutted collector rings of the kit units still form a closed tap grid
+    status, lines = _check(capsys, _edited(built, tmp_path, "pnparr_s", _open_left_side("pnparr_s")),
+                           "pnparr_s")
+    params = sweep.SWEEP["pnparr"]["pnparr_s"]
+    emitters = params.rows * params.columns
+    assert lines[0] == (f"pnparr_s: FAIL no closed tap ring encloses every emitter "
+                        f"({emitters - 1} of {emitters} outside)")
+    assert status == 1

@@ -4,8 +4,9 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from khoril import xschem
-from khoril.params import (DelayParams, GateParams, MirrorParams, PairParams, ParameterError,
-                           RingParams)
+from khoril.params import (CapArrayParams, DelayParams, GateParams, MirrorParams, PairParams,
+                           ParameterError, PnpArrayParams, ResArrayParams, RingParams)
+from khoril.primitives.sweep import SWEEP
 
 GATE = GateParams(wn=1.0, wp=2.0, l=0.15, fingers=2)
 DELAY = DelayParams(wn=1.0, wp=2.0, l=0.15, fingers=2, starve_l=0.5)
@@ -23,6 +24,13 @@ PORTS = {
     "mirror_p": (("IN", "in"), ("OUT", "out"), ("VDD", "inout")),
     "pair": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
              ("VSS", "inout")),
+    "capcc": (("TOPA", "inout"), ("BOTA", "inout"), ("TOPB", "inout"), ("BOTB", "inout"),
+              ("VSS", "inout")),
+    "resarr_series": (("A1", "inout"), ("A2", "inout"), ("B1", "inout"), ("B2", "inout"),
+                      ("VSS", "inout")),
+    "resarr_parallel": (("A1", "inout"), ("A2", "inout"), ("B1", "inout"), ("B2", "inout"),
+                        ("VSS", "inout")),
+    "pnparr": (("E1", "inout"), ("EN", "inout"), ("B", "inout"), ("C", "inout")),
 }
 
 # drain gate source body, kind, length parameter
@@ -81,6 +89,42 @@ XO OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width} nf={fingers} m=1
 """
 
 PIN_TYPES = {"ipin": "in", "opin": "out", "iopin": "inout"}
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_high_po_0p35"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+ARRAYS = [(family, cell, params) for family in ("capcc", "resarr", "pnparr")
+          for cell, params in SWEEP[family].items()]
+
+CAPCC_NETLIST = """\
+.subckt capcc_t TOPA BOTA TOPB BOTB VSS
+x1 TOPA BOTA TOPB BOTB VSS capcc_t_core
+.ends
+.subckt capcc_t_core TOPA BOTA TOPB BOTB VSS
+XCA TOPA BOTA sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=4
+XCB TOPB BOTB sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=4
+.ends
+"""
+RESARR_NETLIST = """\
+.subckt resarr_t A1 A2 B1 B2 VSS
+x1 A1 A2 B1 B2 VSS resarr_t_core
+.ends
+.subckt resarr_t_core A1 A2 B1 B2 VSS
+XRA A2 A1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
+XRB B2 B1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
+.ends
+"""
+PNPARR_NETLIST = """\
+.subckt pnparr_t E1 EN B C
+x1 E1 EN B C pnparr_t_core
+.ends
+.subckt pnparr_t_core E1 EN B C
+XQ1 C B E1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
+XQN C B EN sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+.ends
+"""
+SERIES = ResArrayParams(l=4.0, units=4)
+PARALLEL = ResArrayParams(l=1.0, units=8, connection="parallel")
 
 
 def first_line(text):
@@ -279,6 +323,106 @@ def test_mirror_sizes_are_checked(width, fingers, problem, tmp_path, fake_xschem
     with pytest.raises(xschem.XschemError, match=problem):
         xschem.netlist("mirror_t", "mirror", params, build_dir=tmp_path)
     assert not (tmp_path / "spice" / "mirror_t.spice").exists()
+
+
+def array_devices(family, params):
+    """Terminals and sizes of each device, worked out from the parameters."""
+    if family == "capcc":
+        sizes = {"W": params.unit_w, "L": params.unit_l, "m": params.units}
+        return {"XCA": (MIM, "TOPA BOTA", sizes), "XCB": (MIM, "TOPB BOTB", sizes)}
+    if family == "resarr":
+        # the resistor's two ends may come in either order, its body last
+        if params.connection == "series":
+            sizes = {"W": None, "L": params.units * params.l, "m": 1}
+        else:
+            sizes = {"W": None, "L": params.l, "m": params.units}
+        return {"XRA": (POLY, "A1 A2 VSS", sizes), "XRB": (POLY, "B1 B2 VSS", sizes)}
+    return {"XQ1": (PNP, "C B E1", {"W": None, "L": None, "m": 1}),
+            "XQN": (PNP, "C B EN", {"W": None, "L": None, "m": params.rows * params.columns - 1})}
+
+
+@pytest.mark.parametrize("family, cell, params", ARRAYS, ids=[cell for _, cell, _ in ARRAYS])
+def test_array_netlist(family, cell, params, tmp_path, empty_home):
+    path = xschem.netlist(cell, family, params, build_dir=tmp_path / "build")
+    assert path == tmp_path / "build" / "spice" / f"{cell}.spice"
+    symbol = f"{family}_{params.connection}" if family == "resarr" else family
+    assert f"C {{{symbol}.sym}}" in (tmp_path / "build" / "xschem" / f"{cell}.sch").read_text()
+
+    text = path.read_text()
+    ports = " ".join(name for name, _ in PORTS[symbol])
+    assert first_line(text).split() == f".subckt {cell} {ports}".split()
+    assert xschem.ports_of(family, params) == tuple(ports.split())
+
+    devices = {local(device.name): device for device in xschem.read_devices(text, cell)}
+    expected = array_devices(family, params)
+    assert sorted(devices) == sorted(expected)
+    for name, (model, nets, sizes) in expected.items():
+        device = devices[name]
+        terminals = [local(net) for net in device.terminals]
+        assert device.model == model
+        if family == "resarr":
+            terminals = sorted(terminals[:2]) + terminals[2:]
+        assert terminals == nets.split()
+        for key, size in sizes.items():
+            assert getattr(device, key) == (None if size is None else pytest.approx(size)), key
+
+
+@pytest.mark.parametrize("netlist, family, params, problem", [
+    (CAPCC_NETLIST, "capcc", CapArrayParams(4.0, 4.0, units=4), None),
+    (CAPCC_NETLIST.replace("L=4 m=4\nXCB", "L=4 m=3\nXCB"), "capcc",
+     CapArrayParams(4.0, 4.0, units=4), "XCA: m=3, expected 4"),
+    (CAPCC_NETLIST.replace("W=4 L=4 m=4\n.ends", "W=4.2 L=4 m=4\n.ends"), "capcc",
+     CapArrayParams(4.0, 4.0, units=4), "XCB: W=4.2, expected 4"),
+    (CAPCC_NETLIST.replace(" m=4", " MF=4"), "capcc", CapArrayParams(4.0, 4.0, units=4),
+     "XCA: m=None is not a number"),
+    (CAPCC_NETLIST, "capcc", CapArrayParams(6.0, 6.0, units=4), "XCA: W=4, expected 6"),
+    (RESARR_NETLIST, "resarr", SERIES, None),
+    (RESARR_NETLIST.replace("L=16", "L=4"), "resarr", SERIES, "XRA: L=4, expected 16"),
+    (RESARR_NETLIST.replace("L=16 mult=1 m=1", "L=4 mult=4 m=4"), "resarr", SERIES,
+     "XRA: L=4, expected 16"),
+    (RESARR_NETLIST.replace("L=16 mult=1 m=1", "L=1 mult=8 m=8"), "resarr", PARALLEL, None),
+    (RESARR_NETLIST.replace("L=16", "L=1"), "resarr", PARALLEL, "XRA: m=1, expected 8"),
+    (RESARR_NETLIST, "resarr", PARALLEL, "XRA: L=16, expected 1"),
+    (PNPARR_NETLIST, "pnparr", PnpArrayParams(3, 3), None),
+    (PNPARR_NETLIST.replace("m=8", "m=7"), "pnparr", PnpArrayParams(3, 3),
+     "XQN: m=7, expected 8"),
+    (PNPARR_NETLIST, "pnparr", PnpArrayParams(3, 5), "XQN: m=8, expected 14"),
+    (PNPARR_NETLIST.replace("EN sky130_fd_pr__pnp_05v5_W3p40L3p40",
+                            "EN sky130_fd_pr__pnp_05v5_W0p68L0p68"), "pnparr", PnpArrayParams(3, 3),
+     "XQN: sky130_fd_pr__pnp_05v5_W0p68L0p68, expected sky130_fd_pr__pnp_05v5_W3p40L3p40"),
+])
+def test_array_sizes_are_checked(netlist, family, params, problem, tmp_path, fake_xschem):
+    cell = f"{family}_t"
+    printed = netlist.replace("\n", "\\n")
+    fake_xschem(
+        'while [ $# -gt 0 ]; do\n'
+        '  case "$1" in -o) dir=$2; shift;; -N) name=$2; shift;; esac\n'
+        '  shift\n'
+        'done\n'
+        f'printf "{printed}" > "$dir/$name"\n')
+    if problem is None:
+        path = xschem.netlist(cell, family, params, build_dir=tmp_path)
+        assert path.read_text() == netlist
+        return
+    with pytest.raises(xschem.XschemError, match=re.escape(problem)):
+        xschem.netlist(cell, family, params, build_dir=tmp_path)
+    assert not (tmp_path / "spice" / f"{cell}.spice").exists()
+
+
+def test_resarr_connection_picks_the_symbol(tmp_path):
+    path = xschem.write_wrapper("resarr_t", "resarr", PARALLEL, build_dir=tmp_path)
+    text = path.read_text()
+    assert "C {resarr_parallel.sym}" in text
+    assert "schematic=resarr_t_core l=1 units=8 connection=parallel" in text
+    assert "C {resarr_series.sym}" in xschem.write_wrapper("resarr_t", "resarr", SERIES,
+                                                           build_dir=tmp_path).read_text()
+    assert xschem.ports_of("resarr", SERIES) == ("A1", "A2", "B1", "B2", "VSS")
+    with pytest.raises(ParameterError, match="connection='series'"):
+        xschem.write_wrapper("resarr_t", "resarr_series", PARALLEL, build_dir=tmp_path)
+    with pytest.raises(ParameterError):
+        xschem.ports_of("resarr")
+    with pytest.raises(ParameterError):
+        xschem.write_wrapper("pnparr_t", "pnparr", SERIES, build_dir=tmp_path)
 
 
 def test_only_the_ring_has_no_devices():

@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname l=@l units=@units"
+template="name=x1 l=2 units=2"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 -50 -20 {}
+L 4 -80 20 -50 20 {}
+L 4 50 -20 80 -20 {}
+L 4 50 20 80 20 {}
+L 4 0 50 0 80 {}
+L 4 -50 -50 50 -50 {}
+L 4 50 -50 50 50 {}
+L 4 50 50 -50 50 {}
+L 4 -50 50 -50 -50 {}
+L 4 -50 -20 -20 -20 {}
+L 4 -40 -20 -40 -10 {}
+L 4 -20 -20 -20 -10 {}
+L 4 -44 -10 -36 10 {}
+L 4 -24 -10 -16 10 {}
+L 4 -40 10 -40 20 {}
+L 4 -20 10 -20 20 {}
+L 4 -50 20 -20 20 {}
+L 4 50 -20 20 -20 {}
+L 4 40 -20 40 -10 {}
+L 4 20 -20 20 -10 {}
+L 4 44 -10 36 10 {}
+L 4 24 -10 16 10 {}
+L 4 40 10 40 20 {}
+L 4 20 10 20 20 {}
+L 4 50 20 20 20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=A1 dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=A2 dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=B1 dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=B2 dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {A1} -75 -32.5 0 0 0.15 0.15 {}
+T {A2} -75 7.5 0 0 0.15 0.15 {}
+T {B1} 75 -32.5 0 1 0.15 0.15 {}
+T {B2} 75 7.5 0 1 0.15 0.15 {}
+T {VSS} 5 57.5 0 0 0.15 0.15 {}
+T {@symname} -50 -67.5 0 0 0.2 0.2 {}
+T {@name} -50 82.5 0 0 0.2 0.2 {}
+T {l=@l units=@units} -50 100 0 0 0.15 0.15 {layer=13}
