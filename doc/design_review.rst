@@ -102,8 +102,9 @@ marked as not written yet.
      - minor
      - The plan quotes the combined library that sign-off simulates (1461
        ohm for a 0.5 um unit at tt).
-     - The resarr bench prints the unit value at each corner. Not written
-       yet.
+     - The resarr bench prints ``unit_ohm`` of resarr_s at each corner
+       (2996 ohm at tt with wiring, 2953.2 ohm for the bare kit resistor of
+       2 um in a separate ngspice run, against 2960 ohm from the plan).
 
 Cases of the second review
 --------------------------
@@ -214,3 +215,38 @@ simulation, and are kept with the test or run that covers them.
        'tool:' row, and the layout rule script checks each ring for
        closure, strap width and contacts.
      - ``make rules``, tests/test_rules.py
+   * - P7
+     - The PNP generator places the kit's own device cell by reference, and
+       Magic's ``writeall force`` saved it back over the file in the kit.
+     - serious
+     - Before saving, the Magic writer makes every cell read from under
+       ``$PDK_ROOT`` read-only.
+     - tests/test_pnparr.py (a build leaves the kit cell's file time
+       unchanged)
+   * - P8
+     - The extracted MiM arrays read 7 to 8 % above the model (74.64 fF
+       against 68.89 fF for capcc_s at tt), from edge capacitance that
+       Magic adds on top of the model's width offset and from met5 over the
+       plates.
+     - minor
+     - None in the array, where A and B see the same; the uwb_tx
+       differentiator must be sized on the extracted value.
+     - cap_mismatch at all corners; the uwb_tx differentiator bench, not
+       written yet
+   * - P9
+     - At 50 uA the 1:8 dVBE of the PNP array reads about 6 % above
+       kT/q ln 8 (7.4 % at ff_hot), mostly from the reverse Early voltage
+       and high injection, so a PTAT reference at that current runs high.
+     - minor
+     - The pnp_dvbe row is judged at 1 uA, its figure's least. The bias
+       reference of uwb_tx must be sized with this in mind.
+     - pnp_dvbe at all corners (1.40 % at worst); the bias bench of
+       uwb_tx, not written yet
+   * - P10
+     - A series resistor group is one resistor of the summed length in the
+       schematic, which LVS accepts after merging the units, but which
+       counts the end resistance once, so a schematic simulation reads low
+       (4943 ohm against 5906 ohm for a group of resarr_s).
+     - minor
+     - Benches run on the extracted netlists, which hold every unit.
+     - res_mismatch and unit_ohm run on the extracted arrays

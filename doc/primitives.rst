@@ -70,6 +70,45 @@ contacts stop short of the corners. An n-tap ring lies in an n-well that
 covers the ring and everything inside it. Every family that has a ring
 draws it with this routine, and the ring family signs it off alone.
 
+Passive and bipolar families
+----------------------------
+
+The MiM array (``khoril/primitives/capcc.py``) places one generated
+``sky130_fd_pr__cap_mim_m3_1`` unit per instance in a grid whose every row
+and column holds as many A as B units, so both centroids sit at the array
+centre. The core is the most nearly square grid with an even number of
+rows and columns (AB / BA, ABBA / BAAB, and a 4 x 4 of balanced rows), and
+``dummy_rings`` rings of dummy units surround it. Each dummy has its top
+plate bridged to its bottom plate and all dummy bottom plates form one met3
+ring on VSS. Top plates are wired on met4 and bottom plates on met5, with a
+line for each device above and below every core row, and the A and B lines
+are of equal length. Met3 carries no signal, so nothing runs under a plate.
+The bottom-plate line of a device is kept on the far side of its own
+top-plate line, because every fF of coupling between a device's own plates
+adds to that device's capacitance. Units are spaced 1.2 um across and 2.2 um
+up (capm.11 asks for 1.14 um between plates).
+
+The poly resistor array (``khoril/primitives/resarr.py``) places the units
+of ``sky130_fd_pr__res_high_po_0p35`` side by side at the generator's
+0.83 um pitch, in ABBA BAAB order for four or more units per group and ABBA
+otherwise, with dummy units at both ends and a p-tap guard ring on VSS.
+Each group has a met2 track over the top and one over the bottom end pads,
+and every unit end takes exactly one via, so both groups carry the same
+number of vias. The two ends of every dummy are strapped into the ring.
+Series units are linked alternately at top and bottom; parallel units hang
+between their group's two tracks, which are the ports.
+
+The PNP array (``khoril/primitives/pnparr.py``) places the kit's fixed
+``sky130_fd_pr__pnp_05v5_W3p40L3p40`` once per unit through the generator,
+which references the kit's device cell. Units abut at the generator's
+6.44 um step, where neighbours share their collector rings. Unit 1 is the
+centre unit and its emitter stays on its own met2 pad. The N group's
+emitters go up to met3 lines that close into a loop around the array,
+symmetric about unit 1. The bases are strapped on met1 and bridged to every
+neighbour, and the outer collector band is strapped to a p-tap guard ring
+on C. A kit cell placed by reference is made read-only in Magic before the
+cell is saved, so a build never writes the kit's own files.
+
 Parameters
 ----------
 
@@ -133,6 +172,31 @@ and nothing is written to ``build/``.
      - um
      - 1 to 200, clear area inside the ring
      - ring
+   * - unit_w, unit_l
+     - um
+     - 2 to 30 and 4 to 30 (two met5 lines must fit over a row)
+     - capcc
+   * - units
+     - count
+     - 2 to 32 per device, even
+     - capcc, resarr
+   * - dummy_rings
+     - count
+     - 1 or 2 rings of dummy units
+     - capcc
+   * - l
+     - um
+     - 0.51 to 50 on a 10 nm step (the generator draws that step, and
+       0.5 um breaks P+poly.1a)
+     - resarr
+   * - connection
+     - series or parallel
+     - how the units of a group are joined
+     - resarr
+   * - rows, columns
+     - count
+     - 1 to 7, odd, at least three units
+     - pnparr
 
 Ports and devices
 -----------------
@@ -173,6 +237,18 @@ The port order is the symbol's and the ``.subckt`` line's.
      - INA INB DA DB S VSS
      - XA from DA to S gated by INA, XB from DB to S gated by INB, body at
        VSS
+   * - capcc
+     - TOPA BOTA TOPB BOTB VSS
+     - XCA from TOPA (top plate) to BOTA and XCB from TOPB to BOTB, each
+       ``units`` units of unit_w x unit_l; dummies on VSS
+   * - resarr
+     - A1 A2 B1 B2 VSS
+     - group A from A1 to A2 and group B from B1 to B2, ``units`` units in
+       series or parallel, bodies on VSS
+   * - pnparr
+     - E1 EN B C
+     - XQ1 with emitter E1 and the N group with emitters joined at EN,
+       common base B and collector C (the substrate and the guard ring)
 
 Sweep
 -----
@@ -228,6 +304,20 @@ stays near 20 %.
 
 Every mirror and pair has one dummy finger at each end and a 0.29 um
 p-tap or n-tap ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sizes
+   * - capcc_s, capcc_m, capcc_l
+     - units of 4 x 4, 4 x 4 and 6 x 6 um, 2, 4 and 8 per device, one ring
+       of dummy units
+   * - resarr_s, resarr_m, resarr_l
+     - units 2, 4 and 1 um long, 2, 4 and 8 per group, series, series and
+       parallel (the low value), one dummy at each end
+   * - pnparr_s, pnparr_m, pnparr_l
+     - 1 x 3 (1:2), 3 x 3 (1:8) and 3 x 5 (1:14) units
 
 A cell with other sizes is built with, for example,
 ``python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.8 fingers=2``.
@@ -337,7 +427,11 @@ generated GDS and checks what extraction cannot see: that every gate of a
 ring, mirror or pair cell lies inside a closed tap ring whose tap, li and
 metal 1 are each at least ring_width wide with contacts on all four sides,
 and that each end of a mirror or pair row holds its dummy fingers, found by
-connectivity. The planted faults ring_removed and dummy_removed
+connectivity. For capcc it checks that the outer ring of units are dummies
+with both plates on the VSS net and that no core unit is one; for resarr,
+the guard ring around every resistor body and both ends of each end dummy
+on the ring's net; for pnparr, the outermost tap ring around every emitter
+and the emitter count. The planted faults ring_removed and dummy_removed
 (``tests/faults/``) remove the ring and the left dummy of pair_m, and the
 script fails on each.
 
@@ -382,5 +476,88 @@ place.
 The worst mirror is mirror_s at every corner (0.45 % at tt, against 0.20 %
 for mirror_m and 0.07 % for mirror_l), and the worst pair is pair_s.
 
-The capcc, resarr and pnparr families are not drawn yet, and their rows are
-listed in ``signoff/pending``.
+Results of the passive and bipolar families
+-------------------------------------------
+
+``benches/capcc.sp`` steps the top plate of each device by 1 V with its
+bottom plate held at 0 V, takes the charge into the bottom plate in a
+transient with a 1 ps maximum step, and prints the largest
+``abs(CA / CB - 1)`` of the three arrays as ``mismatch_pct``.
+``benches/resarr.sp`` forces 0.1 V across each group and prints the largest
+``abs(RA / RB - 1)`` as ``mismatch_pct``, and the unit resistance of
+resarr_s as ``unit_ohm`` at every corner. ``benches/pnparr.sp`` forces 1 uA
+into E1 and 1 uA into EN with base and collector at 0 V, reads kT/q from the
+simulation temperature, and prints the largest
+``abs(dVBE / (kT/q ln N) - 1)`` as ``dvbe_error_pct``. At 1 uA unit 1 runs at
+0.26 % of the model's high-injection knee, and the error is near its least.
+The resistor arrays are extracted with ``parasitics = "rc"``, the MiM and
+PNP arrays with ``"c"``.
+
+From ``signoff run signoff/primitives.toml`` on 2026-12-19; all nine cells
+pass drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cap_mismatch (%, limit 1)
+     - res_mismatch (%, limit 1)
+     - unit_ohm of resarr_s (ohm)
+     - pnp_dvbe (%, limit 5)
+   * - tt
+     - 0.0020
+     - 0.0109
+     - 2996
+     - 1.21
+   * - tt_cold
+     - 0.0020
+     - 0.0111
+     - 2932
+     - 1.19
+   * - tt_hot
+     - 0.0020
+     - 0.0104
+     - 3133
+     - 1.37
+   * - ss_cold
+     - 0.0017
+     - 0.0101
+     - 3224
+     - 1.26
+   * - ss_hot
+     - 0.0017
+     - 0.0095
+     - 3445
+     - 1.40
+   * - ff_cold
+     - 0.0023
+     - 0.0126
+     - 2601
+     - 1.12
+   * - ff_hot
+     - 0.0023
+     - 0.0118
+     - 2778
+     - 1.35
+
+Each kind of figure was compared once with a hand calculation or a second
+simulation. CA of capcc_s at tt is 74.64 fF, which is the model's
+2.00 fF/um2 x (w + 0.15)(l + 0.15) for two units (68.89 fF) plus the
+5.75 fF of top-to-bottom coupling in the extracted netlist. A bare kit
+resistor of 2 um in a separate ngspice run gave 2953.2 ohm at tt, equal to
+the unit extracted with ``"c"``, and the plan's 960 ohm + 1 kohm per um gives
+2960 ohm; with ``"rc"`` the unit reads about 43 ohm more, from the wiring at
+its end pads. dVBE of pnparr_m at tt is 54.42 mV against kT/q ln 8 =
+53.79 mV. Switching model terms off one at a time in a copy of the model
+put 0.72 % of the 1.19 % on the reverse Early voltage, 0.32 % on base
+recombination and 0.10 % on high injection, and with all of them off the
+error was 0.000 %.
+
+Two results matter for the blocks. The extracted MiM arrays read 7 to 8 %
+above the model, because Magic's edge capacitance repeats what the model's
+width offset already holds and met5 couples to the plates; the
+differentiator time constant of uwb_tx will be that much longer. At the
+50 uA planned for the bias reference, the 1:8 dVBE reads about 6 % above
+kT/q ln 8 at tt and up to 7.4 % at ff_hot (schematic netlists), so the PTAT
+current will be that much high unless the reference runs at a lower
+current.

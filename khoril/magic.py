@@ -61,42 +61,65 @@ def run(body, workdir, log_name):
     return log
 
 
-def device_tcl(cell, model, w, l, nf, x=0.0, y=0.0, extra=None):
-    options = {"w": w, "l": l, "nf": nf, "guard": 0, "viagate": 0}
-    options.update(extra or {})
+def gencell_tcl(instance, model, options, x=0.0, y=0.0):
+    """Tcl that places one device of Magic's generator with its reference at (x, y)."""
     arguments = " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}"
                          for key, value in options.items())
     return (f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um\n"
-            f"magic::gencell sky130::{model} {cell} {arguments}\n")
+            f"magic::gencell sky130::{model} {instance} {arguments}\n")
 
 
-def probe(model, w, l, nf, build_dir="build", extra=None):
-    """Geometry of one generated device at the origin, cached by its parameters."""
-    key = json.dumps([model, w, l, nf, extra or {}], sort_keys=True)
-    digest = hashlib.sha1(key.encode()).hexdigest()[:12]
+def mos_options(w, l, nf, extra=None):
+    options = {"w": w, "l": l, "nf": nf, "guard": 0, "viagate": 0}
+    options.update(extra or {})
+    return options
+
+
+def device_tcl(cell, model, w, l, nf, x=0.0, y=0.0, extra=None):
+    return gencell_tcl(cell, model, mos_options(w, l, nf, extra), x, y)
+
+
+def cached_probe(key, measure, build_dir="build"):
+    """Geometry that measure(folder, name) finds, cached in build/probe under key."""
+    digest = hashlib.sha1(json.dumps(key, sort_keys=True).encode()).hexdigest()[:12]
     folder = Path(build_dir) / "probe"
     cache = folder / f"{digest}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
-
-    name = f"probe_{digest}"
-    body = (f"load {name} -silent\n"
-            + device_tcl("xprobe", model, w, l, nf, extra=extra)
-            + f"gds write {name}.gds\n")
-    run(body, folder, name)
-    shapes = _read_gds(folder / f"{name}.gds")
-    (folder / f"{name}.gds").unlink()
-    geometry = _device_geometry(shapes, model)
+    folder.mkdir(parents=True, exist_ok=True)
+    geometry = measure(folder, f"probe_{digest}")
     cache.write_text(json.dumps(geometry, indent=1))
     return geometry
 
 
+def place_alone(model, options, folder, name, extra_tcl=""):
+    """Write folder/NAME.gds holding one generated device at the origin; returns the GDS and the log."""
+    body = f"load {name} -silent\n" + gencell_tcl("xprobe", model, options) + extra_tcl + f"gds write {name}.gds\n"
+    log = run(body, folder, name)
+    return Path(folder) / f"{name}.gds", log
+
+
+def probe(model, w, l, nf, build_dir="build", extra=None):
+    """Geometry of one generated MOS device at the origin."""
+    options = mos_options(w, l, nf, extra)
+
+    def measure(folder, name):
+        gds, _ = place_alone(model, options, folder, name)
+        shapes = read_gds(gds)
+        gds.unlink()
+        return _device_geometry(shapes, model)
+
+    return cached_probe([model, options], measure, build_dir)
+
+
 LAYERS = {(66, 20): "poly", (65, 20): "diff", (67, 20): "li", (68, 20): "met1",
           (64, 20): "nwell", (93, 44): "nsdm", (94, 20): "psdm", (95, 20): "npc",
-          (66, 44): "licon", (67, 44): "mcon"}
+          (66, 44): "licon", (67, 44): "mcon", (69, 20): "met2", (70, 20): "met3",
+          (71, 20): "met4", (72, 20): "met5", (89, 44): "capm"}
 
 
-def _read_gds(path):
+def read_gds(path):
+    """Boxes of the merged shapes of every named layer, in um."""
     import klayout.db as db
 
     layout = db.Layout()

@@ -1,7 +1,4 @@
-import hashlib
-import json
 import math
-from pathlib import Path
 
 from .. import magic
 from ..layout import Cell, LayoutError, snap
@@ -26,7 +23,6 @@ LINE_REACH = MET5_WIDTH - VIA4 - VIA4_MET5
 STUB_WIDTH = 1.2
 OVERLAP = 0.1
 
-LAYERS = {(70, 20): "met3", (71, 20): "met4", (89, 44): "capm"}
 
 
 def shape(params):
@@ -59,48 +55,19 @@ def grid(params):
 
 def probe(unit_w, unit_l, build_dir="build"):
     """Plates, bottom-plate strip and extent of one generated unit placed at the origin."""
-    key = json.dumps([MIM, unit_w, unit_l], sort_keys=True)
-    digest = hashlib.sha1(key.encode()).hexdigest()[:12]
-    folder = Path(build_dir) / "probe"
-    cache = folder / f"{digest}.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
+    options = {"w": unit_w, "l": unit_l}
 
-    name = f"probe_{digest}"
-    body = (f"load {name} -silent\n"
-            + _unit_tcl("xprobe", unit_w, unit_l, 0.0, 0.0)
-            + f"gds write {name}.gds\n")
-    magic.run(body, folder, name)
-    shapes = _read_gds(folder / f"{name}.gds")
-    (folder / f"{name}.gds").unlink()
-    geometry = _unit_geometry(shapes)
-    cache.write_text(json.dumps(geometry, indent=1))
-    return geometry
+    def measure(folder, name):
+        gds, _ = magic.place_alone(MIM, options, folder, name)
+        shapes = magic.read_gds(gds)
+        gds.unlink()
+        return _unit_geometry({layer: shapes.get(layer, []) for layer in ("met3", "met4", "capm")})
+
+    return magic.cached_probe([MIM, options], measure, build_dir)
 
 
 def _unit_tcl(instance, unit_w, unit_l, x, y):
-    return (f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um\n"
-            f"magic::gencell sky130::{MIM} {instance} w {unit_w:g} l {unit_l:g}\n")
-
-
-def _read_gds(path):
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    shapes = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        name = LAYERS.get((info.layer, info.datatype))
-        if name is None:
-            continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        for polygon in region.each():
-            box = polygon.bbox()
-            shapes.setdefault(name, []).append(
-                [round(v * layout.dbu, 3) for v in (box.left, box.bottom, box.right, box.top)])
-    return shapes
+    return magic.gencell_tcl(instance, MIM, {"w": unit_w, "l": unit_l}, x, y)
 
 
 def _unit_geometry(shapes):

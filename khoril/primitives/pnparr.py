@@ -1,5 +1,3 @@
-import json
-from pathlib import Path
 
 import klayout.db as db
 
@@ -27,34 +25,26 @@ MET1 = (68, 20)
 
 def probe(build_dir="build"):
     """Rings, emitter and array pitch of one generated unit at the origin, cached."""
-    folder = Path(build_dir) / "probe"
-    cache = folder / f"{MODEL}.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
 
-    name = "probe_pnp"
-    body = (f"load {name} -silent\n"
-            "box 0 0 0 0\n"
-            f"magic::gencell sky130::{MODEL} xprobe\n"
-            f"set defaults [sky130::{MODEL}_defaults]\n"
-            "puts \"PITCH [dict get $defaults xstep] [dict get $defaults ystep]\"\n"
-            f"gds write {name}.gds\n")
-    log = magic.run(body, folder, name)
-    pitch = next((line.split()[1:] for line in log.read_text().splitlines()
-                  if line.startswith("PITCH ")), None)
-    if pitch is None:
-        raise LayoutError(f"{MODEL}: the generator gave no array pitch")
-    gds = folder / f"{name}.gds"
-    geometry = _unit_geometry(gds)
-    gds.unlink()
-    geometry["pitch"] = [float(value) for value in pitch]
-    collector = geometry["collector"][0]
-    if any(abs(span - step) > 1e-6 for span, step in
-           zip((collector[2] - collector[0], collector[3] - collector[1]), geometry["pitch"])):
-        raise LayoutError(f"{MODEL}: collector ring {collector} does not span the pitch "
-                          f"{geometry['pitch']}, so units would not abut")
-    cache.write_text(json.dumps(geometry, indent=1))
-    return geometry
+    def measure(folder, name):
+        pitch_tcl = (f"set defaults [sky130::{MODEL}_defaults]\n"
+                     "puts \"PITCH [dict get $defaults xstep] [dict get $defaults ystep]\"\n")
+        gds, log = magic.place_alone(MODEL, {}, folder, name, pitch_tcl)
+        pitch = next((line.split()[1:] for line in log.read_text().splitlines()
+                      if line.startswith("PITCH ")), None)
+        if pitch is None:
+            raise LayoutError(f"{MODEL}: the generator gave no array pitch")
+        geometry = _unit_geometry(gds)
+        gds.unlink()
+        geometry["pitch"] = [float(value) for value in pitch]
+        collector = geometry["collector"][0]
+        if any(abs(span - step) > 1e-6 for span, step in
+               zip((collector[2] - collector[0], collector[3] - collector[1]), geometry["pitch"])):
+            raise LayoutError(f"{MODEL}: collector ring {collector} does not span the pitch "
+                              f"{geometry['pitch']}, so units would not abut")
+        return geometry
+
+    return magic.cached_probe([MODEL], measure, build_dir)
 
 
 def _rings(layout, top, layer):

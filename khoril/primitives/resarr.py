@@ -1,7 +1,4 @@
-import hashlib
-import json
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import magic
 from ..layout import Cell, LayoutError, snap
@@ -83,29 +80,24 @@ def wiring(order, connection):
 
 
 def unit_tcl(instance, l, x, y):
-    return (f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um\n"
-            f"magic::gencell sky130::{MODEL} {instance} w {WIDTH:g} l {l:g} guard 0")
+    return magic.gencell_tcl(instance, MODEL, {"w": WIDTH, "l": l, "guard": 0}, x, y).rstrip()
 
 
 def probe(l, build_dir="build"):
     """Poly and end pads of one unit placed at the origin, cached by length."""
-    digest = hashlib.sha1(json.dumps([MODEL, l]).encode()).hexdigest()[:12]
-    folder = Path(build_dir) / "probe"
-    cache = folder / f"{digest}.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
+    options = {"w": WIDTH, "l": l, "guard": 0}
 
-    name = f"probe_{digest}"
-    magic.run(f"load {name} -silent\n{unit_tcl('xprobe', l, 0, 0)}\ngds write {name}.gds\n", folder, name)
-    shapes = magic._read_gds(folder / f"{name}.gds")
-    (folder / f"{name}.gds").unlink()
-    polys, pads = shapes.get("poly", []), sorted(shapes.get("met1", []), key=lambda box: box[1])
-    if len(polys) != 1 or len(pads) != 2:
-        raise LayoutError(f"{MODEL} l = {l}: expected one poly and two met1 pads, "
-                          f"found {len(polys)} and {len(pads)}")
-    geometry = {"poly": polys[0], "bottom": pads[0], "top": pads[1]}
-    cache.write_text(json.dumps(geometry, indent=1))
-    return geometry
+    def measure(folder, name):
+        gds, _ = magic.place_alone(MODEL, options, folder, name)
+        shapes = magic.read_gds(gds)
+        gds.unlink()
+        polys, pads = shapes.get("poly", []), sorted(shapes.get("met1", []), key=lambda box: box[1])
+        if len(polys) != 1 or len(pads) != 2:
+            raise LayoutError(f"{MODEL} l = {l}: expected one poly and two met1 pads, "
+                              f"found {len(polys)} and {len(pads)}")
+        return {"poly": polys[0], "bottom": pads[0], "top": pads[1]}
+
+    return magic.cached_probe([MODEL, options], measure, build_dir)
 
 
 def _moved(box, x, y):
