@@ -7,9 +7,15 @@ from khoril.params import (
     FINGERS_MAX,
     L_MAX_UM,
     W_MAX_UM,
+    CapArrayParams,
     DelayParams,
     GateParams,
+    MirrorParams,
+    PairParams,
     ParameterError,
+    PnpArrayParams,
+    ResArrayParams,
+    RingParams,
 )
 
 # kit minimums are stated here, not imported, so a changed constant fails
@@ -209,3 +215,63 @@ def test_rejected_value_writes_nothing(tmp_path, monkeypatch, cls, changes):
 
     assert [path.name for path in tmp_path.iterdir()] == ["build"]
     assert list(build_folder.iterdir()) == []
+
+
+# the matched, passive and bipolar families
+
+SIZES = {
+    RingParams: dict(kind="p", width=2.0, height=2.0, ring_width=0.29),
+    MirrorParams: dict(kind="n", w=1.0, l=0.5, ref_units=1, ratio=2, dummies=1, ring_width=0.29),
+    PairParams: dict(w=1.0, l=0.5, units=2, dummies=1, ring_width=0.29),
+    CapArrayParams: dict(unit_w=4.0, unit_l=4.0, units=2, dummy_rings=1),
+    ResArrayParams: dict(l=0.51, units=2, connection="series", dummies=1, ring_width=0.29),
+    PnpArrayParams: dict(rows=1, columns=3, ring_width=0.29),
+}
+
+PAST_LIMIT = [
+    (RingParams, "kind", "x", "'n' and 'p'"),
+    (RingParams, "width", 0.995, "1 to 200"),
+    (RingParams, "ring_width", 0.285, "0.29 to 5"),
+    (MirrorParams, "w", 0.995, "1 to 20"),
+    (MirrorParams, "l", 0.495, "0.5 to 20"),
+    (MirrorParams, "ratio", 17, "1 to 16"),
+    (MirrorParams, "ratio", 3, "must be even"),
+    (MirrorParams, "dummies", 0, "1 to 4"),
+    (PairParams, "units", 3, "even"),
+    (PairParams, "units", 34, "2 to 32"),
+    (PairParams, "l", 0.495, "0.5 to 20"),
+    (CapArrayParams, "unit_l", 3.995, "4 to 30"),
+    (CapArrayParams, "unit_w", 30.005, "2 to 30"),
+    (CapArrayParams, "units", 3, "even"),
+    (CapArrayParams, "dummy_rings", 3, "1 to 2"),
+    (ResArrayParams, "l", 0.505, "0.51 to 50"),
+    (ResArrayParams, "l", 0.515, "10 nm step"),
+    (ResArrayParams, "units", 5, "even"),
+    (ResArrayParams, "connection", "chain", "'series' and 'parallel'"),
+    (PnpArrayParams, "rows", 2, "odd"),
+    (PnpArrayParams, "columns", 9, "1 to 7"),
+    (PnpArrayParams, "columns", 1, "at least 3"),
+]
+
+
+@pytest.mark.parametrize("family", list(SIZES), ids=lambda family: family.__name__)
+def test_family_accepts_its_limits(family):
+    family(**SIZES[family])
+
+
+@pytest.mark.parametrize("family, field, value, allowed", PAST_LIMIT,
+                         ids=[f"{family.__name__}-{field}-{value}" for family, field, value, _ in PAST_LIMIT])
+def test_family_refuses_a_value_just_past_its_limit(family, field, value, allowed):
+    sizes = dict(SIZES[family], **{field: value})
+    if family is PnpArrayParams and field == "columns" and value == 1:
+        sizes["rows"] = 1
+    with pytest.raises(ParameterError) as error:
+        family(**sizes)
+    assert allowed in str(error.value)
+
+
+@pytest.mark.parametrize("family", list(SIZES), ids=lambda family: family.__name__)
+def test_family_refuses_a_garbled_size(family):
+    field = next(name for name, value in SIZES[family].items() if isinstance(value, float))
+    with pytest.raises(ParameterError, match=field):
+        family(**dict(SIZES[family], **{field: "1.0um"}))
