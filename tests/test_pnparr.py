@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import gds
+
 from khoril.params import PnpArrayParams
 from khoril.primitives import pnparr, sweep
 
@@ -53,14 +55,10 @@ def test_pnparr_s_layout_has_four_ports_and_a_closed_ring(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = (info.layer, shape.text.x * layout.dbu,
-                                             shape.text.y * layout.dbu)
-    assert set(labels) == set(pnparr.PORTS)
+    found = gds.labels(path)
+    assert set(found) == set(pnparr.PORTS)
+    assert all(len(places) == 1 for places in found.values()), found
+    labels = {name: (places[0][0], places[0][2], places[0][3]) for name, places in found.items()}
     assert all(layer in (68, 69, 70) for layer, _, _ in labels.values()), labels
 
     def region(layer, datatype):
