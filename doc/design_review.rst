@@ -250,3 +250,10 @@ simulation, and are kept with the test or run that covers them.
      - minor
      - Benches run on the extracted netlists, which hold every unit.
      - res_mismatch and unit_ohm run on the extracted arrays
+   * - P11
+     - The netlist check of the logic families accepted any device whose
+       width was one of the family's widths, so an NMOS and a PMOS width
+       swapped in a schematic passed the netlister.
+     - minor
+     - Every family is checked device by device, by name, model and size.
+     - tests/test_xschem.py, test_logic_device_checked_by_name_and_size

@@ -22,6 +22,7 @@ LOGIC_FAMILIES = ("inv", "nand2", "nand3", "dly")
 # layout families with a symbol for each value of one parameter
 BY_KIND = {"mirror": (MirrorParams, "kind"), "resarr": (ResArrayParams, "connection")}
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po_0p35"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -108,6 +109,19 @@ def ports_of(family, params=None):
 def expected_devices(family, params):
     """Model and sizes of each device of the analog families, in the order they are checked."""
     family, params = _resolve(family, params)
+    if family in LOGIC_FAMILIES:
+        fingers = params.fingers
+        n = {"nf": fingers, "W": params.wn * fingers, "L": params.l}
+        p = {"nf": fingers, "W": params.wp * fingers, "L": params.l}
+        if family == "inv":
+            return {"XN": (NFET, n), "XP": (PFET, p)}
+        if family == "dly":
+            return {"XN": (NFET, n), "XP": (PFET, p),
+                    "XNS": (NFET, dict(n, L=params.starve_l)), "XPS": (PFET, dict(p, L=params.starve_l))}
+        inputs = "ABC"[:int(family[-1])]
+        devices = {f"XN{gate}": (NFET, n) for gate in inputs}
+        devices.update({f"XP{gate}": (PFET, p) for gate in inputs})
+        return devices
     if family == "ring":
         return {}
     if family == "pair":
@@ -263,22 +277,7 @@ def check_netlist(text, cell, family, params):
         devices = read_devices(text, cell)
     except XschemError as error:
         return str(error)
-    if family not in LOGIC_FAMILIES:
-        return _check_devices(devices, expected_devices(family, params))
-    if not devices:
-        return f"no devices below {cell}"
-
-    sizes = as_dict(params)
-    widths = [sizes["wn"] * sizes["fingers"], sizes["wp"] * sizes["fingers"]]
-    lengths = [sizes["l"], sizes.get("starve_l", sizes["l"])]
-    for device in devices:
-        if device.nf != sizes["fingers"]:
-            return f"{device.name}: nf={device.nf}, expected {sizes['fingers']}"
-        if not any(_close(device.W, width) for width in widths):
-            return f"{device.name}: W={device.W:g}, expected one of {widths}"
-        if not any(_close(device.L, length) for length in lengths):
-            return f"{device.name}: L={device.L:g}, expected one of {lengths}"
-    return None
+    return _check_devices(devices, expected_devices(family, params))
 
 
 def _check_devices(devices, expected):

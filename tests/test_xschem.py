@@ -435,7 +435,7 @@ def test_only_the_ring_has_no_devices():
     assert "expected XO XR" in xschem.check_netlist(mirror.replace("x1 IN OUT VSS mirror_t_core\n", ""),
                                                     "mirror_t", "mirror", ANALOG["mirror_n"][1])
     inverter = ".subckt inv_t A Y VDD VSS\n.ends\n"
-    assert "no devices" in xschem.check_netlist(inverter, "inv_t", "inv", GATE)
+    assert "expected XN XP" in xschem.check_netlist(inverter, "inv_t", "inv", GATE)
 
     stray = ring.replace(".subckt ring_t_core B\n",
                          ".subckt ring_t_core B\nXD B B B B sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")
@@ -459,3 +459,12 @@ def test_command_line_takes_the_kind(tmp_path, monkeypatch, empty_home):
     assert xschem.main(["mirror", "mirror_cli", "kind=p", "w=2.0", "ratio=4"]) == 0
     text = (tmp_path / "build" / "spice" / "mirror_cli.spice").read_text()
     assert first_line(text).split() == ".subckt mirror_cli IN OUT VDD".split()
+
+
+def test_logic_device_checked_by_name_and_size():
+    swapped = ".subckt inv_t A Y VDD VSS\nXN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2\n" \
+              "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2\n.ends\n"
+    params = GateParams(wn=1.0, wp=2.0, fingers=2)
+    assert "XN: W=4, expected 2" in xschem.check_netlist(swapped, "inv_t", "inv", params)
+    right = swapped.replace("W=4", "W=x").replace("W=2", "W=4").replace("W=x", "W=2")
+    assert xschem.check_netlist(right, "inv_t", "inv", params) is None
