@@ -13,7 +13,7 @@ tool and is needed for `make test`. Install the Python package with
 `pip install -e ".[test]"`, then:
 
     make          # build every layout, netlist and view into build/
-    make test     # run pytest and every signoff run
+    make test     # run pytest, the layout rule script and every signoff run
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, with its reason.
