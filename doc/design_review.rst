@@ -86,10 +86,10 @@ marked as not written yet.
      - A timed ``.ci/run`` on two cores (``taskset -c 0,1``), each stage
        against its budget. On a fresh clone with the four logic families the
        build took 14 s (budget 5 min), pytest 10 s (3 min) and the
-       primitives sign-off 35 s (10 min). With all ten families, ``make
-       test`` took 157 s, of which pytest took 27 s and the primitives
-       sign-off about 150 s (96 s of it the seven benches at seven
-       corners). The uwb_tx stage is timed at the first extracted sign-off
+       primitives sign-off 35 s (10 min). With all ten families the
+       build took 15 s, pytest 23 s, the layout rule script under 1 s and
+       the primitives sign-off 94 s, and ``make test`` in ``.ci/run`` took
+       157 s. The uwb_tx stage is timed at the first extracted sign-off
        of the generator, which does not exist yet.
    * - R8
      - xschem comments out the ``.subckt`` and ``.ends`` lines of the top
