@@ -229,15 +229,20 @@ def _matched_nets(shapes):
                 {"source_drain": lambda layers: layers["diff"] - layers["poly"]}, links)
 
 
+def _row(region, expected, what, counts):
+    """The polygons of region sorted along x, refused unless there are exactly expected in one row."""
+    members = sorted(region.each(), key=lambda polygon: polygon.bbox().left)
+    if len(members) != expected:
+        raise Miss(f"{len(members)} {what} in the row, expected {expected} ({counts})")
+    first = members[0].bbox()
+    if any(member.bbox().bottom >= first.top or member.bbox().top <= first.bottom for member in members):
+        raise Miss(f"the {what} are not in one row")
+    return members
+
+
 def check_dummies(shapes, units, dummies):
-    gates = sorted(shapes.gates().each(), key=lambda polygon: polygon.bbox().left)
-    expected = 2 * units + 2 * dummies
-    if len(gates) != expected:
-        raise Miss(f"{len(gates)} gates in the row, expected {expected} "
-                   f"({units} units of two fingers and dummies {dummies} + {dummies})")
-    first = gates[0].bbox()
-    if any(gate.bbox().bottom >= first.top or gate.bbox().top <= first.bottom for gate in gates):
-        raise Miss("the gates are not in one row")
+    gates = _row(shapes.gates(), 2 * units + 2 * dummies, "gates",
+                 f"{units} units of two fingers and dummies {dummies} + {dummies}")
 
     nets = _matched_nets(shapes)
     offset = shapes.to_dbu(PROBE_OFFSET_UM)
@@ -260,14 +265,8 @@ def check_dummies(shapes, units, dummies):
 
 
 def check_resistors(shapes, units, dummies, ring):
-    bodies = sorted(shapes.bodies().each(), key=lambda polygon: polygon.bbox().left)
-    expected = 2 * units + 2 * dummies
-    if len(bodies) != expected:
-        raise Miss(f"{len(bodies)} resistor bodies in the row, expected {expected} "
-                   f"({units} A and {units} B units, dummies {dummies} + {dummies})")
-    first = bodies[0].bbox()
-    if any(body.bbox().bottom >= first.top or body.bbox().top <= first.bottom for body in bodies):
-        raise Miss("the resistor bodies are not in one row")
+    bodies = _row(shapes.bodies(), 2 * units + 2 * dummies, "resistor bodies",
+                  f"{units} A and {units} B units, dummies {dummies} + {dummies}")
 
     heads = (shapes.region("poly") - shapes.region("polyres")).merged()
     links = [("tap", "licon"), ("heads", "licon"), ("licon", "li"), ("li", "mcon"),
