@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -114,6 +115,11 @@ XRA A2 A1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
 XRB B2 B1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
 .ends
 """
+PARALLEL_NETLIST = RESARR_NETLIST.replace(
+    "XRA A2 A1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1\n"
+    "XRB B2 B1 VSS sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1\n",
+    "".join(f"{name}[{unit}] {ends} VSS sky130_fd_pr__res_high_po_0p35 L=1 mult=1 m=1\n"
+            for name, ends in (("XRA", "A2 A1"), ("XRB", "B2 B1")) for unit in range(8, 0, -1)))
 PNPARR_NETLIST = """\
 .subckt pnparr_t E1 EN B C
 x1 E1 EN B C pnparr_t_core
@@ -334,9 +340,11 @@ def array_devices(family, params):
         # the resistor's two ends may come in either order, its body last
         if params.connection == "series":
             sizes = {"W": None, "L": params.units * params.l, "m": 1}
-        else:
-            sizes = {"W": None, "L": params.l, "m": params.units}
-        return {"XRA": (POLY, "A1 A2 VSS", sizes), "XRB": (POLY, "B1 B2 VSS", sizes)}
+            return {"XRA": (POLY, "A1 A2 VSS", sizes), "XRB": (POLY, "B1 B2 VSS", sizes)}
+        # one instance per parallel unit, because ngspice drops m on this resistor
+        sizes = {"W": None, "L": params.l, "m": 1}
+        return {f"{name}[{unit}]": (POLY, f"{group}1 {group}2 VSS", sizes)
+                for name, group in (("XRA", "A"), ("XRB", "B")) for unit in range(1, params.units + 1)}
     return {"XQ1": (PNP, "C B E1", {"W": None, "L": None, "m": 1}),
             "XQN": (PNP, "C B EN", {"W": None, "L": None, "m": params.rows * params.columns - 1})}
 
@@ -380,9 +388,15 @@ def test_array_netlist(family, cell, params, tmp_path, empty_home):
     (RESARR_NETLIST.replace("L=16", "L=4"), "resarr", SERIES, "XRA: L=4, expected 16"),
     (RESARR_NETLIST.replace("L=16 mult=1 m=1", "L=4 mult=4 m=4"), "resarr", SERIES,
      "XRA: L=4, expected 16"),
-    (RESARR_NETLIST.replace("L=16 mult=1 m=1", "L=1 mult=8 m=8"), "resarr", PARALLEL, None),
-    (RESARR_NETLIST.replace("L=16", "L=1"), "resarr", PARALLEL, "XRA: m=1, expected 8"),
-    (RESARR_NETLIST, "resarr", PARALLEL, "XRA: L=16, expected 1"),
+    (PARALLEL_NETLIST, "resarr", PARALLEL, None),
+    (RESARR_NETLIST.replace("L=16 mult=1 m=1", "L=1 mult=8 m=8"), "resarr", PARALLEL,
+     "devices x1.XRA x1.XRB, expected XRA[1]"),
+    (PARALLEL_NETLIST.replace("XRB[1] B2 B1 VSS sky130_fd_pr__res_high_po_0p35 L=1 mult=1 m=1\n", ""),
+     "resarr", PARALLEL, "expected"),
+    (PARALLEL_NETLIST.replace("XRA[3] A2 A1 VSS sky130_fd_pr__res_high_po_0p35 L=1 mult=1 m=1",
+                              "XRA[3] A2 A1 VSS sky130_fd_pr__res_high_po_0p35 L=1 mult=2 m=2"),
+     "resarr", PARALLEL, "XRA[3]: m=2, expected 1"),
+    (PARALLEL_NETLIST.replace("L=1 mult", "L=16 mult"), "resarr", PARALLEL, "L=16, expected 1"),
     (PNPARR_NETLIST, "pnparr", PnpArrayParams(3, 3), None),
     (PNPARR_NETLIST.replace("m=8", "m=7"), "pnparr", PnpArrayParams(3, 3),
      "XQN: m=7, expected 8"),
@@ -413,7 +427,11 @@ def test_resarr_connection_picks_the_symbol(tmp_path):
     path = xschem.write_wrapper("resarr_t", "resarr", PARALLEL, build_dir=tmp_path)
     text = path.read_text()
     assert "C {resarr_parallel.sym}" in text
-    assert "schematic=resarr_t_core l=1 units=8 connection=parallel" in text
+    core = re.search(r"schematic=(\S+) l=1 units=8 connection=parallel", text).group(1)
+    assert core.endswith("resarr_t_core.sch")
+    core_text = Path(core).read_text()
+    assert "{name=XRA[8:1]\n" in core_text and "{name=XRB[8:1]\n" in core_text
+    assert "mult=@units" not in core_text
     assert "C {resarr_series.sym}" in xschem.write_wrapper("resarr_t", "resarr", SERIES,
                                                            build_dir=tmp_path).read_text()
     assert xschem.ports_of("resarr", SERIES) == ("A1", "A2", "B1", "B2", "VSS")

@@ -32,4 +32,4 @@ C {iopin.sym} 1340 80 0 0 {name=p4 lab=B2}
 C {iopin.sym} 120 180 0 1 {name=p5 lab=VSS}
 C {lab_pin.sym} 400 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {mult stands for the units in parallel, which LVS merges into one of the summed width} 120 240 0 0 0.2 0.2 {}
+T {mult stands for the units in parallel; a generated cell draws one instance per unit, because ngspice drops m on this resistor} 120 240 0 0 0.2 0.2 {}
