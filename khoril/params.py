@@ -9,6 +9,7 @@ RING_WIDTH_MIN_UM = 0.29
 W_MAX_UM = 20.0
 L_MAX_UM = 20.0
 FINGERS_MAX = 64
+MIRROR_OUT_UNITS_MAX = 128
 
 
 class ParameterError(ValueError):
@@ -39,6 +40,12 @@ def length(field, value, low, high):
     return value
 
 
+def flag(field, value):
+    if not isinstance(value, bool):
+        raise ParameterError(f"{field} = {value!r}: expected True or False")
+    return value
+
+
 def count(field, value, low, high, even=False):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ParameterError(f"{field} = {value!r}: expected an integer from {low} to {high}")
@@ -51,18 +58,23 @@ def count(field, value, low, high, even=False):
 
 @dataclass(frozen=True)
 class GateParams:
-    """Sizes of an inverter or gate stage; wn and wp are per finger."""
+    """Sizes of an inverter or gate stage; wn and wp are per finger.
+
+    split gives the inverter separate gates AP and AN; the gate stages refuse it.
+    """
 
     wn: float
     wp: float
     l: float = L_MIN_UM
     fingers: int = 1
+    split: bool = False
 
     def __post_init__(self):
         object.__setattr__(self, "wn", length("wn", self.wn, W_MIN_UM, W_MAX_UM))
         object.__setattr__(self, "wp", length("wp", self.wp, W_MIN_UM, W_MAX_UM))
         object.__setattr__(self, "l", length("l", self.l, L_MIN_UM, L_MAX_UM))
         count("fingers", self.fingers, 1, FINGERS_MAX)
+        flag("split", self.split)
 
 
 @dataclass(frozen=True)
@@ -111,7 +123,11 @@ class RingParams:
 
 @dataclass(frozen=True)
 class MirrorParams:
-    """Current mirror; a unit is two fingers that share a drain stripe."""
+    """Current mirror; a unit is two fingers that share a drain stripe.
+
+    switch_w puts an enable switch in series with the output, one finger of
+    switch_w per output finger; None leaves the output bare.
+    """
 
     kind: str
     w: float
@@ -120,22 +136,38 @@ class MirrorParams:
     ratio: int = 1
     dummies: int = 1
     ring_width: float = RING_WIDTH_MIN_UM
+    switch_w: float | None = None
+    switch_l: float = L_MIN_UM
 
     def __post_init__(self):
         kind("kind", self.kind)
         object.__setattr__(self, "w", length("w", self.w, 1.0, W_MAX_UM))
         object.__setattr__(self, "l", length("l", self.l, L_MATCHED_MIN_UM, L_MAX_UM))
         count("ref_units", self.ref_units, 1, 8)
-        count("ratio", self.ratio, 1, 16)
+        count("ratio", self.ratio, 1, MIRROR_OUT_UNITS_MAX)
         count("dummies", self.dummies, 1, 4)
         object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
-        if (self.ref_units * self.ratio) % 2:
-            raise ParameterError(f"ref_units x ratio = {self.ref_units * self.ratio}: the output units "
+        if self.out_units > MIRROR_OUT_UNITS_MAX:
+            raise ParameterError(f"ref_units x ratio = {self.out_units}: at most "
+                                 f"{MIRROR_OUT_UNITS_MAX} output units")
+        if self.out_units % 2:
+            raise ParameterError(f"ref_units x ratio = {self.out_units}: the output units "
                                  "are split evenly around the reference, so the product must be even")
+        if self.switch_w is not None:
+            object.__setattr__(self, "switch_w", length("switch_w", self.switch_w, 1.0, W_MAX_UM))
+        # the switch is not matched, so it may take the kit's shortest gate
+        object.__setattr__(self, "switch_l", length("switch_l", self.switch_l, L_MIN_UM, L_MAX_UM))
+        if self.switched and self.kind != "n":
+            raise ParameterError(f"switch_w = {self.switch_w:g} um: only a kind 'n' mirror "
+                                 "takes an enable switch")
 
     @property
     def out_units(self):
         return self.ref_units * self.ratio
+
+    @property
+    def switched(self):
+        return self.switch_w is not None
 
 
 @dataclass(frozen=True)

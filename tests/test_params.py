@@ -31,7 +31,7 @@ RANGES = {
     "fingers": (1, FINGERS_MAX),
 }
 
-GOOD = {"wn": 1.0, "wp": 2.0, "l": 0.5, "fingers": 2, "starve_l": 1.0}
+GOOD = {"wn": 1.0, "wp": 2.0, "l": 0.5, "fingers": 2, "starve_l": 1.0, "split": False}
 
 LENGTHS = [
     (GateParams, "wn"),
@@ -234,9 +234,18 @@ PAST_LIMIT = [
     (RingParams, "ring_width", 0.285, "0.29 to 5"),
     (MirrorParams, "w", 0.995, "1 to 20"),
     (MirrorParams, "l", 0.495, "0.5 to 20"),
-    (MirrorParams, "ratio", 17, "1 to 16"),
+    (MirrorParams, "ratio", 129, "1 to 128"),
     (MirrorParams, "ratio", 3, "must be even"),
     (MirrorParams, "dummies", 0, "1 to 4"),
+    (MirrorParams, "switch_w", 0.995, "1 to 20"),
+    (MirrorParams, "switch_w", 20.005, "1 to 20"),
+    (MirrorParams, "switch_w", 1.002, "5 nm grid"),
+    (MirrorParams, "switch_w", "1.0um", "expected a number"),
+    (MirrorParams, "switch_w", True, "expected a number"),
+    (MirrorParams, "switch_l", 0.145, "0.15 to 20"),
+    (MirrorParams, "switch_l", 20.005, "0.15 to 20"),
+    (MirrorParams, "switch_l", 0.152, "5 nm grid"),
+    (MirrorParams, "switch_l", None, "expected a number"),
     (PairParams, "units", 3, "even"),
     (PairParams, "units", 34, "2 to 32"),
     (PairParams, "l", 0.495, "0.5 to 20"),
@@ -275,3 +284,45 @@ def test_family_refuses_a_garbled_size(family):
     field = next(name for name, value in SIZES[family].items() if isinstance(value, float))
     with pytest.raises(ParameterError, match=field):
         family(**dict(SIZES[family], **{field: "1.0um"}))
+
+
+# typed parameters of the pulse generator
+
+@pytest.mark.parametrize("value", ["True", 1, 0, None], ids=["string", "one", "zero", "none"])
+def test_split_takes_only_a_bool(value):
+    with pytest.raises(ParameterError, match="split = .*expected True or False"):
+        GateParams(wn=1.0, wp=2.8, split=value)
+
+
+def test_split_defaults_to_one_gate():
+    assert GateParams(wn=1.0, wp=2.8).split is False
+    assert GateParams(wn=1.0, wp=2.8, split=True).split is True
+
+
+@pytest.mark.parametrize("ref_units, ratio", [(1, 128), (2, 64), (8, 16)])
+def test_mirror_takes_up_to_128_output_units(ref_units, ratio):
+    assert MirrorParams("n", 1.0, ref_units=ref_units, ratio=ratio).out_units == ref_units * ratio
+
+
+@pytest.mark.parametrize("ref_units, ratio", [(2, 65), (8, 17), (3, 44)])
+def test_mirror_refuses_more_than_128_output_units(ref_units, ratio):
+    with pytest.raises(ParameterError, match=f"ref_units x ratio = {ref_units * ratio}: at most 128"):
+        MirrorParams("n", 1.0, ref_units=ref_units, ratio=ratio)
+
+
+@pytest.mark.parametrize("field, value", [("switch_w", 1.0), ("switch_w", 20.0), ("switch_l", 0.15),
+                                          ("switch_l", 20.0)])
+def test_switch_at_its_limits(field, value):
+    params = MirrorParams(**dict(SIZES[MirrorParams], **{"switch_w": 2.0, field: value}))
+    assert getattr(params, field) == value
+    assert params.switched
+
+
+def test_mirror_without_a_switch():
+    params = MirrorParams(**SIZES[MirrorParams])
+    assert params.switch_w is None and not params.switched
+
+
+def test_switch_on_a_p_mirror_is_refused():
+    with pytest.raises(ParameterError, match="switch_w = 1 um: only a kind 'n' mirror takes an enable switch"):
+        MirrorParams(**dict(SIZES[MirrorParams], kind="p", switch_w=1.0))
