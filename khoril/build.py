@@ -39,6 +39,8 @@ def build_cell(family, cell, params, build_dir="build"):
 
 
 def _parse_value(text):
+    if text in ("True", "False"):
+        return text == "True"
     try:
         return int(text)
     except ValueError:

@@ -14,13 +14,24 @@ from .params import (CapArrayParams, DelayParams, GateParams, MirrorParams, Pair
 
 LIBRARY = Path(__file__).resolve().parent.parent / "xschem"
 RCFILE = LIBRARY / "xschemrc"
-FAMILIES = {"inv": GateParams, "nand2": GateParams, "nand3": GateParams, "dly": DelayParams,
-            "ring": RingParams, "mirror_n": MirrorParams, "mirror_p": MirrorParams,
-            "pair": PairParams, "capcc": CapArrayParams, "resarr_series": ResArrayParams,
+FAMILIES = {"inv": GateParams, "inv_split": GateParams, "nand2": GateParams, "nand3": GateParams,
+            "dly": DelayParams, "ring": RingParams, "mirror_n": MirrorParams,
+            "mirror_nsw": MirrorParams, "mirror_p": MirrorParams, "pair": PairParams,
+            "capcc": CapArrayParams, "resarr_series": ResArrayParams,
             "resarr_parallel": ResArrayParams, "pnparr": PnpArrayParams}
-LOGIC_FAMILIES = ("inv", "nand2", "nand3", "dly")
-# layout families with a symbol for each value of one parameter
-BY_KIND = {"mirror": (MirrorParams, "kind"), "resarr": (ResArrayParams, "connection")}
+LOGIC_FAMILIES = ("inv", "inv_split", "nand2", "nand3", "dly")
+# layout families whose symbol follows their parameters, with the values each symbol stands for
+VARIANTS = {
+    "inv": {"inv": {"split": False}, "inv_split": {"split": True}},
+    "nand2": {"nand2": {"split": False}},
+    "nand3": {"nand3": {"split": False}},
+    "mirror": {"mirror_n": {"kind": "n", "switched": False},
+               "mirror_nsw": {"kind": "n", "switched": True},
+               "mirror_p": {"kind": "p"}},
+    "resarr": {"resarr_series": {"connection": "series"},
+               "resarr_parallel": {"connection": "parallel"}},
+}
+SYMBOL_VALUES = {symbol: values for symbols in VARIANTS.values() for symbol, values in symbols.items()}
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -69,19 +80,20 @@ def _text(value):
     return f"{value:.6g}"
 
 
-def _variant(family):
-    """The layout family and the parameter that a symbol family stands for, if any."""
-    for layout, (_, field) in BY_KIND.items():
-        if family.startswith(f"{layout}_"):
-            return layout, field
-    return None, None
+def _mismatch(symbol, params):
+    for field, wanted in SYMBOL_VALUES.get(symbol, {}).items():
+        value = getattr(params, field)
+        if value != wanted:
+            return f"{symbol} takes {field}={wanted!r}, got {field}={value!r}"
+    return None
 
 
 def _resolve(family, params):
     """Return the symbol family and the checked parameters of a cell."""
-    kind = FAMILIES.get(family) or BY_KIND.get(family, (None,))[0]
+    symbols = VARIANTS.get(family, {family: {}})
+    kind = FAMILIES.get(next(iter(symbols)))
     if kind is None:
-        known = ", ".join([*FAMILIES, *BY_KIND])
+        known = ", ".join(dict.fromkeys([*FAMILIES, *VARIANTS]))
         raise ParameterError(f"unknown family {family!r}, expected one of {known}")
     if params is None:
         raise ParameterError(f"{family} needs its {kind.__name__}")
@@ -90,14 +102,10 @@ def _resolve(family, params):
             raise ParameterError(f"{family} takes {kind.__name__}, got {type(params).__name__}")
         params = kind(**params)
 
-    if family in BY_KIND:
-        return f"{family}_{getattr(params, BY_KIND[family][1])}", params
-    layout, field = _variant(family)
-    if layout:
-        wanted, value = family[len(layout) + 1:], getattr(params, field)
-        if value != wanted:
-            raise ParameterError(f"{family} takes {field}={wanted!r}, got {field}={value!r}")
-    return family, params
+    problems = [_mismatch(symbol, params) for symbol in symbols]
+    if None not in problems:
+        raise ParameterError(problems[0])
+    return list(symbols)[problems.index(None)], params
 
 
 def ports_of(family, params=None):
@@ -113,7 +121,7 @@ def expected_devices(family, params):
         fingers = params.fingers
         n = {"nf": fingers, "W": params.wn * fingers, "L": params.l}
         p = {"nf": fingers, "W": params.wp * fingers, "L": params.l}
-        if family == "inv":
+        if family in ("inv", "inv_split"):
             return {"XN": (NFET, n), "XP": (PFET, p)}
         if family == "dly":
             return {"XN": (NFET, n), "XP": (PFET, p),
@@ -128,11 +136,14 @@ def expected_devices(family, params):
         fingers = 2 * params.units
         sizes = {"nf": fingers, "W": params.w * fingers, "L": params.l}
         return {"XA": (NFET, sizes), "XB": (NFET, sizes)}
-    if family in ("mirror_n", "mirror_p"):
-        model = f"sky130_fd_pr__{family[-1]}fet_01v8"
+    if family.startswith("mirror_"):
+        model = f"sky130_fd_pr__{params.kind}fet_01v8"
         reference, output = 2 * params.ref_units, 2 * params.out_units
-        return {"XR": (model, {"nf": reference, "W": params.w * reference, "L": params.l}),
-                "XO": (model, {"nf": output, "W": params.w * output, "L": params.l})}
+        devices = {"XR": (model, {"nf": reference, "W": params.w * reference, "L": params.l}),
+                   "XO": (model, {"nf": output, "W": params.w * output, "L": params.l})}
+        if params.switched:
+            devices["XS"] = (model, {"nf": output, "W": params.switch_w * output, "L": params.switch_l})
+        return devices
     if family == "capcc":
         sizes = {"W": params.unit_w, "L": params.unit_l, "m": params.units}
         return {"XCA": (MIM, sizes), "XCB": (MIM, sizes)}
@@ -159,7 +170,8 @@ def _check_cell(cell):
 def write_wrapper(cell, family, params, build_dir="build"):
     family, params = _resolve(family, params)
     _check_cell(cell)
-    values = " ".join(f"{key}={_text(value)}" for key, value in as_dict(params).items())
+    values = " ".join(f"{key}={_text(value)}" for key, value in as_dict(params).items()
+                      if value is not None)
 
     # schematic= makes xschem write a separate subcircuit for this instance
     # and resolve the @parameters of the family schematic from it

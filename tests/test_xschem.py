@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,10 +11,13 @@ from khoril.primitives.sweep import SWEEP
 
 GATE = GateParams(wn=1.0, wp=2.0, l=0.15, fingers=2)
 DELAY = DelayParams(wn=1.0, wp=2.0, l=0.15, fingers=2, starve_l=0.5)
-PARAMS = {"inv": GATE, "nand2": GATE, "nand3": GATE, "dly": DELAY}
+SPLIT = GateParams(wn=1.0, wp=2.8, l=0.15, fingers=2, split=True)
+PARAMS = {"inv": GATE, "inv_split": SPLIT, "nand2": GATE, "nand3": GATE, "dly": DELAY}
+SWITCHED = MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=8, switch_w=3.0, switch_l=0.2)
 
 PORTS = {
     "inv": (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
+    "inv_split": (("AP", "in"), ("AN", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
     "nand2": (("A", "in"), ("B", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
     "nand3": (("A", "in"), ("B", "in"), ("C", "in"), ("Y", "out"),
               ("VDD", "inout"), ("VSS", "inout")),
@@ -21,6 +25,7 @@ PORTS = {
             ("VDD", "inout"), ("VSS", "inout")),
     "ring": (("B", "inout"),),
     "mirror_n": (("IN", "in"), ("OUT", "out"), ("VSS", "inout")),
+    "mirror_nsw": (("IN", "in"), ("OUT", "out"), ("EN", "in"), ("VSS", "inout")),
     "mirror_p": (("IN", "in"), ("OUT", "out"), ("VDD", "inout")),
     "pair": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
              ("VSS", "inout")),
@@ -38,6 +43,10 @@ DEVICES = {
     "inv": {
         "XN": ("Y A VSS VSS", "nfet", "l"),
         "XP": ("Y A VDD VDD", "pfet", "l"),
+    },
+    "inv_split": {
+        "XN": ("Y AN VSS VSS", "nfet", "l"),
+        "XP": ("Y AP VDD VDD", "pfet", "l"),
     },
     "nand2": {
         "XNA": ("Y A n1 VSS", "nfet", "l"),
@@ -61,12 +70,17 @@ DEVICES = {
     },
 }
 
-# symbol: family, parameters, devices as drain gate source body, kind, nf, W
+# symbol: family, parameters, devices as drain gate source body, kind, nf, W; the switch XS takes switch_l
 ANALOG = {
     "ring": ("ring", RingParams("p", 2.0, 2.0), {}),
     "mirror_n": ("mirror", MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=8), {
         "XR": ("IN IN VSS VSS", "nfet", 2, 4.0),
         "XO": ("OUT IN VSS VSS", "nfet", 16, 32.0),
+    }),
+    "mirror_nsw": ("mirror", SWITCHED, {
+        "XR": ("IN IN VSS VSS", "nfet", 2, 4.0),
+        "XO": ("mid IN VSS VSS", "nfet", 16, 32.0),
+        "XS": ("OUT EN mid VSS", "nfet", 16, 48.0),
     }),
     "mirror_p": ("mirror", MirrorParams("p", 2.0, ref_units=1, ratio=4), {
         "XR": ("IN IN VDD VDD", "pfet", 2, 4.0),
@@ -205,9 +219,7 @@ def test_device_sizes_follow_parameters(tmp_path, empty_home):
 
 
 def test_concurrent_runs(tmp_path, empty_home):
-    jobs = [(f"{family}_{fingers}", family,
-             DelayParams(wn=1.0, wp=2.0, fingers=fingers) if family == "dly"
-             else GateParams(wn=1.0, wp=2.0, fingers=fingers))
+    jobs = [(f"{family}_{fingers}", family, dataclasses.replace(PARAMS[family], fingers=fingers))
             for family in PARAMS for fingers in (1, 3)]
     with ThreadPoolExecutor(len(jobs)) as pool:
         paths = list(pool.map(lambda job: xschem.netlist(*job, build_dir=tmp_path), jobs))
@@ -289,7 +301,7 @@ def test_analog_netlist(symbol, tmp_path, empty_home):
         assert [local(net) for net in device.terminals] == nets.split()
         assert device.nf == fingers
         assert device.W == pytest.approx(width)
-        assert device.L == pytest.approx(params.l)
+        assert device.L == pytest.approx(params.switch_l if name == "XS" else params.l)
 
 
 def test_ports_of():
@@ -468,3 +480,88 @@ def test_logic_device_checked_by_name_and_size():
     assert "XN: W=4, expected 2" in xschem.check_netlist(swapped, "inv_t", "inv", params)
     right = swapped.replace("W=4", "W=x").replace("W=2", "W=4").replace("W=x", "W=2")
     assert xschem.check_netlist(right, "inv_t", "inv", params) is None
+
+
+SWITCHED_NETLIST = """\
+.subckt mirror_t IN OUT EN VSS
+x1 IN OUT EN VSS mirror_t_core
+.ends
+.subckt mirror_t_core IN OUT EN VSS
+XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1
+XO mid IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=16 m=1
+XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=48 nf=16 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (None, None),
+    (("W=48", "W=16"), "XS: W=16, expected 48"),
+    (("L=0.2", "L=0.5"), "XS: L=0.5, expected 0.2"),
+    (("L=0.2 W=48 nf=16", "L=0.2 W=48 nf=8"), "XS: nf=8, expected 16"),
+    (("XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=48 nf=16 m=1\n", ""),
+     "devices x1.XR x1.XO, expected XO XR XS"),
+    (("nfet_01v8 L=0.2", "pfet_01v8 L=0.2"), "XS: sky130_fd_pr__pfet_01v8, expected sky130_fd_pr__nfet_01v8"),
+    (("IN OUT EN VSS\nx1", "IN EN OUT VSS\nx1"), "expected '.subckt mirror_t IN OUT EN VSS'"),
+], ids=["right", "width", "length", "fingers", "missing", "model", "port-order"])
+def test_switch_sizes_are_checked(edit, problem):
+    netlist = SWITCHED_NETLIST if edit is None else SWITCHED_NETLIST.replace(*edit)
+    assert netlist != SWITCHED_NETLIST or edit is None
+    found = xschem.check_netlist(netlist, "mirror_t", "mirror", SWITCHED)
+    if problem is None:
+        assert found is None
+    else:
+        assert problem in found
+
+
+def test_unswitched_mirror_fails_the_switched_check():
+    bare = MIRROR_NETLIST.format(width=32, fingers=16)
+    assert "expected '.subckt mirror_t IN OUT EN VSS'" in xschem.check_netlist(bare, "mirror_t", "mirror", SWITCHED)
+
+
+def test_switch_picks_the_symbol(tmp_path):
+    text = xschem.write_wrapper("mirror_t", "mirror", SWITCHED, build_dir=tmp_path).read_text()
+    assert "C {mirror_nsw.sym}" in text
+    assert "ratio=8 dummies=1 ring_width=0.29 switch_w=3 switch_l=0.2}" in text
+    bare = xschem.write_wrapper("mirror_t", "mirror", ANALOG["mirror_n"][1], build_dir=tmp_path).read_text()
+    assert "C {mirror_n.sym}" in bare
+    assert "switch_w" not in bare
+    assert xschem.ports_of("mirror", SWITCHED) == ("IN", "OUT", "EN", "VSS")
+    assert xschem.ports_of("mirror", {"kind": "n", "w": 2.0, "ratio": 2, "switch_w": 1.0}) == \
+        ("IN", "OUT", "EN", "VSS")
+    with pytest.raises(ParameterError, match="switched=True, got switched=False"):
+        xschem.write_wrapper("mirror_t", "mirror_nsw", ANALOG["mirror_n"][1], build_dir=tmp_path)
+    with pytest.raises(ParameterError, match="switched=False, got switched=True"):
+        xschem.write_wrapper("mirror_t", "mirror_n", SWITCHED, build_dir=tmp_path)
+    with pytest.raises(ParameterError, match="only a kind 'n' mirror"):
+        xschem.ports_of("mirror", {"kind": "p", "w": 2.0, "ratio": 2, "switch_w": 1.0})
+
+
+def test_split_picks_the_symbol(tmp_path):
+    text = xschem.write_wrapper("inv_t", "inv", SPLIT, build_dir=tmp_path).read_text()
+    assert "C {inv_split.sym}" in text
+    assert "fingers=2 split=True}" in text
+    assert "C {inv.sym}" in xschem.write_wrapper("inv_t", "inv", GATE, build_dir=tmp_path).read_text()
+    assert xschem.ports_of("inv", SPLIT) == ("AP", "AN", "Y", "VDD", "VSS")
+    assert xschem.ports_of("inv", GATE) == ("A", "Y", "VDD", "VSS")
+    with pytest.raises(ParameterError, match="inv_split takes split=True, got split=False"):
+        xschem.write_wrapper("inv_t", "inv_split", GATE, build_dir=tmp_path)
+
+
+@pytest.mark.parametrize("family", ["nand2", "nand3"])
+def test_split_on_a_nand_is_refused(family, tmp_path):
+    with pytest.raises(ParameterError, match=f"{family} takes split=False, got split=True"):
+        xschem.write_wrapper(f"{family}_t", family, SPLIT, build_dir=tmp_path)
+    with pytest.raises(ParameterError, match=f"{family} takes split=False"):
+        xschem.ports_of(family, SPLIT)
+    assert not (tmp_path / "xschem").exists()
+
+
+def test_split_devices_are_checked_by_gate():
+    netlist = ".subckt inv_t AP AN Y VDD VSS\nXN Y AN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2\n" \
+              "XP Y AP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=2\n.ends\n"
+    assert xschem.check_netlist(netlist, "inv_t", "inv", SPLIT) is None
+    assert "XP: W=2.8, expected 5.6" in xschem.check_netlist(netlist.replace("W=5.6", "W=2.8"), "inv_t", "inv", SPLIT)
+    assert "expected '.subckt inv_t AP AN Y VDD VSS'" in \
+        xschem.check_netlist(netlist.replace("AP AN Y", "AN AP Y"), "inv_t", "inv", SPLIT)
+    assert "expected '.subckt inv_t A Y VDD VSS'" in xschem.check_netlist(netlist, "inv_t", "inv", GATE)

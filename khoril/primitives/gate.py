@@ -1,3 +1,4 @@
+from ..params import ParameterError
 from .stack import Column, Device, build
 
 PORTS = {
@@ -8,6 +9,8 @@ PORTS = {
 
 def layout(name, family, params, build_dir="build"):
     """NAND gate stage: series NMOS stack from Y down to VSS, parallel PMOS."""
+    if params.split:
+        raise ParameterError(f"split = True: {family} has one gate per input, only inv takes split gates")
     inputs = PORTS[family][:-3]
     stack = ["Y"] + [f"n{index}" for index in range(1, len(inputs))] + ["VSS"]
     columns, levels = [], {("p", "Y"): "channel"}

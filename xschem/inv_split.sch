@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 320 -50 320 50 {lab=Y}
+N 320 0 440 0 {lab=Y}
+N 120 -80 280 -80 {lab=AP}
+N 120 80 280 80 {lab=AN}
+N 320 -140 320 -110 {lab=VDD}
+N 120 -140 320 -140 {lab=VDD}
+N 320 110 320 140 {lab=VSS}
+N 120 140 320 140 {lab=VSS}
+N 320 -80 560 -80 {lab=VDD}
+N 320 80 560 80 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -80 0 0 {name=XP
+L=@l
+W="expr( @wp * @fingers )"
+nf=@fingers
+mult=1
+model=pfet_01v8
+spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=XN
+L=@l
+W="expr( @wn * @fingers )"
+nf=@fingers
+mult=1
+model=nfet_01v8
+spiceprefix=""}
+C {ipin.sym} 120 -80 0 0 {name=p1 lab=AP}
+C {ipin.sym} 120 80 0 0 {name=p2 lab=AN}
+C {opin.sym} 440 0 0 0 {name=p3 lab=Y}
+C {iopin.sym} 120 -140 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 120 140 0 1 {name=p5 lab=VSS}
+C {lab_pin.sym} 560 -80 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 80 0 1 {name=l2 sig_type=std_logic lab=VSS}
