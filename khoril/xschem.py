@@ -348,10 +348,16 @@ def _failure(problem, command, result=None):
 
 def netlist(cell, family, params, build_dir="build"):
     family, params = _resolve(family, params)
+    wrapper = write_wrapper(cell, family, params, build_dir)
+    return run(cell, wrapper, lambda text: check_netlist(text, cell, family, params), build_dir)
+
+
+def run(cell, schematic, check, build_dir="build"):
+    """Netlist SCHEMATIC as the subcircuit CELL into build/spice; check(text) names a problem or None."""
     target = Path(build_dir) / "spice" / f"{cell}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)
-    wrapper = write_wrapper(cell, family, params, build_dir).resolve()
+    schematic = Path(schematic).resolve()
 
     program = shutil.which("xschem")
     if program is None:
@@ -371,7 +377,7 @@ def netlist(cell, family, params, build_dir="build"):
         # only (concurrent runs otherwise share /tmp and the recent file list)
         setup = f"set top_is_subckt 1; set lvs_netlist 1; set XSCHEM_TMP_DIR {{{scratch / 'tmp'}}}"
         command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", setup,
-                   "-o", str(scratch), "-N", f"{cell}.spice", str(wrapper)]
+                   "-o", str(scratch), "-N", f"{cell}.spice", str(schematic)]
         try:
             result = subprocess.run(command, cwd=scratch, env=dict(os.environ, HOME=str(home)),
                                     stdin=subprocess.DEVNULL, capture_output=True, text=True,
@@ -383,10 +389,10 @@ def netlist(cell, family, params, build_dir="build"):
 
         output = scratch / f"{cell}.spice"
         if result.returncode != 0:
-            raise _failure(f"xschem failed on {wrapper}", command, result)
+            raise _failure(f"xschem failed on {schematic}", command, result)
         if not output.is_file():
             raise _failure(f"xschem wrote no netlist for {cell}", command, result)
-        problem = check_netlist(output.read_text(), cell, family, params)
+        problem = check(output.read_text())
         if problem:
             raise _failure(f"bad netlist for {cell}: {problem}", command, result)
         os.replace(output, target)
