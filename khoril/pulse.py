@@ -1,0 +1,480 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+from khoril.waveform import STEP, WaveformError, crossings, read_pulse, read_waveform, resample
+
+SLOT = 4e-9
+SLOT_POINTS = round(SLOT / STEP)
+LEAD = 250e-12
+LAG = 150e-12
+TAU_RANGE = (20e-12, 4e-9)
+FIT_SHARE = 0.5
+FIT_EVALUATIONS = 400
+COARSE_POINTS = 2**14
+FINE_RATIO = 64
+SQRT_E = math.sqrt(math.e)
+
+MODES = {
+    "bpsk": (("diff", "clk", "data", "isupply", "vdd"), 4),
+    "ook": (("diff", "clk", "data", "isupply", "vdd"), 4),
+    "mismatch": (("diff", "clk", "data", "vdd"), 2),
+    "front": (("diff", "clk", "vdd"), 0),
+}
+
+
+@dataclass
+class Fit:
+    amplitude: float
+    centre: float
+    tau: float
+    failure: str | None = None
+
+
+@dataclass
+class Slot:
+    start: float
+    first: int
+    bit: int | None = None
+
+
+@dataclass
+class Pulse:
+    slot: Slot
+    vpp: float
+    fit: Fit
+    tau_fft: float
+    lobes: tuple[int, int]
+    first_high: bool | None
+
+
+def slots(wave, settle, count=None, notes=None):
+    """Judged slots: 4 ns from each clk rising 50 % crossing after the first `settle` ones."""
+    time = wave["time"]
+    if time[-1] - time[0] < SLOT:
+        raise WaveformError(f"the waveform spans {(time[-1] - time[0]) * 1e9:.4g} ns, less than one slot")
+    edges = crossings(time, wave["clk"], wave["vdd"] / 2, 1)
+    judged = []
+    for start in edges[settle:]:
+        first = int(math.ceil((start - time[0]) / STEP - 1e-6))
+        if first + SLOT_POINTS > len(time):
+            if notes is not None:
+                notes.append(f"the slot at {start * 1e9:.4g} ns ends after the waveform and is not judged")
+            break
+        bit = None
+        if "data" in wave:
+            threshold = np.interp(start, time, wave["vdd"]) / 2
+            bit = int(np.interp(start, time, wave["data"]) > threshold)
+        judged.append(Slot(float(start), first, bit))
+
+    if count is not None:
+        if len(judged) < count:
+            raise WaveformError(f"the waveform covers {len(judged)} of the {count} judged slots "
+                                f"after {settle} settling edges")
+        judged = judged[:count]
+    if not judged:
+        raise WaveformError(f"no judged slot: {len(edges)} clk rising edges with {settle} settling")
+    return judged
+
+
+def samples(wave, slot, name="diff"):
+    return wave[name][slot.first:slot.first + SLOT_POINTS]
+
+
+def peak_to_peak(values):
+    return float(np.max(values) - np.min(values))
+
+
+def monocycle(time, amplitude, centre, tau):
+    u = 2 * np.pi * (time - centre) / tau
+    return -amplitude * SQRT_E * u * np.exp(-u * u / 2)
+
+
+def _lobes(values):
+    """Indices of the first and second of the two largest opposite extrema."""
+    high, low = int(np.argmax(values)), int(np.argmin(values))
+    return (high, low) if high <= low else (low, high)
+
+
+def _first_high(values):
+    high, low = int(np.argmax(values)), int(np.argmin(values))
+    return None if high == low else high < low
+
+
+def fit_monocycle(time, values):
+    """Least-squares fit of A y(t - t0) started from the zero crossing between the two lobes."""
+    values = np.asarray(values, dtype=float)
+    picoseconds = (np.asarray(time, dtype=float) - time[0]) / 1e-12
+    first, second = _lobes(values)
+
+    # start values
+    between = values[first:second + 1]
+    sign_change = np.nonzero(np.signbit(between[:-1]) != np.signbit(between[1:]))[0]
+    if len(sign_change):
+        index = first + int(sign_change[0])
+        step = picoseconds[index + 1] - picoseconds[index]
+        centre = picoseconds[index] + step * values[index] / (values[index] - values[index + 1])
+    else:
+        centre = (picoseconds[first] + picoseconds[second]) / 2
+    tau = max(np.pi * (picoseconds[second] - picoseconds[first]), TAU_RANGE[0] / 1e-12)
+    amplitude = (values[first] - values[second]) / 2
+
+    def failed(reason):
+        return Fit(math.nan, math.nan, math.nan, reason)
+
+    energy = float(np.sum(values * values))
+    if energy == 0 or amplitude == 0:
+        return failed("flat record")
+    try:
+        with np.errstate(all="ignore"):
+            result = optimize.least_squares(
+                lambda p: monocycle(picoseconds, *p) - values, [amplitude, centre, tau],
+                method="lm", x_scale="jac", max_nfev=FIT_EVALUATIONS)
+    except (ValueError, FloatingPointError) as error:
+        return failed(f"fit did not run ({error})")
+    amplitude, centre, tau = (float(value) for value in result.x)
+
+    if not result.success:
+        return failed(f"fit did not converge ({result.message})")
+    if not all(math.isfinite(value) for value in (amplitude, centre, tau)):
+        return failed("fit returned a non-finite value")
+    if tau <= 0:
+        return failed(f"fit returned tau = {tau:.4g} ps")
+    if not TAU_RANGE[0] <= tau * 1e-12 <= TAU_RANGE[1]:
+        return failed(f"fitted tau {tau:.4g} ps is outside {TAU_RANGE[0] * 1e12:.0f} ps "
+                      f"to {TAU_RANGE[1] * 1e9:.0f} ns")
+    if not picoseconds[0] <= centre <= picoseconds[-1]:
+        return failed("fitted centre is outside the record")
+    share = 1 - float(np.sum(result.fun ** 2)) / energy
+    if share < FIT_SHARE:
+        return failed(f"the fit accounts for {100 * share:.3g} % of the signal energy")
+    return Fit(amplitude, time[0] + centre * 1e-12, tau * 1e-12)
+
+
+def fft_tau(values, step=STEP):
+    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
+
+    The record is padded to 64 times a coarse length of at least 2**14 points, so to at
+    least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
+    at 420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins within two coarse bins
+    of the coarse peak are computed, with a chirp-z transform that gives exactly the
+    bins of the padded FFT.
+    """
+    values = np.asarray(values, dtype=float)
+    values = values - np.mean(values)
+    coarse_points = max(COARSE_POINTS, 1 << (len(values) - 1).bit_length())
+    coarse = np.abs(np.fft.rfft(values, coarse_points))
+    if not np.any(coarse[1:] > 0):
+        return math.nan
+    peak = 1 + int(np.argmax(coarse[1:]))
+
+    points = coarse_points * FINE_RATIO
+    low = max(1, (peak - 2) * FINE_RATIO)
+    high = min(points // 2, (peak + 2) * FINE_RATIO)
+    fine = np.abs(signal.czt(values, high - low + 1, np.exp(-2j * np.pi / points),
+                             np.exp(2j * np.pi * low / points)))
+    best = low + int(np.argmax(fine))
+    return points * step / best
+
+
+def analyse(wave, slot):
+    values = samples(wave, slot)
+    time = samples(wave, slot, "time")
+    vpp = peak_to_peak(values)
+    return Pulse(slot, vpp, fit_monocycle(time, values), fft_tau(values), _lobes(values), _first_high(values))
+
+
+def polarity(pulse):
+    """1 for a positive first lobe, 0 for a negative one, None for a flat slot."""
+    if pulse.fit.failure is None:
+        return int(pulse.fit.amplitude > 0)
+    # a failed fit leaves no amplitude, so the sign of the earlier extremum stands in
+    if pulse.first_high is None:
+        return None
+    return int(pulse.first_high)
+
+
+def _tau_figures(pulses, figures, notes, least=False):
+    failures = [pulse for pulse in pulses if pulse.fit.failure is not None]
+    for pulse in failures:
+        notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: {pulse.fit.failure}")
+    if failures:
+        notes.append(f"{len(failures)} fit failures: tau figures are not printed")
+    else:
+        taus = [pulse.fit.tau for pulse in pulses]
+        figures["tau_max_ps"] = max(taus) * 1e12
+        if least:
+            figures["tau_min_ps"] = min(taus) * 1e12
+        disagreement = [abs(pulse.fit.tau - pulse.tau_fft) / pulse.fit.tau * 100 for pulse in pulses]
+        if all(math.isfinite(value) for value in disagreement):
+            figures["tau_disagree_pct"] = max(disagreement)
+        else:
+            notes.append("a pulse has no FFT peak: tau_disagree_pct is not printed")
+    figures["fit_failures"] = len(failures)
+
+
+def _spread(vpps):
+    return (max(vpps) - min(vpps)) / np.mean(vpps) * 100
+
+
+def _mismatch(judged, vpps, figures, notes):
+    ones = [vpp for slot, vpp in zip(judged, vpps) if slot.bit == 1]
+    zeros = [vpp for slot, vpp in zip(judged, vpps) if slot.bit == 0]
+    mean = (np.mean(ones) + np.mean(zeros)) / 2
+    if mean > 0:
+        figures["mismatch_pct"] = abs(np.mean(ones) - np.mean(zeros)) / mean * 100
+    else:
+        notes.append("every slot is flat: mismatch_pct is not printed")
+
+
+def _require_both_bits(judged):
+    bits = {slot.bit for slot in judged}
+    for bit in (1, 0):
+        if bit not in bits:
+            raise WaveformError(f"the judged pattern has no '{bit}' slot")
+
+
+def energy(wave, judged, pulses_sent):
+    """Supply energy from the first judged edge to the end of the last judged slot per pulse, in J."""
+    time = wave["time"]
+    start, stop = judged[0].start, judged[-1].start + SLOT
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    power = np.interp(points, time, wave["isupply"] * wave["vdd"])
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(points))) / pulses_sent
+
+
+def _excursion(magnitude, index, level, forward):
+    """Fractional index where magnitude falls below level, walking away from index."""
+    if forward:
+        below = np.nonzero(magnitude[index:] < level)[0]
+        if not len(below):
+            return len(magnitude) - 1.0
+        j = index + int(below[0])
+        return j - 1 + (magnitude[j - 1] - level) / (magnitude[j - 1] - magnitude[j])
+    below = np.nonzero(magnitude[:index] < level)[0]
+    if not len(below):
+        return 0.0
+    j = int(below[-1])
+    return j + (level - magnitude[j]) / (magnitude[j + 1] - magnitude[j])
+
+
+def lobe_edges(values, lobes, share=0.1):
+    """Fractional indices of the first lobe's leading 10 % point and the second lobe's trailing one."""
+    magnitude = np.abs(values)
+    first, second = lobes
+    lead = _excursion(magnitude, first, share * magnitude[first], forward=False)
+    lag = _excursion(magnitude, second, share * magnitude[second], forward=True)
+    return lead, lag
+
+
+def window(wave, slot, lead_time):
+    """WIN rising and falling times of a slot's window; None where WIN has no such edge."""
+    time, level = wave["time"], wave["vdd"] / 2
+    rises = crossings(time, wave["win"], level, 1)
+    rises = rises[(rises >= slot.start) & (rises < slot.start + SLOT)]
+    if not len(rises):
+        return None, None
+    before = rises[rises <= lead_time]
+    rise = before[-1] if len(before) else rises[0]
+    falls = crossings(time, wave["win"], level, -1)
+    falls = falls[falls > rise]
+    return rise, (falls[0] if len(falls) else None)
+
+
+def _margins(wave, pulses, figures, notes):
+    lead, lag, data = [], [], []
+    level = wave["vdd"] / 2
+    changes = crossings(wave["time"], wave["data"], level, 0)
+    for pulse in pulses:
+        slot = pulse.slot
+        where = f"slot at {slot.start * 1e9:.4g} ns"
+        lead_index, lag_index = lobe_edges(samples(wave, slot), pulse.lobes)
+        lead_time = wave["time"][slot.first] + lead_index * STEP
+        lag_time = wave["time"][slot.first] + lag_index * STEP
+        rise, fall = window(wave, slot, lead_time)
+        if rise is None or fall is None:
+            notes.append(f"{where}: WIN has no {'rise' if rise is None else 'fall'}")
+            return
+        lead.append(lead_time - rise - LEAD)
+        lag.append(fall - lag_time - LAG)
+        inside = changes[(changes > slot.start) & (changes < slot.start + SLOT)]
+        if len(inside):
+            data.append(inside[0] - fall)
+    figures["lead_margin_ps"] = min(lead) * 1e12
+    figures["lag_margin_ps"] = min(lag) * 1e12
+    if data:
+        figures["data_margin_ps"] = min(data) * 1e12
+    else:
+        notes.append("DATA does not change in any judged slot: data_margin_ps is not printed")
+
+
+def bpsk_figures(wave, settle=4, count=None):
+    notes = []
+    judged = slots(wave, settle, count, notes)
+    _require_both_bits(judged)
+    pulses = [analyse(wave, slot) for slot in judged]
+    figures = {}
+
+    errors = 0
+    for pulse in pulses:
+        sign = polarity(pulse)
+        if pulse.fit.failure is not None:
+            notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: polarity taken from the order "
+                         f"of its extrema ({'none, flat slot' if sign is None else sign})")
+        if sign is not None and sign != pulse.slot.bit:
+            errors += 1
+    vpps = [pulse.vpp for pulse in pulses]
+    if errors:
+        notes.append(f"{errors} pulses of the wrong polarity: vpp_min_mv is not printed")
+    else:
+        figures["vpp_min_mv"] = min(vpps) * 1e3
+    figures["polarity_errors"] = errors
+
+    _tau_figures(pulses, figures, notes)
+    figures["spread_pct"] = _spread(vpps)
+    _mismatch(judged, vpps, figures, notes)
+    figures["energy_pj"] = energy(wave, judged, len(judged)) * 1e12
+    if math.isfinite(pulses[0].tau_fft):
+        figures["fpeak_ghz"] = 1 / pulses[0].tau_fft / 1e9
+    else:
+        notes.append("the first judged slot is flat: fpeak_ghz is not printed")
+
+    if "win" in wave:
+        _margins(wave, pulses, figures, notes)
+    else:
+        notes.append("no win column: lead, lag and data margins are not printed")
+    return figures, notes
+
+
+def ook_figures(wave, settle=4, count=None):
+    notes = []
+    judged = slots(wave, settle, count, notes)
+    _require_both_bits(judged)
+    pulses = [analyse(wave, slot) for slot in judged if slot.bit == 1]
+    residuals = [peak_to_peak(samples(wave, slot)) for slot in judged if slot.bit == 0]
+    figures = {}
+
+    vpps = [pulse.vpp for pulse in pulses]
+    figures["vpp_min_mv"] = min(vpps) * 1e3
+    _tau_figures(pulses, figures, notes)
+    figures["spread_pct"] = _spread(vpps)
+    if np.mean(vpps) > 0:
+        figures["residual_pct"] = max(residuals) / np.mean(vpps) * 100
+    else:
+        notes.append("every '1' slot is flat: residual_pct is not printed")
+    figures["energy_pj"] = energy(wave, judged, len(pulses)) * 1e12
+    return figures, notes
+
+
+def mismatch_figures(wave, settle=2, count=None):
+    notes = []
+    judged = slots(wave, settle, count, notes)
+    _require_both_bits(judged)
+    vpps = [peak_to_peak(samples(wave, slot)) for slot in judged]
+    figures = {}
+    _mismatch(judged, vpps, figures, notes)
+    return figures, notes
+
+
+def front_figures(wave, settle=0, count=None):
+    notes = []
+    judged = slots(wave, settle, count, notes)
+    if len(judged) < 2:
+        raise WaveformError("the front figures need two judged slots")
+    pulses = [analyse(wave, slot) for slot in judged]
+    figures = {}
+
+    figures["vpp_min_mv"] = min(pulse.vpp for pulse in pulses) * 1e3
+    _tau_figures(pulses, figures, notes, least=True)
+    if pulses[1].vpp > 0:
+        figures["first_pulse_pct"] = abs(pulses[0].vpp / pulses[1].vpp - 1) * 100
+    else:
+        notes.append("the second judged slot is flat: first_pulse_pct is not printed")
+    return figures, notes
+
+
+def fit_figures(time, values):
+    notes = []
+    wave = resample({"time": time, "diff": values})
+    values, time = wave["diff"], wave["time"]
+    figures = {}
+
+    fit = fit_monocycle(time, values)
+    if fit.failure is None:
+        figures["tau_fit_ps"] = fit.tau * 1e12
+    else:
+        notes.append(f"{fit.failure}: tau_fit_ps is not printed")
+    tau = fft_tau(values)
+    if math.isfinite(tau):
+        figures["tau_fft_ps"] = tau * 1e12
+    else:
+        notes.append("flat record: tau_fft_ps is not printed")
+    figures["vpp_mv"] = peak_to_peak(values) * 1e3
+    return figures, notes
+
+
+FIGURES = {"bpsk": bpsk_figures, "ook": ook_figures, "mismatch": mismatch_figures, "front": front_figures}
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m khoril.pulse",
+                                     description="Figures of the pulse generator's benches.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    for mode, (_, settle) in MODES.items():
+        sub = modes.add_parser(mode)
+        sub.add_argument("--file", type=Path)
+        sub.add_argument("--settle", type=int, default=settle)
+        sub.add_argument("--slots", type=int, help="number of judged slots the waveform must cover")
+    sub = modes.add_parser("fit")
+    sub.add_argument("file", type=Path)
+    return parser
+
+
+def _print(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+
+
+def main(argv=None):
+    try:
+        options = _parser().parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 2
+    if getattr(options, "settle", 0) < 0 or getattr(options, "slots", None) is not None and options.slots < 1:
+        print("pulse: --settle must be at least 0 and --slots at least 1", file=sys.stderr)
+        return 2
+
+    try:
+        if options.mode == "fit":
+            figures, notes = fit_figures(*read_pulse(options.file))
+        else:
+            path = options.file
+            if path is None:
+                if "SIGNOFF_DIR" not in os.environ:
+                    raise WaveformError("no --file given and SIGNOFF_DIR is not set")
+                path = Path(os.environ["SIGNOFF_DIR"]) / "pulse.dat"
+            needed, _ = MODES[options.mode]
+            columns = read_waveform(path, ("time",) + needed)
+            keep = set(needed) | {"time"} | ({"win"} if options.mode == "bpsk" else set())
+            wave = resample({name: values for name, values in columns.items() if name in keep})
+            figures, notes = FIGURES[options.mode](wave, options.settle, options.slots)
+    except (OSError, WaveformError) as error:
+        print(f"pulse: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"pulse: {note}", file=sys.stderr)
+    _print(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
