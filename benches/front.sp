@@ -15,7 +15,7 @@ xload yp yn vdd 0 ibias outp outn 0 uwb_driver
 rloadp outp vdd 100
 rloadn outn vdd 100
 
-.tran 1p 17n 0 5p
+.tran 1p 17.2n 0 5p
 
 .control
 set num_threads=1

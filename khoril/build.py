@@ -59,6 +59,7 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell name, with --family and key=value sizes")
     parser.add_argument("sizes", nargs="*", help="key=value, for example wn=1.0 fingers=2")
     parser.add_argument("--only", nargs="*", default=None, help="sweep cells to build")
+    parser.add_argument("--blocks", action="store_true", help="netlist only the blocks")
     args = parser.parse_args(argv)
 
     try:
@@ -81,9 +82,17 @@ def main(argv=None):
             if args.only is not None and len(jobs) != len(args.only):
                 known = {job[1] for job in sweep.cells()}
                 parser.error(f"unknown sweep cells: {sorted(set(args.only) - known)}")
+        if args.blocks:
+            jobs = []
         for family, cell, params in jobs:
             build_cell(family, cell, params, args.build_dir)
             print(f"built {cell}")
+        # blocks have schematics only until their layouts are drawn
+        if args.blocks or not (args.family or args.only is not None):
+            from .blocks import blocks, sheet
+            for block in blocks():
+                sheet.netlist(block, args.build_dir)
+                print(f"netlisted {block.name}")
     except params_module.ParameterError as error:
         print(f"khoril: bad parameter: {error}", file=sys.stderr)
         return 2

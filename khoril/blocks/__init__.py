@@ -1,0 +1,6 @@
+from . import uwb_driver, uwb_front
+
+
+def blocks():
+    """Every block of the pulse generator that is drawn so far."""
+    return [uwb_front.block(), uwb_driver.block()]

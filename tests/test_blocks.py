@@ -1,0 +1,78 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from khoril import xschem
+from khoril.blocks import blocks, sheet, uwb_driver, uwb_front
+from khoril.params import GateParams, ParameterError
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("blocks")
+    return {block.name: (block, sheet.netlist(block, folder).read_text()) for block in blocks()}
+
+
+@pytest.mark.parametrize("name", ["uwb_front", "uwb_driver"])
+def test_block_netlist_opens_with_its_ports(netlists, name):
+    block, text = netlists[name]
+    first = next(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+    assert first.split() == [".subckt", name, *(port for port, _ in block.ports)]
+    assert sheet.check_netlist(text, block) is None
+
+
+def test_front_devices(netlists):
+    block, text = netlists["uwb_front"]
+    devices = xschem.read_devices(text, "uwb_front")
+    # 7 width inverters, 2 + 1 drive inverters, two delay chains of 3, two keepers: 2 devices each
+    inverters = uwb_front.WIDTH_STAGES + 3 + 2 * uwb_front.DELAY_STAGES + 2
+    combining, nand, caps, resistors = 2 * 2, 6, 2, 2 * 32
+    assert len(devices) == 2 * inverters + combining + nand + caps + resistors
+    keeper = [device for device in devices if device.name.lower().startswith("xkeepp.")]
+    assert {device.L for device in keeper} == {1.0}
+
+
+def test_driver_legs_cross_their_drains(netlists):
+    _, text = netlists["uwb_driver"]
+    devices = {device.name: device for device in xschem.read_devices(text, "uwb_driver")}
+    assert devices["xpaira.XA"].terminals[:2] == ("OUTN", "YP")
+    assert devices["xpairb.XA"].terminals[:2] == ("OUTP", "YP")
+    assert devices["xtaila.XS"].terminals[1] == "EN_A"
+    assert devices["xtailb.XS"].terminals[1] == "EN_B"
+
+
+def test_wrong_size_in_the_netlist_is_named(netlists):
+    block, text = netlists["uwb_driver"]
+    changed = re.sub(r"(XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=)150", r"\g<1>300", text, count=1)
+    assert changed != text
+    assert "W=300, expected 150" in sheet.check_netlist(changed, block)
+
+
+def test_missing_instance_is_named(netlists):
+    block, text = netlists["uwb_driver"]
+    changed = "\n".join(line for line in text.splitlines() if not line.startswith("xtailb "))
+    assert "instances" in sheet.check_netlist(changed, block)
+
+
+def test_the_netlist_must_open_with_the_block(netlists):
+    block, text = netlists["uwb_front"]
+    assert "opens with" in sheet.check_netlist(text.replace(".subckt uwb_front ", ".subckt uwb_back ", 1), block)
+    assert sheet.check_netlist("", block) == "the netlist is empty"
+
+
+def test_block_table_is_checked():
+    block = uwb_driver.block()
+    first = block.instances[0]
+    with pytest.raises(ParameterError, match="pins"):
+        replace(block, instances=(first._replace(pins={"INA": "YP"}), *block.instances[1:]))
+    with pytest.raises(ParameterError, match="unknown cell"):
+        replace(block, instances=(first._replace(cell="drv_nothing"), *block.instances[1:]))
+    with pytest.raises(ParameterError, match="repeated"):
+        replace(block, instances=(first, first, *block.instances[1:]))
+    with pytest.raises(ParameterError, match="reach no instance"):
+        replace(block, ports=block.ports + (("SPARE", "in"),))
+    with pytest.raises(ParameterError, match="direction"):
+        replace(block, ports=(("YP", "sideways"),) + block.ports[1:])
+    with pytest.raises(ParameterError, match="collides"):
+        replace(block, cells={**block.cells, "inv": ("inv", GateParams(wn=1.0, wp=2.8))})
