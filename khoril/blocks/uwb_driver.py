@@ -5,9 +5,9 @@ PORTS = (("YP", "in"), ("YN", "in"), ("EN_A", "in"), ("EN_B", "in"), ("IBIAS", "
          ("OUTP", "out"), ("OUTN", "out"), ("VSS", "inout"))
 
 CELLS = {
-    "drv_pair": ("pair", PairParams(w=9.375, l=0.5, units=8)),
-    "drv_tail": ("mirror", MirrorParams(kind="n", w=4.0, l=0.5, ref_units=1, ratio=80,
-                                        switch_w=4.0, switch_l=0.15)),
+    "drv_pair": ("pair", PairParams(w=4.69, l=0.5, units=16)),
+    "drv_tail": ("mirror", MirrorParams(kind="n", w=6.0, l=0.5, ref_units=1, ratio=86,
+                                        switch_w=1.5, switch_l=0.15)),
 }
 
 
