@@ -9,8 +9,8 @@ full in "Design review of the first plan".
 Findings of the first review
 ----------------------------
 
-Nothing of the pulse generator is built yet, so a test that belongs to it is
-marked as not written yet.
+The pulse generator is built up to its front end and driver at schematic
+level, so a test that belongs to a later block is marked as not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,12 @@ marked as not written yet.
      - serious
      - YP and YN at 50 to 90 mV peak and the pair at about 0.6 steering, sized
        from the bias line at ss_cold.
-     - A steering-curve bench of the chosen pair at tt, ss_cold and ff_hot,
-       and the tau_bpsk and tau_ook rows at all corners. Not written yet.
+     - The steer bench (``benches/steer.sp``) at all seven corners, with
+       the real tail. With the tail settled, a 70 mV Y peak steers 0.54 of
+       the tail at tt, 0.69 at ss_cold and 0.38 at ff_hot, for 435, 418 and
+       432 mV peak-to-peak; the DC curve reaches 0.6 at 157, 115 and 223 mV
+       of differential input. The tau_bpsk and tau_ook rows are not written
+       yet.
    * - R3
      - A quartered differentiator capacitor shortens the time constant, so
        tau falls and the maximum-tau row cannot catch the fault.
@@ -55,8 +59,9 @@ marked as not written yet.
      - Peak-to-peak is computed for every period before any fit, a failed
        fit leaves only the tau figures unprinted, and only a missing or
        garbled waveform exits non-zero. lvs and vpp each get a named entry.
-     - Pulse analysis tests with an empty period and a failed fit, and the
-       fault entries tail_open_lvs and tail_open_vpp. Not written yet.
+     - tests/test_pulse.py (an empty slot and a fit that cannot converge).
+       The fault entries tail_open_lvs and tail_open_vpp come with the
+       driver's layout and are not written yet.
    * - R5
      - A differentiator time constant of 100 to 200 ps passes part of the X
        pulse and leaves a slow tail, so the fit and FFT values of tau
@@ -64,8 +69,11 @@ marked as not written yet.
      - serious
      - R (C + Cg) at or below about 50 ps, tau budgeted at the worse of
        ss_cold and ss_hot, and the impulse width taken from plain inverters.
-     - The tau and tau_agree rows at all corners, and a schematic-level
-       differentiator bench run before layout. Not written yet.
+     - The front bench's rc_ps (row front_rc, at most 50 ps): 29.7 to
+       41.4 ps on the schematic, ss_hot the largest, with both driver legs
+       as load. The fit and FFT tau of YP - YN agree within 1.3 to 3.0 %.
+       The tau and tau_agree rows of the whole generator are not written
+       yet.
    * - R6
      - A fixed window lets the tail charge follow the PTAT current, which is
        about 1.47 times nominal at ff_hot, so OOK energy per pulse exceeds
@@ -112,9 +120,8 @@ Cases of the second review
 --------------------------
 
 The second review of the plan (issue 6) found two further cases by reading
-the plan. Nothing was simulated for them, because the pulse generator does
-not exist yet. Both are listed in signoff/pending until their tests are
-written.
+the plan. The rule of each is now built; the whole generator that their rows
+judge is not, so both rows stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +141,10 @@ written.
        DATA of its slot (1 means a positive first lobe). Any wrong sign
        leaves vpp_min_mv unprinted, so the vpp_bpsk row fails. A pulse
        analysis test case with swapped legs goes with the rule.
-     - Not built yet, listed in signoff/pending.
+     - ``python3 -m khoril.pulse bpsk`` leaves vpp_min_mv out and prints
+       polarity_errors (tests/test_pulse.py, one slot of swapped
+       polarity). The bpsk bench and the legs_alike fault come with the
+       whole generator.
    * - C2
      - XP and XN float between pulses. After a long idle the leakage moves
        them (1 nA on 100 fF moves a node 0.5 V in 50 us at ff_hot), so the
@@ -143,7 +153,83 @@ written.
      - Weak keepers hold XP at VSS and XN at VDD between pulses in the
        combining stages. An OOK run at the hot corners judges the first '1'
        after a long idle.
-     - Not built yet, listed in signoff/pending.
+     - Keepers are inverters of l = 1 um with a tied input. The front
+       bench's first pulse follows an operating point with CLK stopped:
+       first_pulse_pct (row front_first_pulse, at most 2 %) is 0.20 % at
+       tt_hot and 0.08 % at ff_hot. The same run with both keepers removed
+       from a copy of uwb_front gave 26.2 % at both corners. The OOK run of
+       the whole generator is not written yet.
+
+Findings of the third review
+----------------------------
+
+The third review checked the generator part of the plan before its
+schematics, by hand calculation and a numpy model of the CR network and the
+pair. Its cases are worked out in "Review of the generator plan before its
+schematics". Figures below are from ``signoff run signoff/uwb_tx.toml`` and
+``signoff sim signoff/uwb_tx.toml front --schematic`` on the schematics
+(issue 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The differentiator sized at 112 ohm and 30 fF gives R C of 3.4 ps,
+       far below the 70 mV Y peak once the pole is counted.
+     - serious
+     - R and C sized against the measured X swing with the pole included.
+       The capacitor is 8 units of 2 x 4 um per side (142.8 fF at tt), so a
+       quarter of it is two whole units, and the resistor is 32 parallel
+       units (46 ohm), the most a group holds. R C is 6.6 ps.
+     - front bench: y_peak_mv of 81.1 to 101.3 mV against x_swing_mv of
+       1195 to 1513 mV over the seven corners (row front_y_peak, at least
+       66 mV).
+   * - D2
+     - Each Y node drives both legs, so Cg is about 0.6 pF, not 0.4 pF, and
+       a bench loaded by one pair hides a long time constant.
+     - serious
+     - The front bench loads the Y nodes with uwb_driver, leg A on and leg B
+       off. Cg in that state is 0.643 pF per Y node in antiphase (an AC run
+       of the sizing study at tt).
+     - rc_ps at all seven corners, 41.4 ps at ss_hot (row front_rc). At tt
+       the fit gives 35.0 ps against R (C + Cg) = 46.0 ohm x (142.8 fF +
+       643 fF) = 36.1 ps from the separately simulated R, C and Cg.
+   * - D3
+     - Delays made only of starved cells shrink at ff_hot while the plain
+       gate path does not, so the first lobe reaches a leg whose tail is
+       still off.
+     - serious
+     - Each delay has a plain part and a starved part; EN_A and EN_B pass
+       equal gate counts.
+     - lead_margin_ps, lag_margin_ps and data_margin_ps of the bpsk bench,
+       with uwb_ctrl. Not written yet. The dly bench of the primitive
+       library prints the starved stage delays that the launch delay will
+       be built from.
+   * - D4
+     - ff_hot, not ss_cold, is the amplitude and headroom corner.
+     - serious
+     - The tail output and switch are sized at ff_hot; the steer bench
+       runs the real tail and sets the Y floor per corner.
+     - steer bench at all seven corners: y_floor_mv from 50.8 (ff_cold) to
+       65.7 mV (ss_hot), 58.1 mV at ff_hot; the tail node stays between
+       0.28 and 0.31 V, and the output device's least saturation margin
+       is 87 mV at ff_hot in the sizing study. vpp_bpsk at ff_hot is not
+       written yet.
+   * - D5
+     - XN's first edge needs the impulse inverted, so it lags XP by one
+       inverter delay, 30 to 50 ps.
+     - minor
+     - Two inverters drive the XP pull-up and one lightly sized inverter
+       the XN pull-down, sized for equal delay.
+     - xp_xn_skew_ps (row front_skew, at most 15 ps): 0.7 to 8.3 ps, ss_hot
+       the largest. A split stage of three fingers instead of four gave
+       15.1 ps at ss_cold in a trial run.
 
 Findings from the work
 ----------------------
@@ -259,3 +345,40 @@ simulation, and are kept with the test or run that covers them.
      - minor
      - Every family is checked device by device, by name, model and size.
      - tests/test_xschem.py, test_logic_device_checked_by_name_and_size
+   * - P12
+     - ngspice drops ``m`` on the kit's poly resistor, whose model nests two
+       subcircuits, so a parallel resistor group netlisted as one device
+       with ``m=units`` simulates as a single unit. resarr_l read 1958 ohm
+       per group on the schematic instead of 245 ohm. The extracted benches
+       were not affected, because extraction writes every unit.
+     - serious
+     - A parallel group is netlisted with one instance per unit
+       (``XRA[8:1]``), which LVS merges again. The MiM and PNP devices
+       honour ``m`` (68.9 fF for two units, and 8.0 times the collector
+       current for ``m=8``, in separate ngspice runs).
+     - tests/test_xschem.py (the parallel netlist holds one device per unit;
+       a single device with ``m=8`` is refused)
+   * - P13
+     - The tail's output device goes from triode to saturation when the
+       enable rises and gives back gate charge to the reference node, which
+       only the 50 uA diode pulls back. With the enable 1 ns ahead of the
+       first lobe the tail carries 29 to 47 % more than its settled
+       current at the lobe. The sizing study found it more than 8 ns from
+       settling at tt and about 8.9 pC of tail charge per 1.2 ns window at
+       tt (4.8 pC planned), so the energy rows and the OOK spread are at
+       risk.
+     - serious
+     - Not fixed in this step. The sizing study found that a device on the
+       reference node with its source and drain on the inverted enable
+       cancels the charge to within 4 % at tt, ss_cold and ff_hot, and a
+       decoupling capacitor of 20 pF still left 10 %. The fix goes with
+       the enable logic of uwb_ctrl.
+     - steer bench, tail_kick_pct at all seven corners
+   * - P14
+     - The front's Y peak of 81 to 101 mV steers 0.44 (ff_hot) to about
+       0.89 (ss_cold) of the tail at the lobe peak, above the plan's 0.6.
+     - minor
+     - None for now. The sizing study found the fitted tau only 2 % longer
+       at 0.98 steering, and the margin covers the MiM arrays, which read
+       7 to 8 % above the model after extraction (P8).
+     - steer bench steer_NN figures; the tau rows of the whole generator
