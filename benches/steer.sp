@@ -29,6 +29,12 @@ rloadn vdd sensen 100
 
 .control
 set num_threads=1
+run
+
+* tail current at the first lobe with the enable 1 ns ahead
+let isum = i(vsensep) + i(vsensen)
+meas tran itail_lobe find isum at=1.9n
+set lobe = "$&itail_lobe"
 
 * settled tail and steering curve
 alterparam early = 1
@@ -42,11 +48,11 @@ meas dc steer_dc_100 find steering at=0.1
 meas dc steer_dc_140 find steering at=0.14
 meas dc steer_dc_200 find steering at=0.2
 meas dc offset_steer60 when steering=0.6 cross=1
-set settled = "$&itail_settled"
+let tail_kick_pct = 100 * ($lobe / itail_settled - 1)
 let itail_ma = 1000 * itail_settled
 let vtail_v = vtail_settled
 let offset_steer60_mv = 1000 * offset_steer60
-print itail_ma vtail_v steer_dc_100 steer_dc_140 steer_dc_200 offset_steer60_mv
+print tail_kick_pct itail_ma vtail_v steer_dc_100 steer_dc_140 steer_dc_200 offset_steer60_mv
 
 * output against the y peak with the tail settled
 foreach peak 40 55 70 85 100
@@ -91,16 +97,6 @@ end
 if y_floor_mv > 0
   print y_floor_mv
 end
-
-* tail current at the first lobe with the enable 1 ns ahead
-alterparam early = 0
-alterparam amp = 0.07
-reset
-tran 1p 3.2n 0 5p
-let isum = i(vsensep) + i(vsensen)
-meas tran itail_lobe find isum at=1.9n
-let tail_kick_pct = 100 * (itail_lobe / $settled - 1)
-print tail_kick_pct
 
 quit
 .endc
