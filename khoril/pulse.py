@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize
 
 from khoril.waveform import STEP, WaveformError, crossings, read_pulse, read_waveform, resample
 
@@ -62,6 +62,8 @@ def slots(wave, settle, count=None, notes=None):
     edges = crossings(time, wave["clk"], wave["vdd"] / 2, 1)
     judged = []
     for start in edges[settle:]:
+        if count is not None and len(judged) == count:
+            break
         first = int(math.ceil((start - time[0]) / STEP - 1e-6))
         if first + SLOT_POINTS > len(time):
             if notes is not None:
@@ -73,11 +75,9 @@ def slots(wave, settle, count=None, notes=None):
             bit = int(np.interp(start, time, wave["data"]) > threshold)
         judged.append(Slot(float(start), first, bit))
 
-    if count is not None:
-        if len(judged) < count:
-            raise WaveformError(f"the waveform covers {len(judged)} of the {count} judged slots "
-                                f"after {settle} settling edges")
-        judged = judged[:count]
+    if count is not None and len(judged) < count:
+        raise WaveformError(f"the waveform covers {len(judged)} of the {count} judged slots "
+                            f"after {settle} settling edges")
     if not judged:
         raise WaveformError(f"no judged slot: {len(edges)} clk rising edges with {settle} settling")
     return judged
@@ -94,6 +94,13 @@ def peak_to_peak(values):
 def monocycle(time, amplitude, centre, tau):
     u = 2 * np.pi * (time - centre) / tau
     return -amplitude * SQRT_E * u * np.exp(-u * u / 2)
+
+
+def _monocycle_jacobian(time, amplitude, centre, tau):
+    u = 2 * np.pi * (time - centre) / tau
+    envelope = SQRT_E * np.exp(-u * u / 2)
+    slope = amplitude * envelope * (1 - u * u)
+    return np.column_stack([-u * envelope, slope * 2 * np.pi / tau, slope * u / tau])
 
 
 def _lobes(values):
@@ -135,6 +142,7 @@ def fit_monocycle(time, values):
         with np.errstate(all="ignore"):
             result = optimize.least_squares(
                 lambda p: monocycle(picoseconds, *p) - values, [amplitude, centre, tau],
+                jac=lambda p: _monocycle_jacobian(picoseconds, *p),
                 method="lm", x_scale="jac", max_nfev=FIT_EVALUATIONS)
     except (ValueError, FloatingPointError) as error:
         return failed(f"fit did not run ({error})")
@@ -157,14 +165,30 @@ def fit_monocycle(time, values):
     return Fit(amplitude, time[0] + centre * 1e-12, tau * 1e-12)
 
 
+def _chirp_z(values, first, count, points):
+    """Bins first .. first + count - 1 of the FFT of values zero-padded to `points`."""
+    length = len(values)
+
+    # phases are reduced modulo 2 points in integers so large indices keep full precision
+    def chirp(index):
+        return np.exp(-1j * np.pi * ((index * index) % (2 * points)) / points)
+
+    n = np.arange(length)
+    weighted = values * np.exp(-2j * np.pi * ((n * first) % points) / points) * chirp(n)
+    kernel = np.conj(chirp(np.arange(-(length - 1), count)))
+    size = 1 << (length + count - 2).bit_length()
+    product = np.fft.ifft(np.fft.fft(weighted, size) * np.fft.fft(kernel, size))
+    return chirp(np.arange(count)) * product[length - 1:length - 1 + count]
+
+
 def fft_tau(values, step=STEP):
     """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
 
     The record is padded to 64 times a coarse length of at least 2**14 points, so to at
     least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
     at 420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins within two coarse bins
-    of the coarse peak are computed, with a chirp-z transform that gives exactly the
-    bins of the padded FFT.
+    of the coarse peak are computed, with a chirp-z transform that gives the same bins as
+    the padded FFT.
     """
     values = np.asarray(values, dtype=float)
     values = values - np.mean(values)
@@ -177,8 +201,7 @@ def fft_tau(values, step=STEP):
     points = coarse_points * FINE_RATIO
     low = max(1, (peak - 2) * FINE_RATIO)
     high = min(points // 2, (peak + 2) * FINE_RATIO)
-    fine = np.abs(signal.czt(values, high - low + 1, np.exp(-2j * np.pi / points),
-                             np.exp(2j * np.pi * low / points)))
+    fine = np.abs(_chirp_z(values, low, high - low + 1, points))
     best = low + int(np.argmax(fine))
     return points * step / best
 
@@ -326,8 +349,8 @@ def bpsk_figures(wave, settle=4, count=None):
     for pulse in pulses:
         sign = polarity(pulse)
         if pulse.fit.failure is not None:
-            notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: polarity taken from the order "
-                         f"of its extrema ({'none, flat slot' if sign is None else sign})")
+            taken = "none, the slot is flat" if sign is None else f"{sign} taken from the order of its extrema"
+            notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: polarity {taken}")
         if sign is not None and sign != pulse.slot.bit:
             errors += 1
     vpps = [pulse.vpp for pulse in pulses]
