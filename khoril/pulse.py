@@ -323,7 +323,8 @@ def _margins(wave, pulses, figures, notes):
         lag_time = wave["time"][slot.first] + lag_index * STEP
         rise, fall = window(wave, slot, lead_time)
         if rise is None or fall is None:
-            notes.append(f"{where}: WIN has no {'rise' if rise is None else 'fall'}")
+            missing = "rise" if rise is None else "fall"
+            notes.append(f"{where}: WIN has no {missing}, so lead, lag and data margins are not printed")
             return
         lead.append(lead_time - rise - LEAD)
         lag.append(fall - lag_time - LAG)

@@ -240,6 +240,14 @@ def test_bpsk_without_win():
     assert any("no win column" in note for note in notes)
 
 
+def test_slot_without_window():
+    result, notes = figures("bpsk", shots={3: {"win_rise": None}})
+    for name in ("lead_margin_ps", "lag_margin_ps", "data_margin_ps"):
+        assert name not in result
+    assert "vpp_min_mv" in result
+    assert any("WIN has no rise" in note for note in notes)
+
+
 def test_late_window_gives_a_negative_lead_margin():
     result, _ = figures("bpsk", shots={2: {"win_rise": 0.8e-9}})
     assert result["lead_margin_ps"] < -300

@@ -125,7 +125,8 @@ def train(bits, settle=2, mode="bpsk", shots=None, win=True, current=2e-3, settl
             data = data + ramp(time, start + spec["data_change"], 0, VDD * (pattern[index + 1] - bit))
         fires = mode == "bpsk" or bit == 1
         if fires:
-            window = window + ramp(time, start + spec["win_rise"], 0, VDD) - ramp(time, start + spec["win_fall"], 0, VDD)
+            if spec["win_rise"] is not None:
+                window = window + ramp(time, start + spec["win_rise"], 0, VDD) - ramp(time, start + spec["win_fall"], 0, VDD)
             polarity = 1 if (bit == 1 or mode != "bpsk") else -1
             diff = diff + polarity * shot(time, start, spec, rng)
         elif index >= settle and index - settle in shots:

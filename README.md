@@ -21,5 +21,6 @@ means that everything that failed is listed in `signoff/pending`, with its reaso
 A single cell can be built with its own sizes, for example
 `python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.0 fingers=2`.
 
-The reference manual is in `doc/`: `doc/primitives.rst` for the library and
+The reference manual is in `doc/`: `doc/primitives.rst` for the library,
+`doc/pulse.rst` for the pulse analysis of the generator's benches and
 `doc/design_review.rst` for the review findings and the tests that cover them.
