@@ -333,6 +333,13 @@ def test_energy_just_past_the_limit(mode, row, side):
     assert result["energy_pj"] == pytest.approx(energy * 1e12, rel=1e-6)
 
 
+@pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
+def test_fpeak_just_past_the_limit(side):
+    frequency = (limit("fpeak") + side * 0.01) * 1e9
+    result, _ = figures("bpsk", shots={0: {"tau": 1 / frequency}})
+    assert (result["fpeak_ghz"] - limit("fpeak")) * side > 0
+
+
 # ook
 
 def test_ook_train():
