@@ -45,13 +45,18 @@ def _check_time(path, time):
         raise WaveformError(f"{path}: time does not increase at data row {row}")
 
 
-def read_waveform(path, needed):
-    """The columns of a wrdata file (singlescale, with vector names) by name, time first."""
-    path = Path(path)
-    lines = path.read_text(errors="replace").splitlines()
+def _lines(path):
+    """Numbered lines of a text file that are not blank."""
+    lines = Path(path).read_text(errors="replace").splitlines()
     numbered = [(number, text) for number, text in enumerate(lines, 1) if text.strip()]
     if not numbered:
         raise WaveformError(f"{path}: empty file")
+    return numbered
+
+
+def read_waveform(path, needed):
+    """The columns of a wrdata file (singlescale, with vector names) by name, time first."""
+    numbered = _lines(path)
     names = numbered[0][1].split()
     if names[0] != "time":
         raise WaveformError(f"{path}: the header starts with {names[0]!r}, not 'time'")
@@ -69,14 +74,10 @@ def read_waveform(path, needed):
 
 def read_pulse(path):
     """Time and voltage of a two-column text file; a first line of names is allowed."""
-    path = Path(path)
-    lines = path.read_text(errors="replace").splitlines()
-    numbered = [(number, text) for number, text in enumerate(lines, 1) if text.strip()]
-    if not numbered:
-        raise WaveformError(f"{path}: empty file")
-    first = numbered[0][1].split()
+    numbered = _lines(path)
     try:
-        [float(field) for field in first]
+        for field in numbered[0][1].split():
+            float(field)
     except ValueError:
         numbered = numbered[1:]
     table = _table(path, numbered, 2)
