@@ -104,21 +104,16 @@ def _monocycle_jacobian(time, amplitude, centre, tau):
 
 
 def _lobes(values):
-    """Indices of the first and second of the two largest opposite extrema."""
+    """Indices of the earlier and later of the largest and smallest values, and whether the largest is first."""
     high, low = int(np.argmax(values)), int(np.argmin(values))
-    return (high, low) if high <= low else (low, high)
-
-
-def _first_high(values):
-    high, low = int(np.argmax(values)), int(np.argmin(values))
-    return None if high == low else high < low
+    return min(high, low), max(high, low), (None if high == low else high < low)
 
 
 def fit_monocycle(time, values):
     """Least-squares fit of A y(t - t0) started from the zero crossing between the two lobes."""
     values = np.asarray(values, dtype=float)
     picoseconds = (np.asarray(time, dtype=float) - time[0]) / 1e-12
-    first, second = _lobes(values)
+    first, second, _ = _lobes(values)
 
     # start values
     between = values[first:second + 1]
@@ -210,7 +205,8 @@ def analyse(wave, slot):
     values = samples(wave, slot)
     time = samples(wave, slot, "time")
     vpp = peak_to_peak(values)
-    return Pulse(slot, vpp, fit_monocycle(time, values), fft_tau(values), _lobes(values), _first_high(values))
+    first, second, first_high = _lobes(values)
+    return Pulse(slot, vpp, fit_monocycle(time, values), fft_tau(values), (first, second), first_high)
 
 
 def polarity(pulse):
@@ -242,8 +238,11 @@ def _tau_figures(pulses, figures, notes, least=False):
     figures["fit_failures"] = len(failures)
 
 
-def _spread(vpps):
-    return (max(vpps) - min(vpps)) / np.mean(vpps) * 100
+def _spread(vpps, figures, notes):
+    if np.mean(vpps) > 0:
+        figures["spread_pct"] = (max(vpps) - min(vpps)) / np.mean(vpps) * 100
+    else:
+        notes.append("every pulse is flat: spread_pct is not printed")
 
 
 def _mismatch(judged, vpps, figures, notes):
@@ -362,7 +361,7 @@ def bpsk_figures(wave, settle=4, count=None):
     figures["polarity_errors"] = errors
 
     _tau_figures(pulses, figures, notes)
-    figures["spread_pct"] = _spread(vpps)
+    _spread(vpps, figures, notes)
     _mismatch(judged, vpps, figures, notes)
     figures["energy_pj"] = energy(wave, judged, len(judged)) * 1e12
     if math.isfinite(pulses[0].tau_fft):
@@ -388,7 +387,7 @@ def ook_figures(wave, settle=4, count=None):
     vpps = [pulse.vpp for pulse in pulses]
     figures["vpp_min_mv"] = min(vpps) * 1e3
     _tau_figures(pulses, figures, notes)
-    figures["spread_pct"] = _spread(vpps)
+    _spread(vpps, figures, notes)
     if np.mean(vpps) > 0:
         figures["residual_pct"] = max(residuals) / np.mean(vpps) * 100
     else:

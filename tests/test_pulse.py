@@ -361,6 +361,13 @@ def test_empty_ook_slot(index):
     assert "residual_pct" in result and "energy_pj" in result
 
 
+def test_ook_with_every_pulse_missing():
+    result, notes = figures("ook", OOK_BITS, shots={index: {"shape": "empty"} for index in ONES})
+    assert result == {"vpp_min_mv": 0, "fit_failures": len(ONES), "energy_pj": pytest.approx(14.4 * len(OOK_BITS) / len(ONES), rel=1e-6)}
+    assert any("spread_pct is not printed" in note for note in notes)
+    assert any("residual_pct is not printed" in note for note in notes)
+
+
 @pytest.mark.parametrize("index", [ZEROS[0], ZEROS[-1]], ids=ENDS_IDS)
 def test_ook_worst_residual(index):
     shots = {zero: {"amplitude": 0.002} for zero in ZEROS}
