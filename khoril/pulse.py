@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import sys
@@ -160,20 +161,25 @@ def fit_monocycle(time, values):
     return Fit(amplitude, time[0] + centre * 1e-12, tau * 1e-12)
 
 
-def _chirp_z(values, first, count, points):
-    """Bins first .. first + count - 1 of the FFT of values zero-padded to `points`."""
-    length = len(values)
-
+@functools.lru_cache(maxsize=8)
+def _chirp_plan(length, count, points):
     # phases are reduced modulo 2 points in integers so large indices keep full precision
     def chirp(index):
         return np.exp(-1j * np.pi * ((index * index) % (2 * points)) / points)
 
-    n = np.arange(length)
-    weighted = values * np.exp(-2j * np.pi * ((n * first) % points) / points) * chirp(n)
-    kernel = np.conj(chirp(np.arange(-(length - 1), count)))
     size = 1 << (length + count - 2).bit_length()
-    product = np.fft.ifft(np.fft.fft(weighted, size) * np.fft.fft(kernel, size))
-    return chirp(np.arange(count)) * product[length - 1:length - 1 + count]
+    kernel = np.fft.fft(np.conj(chirp(np.arange(-(length - 1), count))), size)
+    return chirp(np.arange(length)), kernel, chirp(np.arange(count))
+
+
+def _chirp_z(values, first, count, points):
+    """Bins first .. first + count - 1 of the FFT of values zero-padded to `points`."""
+    length = len(values)
+    before, kernel, after = _chirp_plan(length, count, points)
+    n = np.arange(length)
+    weighted = values * np.exp(-2j * np.pi * ((n * first) % points) / points) * before
+    product = np.fft.ifft(np.fft.fft(weighted, len(kernel)) * kernel)
+    return after * product[length - 1:length - 1 + count]
 
 
 def fft_tau(values, step=STEP):

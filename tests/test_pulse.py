@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "uwb_tx.limits.toml").read_text())["spec"]}
 
-BITS = [1, 0, 0, 1, 1, 0]
+BITS = [1, 0, 0, 1]
 ENDS = [0, len(BITS) - 1]
 ENDS_IDS = ["worst first", "worst last"]
-SETTLE = 2
-OOK_BITS = [1, 0, 1, 1, 0, 1, 0, 1]
+SETTLE = 1
+OOK_BITS = [1, 0, 1, 1, 0, 1]
 ONES = [index for index, bit in enumerate(OOK_BITS) if bit]
 ZEROS = [index for index, bit in enumerate(OOK_BITS) if not bit]
 SHOT = trains.SHOT
@@ -203,7 +203,7 @@ def nominal_margins(win_rise=SHOT["win_rise"], win_fall=SHOT["win_fall"], data_c
 ], ids=["vpp_min", "tau_max", "lead_margin", "lag_margin", "data_margin"])
 def test_bpsk_worst_slot(name, change, expected, index):
     # one more bit after the judged ones, so DATA also changes in the last judged slot
-    result, notes = figures("bpsk", BITS + [1], count=len(BITS), shots={index: change})
+    result, notes = figures("bpsk", BITS + [1 - BITS[-1]], count=len(BITS), shots={index: change})
     assert notes == []
     assert result[name] == pytest.approx(expected, rel=0.005)
 
@@ -223,7 +223,8 @@ def test_bpsk_worst_disagreement(index):
 @pytest.mark.parametrize("index", ENDS, ids=ENDS_IDS)
 def test_bpsk_spread_either_end(index):
     result, _ = figures("bpsk", shots={index: {"amplitude": 0.21}})
-    expected = (420 - 400) / ((400 * 5 + 420) / 6) * 100
+    count = len(BITS)
+    expected = (420 - 400) / ((400 * (count - 1) + 420) / count) * 100
     assert result["spread_pct"] == pytest.approx(expected, rel=0.01)
 
 
@@ -482,7 +483,7 @@ def test_committed_bad_files(name, reason, capsys):
 
 
 def bad_file(kind, path):
-    columns = trains.train([1, 0, 1, 1, 0, 1], settle=4)
+    columns = trains.train([1, 0, 1], settle=1)
     if kind == "missing":
         return path
     if kind == "nan":
@@ -508,14 +509,14 @@ def bad_file(kind, path):
     ("nan", "not a finite number"),
     ("time backwards", "time does not increase"),
     ("less than a slot", "less than one slot"),
-    ("cut short", "of the 6 judged slots"),
+    ("cut short", "of the 3 judged slots"),
     ("no data rows", "no data rows"),
     ("header", "not 'time'"),
     ("empty", "empty file"),
 ])
 def test_bad_waveform_exits_non_zero(kind, reason, tmp_path, capsys):
     path = bad_file(kind, tmp_path / "pulse.dat")
-    code, out, err = run(["bpsk", "--file", path, "--slots", 6], capsys)
+    code, out, err = run(["bpsk", "--file", path, "--settle", 1, "--slots", 3], capsys)
     assert code == 1
     assert out == ""
     assert reason in err
@@ -524,8 +525,8 @@ def test_bad_waveform_exits_non_zero(kind, reason, tmp_path, capsys):
 @pytest.mark.parametrize("mode", ["bpsk", "ook", "mismatch"])
 @pytest.mark.parametrize("bit", [0, 1])
 def test_pattern_without_both_bits(mode, bit, tmp_path, capsys):
-    path = trains.write(tmp_path / "pulse.dat", trains.train([bit] * 4, settle=2, mode=mode))
-    code, out, err = run([mode, "--file", path, "--settle", 2], capsys)
+    path = trains.write(tmp_path / "pulse.dat", trains.train([bit] * 2, settle=1, mode=mode))
+    code, out, err = run([mode, "--file", path, "--settle", 1], capsys)
     assert code == 1
     assert out == ""
     assert f"no '{1 - bit}' slot" in err

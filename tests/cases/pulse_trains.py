@@ -136,7 +136,9 @@ def train(bits, settle=2, mode="bpsk", shots=None, win=True, current=2e-3, settl
         diff = diff + rng.normal(0, noise, len(time))
     supply = np.full_like(time, current)
     if settle_current is not None:
-        judged = (time >= FIRST_EDGE + settle * SLOT) & (time <= FIRST_EDGE + count * SLOT)
+        # the boundaries fall on time points, up to rounding of the summed steps
+        margin = min(steps) / 2
+        judged = (time >= FIRST_EDGE + settle * SLOT - margin) & (time <= FIRST_EDGE + count * SLOT + margin)
         supply = np.where(judged, current, settle_current)
     columns = {"time": time, "diff": diff, "clk": clock, "data": data}
     if win:
