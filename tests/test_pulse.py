@@ -547,13 +547,25 @@ def test_bad_command_line(argv, capsys):
     assert out == ""
 
 
-@pytest.mark.parametrize("name", ["pulse_cut.dat", "pulse_text.dat"])
-def test_garbled_fit_file(name, tmp_path, capsys):
+@pytest.mark.parametrize("text, reason", [
+    ("0 0\n1e-12 0.1\n2e-12 oops\n", "'oops' is not a number"),
+    ("0 0\n1e-12 0.1\n2e-12\n", "1 values where 2 are expected"),
+    ("0 0\n1e-12 0.1\n1e-12 0.2\n", "time does not increase"),
+    ("time v(out)\n", "no data rows"),
+], ids=["text", "short row", "time repeated", "header only"])
+def test_garbled_fit_file(text, reason, tmp_path, capsys):
     path = tmp_path / "one.txt"
-    path.write_text("0 0\n1e-12 0.1\n2e-12 oops\n" if name == "pulse_text.dat" else "0 0\n1e-12 0.1\n2e-12\n")
-    code, out, _ = run(["fit", path], capsys)
+    path.write_text(text)
+    code, out, err = run(["fit", path], capsys)
     assert code == 1
     assert out == ""
+    assert reason in err
+
+
+def test_missing_fit_file(tmp_path, capsys):
+    code, out, err = run(["fit", tmp_path / "none.txt"], capsys)
+    assert code == 1
+    assert "none.txt" in err
 
 
 # supply energy against ngspice
