@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import sys
@@ -6,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize
 
 from khoril.waveform import STEP, WaveformError, crossings, read_pulse, read_waveform, resample
 
@@ -62,6 +63,8 @@ def slots(wave, settle, count=None, notes=None):
     edges = crossings(time, wave["clk"], wave["vdd"] / 2, 1)
     judged = []
     for start in edges[settle:]:
+        if count is not None and len(judged) == count:
+            break
         first = int(math.ceil((start - time[0]) / STEP - 1e-6))
         if first + SLOT_POINTS > len(time):
             if notes is not None:
@@ -73,11 +76,9 @@ def slots(wave, settle, count=None, notes=None):
             bit = int(np.interp(start, time, wave["data"]) > threshold)
         judged.append(Slot(float(start), first, bit))
 
-    if count is not None:
-        if len(judged) < count:
-            raise WaveformError(f"the waveform covers {len(judged)} of the {count} judged slots "
-                                f"after {settle} settling edges")
-        judged = judged[:count]
+    if count is not None and len(judged) < count:
+        raise WaveformError(f"the waveform covers {len(judged)} of the {count} judged slots "
+                            f"after {settle} settling edges")
     if not judged:
         raise WaveformError(f"no judged slot: {len(edges)} clk rising edges with {settle} settling")
     return judged
@@ -96,22 +97,24 @@ def monocycle(time, amplitude, centre, tau):
     return -amplitude * SQRT_E * u * np.exp(-u * u / 2)
 
 
+def _monocycle_jacobian(time, amplitude, centre, tau):
+    u = 2 * np.pi * (time - centre) / tau
+    envelope = SQRT_E * np.exp(-u * u / 2)
+    slope = amplitude * envelope * (1 - u * u)
+    return np.column_stack([-u * envelope, slope * 2 * np.pi / tau, slope * u / tau])
+
+
 def _lobes(values):
-    """Indices of the first and second of the two largest opposite extrema."""
+    """Indices of the earlier and later of the largest and smallest values, and whether the largest is first."""
     high, low = int(np.argmax(values)), int(np.argmin(values))
-    return (high, low) if high <= low else (low, high)
-
-
-def _first_high(values):
-    high, low = int(np.argmax(values)), int(np.argmin(values))
-    return None if high == low else high < low
+    return min(high, low), max(high, low), (None if high == low else high < low)
 
 
 def fit_monocycle(time, values):
     """Least-squares fit of A y(t - t0) started from the zero crossing between the two lobes."""
     values = np.asarray(values, dtype=float)
     picoseconds = (np.asarray(time, dtype=float) - time[0]) / 1e-12
-    first, second = _lobes(values)
+    first, second, _ = _lobes(values)
 
     # start values
     between = values[first:second + 1]
@@ -135,6 +138,7 @@ def fit_monocycle(time, values):
         with np.errstate(all="ignore"):
             result = optimize.least_squares(
                 lambda p: monocycle(picoseconds, *p) - values, [amplitude, centre, tau],
+                jac=lambda p: _monocycle_jacobian(picoseconds, *p),
                 method="lm", x_scale="jac", max_nfev=FIT_EVALUATIONS)
     except (ValueError, FloatingPointError) as error:
         return failed(f"fit did not run ({error})")
@@ -157,14 +161,35 @@ def fit_monocycle(time, values):
     return Fit(amplitude, time[0] + centre * 1e-12, tau * 1e-12)
 
 
+@functools.lru_cache(maxsize=8)
+def _chirp_plan(length, count, points):
+    # phases are reduced modulo 2 points in integers so large indices keep full precision
+    def chirp(index):
+        return np.exp(-1j * np.pi * ((index * index) % (2 * points)) / points)
+
+    size = 1 << (length + count - 2).bit_length()
+    kernel = np.fft.fft(np.conj(chirp(np.arange(-(length - 1), count))), size)
+    return chirp(np.arange(length)), kernel, chirp(np.arange(count))
+
+
+def _chirp_z(values, first, count, points):
+    """Bins first .. first + count - 1 of the FFT of values zero-padded to `points`."""
+    length = len(values)
+    before, kernel, after = _chirp_plan(length, count, points)
+    n = np.arange(length)
+    weighted = values * np.exp(-2j * np.pi * ((n * first) % points) / points) * before
+    product = np.fft.ifft(np.fft.fft(weighted, len(kernel)) * kernel)
+    return after * product[length - 1:length - 1 + count]
+
+
 def fft_tau(values, step=STEP):
     """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
 
     The record is padded to 64 times a coarse length of at least 2**14 points, so to at
     least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
     at 420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins within two coarse bins
-    of the coarse peak are computed, with a chirp-z transform that gives exactly the
-    bins of the padded FFT.
+    of the coarse peak are computed, with a chirp-z transform that gives the same bins as
+    the padded FFT.
     """
     values = np.asarray(values, dtype=float)
     values = values - np.mean(values)
@@ -177,8 +202,7 @@ def fft_tau(values, step=STEP):
     points = coarse_points * FINE_RATIO
     low = max(1, (peak - 2) * FINE_RATIO)
     high = min(points // 2, (peak + 2) * FINE_RATIO)
-    fine = np.abs(signal.czt(values, high - low + 1, np.exp(-2j * np.pi / points),
-                             np.exp(2j * np.pi * low / points)))
+    fine = np.abs(_chirp_z(values, low, high - low + 1, points))
     best = low + int(np.argmax(fine))
     return points * step / best
 
@@ -187,7 +211,8 @@ def analyse(wave, slot):
     values = samples(wave, slot)
     time = samples(wave, slot, "time")
     vpp = peak_to_peak(values)
-    return Pulse(slot, vpp, fit_monocycle(time, values), fft_tau(values), _lobes(values), _first_high(values))
+    first, second, first_high = _lobes(values)
+    return Pulse(slot, vpp, fit_monocycle(time, values), fft_tau(values), (first, second), first_high)
 
 
 def polarity(pulse):
@@ -219,8 +244,11 @@ def _tau_figures(pulses, figures, notes, least=False):
     figures["fit_failures"] = len(failures)
 
 
-def _spread(vpps):
-    return (max(vpps) - min(vpps)) / np.mean(vpps) * 100
+def _spread(vpps, figures, notes):
+    if np.mean(vpps) > 0:
+        figures["spread_pct"] = (max(vpps) - min(vpps)) / np.mean(vpps) * 100
+    else:
+        notes.append("every pulse is flat: spread_pct is not printed")
 
 
 def _mismatch(judged, vpps, figures, notes):
@@ -300,7 +328,8 @@ def _margins(wave, pulses, figures, notes):
         lag_time = wave["time"][slot.first] + lag_index * STEP
         rise, fall = window(wave, slot, lead_time)
         if rise is None or fall is None:
-            notes.append(f"{where}: WIN has no {'rise' if rise is None else 'fall'}")
+            missing = "rise" if rise is None else "fall"
+            notes.append(f"{where}: WIN has no {missing}, so lead, lag and data margins are not printed")
             return
         lead.append(lead_time - rise - LEAD)
         lag.append(fall - lag_time - LAG)
@@ -326,8 +355,8 @@ def bpsk_figures(wave, settle=4, count=None):
     for pulse in pulses:
         sign = polarity(pulse)
         if pulse.fit.failure is not None:
-            notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: polarity taken from the order "
-                         f"of its extrema ({'none, flat slot' if sign is None else sign})")
+            taken = "none, the slot is flat" if sign is None else f"{sign} taken from the order of its extrema"
+            notes.append(f"slot at {pulse.slot.start * 1e9:.4g} ns: polarity {taken}")
         if sign is not None and sign != pulse.slot.bit:
             errors += 1
     vpps = [pulse.vpp for pulse in pulses]
@@ -338,7 +367,7 @@ def bpsk_figures(wave, settle=4, count=None):
     figures["polarity_errors"] = errors
 
     _tau_figures(pulses, figures, notes)
-    figures["spread_pct"] = _spread(vpps)
+    _spread(vpps, figures, notes)
     _mismatch(judged, vpps, figures, notes)
     figures["energy_pj"] = energy(wave, judged, len(judged)) * 1e12
     if math.isfinite(pulses[0].tau_fft):
@@ -364,7 +393,7 @@ def ook_figures(wave, settle=4, count=None):
     vpps = [pulse.vpp for pulse in pulses]
     figures["vpp_min_mv"] = min(vpps) * 1e3
     _tau_figures(pulses, figures, notes)
-    figures["spread_pct"] = _spread(vpps)
+    _spread(vpps, figures, notes)
     if np.mean(vpps) > 0:
         figures["residual_pct"] = max(residuals) / np.mean(vpps) * 100
     else:
