@@ -7,7 +7,7 @@ BENCHES = sorted((Path(__file__).resolve().parents[1] / "benches").glob("*.sp"))
 
 
 def test_every_bench_is_found():
-    assert {deck.stem for deck in BENCHES} >= {"inv", "mirror", "pair", "capcc", "resarr", "pnparr"}
+    assert {deck.stem for deck in BENCHES} >= {"inv", "mirror", "pair", "capcc", "resarr", "pnparr", "dly"}
 
 
 @pytest.mark.parametrize("deck", BENCHES, ids=[deck.stem for deck in BENCHES])
