@@ -395,6 +395,197 @@ lvs and pex. The dly cells have no electrical row.
      - 53.7
      - 74.5
 
+Delay stage
+-----------
+
+The delay stage is an inverter whose pull-down and pull-up currents are
+limited by the starving devices XNS and XPS, with their gates on VBN and
+VBP from the bias mirrors. The stage delay is set by the starved current
+and the charge of the output node, so it follows the bias current much more
+than the process corner.
+
+``benches/dly.sp`` measures each size at the bias current planned for the
+launch delay. A 50 uA source feeds the reference of mirror_s, which sets
+VBN, and the 1:1 output of mirror_s draws its copy through the reference of
+mirror_m, which sets VBP. Both references are 4 um wide at l = 0.5 um, the
+length of the starving devices, so each starving device carries its own
+width divided by 4 um times the current of its reference. The copy reads
+47.3 uA at tt and 46.2 to 48.7 uA over the corners, because the output of
+mirror_s sits at VBP (0.43 V at tt) while its reference sits at VBN
+(0.86 V).
+
+.. list-table:: starved currents at tt
+   :header-rows: 1
+
+   * - cell
+     - XNS width (um)
+     - XNS current (uA)
+     - XPS width (um)
+     - XPS current (uA)
+   * - dly_s
+     - 1
+     - 12.5
+     - 2.8
+     - 33
+   * - dly_m
+     - 2
+     - 25
+     - 5.6
+     - 66
+   * - dly_l
+     - 4
+     - 50
+     - 11.2
+     - 132
+
+Each size has its own chain of a driver and four stages of the same cell,
+driven from a source with 50 ps edges. The second stage is measured, so it
+is driven by a starved stage and loaded by one more. tpHL and tpLH are
+taken at half the supply on the rising and the falling input. All three
+chains share VBN and VBP, which are not decoupled and move by about 20 mV
+while the chains switch. With a separate bias chain for each size the
+delays read about 2 % longer at tt (a separate run). The source stays at
+50 uA at every corner, so the figures give the cell at a fixed current and
+leave out the change of the PTAT reference over the corners. A measure that
+finds no crossing leaves its size without figures, and the run fails.
+
+.. list-table:: printed figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``ibias_ua``
+     - reference current into mirror_s, as sensed (uA)
+   * - ``ibias_p_ua``
+     - its copy through the reference of mirror_m (uA)
+   * - ``dly_s_tphl_ps``, ``dly_m_tphl_ps``, ``dly_l_tphl_ps``
+     - stage delay on a rising input (ps)
+   * - ``dly_s_tplh_ps``, ``dly_m_tplh_ps``, ``dly_l_tplh_ps``
+     - stage delay on a falling input (ps)
+   * - ``dly_s_stage_ps``, ``dly_m_stage_ps``, ``dly_l_stage_ps``
+     - mean of the two (ps)
+
+No row of the specification covers the delay stage, and ``signoff run``
+does not run a bench that no row uses, so the figures below are not in its
+report. They come from ``signoff sim signoff/primitives.toml dly`` on the
+extracted layouts, run on 2026-12-19 at the seven corners of the
+specification.
+
+.. list-table:: stage delays (ps)
+   :header-rows: 1
+
+   * - corner
+     - dly_s tpHL / tpLH
+     - dly_s stage
+     - dly_m tpHL / tpLH
+     - dly_m stage
+     - dly_l tpHL / tpLH
+     - dly_l stage
+   * - tt
+     - 695 / 350
+     - 523
+     - 653 / 319
+     - 486
+     - 575 / 284
+     - 430
+   * - tt_cold
+     - 667 / 422
+     - 544
+     - 624 / 383
+     - 503
+     - 546 / 342
+     - 444
+   * - tt_hot
+     - 758 / 258
+     - 508
+     - 710 / 238
+     - 474
+     - 630 / 212
+     - 421
+   * - ss_cold
+     - 676 / 490
+     - 583
+     - 633 / 443
+     - 538
+     - 551 / 396
+     - 473
+   * - ss_hot
+     - 744 / 309
+     - 526
+     - 700 / 284
+     - 492
+     - 618 / 252
+     - 435
+   * - ff_cold
+     - 667 / 354
+     - 511
+     - 622 / 321
+     - 472
+     - 549 / 287
+     - 418
+   * - ff_hot
+     - 779 / 204
+     - 492
+     - 723 / 192
+     - 457
+     - 645 / 172
+     - 409
+
+The stage delay of each size stays within 12 % of its value at tt, but
+tpLH ranges over more than two to one, and the slow starved input edge
+causes most of that. A separate run drove dly_m from a 50 ps edge, loaded
+by two more stages, and gave a tpLH of 259, 245 and 236 ps at tt_cold, tt
+and tt_hot. dly_l is about 18 % faster than dly_s at the same starved
+current per um of width, so its output node carries less charge per um.
+How that charge divides between drains and wiring was not measured.
+
+At the planned 50 uA one dly_m stage takes 486 ps at tt, about twice the
+250 ps of starved launch delay in the budget of "KHORIL architecture"
+(section "Pulse generator (uwb_tx)"). Two stages, which keep the edge
+polarity, take about 970 ps. At this current the starved part of the
+launch delay cannot be made of whole dly stages.
+
+The dly_m delays at tt were compared once with an estimate
+t = C x 0.9 V / I. C is the charge that moves the output from the rail to
+half the supply, divided by 0.9 V, taken from a separate quasi-static
+ngspice run on the extracted cells. In that run the starving devices of
+the driving stage were off, its input held the switching device on, and
+the output of the next stage was held at its starting rail. I is the
+starved current of the stage with its output held at 0.9 V.
+
+.. list-table:: dly_m at tt, bench against estimate
+   :header-rows: 1
+
+   * - edge
+     - C (fF)
+     - I (uA)
+     - estimate (ps)
+     - bench (ps)
+     - bench / estimate
+   * - tpHL
+     - 18.2
+     - 25.3
+     - 648
+     - 653
+     - 1.01
+   * - tpLH
+     - 21.7
+     - 61.8
+     - 316
+     - 319
+     - 1.01
+   * - mean
+     -
+     -
+     - 482
+     - 486
+     - 1.01
+
+The same estimate stays within 6 % of tpHL at the other temperatures
+(628 ps against 624 ps at tt_cold, 671 ps against 710 ps at tt_hot) but
+misses tpLH (290 ps against 383 ps and 337 ps against 238 ps), because it
+leaves out the input edge.
+
 Matching
 --------
 
