@@ -382,3 +382,15 @@ simulation, and are kept with the test or run that covers them.
        at 0.98 steering, and the margin covers the MiM arrays, which read
        7 to 8 % above the model after extraction (P8).
      - steer bench steer_NN figures; the tau rows of the whole generator
+   * - P15
+     - At the planned 50 uA of reference current one dly_m stage takes
+       486 ps at tt (tpHL 653 ps, tpLH 319 ps), about twice the 250 ps of
+       starved launch delay in the plan, and two stages, which keep the
+       edge's sense, about 970 ps. The starved part of the launch delay
+       cannot be made of whole dly stages at that current.
+     - serious
+     - None in the library. uwb_ctrl must bias its starved stages at a
+       higher current or with wider starving devices; this goes with the
+       launch delay in the next step.
+     - dly bench of the primitives sign-off at all seven corners (stretch
+       row dly_launch, at most 250 ps, printed and not gating)
