@@ -6,7 +6,7 @@ import pytest
 
 from khoril import build, magic
 from khoril.layout import Cell, LayoutError
-from khoril.params import GateParams
+from khoril.params import GateParams, ParameterError
 from khoril.primitives import gate, inverter, stack, sweep
 
 
@@ -93,8 +93,29 @@ def test_nand3_stack_nets_alternate_levels(tmp_path):
 
 
 def test_sweep_has_three_sizes_per_family():
+    typed = {"inv": ["inv_sg"], "mirror": ["mirror_sw"]}
     for family, members in sweep.SWEEP.items():
-        assert sorted(members) == sorted(f"{family}_{size}" for size in "sml")
+        assert sorted(members) == sorted([f"{family}_{size}" for size in "sml"] + typed.get(family, []))
+
+
+def test_split_inverter_has_two_gate_ports(tmp_path):
+    params = GateParams(wn=1.0, wp=2.8, split=True)
+    path = inverter.layout("inv_t", params, tmp_path).write()
+    layout, top, layers = _layers(path)
+    labels = {shape.text.string for shape in top.shapes(layout.layer(68, 5)).each()}
+    labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
+    assert labels == {"AP", "AN", "Y", "VDD", "VSS"}
+    gates = (layers[(65, 20)] & layers[(66, 20)]).merged()
+    assert gates.count() == 2
+
+
+@pytest.mark.parametrize("family", ["nand2", "nand3"])
+def test_split_nand_is_refused(family, tmp_path):
+    with pytest.raises(ParameterError, match=f"{family} has one gate per input"):
+        gate.layout(f"{family}_t", family, GateParams(wn=1.0, wp=1.7, split=True), tmp_path)
+    assert build.main(["--build-dir", str(tmp_path), "--family", family, "--cell", "x",
+                       "wn=1.0", "wp=1.7", "split=True"]) == 2
+    assert not any(tmp_path.iterdir())
 
 
 def test_bad_parameter_gives_one_line_and_writes_nothing(tmp_path):

@@ -98,7 +98,7 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
             left = pads[first][0] - DUMMY_ENCLOSURE
         cell.paint("metal1", left, diff[3] - 0.20, right, pad_top + MCON_OVERHANG)
         for pad in pads[first:last]:
-            _viali(cell, pad)
+            viali(cell, pad)
 
     # real gates on met2 bars above the row
     bar_y = {net: pad_top + GATE_BAR_START + index * (PAD_HEIGHT + GATE_BAR_GAP)
@@ -107,7 +107,7 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
         if net not in bar_y:
             raise LayoutError(f"{cell.name}: gate {net} has no bar")
         centre = (pad[0] + pad[2]) / 2
-        _viali(cell, pad)
+        viali(cell, pad)
         cell.paint("metal1", centre - COLUMN_HALF_WIDTH, pad[1] - MCON_OVERHANG,
                    centre + COLUMN_HALF_WIDTH, bar_y[net] + PAD_HEIGHT)
         cell.paint("via1", centre - PAD_HALF_WIDTH, bar_y[net], centre + PAD_HALF_WIDTH, bar_y[net] + PAD_HEIGHT)
@@ -119,6 +119,6 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
     return row
 
 
-def _viali(cell, pad):
+def viali(cell, pad):
     cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
     cell.paint("viali", cx - VIALI / 2, cy - VIALI / 2, cx + VIALI / 2, cy + VIALI / 2)

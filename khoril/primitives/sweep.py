@@ -6,6 +6,7 @@ SWEEP = {
         "inv_s": GateParams(wn=1.0, wp=2.8, fingers=1),
         "inv_m": GateParams(wn=1.0, wp=2.8, fingers=2),
         "inv_l": GateParams(wn=1.0, wp=2.8, fingers=4),
+        "inv_sg": GateParams(wn=1.0, wp=2.8, fingers=1, split=True),
     },
     "nand2": {
         "nand2_s": GateParams(wn=1.0, wp=1.7, fingers=1),
@@ -31,6 +32,7 @@ SWEEP = {
         "mirror_s": MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=1),
         "mirror_m": MirrorParams(kind="p", w=2.0, l=0.5, ref_units=1, ratio=4),
         "mirror_l": MirrorParams(kind="n", w=2.0, l=1.0, ref_units=1, ratio=8),
+        "mirror_sw": MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=2, switch_w=1.0, switch_l=0.15),
     },
     "pair": {
         "pair_s": PairParams(w=1.0, l=0.5, units=4),
