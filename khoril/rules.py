@@ -240,8 +240,15 @@ def _row(region, expected, what, counts):
     return members
 
 
-def check_dummies(shapes, units, dummies):
-    gates = _row(shapes.gates(), 2 * units + 2 * dummies, "gates",
+def split_rows(gates):
+    """The gates of the lowest row, and the rest."""
+    lowest = min((polygon.bbox() for polygon in gates.each()), key=lambda box: box.bottom)
+    band = db.Region(db.Box(-(1 << 30), lowest.bottom, 1 << 30, lowest.top))
+    return gates.interacting(band), gates.not_interacting(band)
+
+
+def check_dummies(shapes, units, dummies, gates=None, what="gates"):
+    gates = _row(shapes.gates() if gates is None else gates, 2 * units + 2 * dummies, what,
                  f"{units} units of two fingers and dummies {dummies} + {dummies}")
 
     nets = _matched_nets(shapes)
@@ -296,6 +303,22 @@ def check_resistors(shapes, units, dummies, ring):
             problems.append(f"{where} has both ends on one net inside the row")
     if problems:
         raise Miss("; ".join(problems))
+
+
+def check_switched(shapes, params):
+    """Dummies of the mirror row, and a switch row of one gate per output finger above it."""
+    gates = shapes.gates()
+    if gates.is_empty():
+        raise Miss("no gates")
+    mirror, switch = split_rows(gates)
+    units = params.ref_units + params.out_units
+    check_dummies(shapes, units, params.dummies, mirror, "mirror gates")
+    if switch.is_empty():
+        raise Miss(f"no switch row above the mirror row, expected {2 * params.out_units} gates")
+    members = _row(switch, 2 * params.out_units, "switch gates",
+                   f"one per output finger of {params.out_units} units")
+    if members[0].bbox().bottom <= mirror.bbox().top:
+        raise Miss("the switch row is not above the mirror row")
 
 
 def _clusters(values, gap):
@@ -390,13 +413,18 @@ def check(cell, build_dir="build"):
             width = check_ring(shapes, params.ring_width)
         except Miss as miss:
             problems.append(str(miss))
+        switched = family == "mirror" and params.switched
         try:
-            check_dummies(shapes, units, params.dummies)
+            if switched:
+                check_switched(shapes, params)
+            else:
+                check_dummies(shapes, units, params.dummies)
         except Miss as miss:
             problems.append(str(miss))
         if problems:
             raise Miss("; ".join(problems))
-        return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}"
+        switch = f", switch row of {2 * params.out_units} gates" if switched else ""
+        return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}{switch}"
     if family == "capcc":
         shapes.require(NEEDED["capcc"])
         rows, columns = check_capacitors(shapes, params)

@@ -8,7 +8,7 @@ import pytest
 from khoril import build, rules
 from khoril.primitives import capcc, sweep
 
-CELLS = ("pair_s", "mirror_s", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
+CELLS = ("pair_s", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -349,4 +349,92 @@ def test_pnparr_open_ring_fails(built, tmp_path, capsys):
     emitters = params.rows * params.columns
     assert lines[0] == (f"pnparr_s: FAIL no closed tap ring encloses every emitter "
                         f"({emitters - 1} of {emitters} outside)")
+    assert status == 1
+
+
+# switched mirror
+
+def _mirror_sw_gates():
+    params = sweep.SWEEP["mirror"]["mirror_sw"]
+    assert params.dummies == 1
+    units = params.ref_units + params.out_units
+    return 2 * units + 2, units, 2 * params.out_units
+
+
+def _switch_gates(layout, top):
+    gates = (_region(layout, top, DIFF) & _region(layout, top, POLY)).merged()
+    return rules.split_rows(gates)[1]
+
+
+def test_clean_switched_mirror_passes(built, capsys):
+    status, lines = _check(capsys, built, "mirror_sw")
+    assert lines[0] == "mirror_sw: pass (ring 0.29 um, dummies 1 + 1, switch row of 8 gates)"
+    assert status == 0
+
+
+def test_ring_below_the_switch_row_fails(built, tmp_path, capsys):
+    def lower_the_top_side(layout, top):
+        tap = _region(layout, top, TAP).merged()
+        box = tap.bbox()
+        width = round(_ring_width("mirror_sw") / layout.dbu)
+        cut = _switch_gates(layout, top).bbox().bottom - 100
+        kept = tap & db.Region(db.Box(box.left, box.bottom, box.right, cut))
+        _replace(layout, top, TAP, kept + db.Region(db.Box(box.left, cut - width, box.right, cut)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", lower_the_top_side), "mirror_sw")
+    gates, _, switch = _mirror_sw_gates()
+    assert lines[0].startswith(f"mirror_sw: FAIL no closed tap ring encloses every gate "
+                               f"({switch} of {gates + switch} outside)")
+    assert status == 1
+
+
+def test_switched_mirror_dummy_deleted_fails(built, tmp_path, capsys):
+    def delete_dummy(layout, top):
+        gate = _leftmost_gate(layout, top)
+        poly = _region(layout, top, POLY).merged()
+        _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_dummy), "mirror_sw")
+    gates, units, _ = _mirror_sw_gates()
+    assert lines[0] == (f"mirror_sw: FAIL {gates - 1} mirror gates in the row, expected {gates} "
+                        f"({units} units of two fingers and dummies 1 + 1)")
+    assert status == 1
+
+
+def test_switched_mirror_untied_dummy_fails(built, tmp_path, capsys):
+    def untie(layout, top):
+        gate = _leftmost_gate(layout, top)
+        above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
+        mcon = _region(layout, top, MCON)
+        _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", untie), "mirror_sw")
+    assert lines[0].startswith(f"mirror_sw: FAIL gate 1 of {_mirror_sw_gates()[0]} at x = ")
+    assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
+    assert status == 1
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_switch_gate_deleted_fails(built, tmp_path, capsys, side):
+    def delete_switch_gate(layout, top):
+        gates = sorted(_switch_gates(layout, top).each(), key=lambda polygon: polygon.bbox().left)
+        gate = gates[0 if side == "left" else -1]
+        diff = _region(layout, top, DIFF)
+        _replace(layout, top, DIFF, diff - db.Region(gate))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_switch_gate), "mirror_sw")
+    _, _, switch = _mirror_sw_gates()
+    assert lines[0] == (f"mirror_sw: FAIL {switch - 1} switch gates in the row, expected {switch} "
+                        f"(one per output finger of {switch // 2} units)")
+    assert status == 1
+
+
+def test_switched_mirror_without_its_switch_row_fails(built, tmp_path, capsys):
+    def delete_switch_row(layout, top):
+        switch = _switch_gates(layout, top).bbox()
+        diff = _region(layout, top, DIFF)
+        _replace(layout, top, DIFF, diff - diff.interacting(db.Region(switch)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_switch_row), "mirror_sw")
+    assert lines[0] == "mirror_sw: FAIL no switch row above the mirror row, expected 8 gates"
     assert status == 1
