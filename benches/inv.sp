@@ -6,6 +6,7 @@ vstimulus in 0 pwl(0 0 200p 0 250p {vdd} 2200p {vdd} 2250p 0)
 
 * each device under test is driven by a copy of its own cell and loaded by four more.
 * on nand2 and nand3 input A switches, the top of the N stack, with the other inputs at vdd.
+* inv_sg has AP and AN tied to one input in every copy.
 
 xdrive_inv_s in a_inv_s vdd 0 inv_s
 xdut_inv_s a_inv_s y_inv_s vdd 0 inv_s
@@ -27,6 +28,13 @@ xload1_inv_l y_inv_l z1_inv_l vdd 0 inv_l
 xload2_inv_l y_inv_l z2_inv_l vdd 0 inv_l
 xload3_inv_l y_inv_l z3_inv_l vdd 0 inv_l
 xload4_inv_l y_inv_l z4_inv_l vdd 0 inv_l
+
+xdrive_inv_sg in in a_inv_sg vdd 0 inv_sg
+xdut_inv_sg a_inv_sg a_inv_sg y_inv_sg vdd 0 inv_sg
+xload1_inv_sg y_inv_sg y_inv_sg z1_inv_sg vdd 0 inv_sg
+xload2_inv_sg y_inv_sg y_inv_sg z2_inv_sg vdd 0 inv_sg
+xload3_inv_sg y_inv_sg y_inv_sg z3_inv_sg vdd 0 inv_sg
+xload4_inv_sg y_inv_sg y_inv_sg z4_inv_sg vdd 0 inv_sg
 
 xdrive_nand2_s in vdd a_nand2_s vdd 0 nand2_s
 xdut_nand2_s a_nand2_s vdd y_nand2_s vdd 0 nand2_s
@@ -86,6 +94,8 @@ meas tran tplh_inv_m trig v(a_inv_m) val=$&half fall=1 targ v(y_inv_m) val=$&hal
 meas tran tphl_inv_m trig v(a_inv_m) val=$&half rise=1 targ v(y_inv_m) val=$&half fall=1
 meas tran tplh_inv_l trig v(a_inv_l) val=$&half fall=1 targ v(y_inv_l) val=$&half rise=1
 meas tran tphl_inv_l trig v(a_inv_l) val=$&half rise=1 targ v(y_inv_l) val=$&half fall=1
+meas tran tplh_inv_sg trig v(a_inv_sg) val=$&half fall=1 targ v(y_inv_sg) val=$&half rise=1
+meas tran tphl_inv_sg trig v(a_inv_sg) val=$&half rise=1 targ v(y_inv_sg) val=$&half fall=1
 meas tran tplh_nand2_s trig v(a_nand2_s) val=$&half fall=1 targ v(y_nand2_s) val=$&half rise=1
 meas tran tphl_nand2_s trig v(a_nand2_s) val=$&half rise=1 targ v(y_nand2_s) val=$&half fall=1
 meas tran tplh_nand2_m trig v(a_nand2_m) val=$&half fall=1 targ v(y_nand2_m) val=$&half rise=1
@@ -103,13 +113,14 @@ meas tran tphl_nand3_l trig v(a_nand3_l) val=$&half rise=1 targ v(y_nand3_l) val
 let skew_inv_s = 200 * abs(tplh_inv_s - tphl_inv_s) / (tplh_inv_s + tphl_inv_s)
 let skew_inv_m = 200 * abs(tplh_inv_m - tphl_inv_m) / (tplh_inv_m + tphl_inv_m)
 let skew_inv_l = 200 * abs(tplh_inv_l - tphl_inv_l) / (tplh_inv_l + tphl_inv_l)
+let skew_inv_sg = 200 * abs(tplh_inv_sg - tphl_inv_sg) / (tplh_inv_sg + tphl_inv_sg)
 let skew_nand2_s = 200 * abs(tplh_nand2_s - tphl_nand2_s) / (tplh_nand2_s + tphl_nand2_s)
 let skew_nand2_m = 200 * abs(tplh_nand2_m - tphl_nand2_m) / (tplh_nand2_m + tphl_nand2_m)
 let skew_nand2_l = 200 * abs(tplh_nand2_l - tphl_nand2_l) / (tplh_nand2_l + tphl_nand2_l)
 let skew_nand3_s = 200 * abs(tplh_nand3_s - tphl_nand3_s) / (tplh_nand3_s + tphl_nand3_s)
 let skew_nand3_m = 200 * abs(tplh_nand3_m - tphl_nand3_m) / (tplh_nand3_m + tphl_nand3_m)
 let skew_nand3_l = 200 * abs(tplh_nand3_l - tphl_nand3_l) / (tplh_nand3_l + tphl_nand3_l)
-compose skews values skew_inv_s skew_inv_m skew_inv_l skew_nand2_s skew_nand2_m skew_nand2_l skew_nand3_s skew_nand3_m skew_nand3_l
+compose skews values skew_inv_s skew_inv_m skew_inv_l skew_inv_sg skew_nand2_s skew_nand2_m skew_nand2_l skew_nand3_s skew_nand3_m skew_nand3_l
 let skew_pct = vecmax(skews)
 print skew_pct
 

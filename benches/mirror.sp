@@ -1,4 +1,4 @@
-mirror current ratio error of the three mirror cells
+mirror current ratio error of the four mirror cells
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}
@@ -28,6 +28,14 @@ xmirror_l in_mirror_l out_mirror_l 0 mirror_l
 ehold_mirror_l hold_mirror_l 0 in_mirror_l 0 1
 vout_mirror_l hold_mirror_l out_mirror_l 0
 
+* mirror_sw, nfet 4 : 8 with the enable switch on (EN at vdd), 10 uA per um of width at l = 0.5.
+* OUT is the switch drain, so the output device sits below the input by the switch's drop.
+iref_mirror_sw vdd ref_mirror_sw 40u
+vin_mirror_sw ref_mirror_sw in_mirror_sw 0
+xmirror_sw in_mirror_sw out_mirror_sw vdd 0 mirror_sw
+ehold_mirror_sw hold_mirror_sw 0 in_mirror_sw 0 1
+vout_mirror_sw hold_mirror_sw out_mirror_sw 0
+
 .op
 
 .control
@@ -41,12 +49,15 @@ let iin_mirror_m = i(vin_mirror_m)
 let iout_mirror_m = i(vout_mirror_m)
 let iin_mirror_l = i(vin_mirror_l)
 let iout_mirror_l = i(vout_mirror_l)
+let iin_mirror_sw = i(vin_mirror_sw)
+let iout_mirror_sw = i(vout_mirror_sw)
 
 * error per mirror in percent of its ideal output
 let error_mirror_s = 100 * abs(iout_mirror_s / (1 * iin_mirror_s) - 1)
 let error_mirror_m = 100 * abs(iout_mirror_m / (4 * iin_mirror_m) - 1)
 let error_mirror_l = 100 * abs(iout_mirror_l / (8 * iin_mirror_l) - 1)
-compose errors values error_mirror_s error_mirror_m error_mirror_l
+let error_mirror_sw = 100 * abs(iout_mirror_sw / (2 * iin_mirror_sw) - 1)
+compose errors values error_mirror_s error_mirror_m error_mirror_l error_mirror_sw
 let ratio_error_pct = vecmax(errors)
 print ratio_error_pct
 

@@ -9,12 +9,13 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 MIRROR = BENCHES / "mirror.sp"
 PAIR = BENCHES / "pair.sp"
 
-RATIOS = {"mirror_s": 1, "mirror_m": 4, "mirror_l": 8}
-RAILS = {"mirror_s": "0", "mirror_m": "vdd", "mirror_l": "0"}
+RATIOS = {"mirror_s": 1, "mirror_m": 4, "mirror_l": 8, "mirror_sw": 2}
+# nets after IN and OUT; mirror_sw has its EN at vdd
+RAILS = {"mirror_s": "0", "mirror_m": "vdd", "mirror_l": "0", "mirror_sw": "vdd 0"}
 PAIRS = ("pair_s", "pair_m", "pair_l")
 
 # input currents for the arithmetic, in amperes
-REFERENCES = {"mirror_s": 40e-6, "mirror_m": 15e-6, "mirror_l": 25e-6}
+REFERENCES = {"mirror_s": 40e-6, "mirror_m": 15e-6, "mirror_l": 25e-6, "mirror_sw": 40e-6}
 
 
 def ratio_error_pct(iin, iout, ratio):
@@ -50,7 +51,7 @@ def test_deck_prints_one_figure(deck):
     assert re.findall(r"(?m)^print .*$", text) == [f"print {'ratio_error_pct' if deck == MIRROR else 'offset_mv'}"]
 
 
-def test_mirror_deck_covers_the_three_cells():
+def test_mirror_deck_covers_every_cell():
     text = MIRROR.read_text()
     assert re.findall(r"(?m)^let error_(\w+) = ", text) == list(RATIOS)
     for cell, ratio in RATIOS.items():
@@ -63,7 +64,7 @@ def test_mirror_deck_covers_the_three_cells():
 
 def test_mirror_currents_are_sensed_in_the_intended_direction():
     text = MIRROR.read_text()
-    for cell in ("mirror_s", "mirror_l"):
+    for cell in ("mirror_s", "mirror_l", "mirror_sw"):
         assert re.search(rf"(?m)^iref_{cell} vdd ref_{cell} \S+$", text)
         assert re.search(rf"(?m)^vin_{cell} ref_{cell} in_{cell} 0$", text)
         assert re.search(rf"(?m)^vout_{cell} hold_{cell} out_{cell} 0$", text)
@@ -102,7 +103,7 @@ def test_matched_mirrors_read_zero(tmp_path):
 
 @pytest.mark.parametrize("worst", list(RATIOS))
 def test_worst_mirror_is_picked_wherever_it_stands(tmp_path, worst):
-    errors = {"mirror_s": 0.4, "mirror_m": -0.7, "mirror_l": 0.9}
+    errors = {"mirror_s": 0.4, "mirror_m": -0.7, "mirror_l": 0.9, "mirror_sw": 1.2}
     errors[worst] = -1.6
     pairs = currents(errors)
     out, _ = run_ngspice(tmp_path, [*mirror_inputs(pairs), *mirror_arithmetic(), *(f"print error_{cell}" for cell in RATIOS)])
@@ -113,11 +114,28 @@ def test_worst_mirror_is_picked_wherever_it_stands(tmp_path, worst):
 
 @pytest.mark.parametrize("error, passes", [(2.01, False), (-2.01, False), (1.99, True), (-1.99, True)])
 def test_mirror_limit(tmp_path, error, passes):
-    errors = {"mirror_s": 0.1, "mirror_m": 0.1, "mirror_l": error}
+    errors = {"mirror_s": 0.1, "mirror_m": 0.1, "mirror_l": error, "mirror_sw": 0.1}
     out, _ = run_ngspice(tmp_path, [*mirror_inputs(currents(errors)), *mirror_arithmetic()])
     figure = printed(out, "ratio_error_pct")
     assert figure == pytest.approx(abs(error), rel=1e-9)
     assert (figure <= 2) == passes
+
+
+@pytest.mark.parametrize("error, passes", [(2.01, False), (-2.01, False), (1.99, True)])
+def test_switched_mirror_limit(tmp_path, error, passes):
+    errors = {"mirror_s": 0.1, "mirror_m": 0.1, "mirror_l": 0.1, "mirror_sw": error}
+    out, _ = run_ngspice(tmp_path, [*mirror_inputs(currents(errors)), *mirror_arithmetic()])
+    figure = printed(out, "ratio_error_pct")
+    assert figure == pytest.approx(abs(error), rel=1e-9)
+    assert (figure <= 2) == passes
+
+
+def test_mirror_prints_nothing_for_a_missing_switched_current(tmp_path):
+    pairs = currents(dict.fromkeys(RATIOS, 0.1))
+    lines = [line for line in mirror_inputs(pairs) if not line.startswith("let iin_mirror_sw ")]
+    out, errors = run_ngspice(tmp_path, [*lines, *mirror_arithmetic()])
+    assert "ratio_error_pct =" not in out
+    assert "iin_mirror_sw" in out + errors
 
 
 def test_reversed_output_current_reads_large(tmp_path):
@@ -129,7 +147,7 @@ def test_reversed_output_current_reads_large(tmp_path):
 
 
 def test_mirror_prints_nothing_for_a_missing_current(tmp_path):
-    pairs = currents({"mirror_s": 0.1, "mirror_m": 0.2, "mirror_l": 0.3})
+    pairs = currents({"mirror_s": 0.1, "mirror_m": 0.2, "mirror_l": 0.3, "mirror_sw": 0.4})
     lines = [line for line in mirror_inputs(pairs) if not line.startswith("let iout_mirror_m ")]
     out, errors = run_ngspice(tmp_path, [*lines, *mirror_arithmetic()])
     assert "ratio_error_pct =" not in out

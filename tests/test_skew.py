@@ -10,11 +10,13 @@ from khoril.skew import skew_pct, worst_skew
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "inv.sp"
 
-# schematic delays of the nine cells at tt_hot, in seconds
+# schematic delays of the cells at tt_hot, in seconds; inv_sg with its gates tied is the
+# schematic of inv_s, so it takes the same pair
 DELAYS = {
     "inv_s": (54.8e-12, 65.8e-12),
     "inv_m": (52.7e-12, 63.2e-12),
     "inv_l": (52.7e-12, 63.2e-12),
+    "inv_sg": (54.8e-12, 65.8e-12),
     "nand2_s": (71.7e-12, 87.2e-12),
     "nand2_m": (67.4e-12, 82.1e-12),
     "nand2_l": (67.3e-12, 82.2e-12),
@@ -85,13 +87,20 @@ def assignments(pairs):
     return [f"let {edge}_{cell} = {delay!r}" for cell, pair in pairs.items() for edge, delay in zip(("tplh", "tphl"), pair)]
 
 
-def test_deck_covers_the_nine_cells():
+def test_deck_covers_every_cell():
     text = DECK.read_text()
     assert re.findall(r"(?m)^let skew_(\w+) = 200 ", text) == list(DELAYS)
     for cell in DELAYS:
         assert re.search(rf"(?m)^xdut_{cell} a_{cell} .* {cell}$", text)
         for edge, start, end in (("tplh", "fall", "rise"), ("tphl", "rise", "fall")):
             assert f"meas tran {edge}_{cell} trig v(a_{cell}) val=$&half {start}=1 targ v(y_{cell}) val=$&half {end}=1" in text
+
+
+def test_split_inverter_has_its_gates_tied():
+    copies = re.findall(r"(?m)^x\w+_inv_sg (\S+) (\S+) (\S+) vdd 0 inv_sg$", DECK.read_text())
+    assert len(copies) == 6
+    assert all(gate_p == gate_n for gate_p, gate_n, _ in copies)
+    assert copies[0][0] == "in" and copies[1][0] == "a_inv_sg"
 
 
 def test_one_pair_agrees_with_ngspice(tmp_path):
