@@ -65,6 +65,19 @@ def _leftmost_gate(layout, top):
     return min((polygon.bbox() for polygon in gates.merged().each()), key=lambda box: box.left)
 
 
+def _delete_left_dummy(layout, top):
+    gate = _leftmost_gate(layout, top)
+    poly = _region(layout, top, POLY).merged()
+    _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
+
+
+def _untie_left_dummy(layout, top):
+    gate = _leftmost_gate(layout, top)
+    above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
+    mcon = _region(layout, top, MCON)
+    _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
+
+
 def _inner_cut(cell, depth):
     """Box along the inner edge of the ring's left side, depth in dbu."""
     def cut(layout, top):
@@ -169,12 +182,7 @@ def test_gate_outside_the_ring_fails(built, tmp_path, capsys):
 
 
 def test_deleted_dummy_poly_fails(built, tmp_path, capsys):
-    def delete_dummy(layout, top):
-        gate = _leftmost_gate(layout, top)
-        poly = _region(layout, top, POLY).merged()
-        _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
-
-    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", delete_dummy), "pair_s")
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", _delete_left_dummy), "pair_s")
     gates, units = _pair_s_gates()
     assert lines[0] == (f"pair_s: FAIL {gates - 1} gates in the row, expected {gates} "
                         f"({units} units of two fingers and dummies 1 + 1)")
@@ -182,13 +190,7 @@ def test_deleted_dummy_poly_fails(built, tmp_path, capsys):
 
 
 def test_untied_dummy_gate_fails(built, tmp_path, capsys):
-    def untie(layout, top):
-        gate = _leftmost_gate(layout, top)
-        above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
-        mcon = _region(layout, top, MCON)
-        _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
-
-    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", untie), "pair_s")
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", _untie_left_dummy), "pair_s")
     assert lines[0].startswith(f"pair_s: FAIL gate 1 of {_pair_s_gates()[0]} at x = ")
     assert ";" not in lines[0]
     assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
@@ -389,12 +391,7 @@ def test_ring_below_the_switch_row_fails(built, tmp_path, capsys):
 
 
 def test_switched_mirror_dummy_deleted_fails(built, tmp_path, capsys):
-    def delete_dummy(layout, top):
-        gate = _leftmost_gate(layout, top)
-        poly = _region(layout, top, POLY).merged()
-        _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
-
-    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_dummy), "mirror_sw")
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", _delete_left_dummy), "mirror_sw")
     gates, units, _ = _mirror_sw_gates()
     assert lines[0] == (f"mirror_sw: FAIL {gates - 1} mirror gates in the row, expected {gates} "
                         f"({units} units of two fingers and dummies 1 + 1)")
@@ -402,13 +399,7 @@ def test_switched_mirror_dummy_deleted_fails(built, tmp_path, capsys):
 
 
 def test_switched_mirror_untied_dummy_fails(built, tmp_path, capsys):
-    def untie(layout, top):
-        gate = _leftmost_gate(layout, top)
-        above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
-        mcon = _region(layout, top, MCON)
-        _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
-
-    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", untie), "mirror_sw")
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", _untie_left_dummy), "mirror_sw")
     assert lines[0].startswith(f"mirror_sw: FAIL gate 1 of {_mirror_sw_gates()[0]} at x = ")
     assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
     assert status == 1
