@@ -34,6 +34,13 @@ The generator refuses a stack whose metal 2 bars would overlap on one
 height, a net with no height, and a port list that differs from the
 schematic's, with a ``LayoutError`` that names the cell.
 
+The split-gate inverter (``split`` set) is the pulse-combining stage of the
+transmitter. It is one column of the stack like the plain inverter, but the
+PMOS gate AP and the NMOS gate AN are kept apart, in the same way as the
+starving column of dly. Each gate is labelled on a metal 1 pad on its own
+side of the channel. The gate stages have one gate per input, so nand2 and
+nand3 refuse ``split`` with a ``ParameterError``.
+
 Matched families
 ----------------
 
@@ -63,6 +70,20 @@ above the row, one bar per gate net. Source stripes run down on metal 1.
    * - pair
      - ABBA, repeated for every two units of each device
      - a metal 1 source bar S between the row and the ring; the ring is VSS
+
+A kind n mirror can carry an enable switch in series with its output
+(``switch_w`` set), which is the tail of a transmitter driver leg. The
+switch is a second row of NMOS fingers above the mirror row, inside the
+same guard ring, with one switch finger per output finger. The switch row
+is centred over the mirror row and uses the generator's default gate
+contacts, so at short ``switch_l`` its gate pads alternate between the top
+and the bottom of the fingers. Both rows of pads are joined on metal 1 and
+linked at both ends of the row, and EN is labelled on the upper bar. Each
+output drain stripe of the mirror rises on metal 1 between its two gate
+columns, past the IN gate bar, to a metal 2 plate that also takes every
+switch source. The switch drains are joined on a metal 2 bar inside the
+diffusion, which is OUT. The output drains of the mirror row are no longer a
+port, and the reference and its dummies are drawn as in the plain mirror.
 
 The guard ring (``khoril/primitives/ring.py``) is a p-tap or n-tap ring
 closed on all four sides, with li and metal 1 over its whole width. Its
@@ -128,6 +149,10 @@ and nothing is written to ``build/``.
      - um
      - 0.42 to 20, finger width of the NMOS and PMOS devices
      - inv, nand2, nand3, dly
+   * - split
+     - True or False
+     - separate gates AP and AN, False by default
+     - inv
    * - l
      - um
      - 0.15 to 20
@@ -154,7 +179,17 @@ and nothing is written to ``build/``.
      - mirror, ring
    * - ref_units, ratio
      - count
-     - 1 to 8 and 1 to 16, and ref_units x ratio even
+     - 1 to 8 and 1 to 128, with ref_units x ratio even and at most 128
+     - mirror
+   * - switch_w
+     - um
+     - 1.0 to 20, finger width of the enable switch, or None for no
+       switch (kind n only)
+     - mirror
+   * - switch_l
+     - um
+     - 0.15 to 20, 0.15 by default; the switch is not a matched device,
+       so the kit minimum is allowed
      - mirror
    * - units
      - count
@@ -212,6 +247,9 @@ The port order is the symbol's and the ``.subckt`` line's.
    * - inv
      - A Y VDD VSS
      - XN from Y to VSS and XP from Y to VDD, both gated by A
+   * - inv (split)
+     - AP AN Y VDD VSS
+     - XN from Y to VSS gated by AN, XP from Y to VDD gated by AP
    * - nand2
      - A B Y VDD VSS
      - XNA and XNB in series from Y to VSS (A at the top of the stack),
@@ -230,6 +268,10 @@ The port order is the symbol's and the ``.subckt`` line's.
      - IN OUT VSS
      - XR from IN to VSS, diode-connected, and XO from OUT to VSS, gated by
        IN
+   * - mirror (kind n, switched)
+     - IN OUT EN VSS
+     - XR as above, XO from the internal node mid to VSS, and XS from OUT
+       to mid, gated by EN, with as many fingers as XO
    * - mirror (kind p)
      - IN OUT VDD
      - XR and XO as above, to VDD
@@ -319,18 +361,37 @@ p-tap or n-tap ring.
    * - pnparr_s, pnparr_m, pnparr_l
      - 1 x 3 (1:2), 3 x 3 (1:8) and 3 x 5 (1:14) units
 
+Two sweep cells carry the typed parameters of the pulse generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sizes
+   * - inv_sg
+     - inv_s with split gates (wn 1.0 um, wp 2.8 um, one finger)
+   * - mirror_sw
+     - NMOS, w 1.0 um, l 0.5 um, 2 reference units, ratio 2, switch
+       w 1.0 um and l 0.15 um per finger (8 switch fingers)
+
+A tail-sized mirror (w 4 um, l 0.5 um, one reference unit, ratio 80, switch
+w 4 um and l 0.15 um) was built once outside the sweep. It has 164 fingers
+in the mirror row and 160 in the switch row, measures 131.7 x 12.5 um, and
+passes drc and lvs (``signoff run`` with only that cell, ``--only drc,lvs``).
+
 A cell with other sizes is built with, for example,
 ``python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.8 fingers=2``.
 
 Testbench
 ---------
 
-``benches/inv.sp`` measures the FO4 skew of the nine inverter and gate-stage
+``benches/inv.sp`` measures the FO4 skew of the ten inverter and gate-stage
 cells. Each device under test is driven by a copy of its own cell, from a
 source with 50 ps edges, and loaded by four more copies. On nand2 and nand3
-input A switches, with the other inputs at VDD. tpLH and tpHL are taken at
-half the supply, and the deck prints the largest
-``abs(tpLH - tpHL) / mean`` of the nine cells as ``skew_pct``. A measure that
+input A switches, with the other inputs at VDD. Every copy of inv_sg has AP
+and AN tied to one input. tpLH and tpHL are taken at half the supply, and
+the deck prints the largest ``abs(tpLH - tpHL) / mean`` of the ten cells as
+``skew_pct``. A measure that
 finds no crossing prints no figure, so the row fails. ``khoril/skew.py`` holds
 the same arithmetic with its tests, which also run the deck's own ``let``
 lines in ngspice against it.
@@ -411,8 +472,9 @@ output slightly strong (0.45 % in mirror_s at tt).
 
 ``benches/mirror.sp`` forces the reference current into IN and holds OUT at
 the voltage of IN, and prints the largest ``abs(Iout / (ratio x Iin) - 1)``
-of the three mirrors as ``ratio_error_pct``. The reference currents give
-about 0.2 V of overdrive at tt (40, 15 and 25 uA). ``benches/pair.sp`` sets
+of the four mirrors as ``ratio_error_pct``. EN of mirror_sw is at VDD. The
+reference currents give about 0.2 V of overdrive at tt (40, 15, 25 and
+40 uA). ``benches/pair.sp`` sets
 10 uA per um of device width (5 uA per um in pair_s) with equal load
 resistors, sweeps the differential input in 10 uV steps and prints the
 largest input at which the drains balance as ``offset_mv``. Both rows use
@@ -433,7 +495,10 @@ the guard ring around every resistor body and both ends of each end dummy
 on the ring's net; for pnparr, the outermost tap ring around every emitter
 and the emitter count. The planted faults ring_removed and dummy_removed
 (``tests/faults/``) remove the ring and the left dummy of pair_m, and the
-script fails on each.
+script fails on each. For a switched mirror the script takes the lowest row
+of gates as the mirror row and checks its dummies, and checks that a row of
+one switch gate per output finger lies above it, inside the same closed
+ring.
 
 Results of the matched families
 -------------------------------
@@ -475,6 +540,66 @@ place.
 
 The worst mirror is mirror_s at every corner (0.45 % at tt, against 0.20 %
 for mirror_m and 0.07 % for mirror_l), and the worst pair is pair_s.
+
+Results of the pulse-generator cells
+------------------------------------
+
+From ``signoff run signoff/primitives.toml`` on 2026-12-19, with inv_sg and
+mirror_sw in the sweep. Both cells pass drc, lvs and pex (26.0 um2 and
+86.3 um2), and every row that passed before still passes. The figures of
+each cell were printed by running the sign-off's own decks of that run again
+with the cell's vectors added to the print line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inv_sg skew (%)
+     - inv_skew (%, limit 25)
+     - mirror_sw error (%)
+     - mirror_ratio (%, limit 2)
+   * - tt
+     - 1.44
+     - 1.47
+     - 0.39
+     - 0.45
+   * - tt_cold
+     - 11.07
+     - 16.05
+     - 0.54
+     - 0.54
+   * - tt_hot
+     - 19.04
+     - 19.78
+     - 0.35
+     - 0.38
+   * - ss_cold
+     - 13.34
+     - 19.45
+     - 1.10
+     - 1.10
+   * - ss_hot
+     - 19.15
+     - 19.48
+     - 0.56
+     - 0.56
+   * - ff_cold
+     - 11.99
+     - 18.61
+     - 0.21
+     - 0.54
+   * - ff_hot
+     - 14.00
+     - 17.48
+     - 0.21
+     - 0.39
+
+inv_sg reads within 0.03 points of inv_s at every corner, as its schematic
+with the gates tied is that of inv_s. mirror_sw sets mirror_ratio at
+tt_cold, ss_cold and ss_hot. The switch drops 55 mV at tt and 120 mV at
+ss_cold at 80 uA, so the output device sees that much less drain voltage
+than the reference. The driver tail switch must be sized for this drop at
+its own current.
 
 Results of the passive and bipolar families
 -------------------------------------------
