@@ -315,10 +315,7 @@ def check_switched(shapes, params):
     check_dummies(shapes, units, params.dummies, mirror, "mirror gates")
     if switch.is_empty():
         raise Miss(f"no switch row above the mirror row, expected {2 * params.out_units} gates")
-    members = _row(switch, 2 * params.out_units, "switch gates",
-                   f"one per output finger of {params.out_units} units")
-    if members[0].bbox().bottom <= mirror.bbox().top:
-        raise Miss("the switch row is not above the mirror row")
+    _row(switch, 2 * params.out_units, "switch gates", f"one per output finger of {params.out_units} units")
 
 
 def _clusters(values, gap):

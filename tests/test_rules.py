@@ -429,3 +429,13 @@ def test_switched_mirror_without_its_switch_row_fails(built, tmp_path, capsys):
     status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_switch_row), "mirror_sw")
     assert lines[0] == "mirror_sw: FAIL no switch row above the mirror row, expected 8 gates"
     assert status == 1
+
+
+def test_switched_mirror_without_gates_fails(built, tmp_path, capsys):
+    def move_diffusion_off_the_gates(layout, top):
+        ring = _region(layout, top, TAP).merged().bbox()
+        _replace(layout, top, DIFF, db.Region(db.Box(ring.right + 500, 0, ring.right + 1500, 1000)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", move_diffusion_off_the_gates), "mirror_sw")
+    assert lines[0] == "mirror_sw: FAIL no gates"
+    assert status == 1
