@@ -367,6 +367,8 @@ def netlist(cell, family, params, build_dir="build"):
 
 
 def _value(text):
+    if text in ("True", "False"):
+        return text == "True"
     for kind in (int, float):
         try:
             return kind(text)

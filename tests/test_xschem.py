@@ -473,6 +473,15 @@ def test_command_line_takes_the_kind(tmp_path, monkeypatch, empty_home):
     assert first_line(text).split() == ".subckt mirror_cli IN OUT VDD".split()
 
 
+def test_command_line_takes_split(tmp_path, monkeypatch, empty_home):
+    monkeypatch.chdir(tmp_path)
+    assert xschem.main(["inv", "inv_cli", "wn=1.0", "wp=2.8", "split=True"]) == 0
+    text = (tmp_path / "build" / "spice" / "inv_cli.spice").read_text()
+    assert first_line(text).split() == ".subckt inv_cli AP AN Y VDD VSS".split()
+    assert xschem.main(["nand2", "nand2_cli", "wn=1.0", "wp=1.7", "split=True"]) == 1
+    assert xschem.main(["inv", "inv_cli", "wn=1.0", "wp=2.8", "split=yes"]) == 1
+
+
 def test_logic_device_checked_by_name_and_size():
     swapped = ".subckt inv_t A Y VDD VSS\nXN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2\n" \
               "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2\n.ends\n"
