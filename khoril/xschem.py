@@ -400,6 +400,8 @@ def run(cell, schematic, check, build_dir="build"):
 
 
 def _value(text):
+    if text in ("True", "False"):
+        return text == "True"
     for kind in (int, float):
         try:
             return kind(text)
