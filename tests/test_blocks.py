@@ -44,9 +44,11 @@ def test_driver_legs_cross_their_drains(netlists):
 
 def test_wrong_size_in_the_netlist_is_named(netlists):
     block, text = netlists["uwb_driver"]
-    changed = re.sub(r"(XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=)150", r"\g<1>300", text, count=1)
-    assert changed != text
-    assert "W=300, expected 150" in sheet.check_netlist(changed, block)
+    width = block.cells["drv_pair"][1].w * 2 * block.cells["drv_pair"][1].units
+    line = f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width:g} "
+    assert text.count(line) == 1
+    changed = text.replace(line, f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W={2 * width:g} ")
+    assert f"W={2 * width:g}, expected {width:g}" in sheet.check_netlist(changed, block)
 
 
 def test_missing_instance_is_named(netlists):
