@@ -20,7 +20,10 @@ means that everything that failed is listed in `signoff/pending`, with its reaso
 
 A single cell can be built with its own sizes, for example
 `python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.0 fingers=2`.
+The pulse generator's blocks are netlisted from their cell tables in
+`khoril/blocks/` by `make`, or alone by `python3 -m khoril.build --blocks`.
 
 The reference manual is in `doc/`: `doc/primitives.rst` for the library,
+`doc/uwb_tx.rst` for the pulse generator's blocks and benches,
 `doc/pulse.rst` for the pulse analysis of the generator's benches and
 `doc/design_review.rst` for the review findings and the tests that cover them.
