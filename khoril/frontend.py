@@ -107,9 +107,7 @@ def main(argv=None):
         return 1
     for note in notes:
         print(f"frontend: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{value:.6g}"
-        print(f"{name} = {text}")
+    pulse.print_figures(figures)
     return 0
 
 

@@ -466,7 +466,7 @@ def _parser():
     return parser
 
 
-def _print(figures):
+def print_figures(figures):
     for name, value in figures.items():
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         print(f"{name} = {text}")
@@ -501,7 +501,7 @@ def main(argv=None):
 
     for note in notes:
         print(f"pulse: {note}", file=sys.stderr)
-    _print(figures)
+    print_figures(figures)
     return 0
 
 

@@ -302,8 +302,20 @@ def _close(a, b):
 def check_netlist(text, cell, family, params):
     """Return a description of the first problem of the netlist, or None."""
     family, params = _resolve(family, params)
+    devices = flat_devices(text, cell, PORTS[family])
+    if isinstance(devices, str):
+        return devices
+    return _check_devices(devices, expected_devices(family, params))
+
+
+def flat_devices(text, cell, ports):
+    """The kit devices below CELL, or the first problem of the netlist as a string.
+
+    The netlist must open with CELL and its ports, and carry no attribute that
+    xschem left unresolved.
+    """
     lines = _logical_lines(text)
-    expected = [".subckt", cell, *PORTS[family]]
+    expected = [".subckt", cell, *ports]
     if not lines:
         return "the netlist is empty"
     first = lines[0].split()
@@ -313,10 +325,9 @@ def check_netlist(text, cell, family, params):
         if "@" in line or "expr(" in line:
             return f"unresolved attribute in {line!r}"
     try:
-        devices = read_devices(text, cell)
+        return read_devices(text, cell)
     except XschemError as error:
         return str(error)
-    return _check_devices(devices, expected_devices(family, params))
 
 
 def _check_devices(devices, expected):

@@ -89,20 +89,9 @@ def write_schematic(block, build_dir="build"):
 
 def check_netlist(text, block):
     """Return the first problem of a block netlist, or None."""
-    lines = xschem._logical_lines(text)
-    expected = [".subckt", block.name, *(port for port, _ in block.ports)]
-    if not lines:
-        return "the netlist is empty"
-    first = lines[0].split()
-    if [first[0].lower(), *first[1:]] != expected:
-        return f"the netlist opens with {lines[0]!r}, expected {' '.join(expected)!r}"
-    for line in lines:
-        if "@" in line or "expr(" in line:
-            return f"unresolved attribute in {line!r}"
-    try:
-        devices = xschem.read_devices(text, block.name)
-    except xschem.XschemError as error:
-        return str(error)
+    devices = xschem.flat_devices(text, block.name, [port for port, _ in block.ports])
+    if isinstance(devices, str):
+        return devices
 
     groups = {}
     for device in devices:
