@@ -296,7 +296,11 @@ front and steer benches of the run recorded in the design review (issue 9).
      - 58.1
 
 With the tail settled, the steer bench gives 435 mV at tt, 418 mV at
-ss_cold and 432 mV at ff_hot for a 70 mV Y peak. The settled tail carries
+ss_cold and 432 mV at ff_hot for a 70 mV Y peak. As a check of the small
+signal figure, the DC steering curve at tt gives 0.398 of the 3.98 mA tail
+at 100 mV of differential input, a transconductance near 15.8 mS, so a 40 mV
+Y peak should give about 4 x 15.8 mS x 40 mV x 100 ohm = 253 mV
+peak-to-peak; the bench prints 254 mV. The settled tail carries
 3.98 mA at tt, 2.88 mA at ss_cold and 5.58 mA at ff_hot, with the tail node
 between 0.28 and 0.31 V at every corner.
 
