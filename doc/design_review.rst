@@ -97,8 +97,13 @@ level, so a test that belongs to a later block is marked as not written yet.
        primitives sign-off 35 s (10 min). With all ten families the
        build took 15 s, pytest 23 s, the layout rule script under 1 s and
        the primitives sign-off 94 s, and ``make test`` in ``.ci/run`` took
-       157 s. The uwb_tx stage is timed at the first extracted sign-off
-       of the generator, which does not exist yet.
+       157 s. With the front end and driver on their schematics (issue 9),
+       ``make test`` in ``.ci/run`` on a fresh clone took 448 s on two
+       cores, of which pytest took 60 s and the primitives sign-off's spec
+       check 305 s, most of it the inv, pair and new dly benches. The uwb_tx
+       sign-off alone took 21 s on two cores (front and steer benches on
+       the schematics at seven corners) against its 30 minute budget. The
+       extracted generator is not timed yet.
    * - R8
      - xschem comments out the ``.subckt`` and ``.ends`` lines of the top
        cell, so netgen finds no ports and every cell fails lvs.
