@@ -1,12 +1,11 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import pulse
-from .waveform import STEP, WaveformError, crossings, read_waveform, resample
+from .waveform import STEP, WaveformError, bench_file, crossings, read_waveform, resample
 
 COLUMNS = ("diff", "clk", "vdd", "xp", "xn", "yp", "yn", "vb", "impn")
 
@@ -95,11 +94,7 @@ def main(argv=None):
     except SystemExit as stop:
         return stop.code if isinstance(stop.code, int) else 2
     try:
-        path = options.file
-        if path is None:
-            if "SIGNOFF_DIR" not in os.environ:
-                raise WaveformError("no --file given and SIGNOFF_DIR is not set")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "front.dat"
+        path = bench_file(options.file, "front.dat")
         wave = resample(read_waveform(path, ("time",) + COLUMNS))
         figures, notes = front_figures(wave, 0, options.slots)
     except (OSError, WaveformError) as error:

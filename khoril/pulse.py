@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from khoril.waveform import STEP, WaveformError, crossings, read_pulse, read_waveform, resample
+from khoril.waveform import STEP, WaveformError, bench_file, crossings, read_pulse, read_waveform, resample
 
 SLOT = 4e-9
 SLOT_POINTS = round(SLOT / STEP)
@@ -485,11 +485,7 @@ def main(argv=None):
         if options.mode == "fit":
             figures, notes = fit_figures(*read_pulse(options.file))
         else:
-            path = options.file
-            if path is None:
-                if "SIGNOFF_DIR" not in os.environ:
-                    raise WaveformError("no --file given and SIGNOFF_DIR is not set")
-                path = Path(os.environ["SIGNOFF_DIR"]) / "pulse.dat"
+            path = bench_file(options.file, "pulse.dat")
             needed, _ = MODES[options.mode]
             columns = read_waveform(path, ("time",) + needed)
             keep = set(needed) | {"time"} | ({"win"} if options.mode == "bpsk" else set())

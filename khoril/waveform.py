@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -107,3 +108,12 @@ def crossings(time, values, level, direction=0):
         index = np.nonzero(above[:-1] != above[1:])[0]
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def bench_file(path, name):
+    """PATH, or NAME in the run folder that signoff gives in SIGNOFF_DIR."""
+    if path is not None:
+        return Path(path)
+    if "SIGNOFF_DIR" not in os.environ:
+        raise WaveformError("no --file given and SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
