@@ -1,7 +1,6 @@
 import argparse
 import functools
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
