@@ -81,16 +81,16 @@ let y_floor_mv = 0
 if vpp_40 >= 360
   let y_floor_mv = 40
 end
-if (vpp_40 < 360) & (vpp_55 >= 360)
+if (vpp_40 < 360) & (vpp_55 >= 360) & (y_floor_mv = 0)
   let y_floor_mv = 40 + (360 - vpp_40) / (vpp_55 - vpp_40) * 15
 end
-if (vpp_55 < 360) & (vpp_70 >= 360)
+if (vpp_55 < 360) & (vpp_70 >= 360) & (y_floor_mv = 0)
   let y_floor_mv = 55 + (360 - vpp_55) / (vpp_70 - vpp_55) * 15
 end
-if (vpp_70 < 360) & (vpp_85 >= 360)
+if (vpp_70 < 360) & (vpp_85 >= 360) & (y_floor_mv = 0)
   let y_floor_mv = 70 + (360 - vpp_70) / (vpp_85 - vpp_70) * 15
 end
-if (vpp_85 < 360) & (vpp_100 >= 360)
+if (vpp_85 < 360) & (vpp_100 >= 360) & (y_floor_mv = 0)
   let y_floor_mv = 85 + (360 - vpp_85) / (vpp_100 - vpp_85) * 15
 end
 * no floor up to 100 mV leaves the figure out
