@@ -11,7 +11,7 @@ xdut clk fire vb yp yn vdd 0 uwb_front
 
 * each Y node drives both legs as the driver connects them, leg A on and leg B off
 ibias vdd ibias 100u
-xload yp yn vdd 0 ibias outp outn 0 uwb_driver
+xload yp yn vdd 0 0 vdd ibias outp outn 0 uwb_driver
 rloadp outp vdd 100
 rloadn outn vdd 100
 

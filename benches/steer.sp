@@ -17,7 +17,8 @@ byn yn 0 v = v(vb) - v(offset)/2 + amp*1.6487212707*((time-tcentre)/sigma)*exp(-
 
 * enable of leg A 1 ns ahead of the first lobe, or high from the start for the settled figures
 venable ena 0 pwl(0 {early*vdd} 1n {early*vdd} 1.05n {vdd})
-xdrv yp yn ena 0 ibias outp outn 0 uwb_driver
+venablen enan 0 pwl(0 {vdd-early*vdd} 1n {vdd-early*vdd} 1.05n 0)
+xdrv yp yn ena 0 enan vdd ibias outp outn 0 uwb_driver
 
 * output currents are sensed at the loads
 vsensep sensep outp 0

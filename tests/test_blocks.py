@@ -78,3 +78,15 @@ def test_block_table_is_checked():
         replace(block, ports=(("YP", "sideways"),) + block.ports[1:])
     with pytest.raises(ParameterError, match="collides"):
         replace(block, cells={**block.cells, "inv": ("inv", GateParams(wn=1.0, wp=2.8))})
+
+
+def test_driver_cancel_devices_sit_under_the_reference_node(netlists):
+    _, text = netlists["uwb_driver"]
+    devices = [device for device in xschem.read_devices(text, "uwb_driver")
+               if device.name.lower().startswith("xcancel")]
+    assert {device.name.split(".")[0] for device in devices} == {"xcancela", "xcancelb"}
+    for device in devices:
+        leg = device.name[len("xcancel")].upper()
+        drain, gate, source = device.terminals[:3]
+        assert gate == "IBIAS"
+        assert drain == source == f"EN_{leg}N"
