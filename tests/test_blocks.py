@@ -90,3 +90,39 @@ def test_driver_cancel_devices_sit_under_the_reference_node(netlists):
         drain, gate, source = device.terminals[:3]
         assert gate == "IBIAS"
         assert drain == source == f"EN_{leg}N"
+
+
+def _toy_top():
+    front, driver = uwb_front.block(), uwb_driver.block()
+    ports = tuple((port, direction) for port, direction in front.ports + driver.ports
+                  if port not in ("YP", "YN", "VSS")) + (("VSS", "inout"),)
+    parts = (sheet.Part("xfront", front, {port: port for port, _ in front.ports}),
+             sheet.Part("xdriver", driver, {port: port for port, _ in driver.ports}))
+    return sheet.Top("toy", ports, parts)
+
+
+def test_top_netlist_places_blocks(tmp_path):
+    top = _toy_top()
+    text = sheet.netlist_top(top, tmp_path).read_text()
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert lines[0].split() == [".subckt", "toy", *(port for port, _ in top.ports)]
+    assert any(line.split()[-1] == "uwb_front" for line in lines if line.startswith("xfront "))
+    assert sheet.check_top_netlist(text, top) is None
+
+    # a part wired to the wrong block is named
+    swapped = sheet.Top("toy", top.ports, (top.parts[0]._replace(name="xother"), top.parts[1]))
+    assert "parts" in sheet.check_top_netlist(text, swapped)
+
+
+def test_top_refuses_bad_parts():
+    top = _toy_top()
+    front = top.parts[0]
+    with pytest.raises(ParameterError, match="differ"):
+        sheet.Top("toy", top.ports, (front._replace(pins={"CLKD": "CLKD"}), top.parts[1]))
+    with pytest.raises(ParameterError, match="repeated"):
+        sheet.Top("toy", top.ports, (front, front))
+    with pytest.raises(ParameterError, match="reach no part"):
+        sheet.Top("toy", top.ports + (("SPARE", "in"),), top.parts)
+    resized = replace(uwb_driver.block(), cells={**uwb_driver.CELLS, "fr_inv1": uwb_driver.CELLS["drv_pair"]})
+    with pytest.raises(ParameterError, match="two sizes"):
+        sheet.Top("toy", top.ports, (front, top.parts[1]._replace(block=resized)))
