@@ -126,3 +126,11 @@ def test_top_refuses_bad_parts():
     resized = replace(uwb_driver.block(), cells={**uwb_driver.CELLS, "fr_inv1": uwb_driver.CELLS["drv_pair"]})
     with pytest.raises(ParameterError, match="two sizes"):
         sheet.Top("toy", top.ports, (front, top.parts[1]._replace(block=resized)))
+
+
+def test_block_with_a_bare_mirror_netlists(tmp_path):
+    block = sheet.Block("bare", (("IN", "in"), ("OUT", "out"), ("VSS", "inout")),
+                        {"bare_mirror": ("mirror", uwb_driver.MirrorParams(kind="n", w=1.0, ratio=2))},
+                        (sheet.Instance("xm", "bare_mirror", {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
+    assert "switch_w" not in sheet.write_schematic(block, tmp_path).read_text()
+    assert sheet.check_netlist(sheet.netlist(block, tmp_path).read_text(), block) is None
