@@ -373,11 +373,15 @@ simulation, and are kept with the test or run that covers them.
        tt (4.8 pC planned), so the energy rows and the OOK spread are at
        risk.
      - serious
-     - Not fixed in this step. The sizing study found that a device on the
-       reference node with its source and drain on the inverted enable
-       cancels the charge to within 4 % at tt, ss_cold and ff_hot, and a
-       decoupling capacitor of 20 pF still left 10 %. The fix goes with
-       the enable logic of uwb_ctrl.
+     - Fixed. Each leg has a cancel device under IBIAS (drv_cancel, a pair
+       cell of 24 fingers of 6.5 um at l = 0.5 um with both gates on IBIAS
+       and drains and source on the inverted enable of its leg). As the
+       inverted enable falls, its channel forms and takes up the charge
+       that the output device gives back. A decoupling capacitor of 20 pF
+       still left 10 % in the sizing study. With ideal enables 1 ns ahead
+       of the lobe, tail_kick_pct is -1.8 % (ss_cold) to +0.5 % (ss_hot) at
+       the seven corners (``signoff sim signoff/uwb_tx.toml steer
+       --schematic --corner C``, one run per corner, 2026-12-20).
      - steer bench, tail_kick_pct at all seven corners
    * - P14
      - The front's Y peak of 81 to 101 mV steers 0.44 (ff_hot) to about
