@@ -73,7 +73,8 @@ def write_schematic(block, build_dir="build"):
         symbol, params = block.symbol(instance.cell)
         if instance.cell not in schematics:
             schematics[instance.cell] = xschem.core_schematic(symbol, params, instance.cell, folder)
-        values = " ".join(f"{key}={xschem._text(value)}" for key, value in as_dict(params).items())
+        values = " ".join(f"{key}={xschem._text(value)}" for key, value in as_dict(params).items()
+                          if value is not None)
         x, y = COLUMN * (index % PER_ROW), ROW * (index // PER_ROW)
         lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 "
                      f"{{name={instance.name} schematic={schematics[instance.cell]} {values}}}")
