@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from khoril import xschem
-from khoril.blocks import blocks, sheet, uwb_driver, uwb_front
+from khoril.blocks import blocks, sheet, uwb_bias, uwb_driver, uwb_front
 from khoril.params import GateParams, ParameterError
 
 
@@ -14,7 +14,7 @@ def netlists(tmp_path_factory):
     return {block.name: (block, sheet.netlist(block, folder).read_text()) for block in blocks()}
 
 
-@pytest.mark.parametrize("name", ["uwb_front", "uwb_driver"])
+@pytest.mark.parametrize("name", ["uwb_front", "uwb_driver", "uwb_bias"])
 def test_block_netlist_opens_with_its_ports(netlists, name):
     block, text = netlists[name]
     first = next(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
@@ -40,6 +40,61 @@ def test_driver_legs_cross_their_drains(netlists):
     assert devices["xpairb.XA"].terminals[:2] == ("OUTP", "YP")
     assert devices["xtaila.XS"].terminals[1] == "EN_A"
     assert devices["xtailb.XS"].terminals[1] == "EN_B"
+
+
+def test_bias_devices(netlists):
+    block, text = netlists["uwb_bias"]
+    devices = xschem.read_devices(text, "uwb_bias")
+    mirrors = [instance for instance in block.instances if block.cells[instance.cell][0] == "mirror"]
+    # two devices per mirror, pair, inverter, capcc and series array, four in the parallel ptat resistor
+    assert len(mirrors) == 9
+    assert len(devices) == 2 * len(mirrors) + 2 + 2 + 2 * 2 + 2 + 3 * 2 + 4 == 38
+
+
+def test_bias_pnp_array_is_one_to_eight(netlists):
+    _, text = netlists["uwb_bias"]
+    devices = {device.name: device for device in xschem.read_devices(text, "uwb_bias")}
+    unit, group = devices["xpnp.XQ1"], devices["xpnp.XQN"]
+    assert unit.terminals == ("VSS", "VSS", "EMIT1") and unit.m == 1
+    assert group.terminals == ("VSS", "VSS", "EMIT8") and group.m == 8
+
+    # the ptat resistor sits between the group's emitter and RTOP, and the pair compares the two
+    # emitter branches through the two equal groups of the shift array
+    resistor = [device for device in devices.values() if device.name.startswith("xres.")]
+    assert {net for device in resistor for net in device.terminals[:2]} == {"RTOP", "RMID", "EMIT8"}
+    assert set(devices["xshift.XRA"].terminals[:2]) == {"SHIFT1", "EMIT1"}
+    assert set(devices["xshift.XRB"].terminals[:2]) == {"SHIFT8", "RTOP"}
+    assert devices["xshift.XRA"].L == devices["xshift.XRB"].L
+    assert devices["xamp.XA"].terminals[:3] == ("PBIAS", "SHIFT1", "TAIL")
+    assert devices["xamp.XB"].terminals[:3] == ("PLOAD", "SHIFT8", "TAIL")
+
+
+def _copies(devices, reference):
+    """Drain current of every mirror output per unit current in the diodes on REFERENCE."""
+    on_gate = [device for device in devices if device.terminals[1] == reference]
+    diodes = sum(device.W / device.L for device in on_gate if device.terminals[0] == reference)
+    return {device.terminals[0]: device.W / device.L / diodes
+            for device in on_gate if device.terminals[0] != reference and device.name.endswith(".XO")}
+
+
+def test_bias_mirror_ratios(netlists):
+    _, text = netlists["uwb_bias"]
+    devices = xschem.read_devices(text, "uwb_bias")
+    pbias = _copies(devices, "PBIAS")
+    nbias = {net: pbias["NBIAS"] * share for net, share in _copies(devices, "NBIAS").items()}
+
+    # the tail is twice the amplifier's diode current, so the loop settles with the emitters equal
+    assert nbias["TAIL"] == pytest.approx(2)
+    assert pbias["SHIFT1"] == pbias["SHIFT8"]
+
+    # 20 uA per emitter branch gives 25 uA in each starving diode and 100 uA at IBIAS
+    branch = pbias["SHIFT1"]
+    assert 20 * pbias["VBN"] / branch == pytest.approx(25)
+    assert 20 * nbias["VBP"] / branch == pytest.approx(25)
+    assert 20 * nbias["VBP"] * _copies(devices, "VBP")["IBIAS"] / branch == pytest.approx(100)
+    sizes = {device.name: device for device in devices}
+    assert (sizes["xvbn.XR"].W, sizes["xvbn.XR"].L) == (2.0, 0.5)
+    assert (sizes["xvbp.XR"].W, sizes["xvbp.XR"].L) == (5.6, 0.5)
 
 
 def test_wrong_size_in_the_netlist_is_named(netlists):
