@@ -4,9 +4,9 @@ Pulse generator
 The pulse generator sends a differential Gaussian monocycle on every rising
 edge of CLK. It is built only from cells of the primitive library and is
 drawn as four blocks: uwb_ctrl, uwb_front, uwb_driver and uwb_bias. This page
-describes the blocks that exist so far, uwb_front and uwb_driver, at
-schematic level. uwb_ctrl, uwb_bias and the top cell uwb_tx are not built
-yet, and no block has a layout yet.
+describes the blocks that exist so far, uwb_front, uwb_driver and uwb_bias,
+at schematic level. uwb_ctrl and the top cell uwb_tx are not built yet, and
+no block has a layout yet.
 
 Each block is a table of primitive cells and instances in
 ``khoril/blocks/``. ``make`` writes the table as an xschem schematic
@@ -136,10 +136,156 @@ reference current through a series switch gated by its enable. The ratio is
 86 rather than 80 because the output device runs at about 0.28 V of drain
 voltage against 0.73 V on the diode.
 
+Bias (uwb_bias)
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - IBIAS
+     - output
+     - current from VDD into the driver's two tail reference diodes, 100 uA
+       at tt and 27 C, proportional to absolute temperature
+   * - VBP
+     - output
+     - gate of the p starving devices of the delay stages
+   * - VBN
+     - output
+     - gate of the n starving devices of the delay stages
+   * - VB
+     - output
+     - about 1.2 V for the differentiator resistors of uwb_front
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+The reference is a self-biased PTAT loop around the 1:8 PNP array. The unit
+emitter (EMIT1) and the top of the PTAT resistor (RTOP), whose lower end
+sits on the 8-unit emitter (EMIT8), each take one copy of the current of the
+PBIAS diodes. An n pair compares the two branches and sinks its A side from
+the PBIAS diodes, and every current of the block is mirrored from PBIAS. When
+the current rises above the operating point, RTOP rises above EMIT1, the B
+side takes more of the tail and PBIAS carries less, so the loop is negative.
+The tail is fed from PBIAS at exactly twice the PBIAS current, so the pair is
+balanced only with the two gates at the same voltage, and the current is
+I = (kT/q) ln(8) / R. Below the operating point the pair is steered to the A
+side and the current grows by itself.
+
+The emitters sit near 0.7 V at tt, too low for the n pair and a tail mirror
+below it, so each branch passes through one group of a series resistor array
+before its emitter. Both groups are equal and carry equal currents, so the
+gates are lifted by about 0.22 V without a difference between them. The
+pair's B drain goes into a load diode of the same size as the PBIAS diodes,
+so both drains sit at the same voltage.
+
+VBN is a 2 um n diode (1 um fingers) fed from PBIAS, and VBP is a 5.6 um p
+diode (2.8 um fingers) fed through the NBIAS mirror, both at l = 0.5 um and
+at 12.5 uA per um of n width. The fingers are those of the delay stages,
+because a VBP diode of 1.4 um fingers made the 2.8 um fingers of dly_m read
+14 % low.
+IBIAS is a 1:4 copy of the VBP diode.
+
+The start-up node START is pulled up by an inverter of l = 4 um with its
+input on VSS and pulled down by the output of the VBN mirror. While the
+reference is off, START is high and the n device of a split-gate inverter
+(AP on VDD) pulls PBIAS down. Once VBN carries about 6 % of its current,
+START falls and the n device is off. From there the loop grows by itself.
+
+VB is a divider of two series resistor arrays of 5.04 um units, two units
+per group above and four below, with a MiM array of 1.6 pF to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - family
+     - sizes
+     - use
+   * - bias_pnp
+     - pnparr
+     - 3 x 3, unit 1 in the centre
+     - 1:8 PNP array, base and collector on VSS
+   * - bias_res
+     - resarr, parallel
+     - 2 units of 1.58 um per group, A and B in series
+     - PTAT resistor, about 2.5 kohm at tt
+   * - bias_shift
+     - resarr, series
+     - 2 units of 5.04 um per group
+     - level shift of both branches
+   * - bias_amp
+     - pair
+     - w 2.0, l 0.5, 4 units (16 um per device)
+     - error amplifier
+   * - bias_load
+     - mirror, p
+     - w 1.0, l 1.0, 2 reference units, ratio 1, OUT on IN
+     - B drain load, 8 um diode
+   * - bias_branch
+     - mirror, p
+     - w 1.0, l 1.0, ratio 8
+     - both emitter branches
+   * - bias_vbnfeed
+     - mirror, p
+     - w 1.0, l 1.0, ratio 10
+     - VBN diode current
+   * - bias_feed
+     - mirror, p
+     - w 1.0, l 1.0, ratio 2
+     - NBIAS diode current
+   * - bias_tail
+     - mirror, n
+     - w 1.0, l 2.0, ratio 8
+     - pair tail
+   * - bias_vbpfeed
+     - mirror, n
+     - w 1.0, l 2.0, ratio 10
+     - VBP diode current
+   * - bias_vbp
+     - mirror, p
+     - w 2.8, l 0.5, ratio 4
+     - VBP diode, IBIAS
+   * - bias_vbn
+     - mirror, n
+     - w 1.0, l 0.5, ratio 2
+     - VBN diode, start-up sense
+   * - bias_pull
+     - inv
+     - wn 0.42, wp 0.42, l 4.0
+     - start-up pull-up
+   * - bias_kick
+     - inv, split
+     - wn 1.0, wp 0.42
+     - start-up pull-down of PBIAS
+   * - bias_divtop, bias_divbot
+     - resarr, series
+     - 2 and 4 units of 5.04 um per group
+     - VB divider
+   * - bias_dec
+     - capcc
+     - 4 units of 10 x 10 um per side
+     - VB decoupling
+
+At tt the PBIAS diodes carry 10 uA, each emitter branch 20 uA, the pair's
+tail 20 uA, NBIAS 5 uA, VBN and VBP 25 uA each, IBIAS 100 uA, the divider
+25 uA and the pull-up about 3 uA.
+
+The schematic netlist writes a series group as one resistor of the summed
+length, with the end resistance of one unit, while the layout has the end
+resistance of every unit. The divider ratio is the same in both, and VB reads
+1.182 V on the schematic against 1.2 V from the unit values. The PTAT
+resistor is made of parallel units, which the netlist writes one by one. The
+library's sign-off reads the 1:8 dVBE of the extracted array about 6 % high
+at 50 uA, so IBIAS is expected to rise by up to about 6 % once the block is
+extracted, and R is to be sized again on the extracted netlist.
+
 Benches
 -------
 
-Both benches are plain ngspice decks in ``benches/`` and run in
+The benches are plain ngspice decks in ``benches/`` and run in
 ``signoff run signoff/uwb_tx.toml``.
 
 The front bench drives uwb_front from an ideal clock with 50 ps edges, FIRE
@@ -181,6 +327,33 @@ output peak-to-peak and the steering at the lobe peak for each Y peak
 current at the first lobe when the enable rises 1 ns ahead of it, against the
 settled current (tail_kick_pct).
 
+The startup bench ramps VDD from 0 to 1.8 V in 1 us and reads uwb_bias 2 us
+after the ramp. IBIAS feeds the real uwb_driver with both tails off. The
+starving biases drive dly_m cells, with A high for the n path and A low for
+the p path, and the output of each held either at mid supply or at its own
+gate voltage. VB is unloaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ibias_ua
+     - current out of IBIAS
+   * - iref_ua
+     - voltage across the PTAT resistor over the resistance of a replica
+   * - idd_ua
+     - supply current of uwb_bias, IBIAS included
+   * - emit_diff_mv
+     - EMIT1 - RTOP
+   * - vb_v
+     - VB
+   * - vbn_density, vbp_density
+     - starving current per um of n width, the p device counted as 2.8 um
+       per um, with the drain at the gate voltage
+   * - vbn_density_mid, vbp_density_mid
+     - the same with the drain at 0.9 V
+
 The project's own rows hold the front to the plan's design targets.
 
 .. list-table::
@@ -204,6 +377,9 @@ The project's own rows hold the front to the plan's design targets.
    * - steer_floor
      - steer.y_floor_mv
      - at most 66 mV
+   * - bias_startup
+     - startup.ibias_ua
+     - at least 40 uA, against at least 74.8 uA started and about 0 stuck
 
 Results on the schematic
 ------------------------
@@ -304,6 +480,109 @@ peak-to-peak; the bench prints 254 mV. The settled tail carries
 3.98 mA at tt, 2.88 mA at ss_cold and 5.58 mA at ff_hot, with the tail node
 between 0.28 and 0.31 V at every corner.
 
+Bias figures from the startup bench of
+``signoff run signoff/uwb_tx.toml --only spec -v`` on the schematics, at
+commit 52aabe5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ibias_ua
+     - iref_ua
+     - idd_ua
+     - emit_diff_mv
+     - vbn_density
+     - vbp_density
+     - vbn_density_mid
+     - vbp_density_mid
+     - vb_v
+   * - tt
+     - 99.2
+     - 20.1
+     - 244.9
+     - 4.5
+     - 12.48
+     - 12.14
+     - 12.52
+     - 12.09
+     - 1.182
+   * - tt_cold
+     - 74.8
+     - 15.4
+     - 194.5
+     - 4.5
+     - 9.62
+     - 9.08
+     - 9.62
+     - 9.04
+     - 1.182
+   * - tt_hot
+     - 128.8
+     - 25.7
+     - 304.8
+     - 6.6
+     - 15.89
+     - 15.90
+     - 15.90
+     - 15.77
+     - 1.183
+   * - ss_cold
+     - 74.9
+     - 15.1
+     - 190.5
+     - 1.5
+     - 9.38
+     - 9.04
+     - 9.37
+     - 9.00
+     - 1.182
+   * - ss_hot
+     - 123.3
+     - 24.2
+     - 289.0
+     - 3.8
+     - 14.98
+     - 15.14
+     - 14.98
+     - 15.05
+     - 1.183
+   * - ff_cold
+     - 75.7
+     - 15.9
+     - 201.8
+     - 7.7
+     - 9.95
+     - 9.26
+     - 10.00
+     - 9.21
+     - 1.181
+   * - ff_hot
+     - 137.0
+     - 27.7
+     - 327.6
+     - 9.7
+     - 17.11
+     - 16.98
+     - 17.15
+     - 16.81
+     - 1.182
+
+IBIAS follows the absolute temperature within 3 % from -40 C to 125 C at tt.
+At ff_hot it is 1.38 times the tt value, below the 1.47 that the energy
+table assumes. The static supply current of 244.9 uA at tt meets the
+0.26 mA budget. The emitters settle 1.5 to 9.7 mV apart, because the tail
+mirror's output sits near 0.27 V against 0.66 V on its diode and the pair
+is then not exactly balanced. That lowers the current by a few percent, which
+the size of R takes up at tt. The vbp_density figure reads 2.9 % low at tt
+because the p device of the delay stage has its inverter device in series.
+
+A study outside the committed benches ramped VDD in 10 us and stepped it
+from 0 in 1 ns at all seven corners. Both end at the values above. After the
+step, IBIAS reaches 90 % of its final value in 0.53 us at tt and within
+0.77 us (ss_hot) at every corner. With the start-up device's gate tied to VSS
+the block stays off at every corner, with IBIAS below 0.01 uA.
+
 Open points
 -----------
 
@@ -315,3 +594,9 @@ driver found it more than 8 ns from settling at tt. This raises the tail
 energy per pulse and makes the tail current depend on the pulses before.
 It is listed in the design review (P13) with the fix proposed for the
 driver's control.
+
+The IBIAS output device of the bias block couples the driver's tail kick
+into VBP through its gate-drain capacitance, and the delay stages of
+uwb_ctrl will kick VBN and VBP when they switch. Neither was simulated,
+because uwb_ctrl and the generator are not built yet. VBN and VBP have no
+decoupling capacitor so far.
