@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from khoril import xschem
-from khoril.blocks import blocks, sheet, uwb_driver, uwb_front
+from khoril.blocks import blocks, sheet, uwb_ctrl, uwb_driver, uwb_front
 from khoril.params import GateParams, ParameterError
 
 
@@ -14,7 +14,7 @@ def netlists(tmp_path_factory):
     return {block.name: (block, sheet.netlist(block, folder).read_text()) for block in blocks()}
 
 
-@pytest.mark.parametrize("name", ["uwb_front", "uwb_driver"])
+@pytest.mark.parametrize("name", ["uwb_ctrl", "uwb_front", "uwb_driver"])
 def test_block_netlist_opens_with_its_ports(netlists, name):
     block, text = netlists[name]
     first = next(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
@@ -90,3 +90,106 @@ def test_driver_cancel_devices_sit_under_the_reference_node(netlists):
         drain, gate, source = device.terminals[:3]
         assert gate == "IBIAS"
         assert drain == source == f"EN_{leg}N"
+
+
+def gates(text, cell):
+    """Each net driven inside CELL, mapped to (instance, cell, inputs); every driver has an output Y."""
+    ports, body = {}, []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            ports[current] = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current == cell:
+            body.append([word for word in words if "=" not in word])
+    if cell not in ports:
+        raise ValueError(f"no .subckt {cell}")
+    driven = {}
+    for words in body:
+        name, nets, kind = words[0], words[1:-1], words[-1]
+        if kind not in ports or len(ports[kind]) != len(nets):
+            raise ValueError(f"{name}: {kind} is not a subcircuit with {len(nets)} ports")
+        pins = dict(zip(ports[kind], nets))
+        if "Y" not in pins:
+            raise ValueError(f"{name}: {kind} has no output Y")
+        inputs = [net for pin, net in pins.items() if pin not in ("Y", "VDD", "VSS", "VBP", "VBN")]
+        driven[pins["Y"]] = (name, kind, inputs)
+    return driven
+
+
+def path_from(driven, start, end, seen=()):
+    """Cells of the instances on a path from net START to net END, in order."""
+    if end == start:
+        return []
+    if end not in driven:
+        raise ValueError(f"net {end} has no driver and is not {start}")
+    if end in seen:
+        raise ValueError(f"net {end} closes a loop")
+    name, kind, inputs = driven[end]
+    for net in inputs:
+        try:
+            return path_from(driven, start, net, seen + (end,)) + [kind]
+        except ValueError:
+            continue
+    raise ValueError(f"{name} does not lead back to {start}")
+
+
+def test_enables_pass_the_same_gates(netlists):
+    _, text = netlists["uwb_ctrl"]
+    driven = gates(text, "uwb_ctrl")
+    path_a = path_from(driven, "WIN", "EN_A")
+    assert path_a == path_from(driven, "WIN", "EN_B") == ["ct_en", "ct_enb"]
+    assert path_from(driven, "WIN", "EN_AN") == path_from(driven, "WIN", "EN_BN") == ["ct_en"]
+
+
+def test_an_extra_gate_on_one_enable_is_seen(netlists):
+    _, text = netlists["uwb_ctrl"]
+    for leg, other in (("B", "A"), ("A", "B")):
+        line = next(line for line in text.splitlines() if line.startswith(f"xen{leg.lower()}b "))
+        longer = text.replace(line, line.replace(f" EN_{leg} ", " SPARE ") + "\n"
+                              f"xspare1 SPARE SPARE2 VDD VSS ct_inv1\nxspare2 SPARE2 EN_{leg} VDD VSS ct_inv1")
+        driven = gates(longer, "uwb_ctrl")
+        assert len(path_from(driven, "WIN", f"EN_{leg}")) == 4
+        assert len(path_from(driven, "WIN", f"EN_{other}")) == 2
+
+
+def test_enable_path_checks_refuse_a_broken_netlist(netlists):
+    _, text = netlists["uwb_ctrl"]
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("xenbb "))
+    with pytest.raises(ValueError, match="EN_B has no driver"):
+        path_from(gates(cut, "uwb_ctrl"), "WIN", "EN_B")
+    with pytest.raises(ValueError, match="no .subckt"):
+        gates(text.replace(".subckt uwb_ctrl ", ".subckt uwb_other "), "uwb_ctrl")
+    garbled = text.replace("ct_enb wn=4", "ct_nothing wn=4", 1)
+    with pytest.raises(ValueError, match="ct_nothing is not a subcircuit"):
+        gates(garbled, "uwb_ctrl")
+
+
+def test_window_one_shot_is_a_nand3_of_clock_and_inverted_delayed_clock(netlists):
+    _, text = netlists["uwb_ctrl"]
+    driven = gates(text, "uwb_ctrl")
+    _, kind, inputs = driven["WINN"]
+    assert kind == "ct_shot" and sorted(inputs) == ["CLKB", "CLKDN", "FIRE"]
+    assert path_from(driven, "WINN", "WIN") == ["ct_win"]
+
+    # every stage from CLKB to CLKDN inverts, so CLKDN is the delayed clock inverted
+    stages = path_from(driven, "CLKB", "CLKDN")
+    assert len(stages) % 2 == 1
+    assert "ct_dly" in stages and "ct_inv1" in stages
+    assert len(path_from(driven, "CLKB", "CLKD")) % 2 == 0
+    assert "ct_dly" in path_from(driven, "CLKB", "CLKD")
+
+
+def test_ctrl_stage_counts_keep_the_clock_sense(monkeypatch):
+    monkeypatch.setattr(uwb_ctrl, "WINDOW_PLAIN", uwb_ctrl.WINDOW_PLAIN + 1)
+    with pytest.raises(ParameterError, match="window count odd"):
+        uwb_ctrl.block()
+    monkeypatch.setattr(uwb_ctrl, "WINDOW_PLAIN", uwb_ctrl.WINDOW_PLAIN - 1)
+    monkeypatch.setattr(uwb_ctrl, "LAUNCH_PLAIN", uwb_ctrl.LAUNCH_PLAIN + 1)
+    with pytest.raises(ParameterError, match="launch count must be even"):
+        uwb_ctrl.block()
