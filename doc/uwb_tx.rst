@@ -4,9 +4,9 @@ Pulse generator
 The pulse generator sends a differential Gaussian monocycle on every rising
 edge of CLK. It is built only from cells of the primitive library and is
 drawn as four blocks: uwb_ctrl, uwb_front, uwb_driver and uwb_bias. This page
-describes the blocks that exist so far, uwb_front and uwb_driver, at
-schematic level. uwb_ctrl, uwb_bias and the top cell uwb_tx are not built
-yet, and no block has a layout yet.
+describes the blocks that exist so far, uwb_ctrl, uwb_front and uwb_driver,
+at schematic level. uwb_bias and the top cell uwb_tx are not built yet, and
+no block has a layout yet.
 
 Each block is a table of primitive cells and instances in
 ``khoril/blocks/``. ``make`` writes the table as an xschem schematic
@@ -14,6 +14,326 @@ Each block is a table of primitive cells and instances in
 by a label, and xschem netlists it to ``build/spice/BLOCK.spice``. The
 netlister checks that the netlist opens with the block's ports and that every
 instance carries the devices and sizes of its family.
+
+Control (uwb_ctrl)
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - CLK
+     - input
+     - 250 MHz clock; each rising edge sends a pulse
+   * - DATA
+     - input
+     - bit of the slot, changes at the falling edge of CLK
+   * - MODE
+     - input
+     - 0 for OOK, 1 for BPSK
+   * - VBP, VBN
+     - input
+     - bias of the starving devices from uwb_bias
+   * - CLKD
+     - output
+     - launched clock to uwb_front
+   * - FIRE
+     - output
+     - DATA or MODE, to uwb_front and the window
+   * - WIN
+     - output
+     - tail window
+   * - EN_A, EN_B
+     - output
+     - enables of the tails of leg A (WIN and DATA) and leg B (WIN and not
+       DATA and MODE)
+   * - EN_AN, EN_BN
+     - output
+     - complements of EN_A and EN_B, to the charge-cancel devices of
+       uwb_driver
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+CLK is buffered by two inverters to CLKB. The launch chain takes CLKB through
+two plain inverters and one starved stage to CLKL, and a two-inverter driver
+gives CLKD. A starved stage is a dly cell, whose starving devices are gated by
+VBP and VBN, followed by a small inverter that restores the edge and keeps the
+sense. The window's delayed clock continues from CLKL through fifteen plain
+inverters and a second starved stage to CLKDN, which is CLKB delayed and
+inverted. A NAND3 of CLKB, CLKDN and FIRE gives WINN and an inverter gives
+WIN, so WIN rises with CLKB and falls when CLKDN falls, 1.1 ns later at tt.
+FIRE is a NAND2 of the inverted DATA and MODE.
+
+The window is a NAND3 rather than a NAND2 of CLKB and FIRE because DATA, and
+FIRE with it, changes at the falling edge of CLK while CLKB is still high for
+about 70 ps. A NAND2 would open a short window there, and in OOK a short tail
+pulse. CLKDN is low from the end of the window until the chain delay after the
+falling edge, so the one-shot holds while DATA and FIRE move. This needs the
+chain to end within the high phase of CLK, which it does with 650 ps to spare
+at ss_cold, the slowest corner.
+
+The pulse ends a fixed plain path after CLKL (the CLKD driver and uwb_front),
+and the window ends a chain after the same node. The lag margin therefore does
+not depend on the launch delay. Counted from CLKB, the window's delay has
+about 450 ps of plain gates and 600 ps of starved stages at tt.
+
+EN_AN is a NAND3 of WIN, DATA and VDD, EN_BN a NAND3 of WIN, the inverted DATA
+and MODE, and EN_A and EN_B are their inverters. Both legs pass the same two
+cells, so their tails switch together, and each inverted enable falls as its
+enable rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - family
+     - sizes
+     - use
+   * - ct_inv1
+     - inv
+     - wn 1.0, wp 2.8, 1 finger
+     - plain delay, clock input, CLKD driver input, DATA and MODE inverters
+   * - ct_inv2
+     - inv
+     - wn 1.0, wp 2.8, 2 fingers
+     - CLKB and CLKD
+   * - ct_dly
+     - dly
+     - wn 1.0, wp 2.8, 4 fingers, starve_l 0.5
+     - starved stages, 50 uA at tt from the bias contract
+   * - ct_dbuf
+     - inv
+     - wn 0.42, wp 1.2, 1 finger
+     - inverter after each dly cell
+   * - ct_shot
+     - nand3
+     - wn 2.0, wp 2.85, 2 fingers
+     - window one-shot
+   * - ct_win
+     - inv
+     - wn 2.0, wp 5.6, 3 fingers
+     - WIN
+   * - ct_fire
+     - nand2
+     - wn 1.0, wp 1.7, 1 finger
+     - FIRE
+   * - ct_en
+     - nand3
+     - wn 3.0, wp 6.0, 6 fingers
+     - EN_AN and EN_BN
+   * - ct_enb
+     - inv
+     - wn 4.0, wp 6.0, 6 fingers
+     - EN_A and EN_B
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - stages
+     - tt
+     - ff_hot
+     - ss_cold
+   * - launch, plain
+     - 2 ct_inv1
+     - 68 ps
+     - 64 ps
+     - 77 ps
+   * - launch, starved
+     - 1 (dly output falling)
+     - 318 ps
+     - 243 ps
+     - 433 ps
+   * - window, plain
+     - 15 ct_inv1
+     - 383 ps
+     - 364 ps
+     - 423 ps
+   * - window, starved
+     - 1 (dly output rising)
+     - 282 ps
+     - 247 ps
+     - 348 ps
+
+The 300 ps of plain launch delay in the KHORIL architecture (Signal path) is
+not needed. With ten plain inverters (248 ps at tt) the lead margin was 324 ps
+at ff_hot and 423 ps at tt. Two inverters leave 160 ps at ff_hot. With none,
+the lead margin was 89 ps at ff_hot and the BPSK energy 0.76 pJ lower, but the
+tail current 50 ps ahead of the first lobe read 2.5 to 3.7 % below its settled
+value, and the lead margin would rest on the starved stage alone. The two
+inverters are kept for that reason and for the bias block, whose currents were
+stood in by ideal sources. A dly cell of eight fingers gave 280 ps at tt
+instead of 318 ps for twice the current and input load, so four fingers are
+used.
+
+The sizing study ran the whole path on the schematics with ``signoff sim`` at
+each corner, from a study deck that is not in the repository. It drives
+uwb_ctrl into uwb_front and uwb_driver with 100 ohm from OUTP and OUTN to VDD,
+VB at 1.2 V and MODE at 1. CLK runs at 250 MHz with 50 ps edges, and DATA
+changes at the falling edge, with 4 settling and 16 judged bits of both
+values. IBIAS takes 100 uA. VBN is set by 50 uA into the 4 um reference of
+mirror_s, and VBP by 17.9 uA drawn from the 4 um reference of mirror_m, which
+gives the bias contract's 12.5 uA per um of wn. All three currents scale with
+absolute temperature and with the corner's poly resistance, as in the steer
+bench. ``python3 -m khoril.pulse bpsk`` reads its waveforms. The supply energy
+includes about 218 uA at tt drawn by the bias stand-ins (1.6 pJ per slot) but
+no VB divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lead_margin_ps
+     - lag_margin_ps
+     - data_margin_ps
+     - WIN ps
+     - vpp_min_mv
+     - tau_max_ps
+     - energy_pj
+     - spread_pct
+     - mismatch_pct
+   * - tt
+     - 250
+     - 133
+     - 716
+     - 1096
+     - 515
+     - 364
+     - 15.54
+     - 2.54
+     - 0.005
+   * - tt_cold
+     - 312
+     - 149
+     - 655
+     - 1166
+     - 519
+     - 355
+     - 13.80
+     - 2.55
+     - 0.000
+   * - tt_hot
+     - 208
+     - 133
+     - 730
+     - 1071
+     - 475
+     - 385
+     - 17.96
+     - 2.53
+     - 0.007
+   * - ss_cold
+     - 391
+     - 213
+     - 446
+     - 1351
+     - 508
+     - 410
+     - 14.11
+     - 2.44
+     - 0.001
+   * - ss_hot
+     - 265
+     - 188
+     - 548
+     - 1226
+     - 474
+     - 439
+     - 18.17
+     - 2.48
+     - 0.006
+   * - ff_cold
+     - 243
+     - 97
+     - 831
+     - 1011
+     - 520
+     - 313
+     - 13.76
+     - 2.63
+     - 0.002
+   * - ff_hot
+     - 160
+     - 92
+     - 874
+     - 948
+     - 461
+     - 344
+     - 18.35
+     - 2.58
+     - 0.006
+
+The same run gives the tail's behaviour with the real enables. The settled
+tail is the current of a second uwb_driver on its own supply with its enable
+held high. EN_A rises 130 to 200 ps after WIN rises and falls 115 to 170 ps
+after WIN falls. Fifty ps ahead of the first lobe's 10 % point the tail is
+within 3 % of its settled value at every corner. At the first lobe's peak the
+sum of the two load currents reads 8 to 28 % above the settled tail. That sum
+also carries the pair's response to the pulse, so it is not a measure of the
+kick alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled tail mA
+     - tail ahead of the lobe, %
+     - load sum at the lobe peak, %
+     - tail charge per pulse pC
+   * - tt
+     - 4.00
+     - +0.2 to +0.4
+     - +16.0 to +16.5
+     - 4.59
+   * - tt_cold
+     - 3.20
+     - -1.3 to -1.1
+     - +24.6 to +25.1
+     - 3.83
+   * - tt_hot
+     - 5.00
+     - +2.1 to +2.3
+     - +11.8 to +12.3
+     - 5.50
+   * - ss_cold
+     - 2.90
+     - -1.2 to -1.0
+     - +27.6 to +28.3
+     - 4.07
+   * - ss_hot
+     - 4.50
+     - +2.8 to +2.9
+     - +13.1 to +14.0
+     - 5.75
+   * - ff_cold
+     - 3.50
+     - -1.3 to -1.2
+     - +17.6 to +18.1
+     - 3.71
+   * - ff_hot
+     - 5.60
+     - +1.2 to +1.4
+     - +8.3 to +8.6
+     - 5.50
+
+At ff_hot the 18.35 pJ per pulse divide into 9.89 pJ in the loads, 3.98 pJ in
+uwb_ctrl, 2.21 pJ in uwb_front and 2.27 pJ in the bias stand-ins. Most of the
+uwb_ctrl share goes to the window and enable gates and their loads, which draw
+about 1.0 pC as WIN rises and 0.74 pC as it falls, against 0.5 pC per slot for
+the clock and the delay chains. The switch gates of 258 um and the
+charge-cancel devices cost far more than the 0.5 pJ that the energy table of
+the KHORIL architecture (Budgets at tt, 27 C, 250 Mpps) gives the enables.
+
+The launch chain is not gated by FIRE, so in an OOK '0' slot the launch and
+window chains and the front's width chain still switch. The same deck with
+MODE at 0 (8 ones among 16 judged slots) gave 21.9 pJ per pulse at ff_hot,
+18.2 pJ at tt and 16.2 pJ at ss_cold. No run was made with the ook bench's
+pattern of 16 ones in 24 slots, and the energy_ook row at ff_hot is at risk.
+The same run showed no rise of WIN, EN_A or EN_B in the '0' slots at tt,
+ss_cold and ff_hot.
 
 Front end (uwb_front)
 ---------------------
