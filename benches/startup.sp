@@ -8,7 +8,7 @@ xdut ibias_sense vbp vbn vb vddbias 0 uwb_bias
 * ibias into both tail reference diodes of the real driver, tails off, gates held at 1.2 V
 vsense_ibias ibias_sense ibias 0
 vgates gates 0 1.2
-xdriver gates gates 0 0 ibias vdd vdd 0 uwb_driver
+xdriver gates gates 0 0 vdd vdd ibias vdd vdd 0 uwb_driver
 
 * starving devices of dly_m cells (xns 2 um, xps 5.6 um, l = 0.5). with A high only the n path
 * conducts and with A low only the p path. one pair has its outputs at mid supply, the other at

@@ -89,10 +89,12 @@ def main(argv=None):
             print(f"built {cell}")
         # blocks have schematics only until their layouts are drawn
         if args.blocks or not (args.family or args.only is not None):
-            from .blocks import blocks, sheet
+            from .blocks import blocks, sheet, uwb_tx
             for block in blocks():
                 sheet.netlist(block, args.build_dir)
                 print(f"netlisted {block.name}")
+            sheet.netlist_top(uwb_tx.top(), args.build_dir)
+            print("netlisted uwb_tx")
     except params_module.ParameterError as error:
         print(f"khoril: bad parameter: {error}", file=sys.stderr)
         return 2

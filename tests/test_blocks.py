@@ -292,3 +292,14 @@ def test_ctrl_stage_counts_keep_the_clock_sense(monkeypatch):
     monkeypatch.setattr(uwb_ctrl, "LAUNCH_PLAIN", uwb_ctrl.LAUNCH_PLAIN + 1)
     with pytest.raises(ParameterError, match="launch count must be even"):
         uwb_ctrl.block()
+
+
+def test_block_netlists_after_its_ports_change(tmp_path):
+    # a symbol from the earlier port list sits beside the schematic when the ports change
+    driver = uwb_driver.block()
+    sheet.netlist(driver, tmp_path)
+    fewer = replace(driver, ports=tuple(port for port in driver.ports if port[0] != "EN_BN"),
+                    instances=tuple(instance for instance in driver.instances if instance.name != "xcancelb"))
+    sheet.write_symbol(fewer, tmp_path)
+    text = sheet.netlist(driver, tmp_path).read_text()
+    assert sheet.check_netlist(text, driver) is None

@@ -47,7 +47,16 @@ def _patch(name, cwd, *options):
                  *options, "-i", str(FAULTS / f"{name}.patch")], cwd)
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+PATCHES = sorted(path.stem for path in FAULTS.glob("*.patch"))
+
+
+def test_every_patch_is_a_fault_entry():
+    text = (ROOT / "signoff" / "primitives.toml").read_text() + (ROOT / "signoff" / "uwb_tx.toml").read_text()
+    for name in PATCHES:
+        assert f'patch = "tests/faults/{name}.patch"' in text
+
+
+@pytest.mark.parametrize("name", PATCHES)
 def test_patch_is_marked_and_applies_to_the_tree(name):
     text = (FAULTS / f"{name}.patch").read_text()
     assert text.splitlines()[0].startswith("Deliberate test bug: ")

@@ -63,7 +63,7 @@ def write_schematic(block, build_dir="build"):
 
     # ports
     for number, (port, direction) in enumerate(block.ports, start=1):
-        lines.append(f"C {{{xschem.PIN_SYMBOLS[direction]}}} -200 {number * 40} 0 0 "
+        lines.append(f"C {{{xschem.PIN_SYMBOLS[direction]}}} -400 {number * 40} 0 0 "
                      f"{{name=p{number} lab={port} sim_pinnumber={number}}}")
 
     # instances and their labels
@@ -111,6 +111,9 @@ def _check_block_devices(devices, block):
 
 
 def netlist(block, build_dir="build"):
+    # xschem takes the port order of a schematic from a symbol of the same name beside it, so a
+    # symbol left from an earlier port list would break the netlist
+    write_symbol(block, build_dir)
     schematic = write_schematic(block, build_dir)
     return xschem.run(block.name, schematic, lambda text: check_netlist(text, block), build_dir)
 
