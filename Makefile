@@ -17,7 +17,9 @@ rules:
 # every design is run, and the target fails afterwards if any run failed
 signoff:
 	@status=0; for design in $(DESIGNS); do \
+		start=$$(date +%s); \
 		signoff run signoff/$$design.toml || status=1; \
+		echo "signoff: $$design took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 clean:

@@ -2,17 +2,85 @@ Pulse generator
 ===============
 
 The pulse generator sends a differential Gaussian monocycle on every rising
-edge of CLK. It is built only from cells of the primitive library and is
-drawn as four blocks, uwb_ctrl, uwb_front, uwb_driver and uwb_bias, which
-the top cell uwb_tx places. This page describes them at schematic level. No
-block has a layout yet.
+edge of CLK. In BPSK mode every edge sends a pulse and DATA sets its
+polarity, a 1 giving a positive first lobe on OUTP - OUTN. In OOK mode a
+pulse is sent only when DATA is 1. The outputs are open drains, each loaded
+by 100 ohm to VDD. The generator is built only from cells of the primitive
+library and is drawn as four blocks, uwb_ctrl, uwb_front, uwb_driver and
+uwb_bias, which the top cell uwb_tx places. This page describes them at
+schematic level. No block has a layout yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - CLK
+     - input
+     - pulse clock, 250 MHz; each rising edge may send a pulse
+   * - DATA
+     - input
+     - bit to send; it must change only while CLK is low
+   * - MODE
+     - input
+     - 0 for OOK, 1 for BPSK
+   * - OUTP, OUTN
+     - output
+     - open-drain outputs, each into 100 ohm returned to VDD
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+uwb_ctrl buffers CLK, delays it into CLKD for the front end and opens the
+tail window WIN around the pulse. FIRE (DATA or MODE) lets the front end
+fire, and the enables EN_A (WIN and DATA) and EN_B (WIN and not DATA and
+MODE) switch on the tail of one driver leg. uwb_front turns the rising edge
+of CLKD into the monocycles YP and YN around VB. uwb_driver has two NMOS
+pairs that share the outputs with crossed drains, so the leg that is enabled
+sets the polarity. uwb_bias holds a PTAT reference that sets the tail
+current through IBIAS and the starving biases VBP and VBN of the delay
+stages, and divides VB from VDD. In an OOK '0' slot FIRE is low, so neither
+the impulse, the window nor a tail fires, and the slot spends the static
+bias and the switching of the clock and delay chains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - from
+     - to
+   * - CLKD, FIRE
+     - uwb_ctrl
+     - uwb_front
+   * - EN_A, EN_B, EN_AN, EN_BN
+     - uwb_ctrl
+     - uwb_driver
+   * - WIN
+     - uwb_ctrl
+     - none; a net of the top cell that the bpsk bench probes
+   * - YP, YN
+     - uwb_front
+     - uwb_driver
+   * - IBIAS
+     - uwb_bias
+     - uwb_driver
+   * - VBP, VBN
+     - uwb_bias
+     - uwb_ctrl
+   * - VB
+     - uwb_bias
+     - uwb_front
 
 Each block is a table of primitive cells and instances in
-``khoril/blocks/``. ``make`` writes the table as an xschem schematic
-(``build/xschem/BLOCK.sch``), in which every instance pin is joined to its net
-by a label, and xschem netlists it to ``build/spice/BLOCK.spice``. The
-netlister checks that the netlist opens with the block's ports and that every
-instance carries the devices and sizes of its family.
+``khoril/blocks/``, and the top is a table of the four blocks
+(``khoril/blocks/uwb_tx.py``). ``make`` writes each table as an xschem
+schematic (``build/xschem/BLOCK.sch``), in which every instance pin is
+joined to its net by a label, writes a symbol for each block, and netlists
+the schematics to ``build/spice/``. The netlister checks that each netlist
+opens with the cell's ports and that every instance carries the devices and
+sizes of its family; for the top it checks each block's devices under the
+block's instance name.
 
 Control (uwb_ctrl)
 ------------------
@@ -606,6 +674,46 @@ Benches
 
 The benches are plain ngspice decks in ``benches/`` and run in
 ``signoff run signoff/uwb_tx.toml``.
+
+The bpsk, ook and mismatch benches drive uwb_tx from ideal sources: CLK at
+250 MHz with 50 ps edges and its first rising edge at 1 ns, DATA changing at
+the falling edge of CLK, MODE held, and 100 ohm from each output to VDD.
+CLK is low through the operating point. The transient runs at a 5 ps
+maximum step, and ``python3 -m khoril.pulse`` (``doc/pulse.rst``) reads the
+waveforms and prints the figures of the locked rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - MODE
+     - pattern
+     - figures
+   * - bpsk
+     - 1
+     - 4 settling bits 1010, then 16 judged bits 1001110100011010
+     - vpp_min_mv, tau_max_ps, tau_disagree_pct, energy_pj, spread_pct,
+       mismatch_pct, fpeak_ghz, lead_margin_ps, lag_margin_ps,
+       data_margin_ps
+   * - ook
+     - 0
+     - 4 settling bits 0000, then 24 judged bits 110110111010110110101101
+       (16 ones)
+     - vpp_min_mv, tau_max_ps, tau_disagree_pct, energy_pj, spread_pct,
+       residual_pct
+   * - mismatch
+     - 1
+     - 2 settling bits 10, then 1010, on 40 mismatch samples at tt
+     - mismatch_pct
+
+In OOK a '0' fires nothing, so the first judged slot of the ook bench is a
+'1' that follows the operating point with the front end and the tails as
+they were at time zero. Its pulse is judged with the others, so a lopsided
+first pulse after a long idle fails vpp_ook or spread_ook. The bpsk bench
+also writes WIN, from which the analysis takes the lead, lag and data
+margins. ``tests/test_pattern_benches.py`` reads each deck's DATA source back
+and checks the bits at every rising edge, that DATA moves only at the
+falling edges, and the level of MODE.
 
 The front bench drives uwb_front from an ideal clock with 50 ps edges, FIRE
 high and VB at 1.2 V, and loads the Y nodes with uwb_driver, leg A enabled

@@ -83,3 +83,36 @@ def test_fault_fails_the_rules(tmp_path, name):
     checked = _build_and_check(copy)
     assert checked.stdout.splitlines() == [EXPECTED[name], "rules: 1 cell, 1 failed"]
     assert checked.returncode == 1
+
+
+# patches of the generator's blocks, with the device that each must change in the schematic netlist
+BLOCK_FAULTS = {
+    "cap_quartered": ("uwb_front", "xcap.XCA", "m", 2),
+    "leg_doubled": ("uwb_driver", "xpaira.XA", "W", 300.16),
+    "legs_alike": ("uwb_driver", "xpairb.XA", "terminals", ("OUTN", "YP", "TAILB", "VSS")),
+}
+
+
+def _block_device(copy, block, device):
+    from khoril import xschem
+
+    text = (copy / "build" / "spice" / f"{block}.spice").read_text()
+    found = {item.name: item for item in xschem.read_devices(text, block)}
+    return found[device]
+
+
+@pytest.mark.parametrize("name", sorted(BLOCK_FAULTS))
+def test_block_fault_changes_the_netlist(tmp_path, name):
+    block, device, field, value = BLOCK_FAULTS[name]
+    clean = _copy(tmp_path / "clean")
+    patched = _copy(tmp_path / "patched")
+    applied = _patch(name, patched)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    for copy in (clean, patched):
+        built = _run([sys.executable, "-m", "khoril.build", "--build-dir", "build", "--blocks"], copy)
+        assert built.returncode == 0, built.stdout + built.stderr
+    before = getattr(_block_device(clean, block, device), field)
+    after = getattr(_block_device(patched, block, device), field)
+    assert before != after
+    assert after == pytest.approx(value) if field != "terminals" else after == value
