@@ -264,7 +264,9 @@ def test_enable_path_checks_refuse_a_broken_netlist(netlists):
         path_from(gates(cut, "uwb_ctrl"), "WIN", "EN_B")
     with pytest.raises(ValueError, match="no .subckt"):
         gates(text.replace(".subckt uwb_ctrl ", ".subckt uwb_other "), "uwb_ctrl")
-    garbled = text.replace("ct_enb wn=4", "ct_nothing wn=4", 1)
+    line = next(line for line in text.splitlines() if line.startswith("xenab "))
+    garbled = text.replace(line, line.replace(" ct_enb ", " ct_nothing "))
+    assert garbled != text
     with pytest.raises(ValueError, match="ct_nothing is not a subcircuit"):
         gates(garbled, "uwb_ctrl")
 

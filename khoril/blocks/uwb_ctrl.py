@@ -7,21 +7,21 @@ PORTS = (("CLK", "in"), ("DATA", "in"), ("MODE", "in"), ("VBP", "in"), ("VBN", "
 RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
 CELLS = {
-    "ct_inv1": ("inv", GateParams(wn=1.0, wp=2.8, fingers=1)),
+    "ct_inv1": ("inv", GateParams(wn=0.5, wp=1.4, fingers=1)),
     "ct_inv2": ("inv", GateParams(wn=1.0, wp=2.8, fingers=2)),
     "ct_dly": ("dly", DelayParams(wn=1.0, wp=2.8, fingers=4)),
     "ct_dbuf": ("inv", GateParams(wn=0.42, wp=1.2, fingers=1)),
     "ct_shot": ("nand3", GateParams(wn=2.0, wp=2.85, fingers=2)),
-    "ct_win": ("inv", GateParams(wn=2.0, wp=5.6, fingers=3)),
+    "ct_win": ("inv", GateParams(wn=2.0, wp=5.6, fingers=2)),
     "ct_fire": ("nand2", GateParams(wn=1.0, wp=1.7, fingers=1)),
     "ct_en": ("nand3", GateParams(wn=3.0, wp=6.0, fingers=6)),
-    "ct_enb": ("inv", GateParams(wn=4.0, wp=6.0, fingers=6)),
+    "ct_enb": ("inv", GateParams(wn=6.0, wp=6.0, fingers=6)),
 }
 
 # stage counts, where a starved stage is a dly cell into a small inverter
 LAUNCH_PLAIN = 2
 LAUNCH_STARVED = 1
-WINDOW_PLAIN = 15
+WINDOW_PLAIN = 13
 WINDOW_STARVED = 1
 
 
