@@ -60,10 +60,10 @@ CLK is buffered by two inverters to CLKB. The launch chain takes CLKB through
 two plain inverters and one starved stage to CLKL, and a two-inverter driver
 gives CLKD. A starved stage is a dly cell, whose starving devices are gated by
 VBP and VBN, followed by a small inverter that restores the edge and keeps the
-sense. The window's delayed clock continues from CLKL through fifteen plain
+sense. The window's delayed clock continues from CLKL through thirteen plain
 inverters and a second starved stage to CLKDN, which is CLKB delayed and
 inverted. A NAND3 of CLKB, CLKDN and FIRE gives WINN and an inverter gives
-WIN, so WIN rises with CLKB and falls when CLKDN falls, 1.1 ns later at tt.
+WIN, so WIN rises with CLKB and falls when CLKDN falls, 1.05 ns later at tt.
 FIRE is a NAND2 of the inverted DATA and MODE.
 
 The window is a NAND3 rather than a NAND2 of CLKB and FIRE because DATA, and
@@ -77,7 +77,7 @@ at ss_cold, the slowest corner.
 The pulse ends a fixed plain path after CLKL (the CLKD driver and uwb_front),
 and the window ends a chain after the same node. The lag margin therefore does
 not depend on the launch delay. Counted from CLKB, the window's delay has
-about 450 ps of plain gates and 600 ps of starved stages at tt.
+about 480 ps of plain gates and 530 ps of starved stages at tt.
 
 EN_AN is a NAND3 of WIN, DATA and VDD, EN_BN a NAND3 of WIN, the inverted DATA
 and MODE, and EN_A and EN_B are their inverters. Both legs pass the same two
@@ -93,7 +93,7 @@ enable rises.
      - use
    * - ct_inv1
      - inv
-     - wn 1.0, wp 2.8, 1 finger
+     - wn 0.5, wp 1.4, 1 finger
      - plain delay, clock input, CLKD driver input, DATA and MODE inverters
    * - ct_inv2
      - inv
@@ -113,7 +113,7 @@ enable rises.
      - window one-shot
    * - ct_win
      - inv
-     - wn 2.0, wp 5.6, 3 fingers
+     - wn 2.0, wp 5.6, 2 fingers
      - WIN
    * - ct_fire
      - nand2
@@ -125,7 +125,7 @@ enable rises.
      - EN_AN and EN_BN
    * - ct_enb
      - inv
-     - wn 4.0, wp 6.0, 6 fingers
+     - wn 6.0, wp 6.0, 6 fingers
      - EN_A and EN_B
 
 .. list-table::
@@ -138,28 +138,33 @@ enable rises.
      - ss_cold
    * - launch, plain
      - 2 ct_inv1
-     - 68 ps
-     - 64 ps
-     - 77 ps
+     - 103 ps
+     - 92 ps
+     - 122 ps
    * - launch, starved
      - 1 (dly output falling)
-     - 318 ps
-     - 243 ps
-     - 433 ps
+     - 261 ps
+     - 216 ps
+     - 335 ps
    * - window, plain
-     - 15 ct_inv1
-     - 383 ps
-     - 364 ps
-     - 423 ps
+     - 13 ct_inv1
+     - 381 ps
+     - 349 ps
+     - 429 ps
    * - window, starved
      - 1 (dly output rising)
-     - 282 ps
-     - 247 ps
-     - 348 ps
+     - 268 ps
+     - 240 ps
+     - 319 ps
+
+The stage delays are taken at VDD/2 from CLKB, LPLAIN, CLKL, WPLAIN and CLKDN
+in the bpsk bench's deck at each corner, averaged over three judged slots. The
+last plain inverter of each chain drives a four-finger dly cell, so the launch
+pair is slower than two stages of the window chain.
 
 The 300 ps of plain launch delay in the KHORIL architecture (Signal path) is
 not needed. With ten plain inverters (248 ps at tt) the lead margin was 324 ps
-at ff_hot and 423 ps at tt. Two inverters leave 160 ps at ff_hot. With none,
+at ff_hot and 423 ps at tt. Two inverters leave 177 ps at ff_hot. With none,
 the lead margin was 89 ps at ff_hot and the BPSK energy 0.76 pJ lower, but the
 tail current 50 ps ahead of the first lobe read 2.5 to 3.7 % below its settled
 value, and the lead margin would rest on the starved stage alone. The two
@@ -181,6 +186,10 @@ bench. ``python3 -m khoril.pulse bpsk`` reads its waveforms. The supply energy
 includes about 218 uA at tt drawn by the bias stand-ins (1.6 pJ per slot) but
 no VB divider.
 
+The margins and figures of the present sizes come from the bpsk and ook
+benches of the signoff configuration, from ``signoff run signoff/uwb_tx.toml
+--only spec -v`` on the schematics. The study deck was not rerun for them.
+
 .. list-table::
    :header-rows: 1
 
@@ -188,84 +197,78 @@ no VB divider.
      - lead_margin_ps
      - lag_margin_ps
      - data_margin_ps
-     - WIN ps
      - vpp_min_mv
-     - tau_max_ps
-     - energy_pj
-     - spread_pct
-     - mismatch_pct
+     - energy_bpsk pJ
+     - energy_ook pJ
+     - spread_bpsk %
+     - spread_ook %
    * - tt
-     - 250
-     - 133
-     - 716
-     - 1096
-     - 515
-     - 364
-     - 15.54
-     - 2.54
-     - 0.005
+     - 247
+     - 96
+     - 727
+     - 502
+     - 14.52
+     - 15.75
+     - 3.66
+     - 1.42
    * - tt_cold
-     - 312
-     - 149
-     - 655
-     - 1166
-     - 519
-     - 355
-     - 13.80
-     - 2.55
-     - 0.000
+     - 299
+     - 113
+     - 673
+     - 485
+     - 12.64
+     - 13.66
+     - 3.57
+     - 1.33
    * - tt_hot
-     - 208
-     - 133
+     - 220
+     - 91
      - 730
-     - 1071
-     - 475
-     - 385
-     - 17.96
-     - 2.53
-     - 0.007
+     - 462
+     - 16.66
+     - 18.13
+     - 4.40
+     - 2.06
    * - ss_cold
-     - 391
-     - 213
-     - 446
-     - 1351
-     - 508
-     - 410
-     - 14.11
-     - 2.44
-     - 0.001
+     - 355
+     - 158
+     - 497
+     - 502
+     - 13.43
+     - 14.44
+     - 3.28
+     - 1.42
    * - ss_hot
-     - 265
-     - 188
-     - 548
-     - 1226
-     - 474
-     - 439
-     - 18.17
-     - 2.48
-     - 0.006
+     - 277
+     - 143
+     - 544
+     - 470
+     - 17.32
+     - 18.73
+     - 4.21
+     - 2.19
    * - ff_cold
-     - 243
-     - 97
-     - 831
-     - 1011
-     - 520
-     - 313
-     - 13.76
-     - 2.63
-     - 0.002
+     - 255
+     - 81
+     - 811
+     - 459
+     - 12.12
+     - 13.18
+     - 3.80
+     - 1.41
    * - ff_hot
-     - 160
-     - 92
-     - 874
-     - 948
-     - 461
-     - 344
-     - 18.35
-     - 2.58
-     - 0.006
+     - 177
+     - 57
+     - 868
+     - 439
+     - 16.52
+     - 18.11
+     - 4.48
+     - 2.05
 
-The same run gives the tail's behaviour with the real enables. The settled
+The study run at the earlier sizes (ct_inv1 of wn 1.0, ct_win of three
+fingers, ct_enb of wn 4.0 and fifteen window inverters) gives the tail's
+behaviour with the real enables. The settled
 tail is the current of a second uwb_driver on its own supply with its enable
 held high. EN_A rises 130 to 200 ps after WIN rises and falls 115 to 170 ps
 after WIN falls. Fifty ps ahead of the first lobe's 10 % point the tail is
