@@ -48,7 +48,11 @@ def test_bias_devices(netlists):
     mirrors = [instance for instance in block.instances if block.cells[instance.cell][0] == "mirror"]
     # two devices per mirror, pair, inverter, capcc and series array, four in the parallel ptat resistor
     assert len(mirrors) == 9
-    assert len(devices) == 2 * len(mirrors) + 2 + 2 + 2 * 2 + 2 + 3 * 2 + 4 == 38
+    assert len(devices) == 2 * len(mirrors) + 2 * 2 + 2 + 2 * 2 + 2 + 3 * 2 + 4 == 40
+
+    # the decoupling pair has both gates on VB and everything else on VSS
+    for device in (device for device in devices if device.name.startswith("xvbcap.")):
+        assert device.terminals == ("VSS", "VB", "VSS", "VSS")
 
 
 def test_bias_pnp_array_is_one_to_eight(netlists):

@@ -7,7 +7,9 @@ RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
 CELLS = {
     "bias_pnp": ("pnparr", PnpArrayParams(rows=3, columns=3)),
-    "bias_res": ("resarr", ResArrayParams(l=1.58, units=2, connection="parallel")),
+    # 12 % above the value for 50 uA per leg: the extracted 1:8 array reads about 6 % more dVBE,
+    # and the energy rows want the rest
+    "bias_res": ("resarr", ResArrayParams(l=1.89, units=2, connection="parallel")),
     "bias_shift": ("resarr", ResArrayParams(l=5.04, units=2, connection="series")),
     "bias_amp": ("pair", PairParams(w=2.0, l=0.5, units=4)),
     "bias_load": ("mirror", MirrorParams(kind="p", w=1.0, l=1.0, ref_units=2, ratio=1)),
@@ -22,6 +24,7 @@ CELLS = {
     "bias_kick": ("inv", GateParams(wn=1.0, wp=0.42, split=True)),
     "bias_divtop": ("resarr", ResArrayParams(l=5.04, units=2, connection="series")),
     "bias_divbot": ("resarr", ResArrayParams(l=5.04, units=4, connection="series")),
+    "bias_vbcap": ("pair", PairParams(w=6.0, l=4.0, units=10)),
     "bias_dec": ("capcc", CapArrayParams(unit_w=10.0, unit_l=10.0, units=4)),
 }
 
@@ -68,6 +71,10 @@ def block():
                                             "VSS": "VSS"}),
         Instance("xdivbot", "bias_divbot", {"A1": "VB", "A2": "DIVLOW", "B1": "DIVLOW", "B2": "VSS",
                                             "VSS": "VSS"}),
+        # a leg that turns on draws its channel charge from VB through the differentiator resistors;
+        # the divider alone let VB sag 0.14 V in the window and creep over the pattern
+        Instance("xvbcap", "bias_vbcap", {"INA": "VB", "INB": "VB", "DA": "VSS", "DB": "VSS", "S": "VSS",
+                                          "VSS": "VSS"}),
         Instance("xdec", "bias_dec", {"TOPA": "VB", "BOTA": "VSS", "TOPB": "VB", "BOTB": "VSS",
                                       "VSS": "VSS"}),
     )
