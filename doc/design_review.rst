@@ -27,8 +27,10 @@ level, so a test that belongs to a later block is marked as not written yet.
      - serious
      - A launch delay of at least 400 ps at tt, built from the same starved
        delay-stage cells as the window, so the margin tracks the corners.
-     - lead_margin_ps and lag_margin_ps of the bpsk bench at all seven
-       corners. Not written yet.
+     - lead_margin_ps, lag_margin_ps and data_margin_ps of the bpsk bench
+       at all seven corners (the run of D3): the lead margin is at least
+       198 ps (ff_hot), so WIN rises at least 448 ps ahead of the first
+       lobe's 10 % point.
    * - R2
      - With 250 mV peaks on YP and YN the driver pair steers its full tail,
        so the monocycle is clipped into a doublet and the fitted tau grows
@@ -82,8 +84,16 @@ level, so a test that belongs to a later block is marked as not written yet.
      - The window width is set by starved delay stages, the window and
        launch delay are gated by FIRE, and energy is integrated over the
        whole pattern.
-     - The energy_ook and energy_bpsk rows at all corners, and an energy
-       test against a resistor load of known energy. Not written yet.
+     - The energy_ook and energy_bpsk rows at all seven corners, and an
+       energy test against a resistor load of known energy
+       (tests/test_pulse.py). In the run of D3 energy_ook is 18.02 pJ and
+       energy_bpsk 16.44 pJ at ff_hot against the 20 pJ limit (17.9 pJ
+       planned for OOK), and the worst corner is ss_hot, with 18.57 and
+       17.19 pJ. The window is not gated by FIRE in the way the fix says:
+       its one-shot takes FIRE as a third input (doc/uwb_tx.rst, Control),
+       so WIN and the tails stay off in a '0' slot, while the clock buffer,
+       launch and window chains still switch. The margin after extraction
+       is open (G2).
    * - R7
      - At a 1 ps step the generator sign-off alone takes about 85 minutes on
        two cores, past the 60 minute CI limit.
@@ -148,8 +158,9 @@ judge is not, so both rows stay in signoff/pending.
        analysis test case with swapped legs goes with the rule.
      - ``python3 -m khoril.pulse bpsk`` leaves vpp_min_mv out and prints
        polarity_errors (tests/test_pulse.py, one slot of swapped
-       polarity). The bpsk bench and the legs_alike fault come with the
-       whole generator.
+       polarity). The fault legs_alike (leg B drains wired like leg A's) is
+       caught by vpp_bpsk on the schematic: no run printed vpp_min_mv (run
+       of D3).
    * - C2
      - XP and XN float between pulses. After a long idle the leakage moves
        them (1 nA on 100 fF moves a node 0.5 V in 50 us at ff_hot), so the
@@ -162,8 +173,12 @@ judge is not, so both rows stay in signoff/pending.
        bench's first pulse follows an operating point with CLK stopped:
        first_pulse_pct (row front_first_pulse, at most 2 %) is 0.20 % at
        tt_hot and 0.08 % at ff_hot. The same run with both keepers removed
-       from a copy of uwb_front gave 26.2 % at both corners. The OOK run of
-       the whole generator is not written yet.
+       from a copy of uwb_front gave 26.2 % at both corners. In the ook
+       bench of the whole generator the first judged slot is a '1' after
+       the operating point with nothing fired before it. Its peak-to-peak
+       is within 0.09 % (ff_hot) to 0.57 % (ss_hot) of the mean of the other
+       '1' pulses, and 0.36 % at tt_hot (run of D3; spread_ook at most
+       0.90 %).
 
 Findings of the third review
 ----------------------------
@@ -212,10 +227,22 @@ schematics". Figures below are from ``signoff run signoff/uwb_tx.toml`` and
      - serious
      - Each delay has a plain part and a starved part; EN_A and EN_B pass
        equal gate counts.
-     - lead_margin_ps, lag_margin_ps and data_margin_ps of the bpsk bench,
-       with uwb_ctrl. Not written yet. The dly bench of the primitive
-       library prints the starved stage delays that the launch delay will
-       be built from.
+     - lead_margin_ps, lag_margin_ps and data_margin_ps of the bpsk bench
+       on the whole generator, from ``signoff run signoff/uwb_tx.toml --only spec,faults -v`` on the schematics, 2026-12-20:
+
+       ======= ====== ====== ======
+       corner  lead   lag    data
+       ======= ====== ====== ======
+       tt      272    117    678
+       tt_cold 332    137    614
+       tt_hot  243    117    680
+       ss_cold 390    184    435
+       ss_hot  301    170    491
+       ff_cold 286    103    756
+       ff_hot  198    83     820
+       ======= ====== ====== ======
+
+       All in ps. WIN falls at least 435 ps before DATA moves (ss_cold).
    * - D4
      - ff_hot, not ss_cold, is the amplitude and headroom corner.
      - serious
@@ -224,8 +251,9 @@ schematics". Figures below are from ``signoff run signoff/uwb_tx.toml`` and
      - steer bench at all seven corners: y_floor_mv from 50.8 (ff_cold) to
        65.7 mV (ss_hot), 58.1 mV at ff_hot; the tail node stays between
        0.28 and 0.31 V, and the output device's least saturation margin
-       is 87 mV at ff_hot in the sizing study. vpp_bpsk at ff_hot is not
-       written yet.
+       is 87 mV at ff_hot in the sizing study. On the whole generator
+       vpp_bpsk is 427.9 mV and vpp_ook 459.1 mV at ff_hot, the least of the
+       seven corners (run of D3).
    * - D5
      - XN's first edge needs the impulse inverted, so it lags XP by one
        inverter delay, 30 to 50 ps.
@@ -235,6 +263,123 @@ schematics". Figures below are from ``signoff run signoff/uwb_tx.toml`` and
      - xp_xn_skew_ps (row front_skew, at most 15 ps): 0.7 to 8.3 ps, ss_hot
        the largest. A split stage of three fingers instead of four gave
        15.1 ps at ss_cold in a trial run.
+
+Review of the generator schematic
+---------------------------------
+
+A fresh review read the specification, the plan and the generator as built
+at schematic level, and ran the bpsk, ook and startup benches at several
+corners (10 mismatch seeds of the startup bench at tt). It did not read this
+table. Its findings, and what was done, are below. Figures named "run of D3"
+are from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G1
+     - VB came from the divider alone (about 15 kohm, 1.65 pF, 24 ns). A
+       leg that turns on draws its channel charge from VB through the
+       differentiator resistors, so VB fell from 1.19 to 1.05 V in each
+       window at ff_hot, the tail went into triode and the amplitude
+       crept up over the pattern: spread_bpsk was 4.54 % at ff_hot against
+       2.4 to 2.6 % with an ideal VB.
+     - serious
+     - Fixed. A pair cell used as a MOS capacitor (bias_vbcap, 960 um2 of
+       gate, about 10 pF) holds VB. It raised energy_ook at ss_hot by about
+       0.7 pJ in a trial, because the tail no longer sags, and the PTAT
+       resistor was made 12 % longer to take that back (G2).
+     - spread_bpsk 2.50 to 2.78 % and spread_ook at most 0.90 % at the
+       seven corners (run of D3).
+   * - G2
+     - energy_ook had less than 1 pJ of margin (19.12 pJ at ss_hot), and
+       extraction adds wiring on WIN and the enables and about 6 % of
+       dVBE in the 1:8 array, which raises IBIAS.
+     - serious
+     - uwb_ctrl resized (0.4 to 0.6 pJ less), and the PTAT resistor made
+       12 % longer than the value for 50 uA per leg, so the tail runs
+       about 11 % below the plan's 4 mA on the schematic and near 6 %
+       below it after extraction. The launch and window chains are not
+       gated by FIRE (R6). The enable path into the 258 um switch gates
+       and the cancel devices takes 2.5 pJ per pulse at ff_hot, far above
+       the plan's 0.5 pJ, and is left for the layout step.
+     - energy_ook 18.57 pJ and energy_bpsk 17.19 pJ at ss_hot, 18.02 and
+       16.44 pJ at ff_hot (run of D3). To be repeated on the extracted
+       netlist.
+   * - G3
+     - The level shift of the PTAT loop multiplies the mismatch of the
+       branch mirrors: with a branch mismatch e, I R = VT ln 8 + e (VT +
+       I Rs), and I Rs is 0.22 V, so IBIAS moves by about 4.6 e. Ten
+       mismatch seeds of the startup bench at tt gave IBIAS from 62.9 to
+       127.9 uA around 99.2 uA. The tail, the starved delays and the
+       energy of a die follow it, and no locked row sees it, because the
+       mismatch row judges only the ratio of the two polarities.
+     - serious
+     - Not fixed. The fix is an error amplifier on the emitters without a
+       shift, which needs a p-input pair (a new kind of the pair family
+       with its layout), or branch mirrors and an amplifier pair of about
+       25 times the area. The own row bias_spread (IBIAS sigma over mean
+       at most 2.5 % on 40 samples) makes the miss visible and is listed
+       in signoff/pending.
+     - bias_spread on the startup bench, 40 samples at tt: sigma over mean
+       0.169, IBIAS 57.0 to 131.9 uA (``signoff sim signoff/uwb_tx.toml
+       startup --schematic --samples 40``, 2026-12-20)
+   * - G4
+     - lead_margin_ps is taken from WIN, but the tail conducts about 150 ps
+       later. At ff_hot the tail was at 93 % of its settled current 50 ps
+       ahead of the lobe and 97 % at its start, and an idle leg's tail node
+       sits 0.68 to 0.76 V depending on when the leg last fired, which
+       showed as 1 to 2 % more amplitude on runs of one polarity.
+     - minor
+     - None in the bench: the margin is the one that the plan defines.
+       With VB held (G1) the spread of a pattern with runs of three is
+       2.6 % at ff_hot. The tail node's extra capacitance after extraction
+       can push the tail's rise into the first lobe, so the margin is to be
+       read again on the extracted netlist.
+     - lead_margin_ps at least 198 ps and spread_bpsk (run of D3)
+   * - G5
+     - The schematic netlists carry no junction capacitance (ad, as, pd and
+       ps are 0), so each output lacks the drains of two 150 um pair
+       devices, about 0.25 to 0.3 pF, a pole of 25 to 30 ps into 100 ohm,
+       and the tail devices lack theirs. Schematic margins are optimistic.
+     - minor
+     - None at schematic level; the extracted netlist carries them. The
+       figures most at risk are vpp at ff_hot (427.9 mV), the lag margin
+       (83 ps at ff_hot) and the energy rows.
+     - the uwb_tx rows on the extracted netlist (layout step)
+   * - G6
+     - The mismatch bench has two settling periods, against the 24 ns time
+       constant of the divider, so a drift along the pattern reads as
+       polarity mismatch.
+     - minor
+     - None: the pattern is the plan's. With VB held (G1) mismatch_pct is
+       at most 0.49 % over 40 samples and 0.025 % at the corners, against
+       the 10 % limit.
+     - mismatch_mc and mismatch_corners (run of D3)
+
+Runs of the generator at schematic level
+----------------------------------------
+
+The reference starts at every corner. The startup bench ramps VDD from 0 to
+1.8 V in 1 us and reads IBIAS 2 us later: 88.1 uA at tt, 66.5 uA at tt_cold
+(the least), 119.6 uA at ff_hot (the most), against at least 40 uA in the
+row bias_startup and below 0.01 uA when the start-up device is held off (run
+of D3; the held-off case from a study run with the earlier PTAT resistor).
+
+The planted faults of the schematic, from the run of D3: legs_alike and
+cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
+156.7 mV at ff_hot), leg_doubled by mismatch_mc (64.2 to 82.7 % on the 40
+samples). cap_quartered_tau is not caught, as the plan expects: the largest
+tau falls from 439.1 to 398.9 ps at ss_hot. It is listed in signoff/pending.
+
+The uwb_tx sign-off stage (spec and faults, about 150 simulations of the
+generator) took TIME on two cores (``taskset -c 0,1``) in the CI run on a
+clean clone, against its 30 minute budget.
 
 Findings from the work
 ----------------------
@@ -382,7 +527,10 @@ simulation, and are kept with the test or run that covers them.
        of the lobe, tail_kick_pct is -1.8 % (ss_cold) to +0.5 % (ss_hot) at
        the seven corners (``signoff sim signoff/uwb_tx.toml steer
        --schematic --corner C``, one run per corner, 2026-12-20).
-     - steer bench, tail_kick_pct at all seven corners
+     - steer bench, tail_kick_pct at all seven corners. With the enables of
+       uwb_ctrl the tail no longer carries a kick, but it is still rising
+       at the lobe: the review of the schematic read it at 93 % of its
+       settled current 50 ps ahead of the lobe at ff_hot (G4).
    * - P14
      - The front's Y peak of 81 to 101 mV steers 0.44 (ff_hot) to about
        0.89 (ss_cold) of the tail at the lobe peak, above the plan's 0.6.
@@ -398,8 +546,10 @@ simulation, and are kept with the test or run that covers them.
        edge's sense, about 970 ps. The starved part of the launch delay
        cannot be made of whole dly stages at that current.
      - serious
-     - None in the library. uwb_ctrl must bias its starved stages at a
-       higher current or with wider starving devices; this goes with the
-       launch delay in the next step.
+     - Fixed in uwb_ctrl. Its starved stages are dly cells of four fingers
+       (4 um of n starving width, 50 uA at tt from the bias), each followed
+       by a small inverter, and one such stage gave 261 ps of launch delay
+       at tt before the bias resistor was lengthened (doc/uwb_tx.rst,
+       Control).
      - dly bench of the primitives sign-off at all seven corners (stretch
        row dly_launch, at most 250 ps, printed and not gating)

@@ -256,7 +256,11 @@ no VB divider.
 
 The margins and figures of the present sizes come from the bpsk and ook
 benches of the signoff configuration, from ``signoff run signoff/uwb_tx.toml
---only spec -v`` on the schematics. The study deck was not rerun for them.
+--only spec,faults -v`` on the schematics (2026-12-20), after the bias block's
+PTAT resistor was made 12 % longer and VB was decoupled. The stage delays
+above were measured before that change, and the starved stages, whose
+current is now about 11 % lower, are slower than listed there. The study deck
+was not rerun for either table.
 
 .. list-table::
    :header-rows: 1
@@ -271,76 +275,79 @@ benches of the signoff configuration, from ``signoff run signoff/uwb_tx.toml
      - spread_bpsk %
      - spread_ook %
    * - tt
-     - 247
-     - 96
-     - 727
-     - 502
-     - 14.52
-     - 15.75
-     - 3.66
-     - 1.42
+     - 272
+     - 117
+     - 678
+     - 478
+     - 14.20
+     - 15.39
+     - 2.63
+     - 0.29
    * - tt_cold
-     - 299
-     - 113
-     - 673
-     - 485
-     - 12.64
-     - 13.66
-     - 3.57
-     - 1.33
+     - 332
+     - 137
+     - 614
+     - 458
+     - 12.34
+     - 13.34
+     - 2.70
+     - 0.19
    * - tt_hot
-     - 220
-     - 91
-     - 730
-     - 462
-     - 16.66
-     - 18.13
-     - 4.40
-     - 2.06
+     - 243
+     - 117
+     - 680
+     - 451
+     - 16.55
+     - 17.99
+     - 2.62
+     - 0.61
    * - ss_cold
-     - 355
-     - 158
-     - 497
-     - 502
-     - 13.43
-     - 14.44
-     - 3.28
-     - 1.42
+     - 390
+     - 184
+     - 435
+     - 476
+     - 13.10
+     - 14.08
+     - 2.50
+     - 0.31
    * - ss_hot
-     - 277
-     - 143
-     - 544
-     - 470
-     - 17.32
-     - 18.73
-     - 4.21
-     - 2.19
-   * - ff_cold
-     - 255
-     - 81
-     - 811
+     - 301
+     - 170
+     - 491
      - 459
-     - 12.12
-     - 13.18
-     - 3.80
-     - 1.41
+     - 17.19
+     - 18.57
+     - 2.51
+     - 0.90
+   * - ff_cold
+     - 286
+     - 103
+     - 756
+     - 432
+     - 11.83
+     - 12.87
+     - 2.78
+     - 0.23
    * - ff_hot
-     - 177
-     - 57
-     - 868
-     - 439
-     - 16.52
-     - 18.11
-     - 4.48
-     - 2.05
+     - 198
+     - 83
+     - 820
+     - 428
+     - 16.44
+     - 18.02
+     - 2.58
+     - 0.19
 
 The study run at the earlier sizes (ct_inv1 of wn 1.0, ct_win of three
 fingers, ct_enb of wn 4.0 and fifteen window inverters) gives the tail's
 behaviour with the real enables. The settled
 tail is the current of a second uwb_driver on its own supply with its enable
 held high. EN_A rises 130 to 200 ps after WIN rises and falls 115 to 170 ps
-after WIN falls. Fifty ps ahead of the first lobe's 10 % point the tail is
-within 3 % of its settled value at every corner. At the first lobe's peak the
+after WIN falls. Fifty ps ahead of the first lobe's 10 % point the tail was
+within 3 % of its settled value at every corner in that study, with ideal
+bias sources. The review of the schematic, with the present sizes and the
+real bias block, read the tail at 93 % of its settled current 50 ps ahead of
+the lobe at ff_hot (design review, G4). At the first lobe's peak the
 sum of the two load currents reads 8 to 28 % above the settled tail. That sum
 also carries the pair's response to the pulse, so it is not a measure of the
 kick alone.
@@ -537,7 +544,7 @@ Bias (uwb_bias)
      - description
    * - IBIAS
      - output
-     - current from VDD into the driver's two tail reference diodes, 100 uA
+     - current from VDD into the driver's two tail reference diodes, 88 uA
        at tt and 27 C, proportional to absolute temperature
    * - VBP
      - output
@@ -573,7 +580,7 @@ so both drains sit at the same voltage.
 
 VBN is a 2 um n diode (1 um fingers) fed from PBIAS, and VBP is a 5.6 um p
 diode (2.8 um fingers) fed through the NBIAS mirror, both at l = 0.5 um and
-at 12.5 uA per um of n width. The fingers are those of the delay stages,
+at the same current density. The fingers are those of the delay stages,
 because a VBP diode of 1.4 um fingers made the 2.8 um fingers of dly_m read
 14 % low.
 IBIAS is a 1:4 copy of the VBP diode.
@@ -585,7 +592,12 @@ reference is off, START is high and the n device of a split-gate inverter
 START falls and the n device is off. From there the loop grows by itself.
 
 VB is a divider of two series resistor arrays of 5.04 um units, two units
-per group above and four below, with a MiM array of 1.6 pF to VSS.
+per group above and four below. A leg that turns on draws its channel charge
+from VB through the differentiator resistors, about 0.2 pC, so VB is held by
+a pair cell used as a MOS capacitor (960 um2 of gate at l = 4 um, about
+10 pF) beside a MiM array of 1.6 pF. With the MiM array alone VB fell by
+0.14 V in each window at ff_hot and crept along the pattern (design review,
+G1).
 
 .. list-table::
    :header-rows: 1
@@ -600,8 +612,8 @@ per group above and four below, with a MiM array of 1.6 pF to VSS.
      - 1:8 PNP array, base and collector on VSS
    * - bias_res
      - resarr, parallel
-     - 2 units of 1.58 um per group, A and B in series
-     - PTAT resistor, about 2.5 kohm at tt
+     - 2 units of 1.89 um per group, A and B in series
+     - PTAT resistor, about 2.85 kohm at tt
    * - bias_shift
      - resarr, series
      - 2 units of 5.04 um per group
@@ -654,14 +666,23 @@ per group above and four below, with a MiM array of 1.6 pF to VSS.
      - resarr, series
      - 2 and 4 units of 5.04 um per group
      - VB divider
+   * - bias_vbcap
+     - pair
+     - w 6.0, l 4.0, 10 units, gates on VB, the rest on VSS
+     - VB decoupling, about 10 pF
    * - bias_dec
      - capcc
      - 4 units of 10 x 10 um per side
-     - VB decoupling
+     - VB decoupling, 1.6 pF
 
-At tt the PBIAS diodes carry 10 uA, each emitter branch 20 uA, the pair's
-tail 20 uA, NBIAS 5 uA, VBN and VBP 25 uA each, IBIAS 100 uA, the divider
-25 uA and the pull-up about 3 uA.
+The PTAT resistor is 12 % longer than the value that gives 100 uA of IBIAS
+at tt, for two reasons: the extracted 1:8 array reads about 6 % more dVBE,
+and the energy rows want the rest (design review, G2). At tt each emitter
+branch carries 17.8 uA, IBIAS 88.1 uA and the whole block 220.5 uA, and the
+starving biases give 11.0 uA (n) and 10.8 uA (p) per um of n width, below
+the 12.5 uA per um of the contract that uwb_ctrl was first sized against
+(startup bench, in the run of the Results section). The margins of the
+Control section are taken with them.
 
 The schematic netlist writes a series group as one resistor of the summed
 length, with the end resistance of one unit, while the layout has the end
@@ -670,7 +691,7 @@ resistance of every unit. The divider ratio is the same in both, and VB reads
 resistor is made of parallel units, which the netlist writes one by one. The
 library's sign-off reads the 1:8 dVBE of the extracted array about 6 % high
 at 50 uA, so IBIAS is expected to rise by up to about 6 % once the block is
-extracted, and R is to be sized again on the extracted netlist.
+extracted.
 
 Benches
 -------
@@ -814,8 +835,84 @@ The project's own rows hold the front to the plan's design targets.
 Results on the schematic
 ------------------------
 
-Figures of ``signoff run signoff/uwb_tx.toml`` on the schematics, from the
-front and steer benches of the run recorded in the design review (issue 9).
+Every binding row of the specification is met on the schematic of uwb_tx at
+all seven corners and on the 40 mismatch samples, in ``signoff run
+signoff/uwb_tx.toml --only spec,faults -v`` (2026-12-20). The rows stay open
+in ``signoff/pending`` until the layout is extracted. The margins, energies
+and spreads of each corner are in the table of the Control section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst on the schematic
+     - corner
+   * - vpp_bpsk
+     - at least 300 mV
+     - 427.9 mV
+     - ff_hot
+   * - vpp_ook
+     - at least 300 mV
+     - 459.1 mV
+     - ff_hot
+   * - tau_bpsk
+     - at most 600 ps
+     - 439.1 ps
+     - ss_hot
+   * - tau_ook
+     - at most 600 ps
+     - 429.0 ps
+     - ss_hot
+   * - tau_agree_bpsk
+     - at most 20 %
+     - 2.43 %
+     - ss_hot
+   * - tau_agree_ook
+     - at most 20 %
+     - 3.82 %
+     - ss_cold
+   * - energy_bpsk
+     - at most 20 pJ
+     - 17.19 pJ
+     - ss_hot
+   * - energy_ook
+     - at most 20 pJ
+     - 18.57 pJ
+     - ss_hot
+   * - spread_bpsk
+     - at most 5 %
+     - 2.78 %
+     - ff_cold
+   * - spread_ook
+     - at most 5 %
+     - 0.90 %
+     - ss_hot
+   * - mismatch_corners
+     - at most 10 %
+     - 0.025 %
+     - ff_hot
+   * - mismatch_mc
+     - at most 10 % on each of 40 samples
+     - 0.49 %
+     - tt, sample 29
+   * - residual_ook
+     - at most 5 %
+     - 0.001 %
+     - ff_cold
+   * - fpeak (stretch)
+     - at least 1.7 GHz
+     - 2.31 GHz
+     - ss_hot
+
+The first judged OOK slot, a '1' after the operating point, is within 0.6 %
+of the mean of the other '1' pulses at every hot corner. The supply current
+of uwb_bias is 220.5 uA at tt and 289.5 uA at ff_hot, and IBIAS follows the
+PTAT current from 66.5 uA (tt_cold) to 119.6 uA (ff_hot), 88.1 uA at tt.
+
+The front end's own figures below are from the front and steer benches of
+the run recorded in the design review (issue 9), before the cancel devices
+were added to the driver. The rows are unchanged in the run above.
 
 .. list-table::
    :header-rows: 1
@@ -911,8 +1008,9 @@ peak-to-peak; the bench prints 254 mV. The settled tail carries
 between 0.28 and 0.31 V at every corner.
 
 Bias figures from the startup bench of
-``signoff run signoff/uwb_tx.toml --only spec -v`` on the schematics, at
-commit 52aabe5.
+``signoff run signoff/uwb_tx.toml --only spec,faults -v`` on the schematics
+(2026-12-20), with the PTAT resistor of 1.89 um units and the MOS
+decoupling of VB.
 
 .. list-table::
    :header-rows: 1
@@ -928,87 +1026,89 @@ commit 52aabe5.
      - vbp_density_mid
      - vb_v
    * - tt
-     - 99.2
-     - 20.1
-     - 244.9
-     - 4.5
-     - 12.48
-     - 12.14
-     - 12.52
-     - 12.09
+     - 88.1
+     - 17.8
+     - 220.5
+     - 4.7
+     - 11.05
+     - 10.78
+     - 11.11
+     - 10.73
      - 1.182
    * - tt_cold
-     - 74.8
-     - 15.4
-     - 194.5
-     - 4.5
-     - 9.62
-     - 9.08
-     - 9.62
-     - 9.04
+     - 66.5
+     - 13.7
+     - 176.2
+     - 4.7
+     - 8.52
+     - 8.07
+     - 8.54
+     - 8.03
      - 1.182
    * - tt_hot
-     - 128.8
-     - 25.7
-     - 304.8
-     - 6.6
-     - 15.89
-     - 15.90
-     - 15.90
-     - 15.77
+     - 112.9
+     - 22.4
+     - 270.0
+     - 7.6
+     - 13.88
+     - 13.92
+     - 13.91
+     - 13.82
      - 1.183
    * - ss_cold
-     - 74.9
-     - 15.1
-     - 190.5
-     - 1.5
-     - 9.38
-     - 9.04
-     - 9.37
-     - 9.00
+     - 66.8
+     - 13.4
+     - 172.8
+     - 1.6
+     - 8.37
+     - 8.05
+     - 8.34
+     - 8.02
      - 1.182
    * - ss_hot
-     - 123.3
-     - 24.2
-     - 289.0
-     - 3.8
-     - 14.98
-     - 15.14
-     - 14.98
-     - 15.05
+     - 108.3
+     - 21.2
+     - 256.4
+     - 4.7
+     - 13.12
+     - 13.30
+     - 13.13
+     - 13.23
      - 1.183
    * - ff_cold
-     - 75.7
-     - 15.9
-     - 201.8
-     - 7.7
-     - 9.95
-     - 9.26
-     - 10.00
-     - 9.21
+     - 67.1
+     - 14.1
+     - 182.8
+     - 7.9
+     - 8.81
+     - 8.20
+     - 8.86
+     - 8.15
      - 1.181
    * - ff_hot
-     - 137.0
-     - 27.7
-     - 327.6
-     - 9.7
-     - 17.11
-     - 16.98
-     - 17.15
-     - 16.81
+     - 119.6
+     - 24.1
+     - 289.5
+     - 10.9
+     - 14.88
+     - 14.81
+     - 14.95
+     - 14.67
      - 1.182
 
-IBIAS follows the absolute temperature within 3 % from -40 C to 125 C at tt.
-At ff_hot it is 1.38 times the tt value, below the 1.47 that the energy
-table assumes. The static supply current of 244.9 uA at tt meets the
-0.26 mA budget. The emitters settle 1.5 to 9.7 mV apart, because the tail
+IBIAS follows the absolute temperature within 4 % from -40 C to 125 C at tt.
+At ff_hot it is 1.36 times the tt value, below the 1.47 that the energy
+table assumes. The static supply current of 220.5 uA at tt meets the
+0.26 mA budget. The emitters settle 1.6 to 10.9 mV apart, because the tail
 mirror's output sits near 0.27 V against 0.66 V on its diode and the pair
-is then not exactly balanced. That lowers the current by a few percent, which
-the size of R takes up at tt. The vbp_density figure reads 2.9 % low at tt
-because the p device of the delay stage has its inverter device in series.
+is then not exactly balanced, which lowers the current by a few percent.
+The vbp_density figure reads 2.5 % below vbn_density at tt because the p
+device of the delay stage has its inverter device in series.
 
-A study outside the committed benches ramped VDD in 10 us and stepped it
-from 0 in 1 ns at all seven corners. Both end at the values above. After the
+A study outside the committed benches, with the earlier PTAT resistor of
+1.58 um units and without the MOS decoupling, ramped VDD in 10 us and stepped it
+from 0 in 1 ns at all seven corners. Both ended at the values of its 1 us
+ramp. After the
 step, IBIAS reaches 90 % of its final value in 0.53 us at tt and within
 0.77 us (ss_hot) at every corner. With the start-up device's gate tied to VSS
 the block stays off at every corner, with IBIAS below 0.01 uA.
@@ -1016,17 +1116,21 @@ the block stays off at every corner, with IBIAS below 0.01 uA.
 Open points
 -----------
 
-When the enable rises, the tail's output device leaves triode and gives
-back gate charge to the reference node, which only the 50 uA diode pulls
-back. With the enable 1 ns ahead of the first lobe the tail carries 29 to
-47 % more than its settled current at the lobe, and the study that sized the
-driver found it more than 8 ns from settling at tt. This raises the tail
-energy per pulse and makes the tail current depend on the pulses before.
-It is listed in the design review (P13) with the fix proposed for the
-driver's control.
+The PTAT loop's level shift multiplies the mismatch of its branch mirrors by
+about 4.6, so IBIAS varies by 16.9 % (one sigma) over the 40 mismatch
+samples at tt, from 57.0 to 131.9 uA, and the tail current, the starved
+delays and the energy of a die with it. The own row bias_spread (at most
+2.5 %) is unmet and listed in
+``signoff/pending``; the fix needs a p-input error amplifier or much larger
+mirrors (design review, G3).
 
-The IBIAS output device of the bias block couples the driver's tail kick
-into VBP through its gate-drain capacitance, and the delay stages of
-uwb_ctrl will kick VBN and VBP when they switch. Neither was simulated,
-because uwb_ctrl and the generator are not built yet. VBN and VBP have no
-decoupling capacitor so far.
+The enable path takes about 2.5 pJ per pulse at ff_hot, mostly in the tail
+switch gates and the charge-cancel devices, against 0.5 pJ in the plan's
+energy table, and energy_ook has 1.4 pJ of margin at ss_hot on the
+schematic. The schematic netlists carry no junction capacitance, so the
+extracted netlist will move the energy, the lag margin and the amplitude at
+ff_hot (design review, G2 and G5).
+
+VBN and VBP have no decoupling capacitor. The whole generator's runs include
+the kicks of the delay stages on them and the coupling of the tail into VBP
+through the IBIAS output device, and the margins above are taken with them.
