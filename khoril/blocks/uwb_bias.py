@@ -1,9 +1,8 @@
 from ..params import CapArrayParams, GateParams, MirrorParams, PairParams, PnpArrayParams, ResArrayParams
-from .sheet import Block, Instance
+from .sheet import RAILS, Block, Instance
 
 PORTS = (("IBIAS", "out"), ("VBP", "out"), ("VBN", "out"), ("VB", "out"),
          ("VDD", "inout"), ("VSS", "inout"))
-RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
 CELLS = {
     "bias_pnp": ("pnparr", PnpArrayParams(rows=3, columns=3)),

@@ -1,10 +1,9 @@
 from ..params import DelayParams, GateParams, ParameterError
-from .sheet import Block, Instance
+from .sheet import RAILS, Block, Instance, chain, inverter
 
 PORTS = (("CLK", "in"), ("DATA", "in"), ("MODE", "in"), ("VBP", "in"), ("VBN", "in"),
          ("CLKD", "out"), ("FIRE", "out"), ("WIN", "out"), ("EN_A", "out"), ("EN_B", "out"),
          ("EN_AN", "out"), ("EN_BN", "out"), ("VDD", "inout"), ("VSS", "inout"))
-RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
 CELLS = {
     "ct_inv1": ("inv", GateParams(wn=0.5, wp=1.4, fingers=1)),
@@ -25,26 +24,13 @@ WINDOW_PLAIN = 13
 WINDOW_STARVED = 1
 
 
-def _inverter(name, cell, a, y):
-    return Instance(name, cell, {"A": a, "Y": y, **RAILS})
-
-
-def _plain(prefix, count, start, end):
-    instances, net = [], start
-    for index in range(1, count + 1):
-        out = end if index == count else f"{prefix}{index}"
-        instances.append(_inverter(f"x{prefix}{index}", "ct_inv1", net, out))
-        net = out
-    return instances
-
-
 def _starved(prefix, count, start, end):
     instances, net = [], start
     for index in range(1, count + 1):
         out = end if index == count else f"{prefix}{index}"
         instances.append(Instance(f"x{prefix}{index}", "ct_dly", {"A": net, "Y": f"{prefix}{index}n",
                                                                   "VBP": "VBP", "VBN": "VBN", **RAILS}))
-        instances.append(_inverter(f"x{prefix}{index}b", "ct_dbuf", f"{prefix}{index}n", out))
+        instances.append(inverter(f"x{prefix}{index}b", "ct_dbuf", f"{prefix}{index}n", out))
         net = out
     return instances
 
@@ -54,33 +40,33 @@ def block():
         raise ParameterError(f"uwb_ctrl: {LAUNCH_PLAIN} launch and {WINDOW_PLAIN} window inverters "
                              "with at least one starved stage each; the launch count must be even "
                              "and the window count odd")
-    instances = [_inverter("xclk1", "ct_inv1", "CLK", "CLKI"),
-                 _inverter("xclk2", "ct_inv2", "CLKI", "CLKB")]
+    instances = [inverter("xclk1", "ct_inv1", "CLK", "CLKI"),
+                 inverter("xclk2", "ct_inv2", "CLKI", "CLKB")]
 
     # launch delay
     plain_end = "LPLAIN" if LAUNCH_PLAIN else "CLKB"
-    instances += _plain("lp", LAUNCH_PLAIN, "CLKB", plain_end)
+    instances += chain("lp", ["ct_inv1"] * LAUNCH_PLAIN, "CLKB", plain_end)
     instances += _starved("ls", LAUNCH_STARVED, plain_end, "CLKL")
-    instances.append(_inverter("xclkd1", "ct_inv1", "CLKL", "CLKLN"))
-    instances.append(_inverter("xclkd2", "ct_inv2", "CLKLN", "CLKD"))
+    instances.append(inverter("xclkd1", "ct_inv1", "CLKL", "CLKLN"))
+    instances.append(inverter("xclkd2", "ct_inv2", "CLKLN", "CLKD"))
 
     # the window's delayed clock continues from the launch chain, so its end follows the pulse
-    instances += _plain("wp", WINDOW_PLAIN, "CLKL", "WPLAIN")
+    instances += chain("wp", ["ct_inv1"] * WINDOW_PLAIN, "CLKL", "WPLAIN")
     instances += _starved("ws", WINDOW_STARVED, "WPLAIN", "CLKDN")
 
     # fire and the inverted data
-    instances.append(_inverter("xdatan", "ct_inv1", "DATA", "DATAN"))
-    instances.append(_inverter("xmoden", "ct_inv1", "MODE", "MODEN"))
+    instances.append(inverter("xdatan", "ct_inv1", "DATA", "DATAN"))
+    instances.append(inverter("xmoden", "ct_inv1", "MODE", "MODEN"))
     instances.append(Instance("xfire", "ct_fire", {"A": "DATAN", "B": "MODEN", "Y": "FIRE", **RAILS}))
 
     # window one-shot, which cannot glitch because CLKDN is low whenever DATA and FIRE move
     instances.append(Instance("xshot", "ct_shot", {"A": "CLKB", "B": "CLKDN", "C": "FIRE", "Y": "WINN",
                                                    **RAILS}))
-    instances.append(_inverter("xwin", "ct_win", "WINN", "WIN"))
+    instances.append(inverter("xwin", "ct_win", "WINN", "WIN"))
 
     # enables, the same gates on both legs
     instances.append(Instance("xena", "ct_en", {"A": "WIN", "B": "DATA", "C": "VDD", "Y": "EN_AN", **RAILS}))
     instances.append(Instance("xenb", "ct_en", {"A": "WIN", "B": "DATAN", "C": "MODE", "Y": "EN_BN", **RAILS}))
-    instances.append(_inverter("xenab", "ct_enb", "EN_AN", "EN_A"))
-    instances.append(_inverter("xenbb", "ct_enb", "EN_BN", "EN_B"))
+    instances.append(inverter("xenab", "ct_enb", "EN_AN", "EN_A"))
+    instances.append(inverter("xenbb", "ct_enb", "EN_BN", "EN_B"))
     return Block("uwb_ctrl", PORTS, CELLS, tuple(instances))

@@ -1,9 +1,8 @@
 from ..params import CapArrayParams, GateParams, ResArrayParams
-from .sheet import Block, Instance
+from .sheet import RAILS, Block, Instance, chain, inverter
 
 PORTS = (("CLKD", "in"), ("FIRE", "in"), ("VB", "in"), ("YP", "out"), ("YN", "out"),
          ("VDD", "inout"), ("VSS", "inout"))
-RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
 CELLS = {
     "fr_inv1": ("inv", GateParams(wn=1.0, wp=2.8, fingers=1)),
@@ -19,37 +18,24 @@ WIDTH_STAGES = 7
 DELAY_STAGES = 3
 
 
-def _inverter(name, cell, a, y):
-    return Instance(name, cell, {"A": a, "Y": y, **RAILS})
-
-
-def _chain(prefix, cells, start, end):
-    instances, net = [], start
-    for index, cell in enumerate(cells, start=1):
-        out = end if index == len(cells) else f"{prefix}{index}"
-        instances.append(_inverter(f"x{prefix}{index}", cell, net, out))
-        net = out
-    return instances
-
-
 def block():
     instances = []
 
     # impulse: CLKD and its inverted copy delayed by the width chain
-    instances += _chain("w", ["fr_inv1"] * WIDTH_STAGES, "CLKD", "CLKN")
+    instances += chain("w", ["fr_inv1"] * WIDTH_STAGES, "CLKD", "CLKN")
     instances.append(Instance("ximp", "fr_nand", {"A": "CLKD", "B": "CLKN", "C": "FIRE", "Y": "IMPN", **RAILS}))
 
     # gate drives, two inverters to the pull-up of XP against one, lightly sized, to the pull-down of XN
-    instances += _chain("p", ["fr_inv2", "fr_inv4"], "IMPN", "GPP")
-    instances += _chain("n", ["fr_inv1"], "IMPN", "GNN")
-    instances += _chain("dp", ["fr_inv2"] * DELAY_STAGES, "GPP", "GNP")
-    instances += _chain("dn", ["fr_inv2"] * (DELAY_STAGES - 1) + ["fr_inv4"], "GNN", "GPN")
+    instances += chain("p", ["fr_inv2", "fr_inv4"], "IMPN", "GPP")
+    instances += chain("n", ["fr_inv1"], "IMPN", "GNN")
+    instances += chain("dp", ["fr_inv2"] * DELAY_STAGES, "GPP", "GNP")
+    instances += chain("dn", ["fr_inv2"] * (DELAY_STAGES - 1) + ["fr_inv4"], "GNN", "GPN")
 
     # combining stages and keepers
     instances.append(Instance("xcombp", "fr_comb", {"AP": "GPP", "AN": "GNP", "Y": "XP", **RAILS}))
     instances.append(Instance("xcombn", "fr_comb", {"AP": "GPN", "AN": "GNN", "Y": "XN", **RAILS}))
-    instances.append(_inverter("xkeepp", "fr_keep", "VDD", "XP"))
-    instances.append(_inverter("xkeepn", "fr_keep", "VSS", "XN"))
+    instances.append(inverter("xkeepp", "fr_keep", "VDD", "XP"))
+    instances.append(inverter("xkeepn", "fr_keep", "VSS", "XN"))
 
     # differentiators returned to VB
     instances.append(Instance("xcap", "fr_cap", {"TOPA": "YP", "BOTA": "XP", "TOPB": "YN", "BOTB": "XN",
