@@ -377,9 +377,15 @@ cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
 samples). cap_quartered_tau is not caught, as the plan expects: the largest
 tau falls from 439.1 to 398.9 ps at ss_hot. It is listed in signoff/pending.
 
-The uwb_tx sign-off stage (spec and faults, about 150 simulations of the
-generator) took TIME on two cores (``taskset -c 0,1``) in the CI run on a
-clean clone, against its 30 minute budget.
+The whole uwb_tx sign-off (``taskset -c 2,3 signoff run
+signoff/uwb_tx.toml`` in the project, 2026-12-20) took 2053 s on two cores,
+34.2 minutes against the plan's 30 minute budget for the stage, so it is
+4.2 minutes over. The spec group took 899 s: per run, the ook bench about
+77 s, bpsk 45 s, mismatch 15 s and startup 2 s. The four faults took the
+rest, because three of them run the bpsk bench at seven corners and
+leg_doubled runs the 40 mismatch samples again. The stage still fits the
+60 minute CI limit with the other stages, and it grows with the extracted
+netlist, so the stage budget is to be set again with the layout.
 
 Findings from the work
 ----------------------
