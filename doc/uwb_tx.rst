@@ -1105,6 +1105,13 @@ is then not exactly balanced, which lowers the current by a few percent.
 The vbp_density figure reads 2.5 % below vbn_density at tt because the p
 device of the delay stage has its inverter device in series.
 
+As a check of iref_ua against a hand calculation at tt: kT/q ln 8 is
+53.8 mV at 27 C, the emitters settle 4.7 mV apart, and the resistor of two
+groups of two parallel 1.89 um units is about 2 x (960 + 1890) / 2 =
+2850 ohm from the unit values, so I = (53.8 - 4.7) mV / 2850 ohm =
+17.2 uA. The bench prints 17.8 uA across a replica of 2844 ohm, 50.6 mV,
+so the model's dVBE is about 3 % above kT/q ln 8 at this current.
+
 A study outside the committed benches, with the earlier PTAT resistor of
 1.58 um units and without the MOS decoupling, ramped VDD in 10 us and stepped it
 from 0 in 1 ns at all seven corners. Both ended at the values of its 1 us

@@ -182,6 +182,8 @@ def test_top_refuses_bad_parts():
         sheet.Top("toy", top.ports, (front, front))
     with pytest.raises(ParameterError, match="reach no part"):
         sheet.Top("toy", top.ports + (("SPARE", "in"),), top.parts)
+    with pytest.raises(ParameterError, match="direction 'sideways'"):
+        sheet.Top("toy", top.ports[:-1] + (("VSS", "sideways"),), top.parts)
     resized = replace(uwb_driver.block(), cells={**uwb_driver.CELLS, "fr_inv1": uwb_driver.CELLS["drv_pair"]})
     with pytest.raises(ParameterError, match="two sizes"):
         sheet.Top("toy", top.ports, (front, top.parts[1]._replace(block=resized)))

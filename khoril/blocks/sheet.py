@@ -12,6 +12,29 @@ ROW = 240
 PER_ROW = 6
 
 
+def _check_names(name, members, kind):
+    seen = set()
+    for member in members:
+        if member.name in seen or not member.name.startswith("x"):
+            raise ParameterError(f"{name}: {kind} name {member.name!r} is repeated "
+                                 "or does not start with x")
+        seen.add(member.name)
+
+
+def _check_ports(name, ports, members, kind):
+    """Ports named once, of a known direction, and each on a net of some member."""
+    names = [port for port, _ in ports]
+    if len(set(names)) != len(names):
+        raise ParameterError(f"{name}: a port is listed twice in {names}")
+    for port, direction in ports:
+        if direction not in xschem.PIN_SYMBOLS:
+            raise ParameterError(f"{name}: port {port} has direction {direction!r}")
+    nets = {net for member in members for net in member.pins.values()}
+    missing = set(names) - nets
+    if missing:
+        raise ParameterError(f"{name}: ports {sorted(missing)} reach no {kind}")
+
+
 @dataclass(frozen=True)
 class Block:
     """A block drawn only from primitive cells.
@@ -26,30 +49,17 @@ class Block:
     instances: tuple
 
     def __post_init__(self):
-        names = [port for port, _ in self.ports]
-        if len(set(names)) != len(names):
-            raise ParameterError(f"{self.name}: a port is listed twice in {names}")
-        for port, direction in self.ports:
-            if direction not in xschem.PIN_SYMBOLS:
-                raise ParameterError(f"{self.name}: port {port} has direction {direction!r}")
         for cell in self.cells:
             xschem._check_cell(cell)
-        seen = set()
+        _check_names(self.name, self.instances, "instance")
         for instance in self.instances:
-            if instance.name in seen or not instance.name.startswith("x"):
-                raise ParameterError(f"{self.name}: instance name {instance.name!r} is repeated "
-                                     "or does not start with x")
-            seen.add(instance.name)
             if instance.cell not in self.cells:
                 raise ParameterError(f"{self.name}.{instance.name}: unknown cell {instance.cell}")
             pins = xschem.ports_of(*self.cells[instance.cell])
             if sorted(instance.pins) != sorted(pins):
                 raise ParameterError(f"{self.name}.{instance.name}: pins {sorted(instance.pins)} "
                                      f"differ from {instance.cell}'s {list(pins)}")
-        nets = {net for instance in self.instances for net in instance.pins.values()}
-        missing = set(names) - nets
-        if missing:
-            raise ParameterError(f"{self.name}: ports {sorted(missing)} reach no instance")
+        _check_ports(self.name, self.ports, self.instances, "instance")
 
     def symbol(self, cell):
         return xschem._resolve(*self.cells[cell])
@@ -165,16 +175,9 @@ class Top:
     parts: tuple
 
     def __post_init__(self):
-        names = [port for port, _ in self.ports]
-        if len(set(names)) != len(names):
-            raise ParameterError(f"{self.name}: a port is listed twice in {names}")
         cells = {}
-        seen = set()
+        _check_names(self.name, self.parts, "part")
         for part in self.parts:
-            if part.name in seen or not part.name.startswith("x"):
-                raise ParameterError(f"{self.name}: part name {part.name!r} is repeated "
-                                     "or does not start with x")
-            seen.add(part.name)
             ports = [port for port, _ in part.block.ports]
             if sorted(part.pins) != sorted(ports):
                 raise ParameterError(f"{self.name}.{part.name}: pins {sorted(part.pins)} "
@@ -182,10 +185,7 @@ class Top:
             for cell, value in part.block.cells.items():
                 if cells.setdefault(cell, value) != value:
                     raise ParameterError(f"{self.name}: cell {cell} has two sizes in its blocks")
-        nets = {net for part in self.parts for net in part.pins.values()}
-        missing = set(names) - nets
-        if missing:
-            raise ParameterError(f"{self.name}: ports {sorted(missing)} reach no part")
+        _check_ports(self.name, self.ports, self.parts, "part")
 
 
 def write_symbol(block, build_dir="build"):
