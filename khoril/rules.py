@@ -5,9 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import build
 from .params import ParameterError
 from .primitives import capcc, sweep
+from .primitives.families import FAMILIES
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -61,10 +61,10 @@ def read_record(cell, build_dir="build"):
     """Family and sizes of a built cell, from the record its build left."""
     path, record = load_record(cell, build_dir)
     family = record.get("family")
-    if family not in build.FAMILIES:
+    if family not in FAMILIES:
         raise Miss(f"build record {path} names unknown family {family!r}")
     try:
-        params = build.FAMILIES[family].params(**record["params"])
+        params = FAMILIES[family].params(**record["params"])
     except (ParameterError, TypeError) as error:
         raise Miss(f"build record {path} has bad sizes: {error}") from None
     return family, params

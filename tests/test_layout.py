@@ -10,7 +10,7 @@ import pytest
 from khoril import build, magic
 from khoril.layout import Cell, LayoutError
 from khoril.params import DelayParams, GateParams, ParameterError
-from khoril.primitives import inverter, nand3, stack, sweep
+from khoril.primitives import families, inverter, nand3, stack, sweep
 
 
 def _layers(path):
@@ -63,7 +63,7 @@ def test_stale_gds_is_removed_when_a_rebuild_fails(tmp_path):
 
 
 def test_build_record_is_written_with_the_gds_and_removed_when_a_rebuild_fails(tmp_path):
-    build.layout("inv", "inv_t", GateParams(wn=1.0, wp=2.0, fingers=2), tmp_path).write()
+    families.layout("inv", "inv_t", GateParams(wn=1.0, wp=2.0, fingers=2), tmp_path).write()
     record = tmp_path / "cells" / "inv_t.json"
     written = json.loads(record.read_text())
     assert {key: written[key] for key in ("cell", "family", "params")} == {
@@ -77,7 +77,7 @@ def test_build_record_is_written_with_the_gds_and_removed_when_a_rebuild_fails(t
         layer, *box = labels[0]
         assert layer in ("metal1", "metal2"), net
         assert x0 <= box[0] < box[2] <= x1 and y0 <= box[1] < box[3] <= y1, net
-    broken = build.layout("inv", "inv_t", GateParams(wn=1.0, wp=2.0), tmp_path)
+    broken = families.layout("inv", "inv_t", GateParams(wn=1.0, wp=2.0), tmp_path)
     broken.lines.append("error deliberate")
     with pytest.raises(magic.MagicError):
         broken.write()
@@ -135,7 +135,7 @@ def _levels(cell, low, high):
                                             ("nand2", 0.42, 1.0), ("nand3", 0.55, 1.0)])
 def test_narrow_rows_keep_two_bar_levels_apart(family, wn, wp, tmp_path):
     params = (DelayParams if family == "dly" else GateParams)(wn=wn, wp=wp, fingers=2)
-    cell = build.layout(family, f"{family}_t", params, tmp_path)
+    cell = families.layout(family, f"{family}_t", params, tmp_path)
     n_probe = magic.probe(stack.NFET, wn, 0.15, 2, tmp_path)
     n_diff = stack.ROW_ORIGIN + n_probe["diff"][1], stack.ROW_ORIGIN + n_probe["diff"][3]
     rows = [(0.0, n_diff[1] + 1.0)]
@@ -155,7 +155,7 @@ def test_narrow_rows_keep_two_bar_levels_apart(family, wn, wp, tmp_path):
 
 
 def test_wide_rows_keep_their_bars_inside_the_diffusion(tmp_path):
-    cell = build.layout("dly", "dly_t", DelayParams(wn=0.78, wp=0.78, fingers=2), tmp_path)
+    cell = families.layout("dly", "dly_t", DelayParams(wn=0.78, wp=0.78, fingers=2), tmp_path)
     n_probe = magic.probe(stack.NFET, 0.78, 0.15, 2, tmp_path)
     n_bottom = stack.ROW_ORIGIN + n_probe["diff"][1]
     assert min(box[1] for box in _boxes(cell, "via1")) == pytest.approx(n_bottom)
@@ -165,7 +165,7 @@ def test_wide_rows_keep_their_bars_inside_the_diffusion(tmp_path):
 def test_gate_contacts_keep_their_size_off_the_grid(family, wn, wp, tmp_path):
     # at wn = 0.55 the channel centre falls between grid points
     params = (DelayParams if family == "dly" else GateParams)(wn=wn, wp=wp, fingers=1)
-    cell = build.layout(family, f"{family}_t", params, tmp_path)
+    cell = families.layout(family, f"{family}_t", params, tmp_path)
     contacts = [box for box in _boxes(cell, "viali") if box[2] - box[0] < 0.2]
     assert contacts
     for box in contacts:
@@ -193,7 +193,7 @@ def test_split_inverter_has_two_gate_ports(tmp_path):
 @pytest.mark.parametrize("family", ["nand2", "nand3"])
 def test_split_nand_is_refused(family, tmp_path):
     with pytest.raises(ParameterError, match=f"{family} has one gate per input"):
-        build.layout(family, f"{family}_t", GateParams(wn=1.0, wp=1.7, split=True), tmp_path)
+        families.layout(family, f"{family}_t", GateParams(wn=1.0, wp=1.7, split=True), tmp_path)
     assert build.main(["--build-dir", str(tmp_path), "--family", family, "--cell", "x",
                        "wn=1.0", "wp=1.7", "split=True"]) == 2
     assert not any(tmp_path.iterdir())
@@ -231,9 +231,9 @@ def test_rebuild_starts_from_an_empty_cell(tmp_path):
     assert round(box.right * layout.dbu, 3) == 1.0
 
 
-@pytest.mark.parametrize("family", sorted(build.FAMILIES))
+@pytest.mark.parametrize("family", sorted(families.FAMILIES))
 def test_every_family_has_the_common_entry(family):
-    parameters = inspect.signature(build.FAMILIES[family].layout).parameters
+    parameters = inspect.signature(families.FAMILIES[family].layout).parameters
     assert list(parameters) == ["name", "params", "build_dir"]
     assert all(parameter.kind is parameter.POSITIONAL_OR_KEYWORD for parameter in parameters.values())
     assert parameters["name"].default is parameters["params"].default is inspect.Parameter.empty
@@ -241,16 +241,16 @@ def test_every_family_has_the_common_entry(family):
 
 
 def test_family_table_matches_the_sweep():
-    assert sorted(build.FAMILIES) == sorted(sweep.SWEEP)
+    assert sorted(families.FAMILIES) == sorted(sweep.SWEEP)
     for family, cell, params in sweep.cells():
-        assert type(params) is build.FAMILIES[family].params, cell
+        assert type(params) is families.FAMILIES[family].params, cell
 
 
 @pytest.mark.parametrize("family", ["nand4", "NAND2", "", None])
 def test_unknown_family_is_refused(family, tmp_path):
     with pytest.raises(LayoutError, match=rf"unknown family {re.escape(repr(family))}, expected one of "
                                           r"capcc, dly, inv, mirror, nand2, nand3, pair, pnparr, resarr, ring$"):
-        build.layout(family, "x", GateParams(wn=1.0, wp=1.7), tmp_path)
+        families.layout(family, "x", GateParams(wn=1.0, wp=1.7), tmp_path)
     assert not any(tmp_path.iterdir())
 
 

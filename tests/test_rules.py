@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from khoril import build, rules
+from khoril import rules
+from khoril.primitives import families
 from khoril.blocks import uwb_driver
 from khoril.params import as_dict
 from khoril.primitives import capcc, sweep
@@ -29,7 +30,7 @@ def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("rules_build")
     for family, cell, params in sweep.cells():
         if cell in CELLS:
-            build.layout(family, cell, params, root).write()
+            families.layout(family, cell, params, root).write()
     return root
 
 

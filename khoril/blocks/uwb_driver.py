@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 
-from .. import build
 from ..layout import Cell, LayoutError, snap
 from ..params import RING_WIDTH_MIN_UM, MirrorParams, PairParams, ParameterError, as_dict, length
-from ..primitives import ring
+from ..primitives import families, ring
 from . import floor
 from .sheet import Block, Instance
 
@@ -129,7 +128,7 @@ def layout(params=None, build_dir="build"):
     """Build every cell of the driver and lay the block out; returns the cell and its current loads."""
     params = params or Floor()
     design = block()
-    drawn = {name: build.layout(family, name, sizes, build_dir) for name, (family, sizes) in design.cells.items()}
+    drawn = {name: families.layout(family, name, sizes, build_dir) for name, (family, sizes) in design.cells.items()}
     cells = {instance.name: drawn[instance.cell] for instance in design.instances}
     for first, second in zip(LEGS["a"], LEGS["b"]):
         if cells[first].extent != cells[second].extent:
