@@ -39,12 +39,15 @@ POLY = "sky130_fd_pr__res_high_po_0p35"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 # sizes that each kit device must carry, by model prefix (a MOS carries W, L and nf)
 CARRIED = (("cap_mim_", ("W", "L", "m")), ("res_", ("L", "m")), ("pnp_", ("m",)))
+JUNCTIONS = ("AD", "AS", "PD", "PS")
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 TIMEOUT_S = 120
 TOLERANCE = 1e-6
 
 Pin = namedtuple("Pin", "name direction x y")
-Device = namedtuple("Device", "name model terminals W L nf m")
+Device = namedtuple("Device", "name model terminals W L nf m AD AS PD PS", defaults=(None,) * 4)
+# diffusion length beside each gate, as the kit's MOS symbols assume it
+DIFFUSION_UM = 0.29
 
 
 class XschemError(RuntimeError):
@@ -114,8 +117,31 @@ def ports_of(family, params=None):
     return PORTS[_resolve(family, params)[0]]
 
 
+def junctions(width, fingers):
+    """Drain and source areas (um2) and perimeters (um) of a MOS of total WIDTH, as the kit's symbols give them.
+
+    Diffusion shared by two fingers is counted once, so the drain has int((nf + 1) / 2)
+    strips and the source int((nf + 2) / 2).
+    """
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return {"AD": drains * finger * DIFFUSION_UM, "PD": 2 * drains * (finger + DIFFUSION_UM),
+            "AS": sources * finger * DIFFUSION_UM, "PS": 2 * sources * (finger + DIFFUSION_UM)}
+
+
+def _with_junctions(devices):
+    for model, sizes in devices.values():
+        if model in (NFET, PFET):
+            sizes.update(junctions(sizes["W"], sizes["nf"]))
+    return devices
+
+
 def expected_devices(family, params):
     """Model and sizes of each device of the analog families, in the order they are checked."""
+    return _with_junctions(_devices(family, params))
+
+
+def _devices(family, params):
     family, params = _resolve(family, params)
     if family in LOGIC_FAMILIES:
         fingers = params.fingers
@@ -239,8 +265,13 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def read_devices(text, cell):
-    """Flatten the hierarchy below CELL into kit devices with numeric sizes."""
+def read_devices(text, cell, carried=True):
+    """Flatten the hierarchy below CELL into kit devices with numeric sizes.
+
+    With carried false a size that a device leaves out stays None, as in Magic's
+    extracted netlists, which give a MOS no nf; a size that is written must
+    still be a number.
+    """
     subckts = {}
     current = None
     for line in _logical_lines(text):
@@ -280,11 +311,11 @@ def read_devices(text, cell):
                                   f"nor a subcircuit of the netlist")
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             values = {key.lower(): value for key, value in values.items()}
-            carried = next((keys for part, keys in CARRIED
-                            if model.startswith(f"sky130_fd_pr__{part}")), ("W", "L", "nf"))
-            sizes = {key: _number(values.get(key.lower(), "")) for key in ("W", "L", "nf", "m")}
+            needed = next((keys for part, keys in CARRIED
+                            if model.startswith(f"sky130_fd_pr__{part}")), ("W", "L", "nf", *JUNCTIONS))
+            sizes = {key: _number(values.get(key.lower(), "")) for key in ("W", "L", "nf", "m", *JUNCTIONS)}
             for key, size in sizes.items():
-                if size is None and (key in carried or key.lower() in values):
+                if size is None and ((carried and key in needed) or key.lower() in values):
                     raise XschemError(f"{prefix}{words[0]}: {key}={values.get(key.lower())!r} "
                                       f"is not a number")
             if sizes["nf"] is not None:

@@ -63,10 +63,11 @@ DEVICES = {
         "XPB": ("Y B VDD VDD", "pfet", "l"),
         "XPC": ("Y C VDD VDD", "pfet", "l"),
     },
+    # the layout puts Y on the outer strips of the inverter fingers, so Y is their source
     "dly": {
         "XPS": ("p1 VBP VDD VDD", "pfet", "starve_l"),
-        "XP": ("Y A p1 VDD", "pfet", "l"),
-        "XN": ("Y A n1 VSS", "nfet", "l"),
+        "XP": ("p1 A Y VDD", "pfet", "l"),
+        "XN": ("n1 A Y VSS", "nfet", "l"),
         "XNS": ("n1 VBN VSS VSS", "nfet", "starve_l"),
     },
 }
@@ -98,12 +99,24 @@ MIRROR_NETLIST = """\
 x1 IN OUT VSS mirror_t_core
 .ends
 .subckt mirror_t_core IN OUT VSS
-XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1
-XO OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width} nf={fingers} m=1
+XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=1
+XO OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width} nf={fingers} {junctions} m=1
 .ends
 """
+# eight drain and nine source strips of 2 um fingers, 0.29 um long
+MIRROR_JUNCTIONS = "ad=4.64 as=5.22 pd=36.64 ps=41.22"
 
 PIN_TYPES = {"ipin": "in", "opin": "out", "iopin": "inout"}
+
+
+def with_junctions(text):
+    """TEXT with the kit's junction areas and perimeters on every MOS line that has none."""
+    def add(match):
+        values = xschem.junctions(float(match["width"]), int(match["fingers"]))
+        junctions = " ".join(f"{key.lower()}={value:.6g}" for key, value in values.items())
+        return f"{match[0]} {junctions}"
+
+    return re.sub(r"fet_01v8 L=\S+ W=(?P<width>\S+) nf=(?P<fingers>\d+)(?! ad=)", add, text)
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po_0p35"
@@ -320,13 +333,18 @@ def test_ports_of():
         xschem.ports_of("mirror")
 
 
-@pytest.mark.parametrize("width, fingers, problem", [
-    (32, 16, None),
-    (30, 16, "XO: W=30, expected 32"),
-    (32, 8, "XO: nf=8, expected 16"),
+@pytest.mark.parametrize("width, fingers, junctions, problem", [
+    (32, 16, MIRROR_JUNCTIONS, None),
+    (30, 16, MIRROR_JUNCTIONS, "XO: W=30, expected 32"),
+    (32, 8, MIRROR_JUNCTIONS, "XO: nf=8, expected 16"),
+    (32, 16, MIRROR_JUNCTIONS.replace("ad=4.64", "ad=5.22"), "XO: AD=5.22, expected 4.64"),
+    (32, 16, MIRROR_JUNCTIONS.replace("ps=41.22", "ps=36.64"), "XO: PS=36.64, expected 41.22"),
+    (32, 16, MIRROR_JUNCTIONS.replace("as=5.22 ", ""), "XO: AS=None is not a number"),
+    (32, 16, MIRROR_JUNCTIONS.replace("pd=36.64", "pd=wide"), "XO: PD='wide' is not a number"),
 ])
-def test_mirror_sizes_are_checked(width, fingers, problem, tmp_path, fake_xschem):
-    netlist = MIRROR_NETLIST.format(width=width, fingers=fingers).replace("\n", "\\n")
+def test_mirror_sizes_are_checked(width, fingers, junctions, problem, tmp_path, fake_xschem):
+    text = MIRROR_NETLIST.format(width=width, fingers=fingers, junctions=junctions)
+    netlist = text.replace("\n", "\\n")
     fake_xschem(
         'while [ $# -gt 0 ]; do\n'
         '  case "$1" in -o) dir=$2; shift;; -N) name=$2; shift;; esac\n'
@@ -336,7 +354,7 @@ def test_mirror_sizes_are_checked(width, fingers, problem, tmp_path, fake_xschem
     params = ANALOG["mirror_n"][1]
     if problem is None:
         path = xschem.netlist("mirror_t", "mirror", params, build_dir=tmp_path)
-        assert path.read_text() == MIRROR_NETLIST.format(width=width, fingers=fingers)
+        assert path.read_text() == text
         return
     with pytest.raises(xschem.XschemError, match=problem):
         xschem.netlist("mirror_t", "mirror", params, build_dir=tmp_path)
@@ -468,7 +486,7 @@ def test_only_the_ring_has_no_devices():
     assert "expected XN XP" in xschem.check_netlist(inverter, "inv_t", "inv", GATE)
 
     stray = ring.replace(".subckt ring_t_core B\n",
-                         ".subckt ring_t_core B\nXD B B B B sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")
+                         with_junctions(".subckt ring_t_core B\nXD B B B B sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n"))
     assert "expected none" in xschem.check_netlist(stray, "ring_t", "ring", ANALOG["ring"][1])
 
 
@@ -503,13 +521,13 @@ def test_command_line_takes_split(tmp_path, monkeypatch, empty_home):
 def test_logic_device_checked_by_name_and_size():
     swapped = ".subckt inv_t A Y VDD VSS\nXN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2\n" \
               "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2\n.ends\n"
-    params = GateParams(wn=1.0, wp=2.0, fingers=2)
-    assert "XN: W=4, expected 2" in xschem.check_netlist(swapped, "inv_t", "inv", params)
     right = swapped.replace("W=4", "W=x").replace("W=2", "W=4").replace("W=x", "W=2")
-    assert xschem.check_netlist(right, "inv_t", "inv", params) is None
+    params = GateParams(wn=1.0, wp=2.0, fingers=2)
+    assert "XN: W=4, expected 2" in xschem.check_netlist(with_junctions(swapped), "inv_t", "inv", params)
+    assert xschem.check_netlist(with_junctions(right), "inv_t", "inv", params) is None
 
 
-SWITCHED_NETLIST = """\
+SWITCHED_NETLIST = with_junctions("""\
 .subckt mirror_t IN OUT EN VSS
 x1 IN OUT EN VSS mirror_t_core
 .ends
@@ -518,7 +536,7 @@ XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1
 XO mid IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=16 m=1
 XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=48 nf=16 m=1
 .ends
-"""
+""")
 
 
 @pytest.mark.parametrize("edit, problem", [
@@ -526,11 +544,12 @@ XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=48 nf=16 m=1
     (("W=48", "W=16"), "XS: W=16, expected 48"),
     (("L=0.2", "L=0.5"), "XS: L=0.5, expected 0.2"),
     (("L=0.2 W=48 nf=16", "L=0.2 W=48 nf=8"), "XS: nf=8, expected 16"),
-    (("XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=48 nf=16 m=1\n", ""),
+    (("L=0.2 W=48 nf=16 ad=6.96", "L=0.2 W=48 nf=16 ad=3.48"), "XS: AD=3.48, expected 6.96"),
+    ((SWITCHED_NETLIST.splitlines(keepends=True)[-2], ""),
      "devices x1.XR x1.XO, expected XO XR XS"),
     (("nfet_01v8 L=0.2", "pfet_01v8 L=0.2"), "XS: sky130_fd_pr__pfet_01v8, expected sky130_fd_pr__nfet_01v8"),
     (("IN OUT EN VSS\nx1", "IN EN OUT VSS\nx1"), "expected '.subckt mirror_t IN OUT EN VSS'"),
-], ids=["right", "width", "length", "fingers", "missing", "model", "port-order"])
+], ids=["right", "width", "length", "fingers", "drain-area", "missing", "model", "port-order"])
 def test_switch_sizes_are_checked(edit, problem):
     netlist = SWITCHED_NETLIST if edit is None else SWITCHED_NETLIST.replace(*edit)
     assert netlist != SWITCHED_NETLIST or edit is None
@@ -542,7 +561,7 @@ def test_switch_sizes_are_checked(edit, problem):
 
 
 def test_unswitched_mirror_fails_the_switched_check():
-    bare = MIRROR_NETLIST.format(width=32, fingers=16)
+    bare = MIRROR_NETLIST.format(width=32, fingers=16, junctions=MIRROR_JUNCTIONS)
     assert "expected '.subckt mirror_t IN OUT EN VSS'" in xschem.check_netlist(bare, "mirror_t", "mirror", SWITCHED)
 
 
@@ -585,8 +604,8 @@ def test_split_on_a_nand_is_refused(family, tmp_path):
 
 
 def test_split_devices_are_checked_by_gate():
-    netlist = ".subckt inv_t AP AN Y VDD VSS\nXN Y AN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2\n" \
-              "XP Y AP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=2\n.ends\n"
+    netlist = with_junctions(".subckt inv_t AP AN Y VDD VSS\nXN Y AN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2\n"
+                             "XP Y AP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=2\n.ends\n")
     assert xschem.check_netlist(netlist, "inv_t", "inv", SPLIT) is None
     assert "XP: W=2.8, expected 5.6" in xschem.check_netlist(netlist.replace("W=5.6", "W=2.8"), "inv_t", "inv", SPLIT)
     assert "expected '.subckt inv_t AP AN Y VDD VSS'" in \

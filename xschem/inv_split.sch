@@ -18,6 +18,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -80 0 0 {name=XP
 L=@l
 W="expr( @wp * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wp * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wp + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wp * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wp + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}
@@ -25,6 +30,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=XN
 L=@l
 W="expr( @wn * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wn * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wn + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wn * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wn + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}

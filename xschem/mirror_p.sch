@@ -22,6 +22,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 1 {name=XR
 L=@l
 W="expr( 2 * @ref_units * @w )"
 nf="expr( 2 * @ref_units )"
+ad="expr( int((2 * @ref_units + 1) / 2) * @w * 0.29 )"
+pd="expr( 2 * int((2 * @ref_units + 1) / 2) * (@w + 0.29) )"
+as="expr( int((2 * @ref_units + 2) / 2) * @w * 0.29 )"
+ps="expr( 2 * int((2 * @ref_units + 2) / 2) * (@w + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}
@@ -29,6 +34,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=XO
 L=@l
 W="expr( 2 * @ref_units * @ratio * @w )"
 nf="expr( 2 * @ref_units * @ratio )"
+ad="expr( int((2 * @ref_units * @ratio + 1) / 2) * @w * 0.29 )"
+pd="expr( 2 * int((2 * @ref_units * @ratio + 1) / 2) * (@w + 0.29) )"
+as="expr( int((2 * @ref_units * @ratio + 2) / 2) * @w * 0.29 )"
+ps="expr( 2 * int((2 * @ref_units * @ratio + 2) / 2) * (@w + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}

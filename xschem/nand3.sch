@@ -34,6 +34,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=XPA
 L=@l
 W="expr( @wp * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wp * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wp + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wp * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wp + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}
@@ -41,6 +46,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 760 -120 0 0 {name=XPB
 L=@l
 W="expr( @wp * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wp * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wp + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wp * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wp + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}
@@ -48,6 +58,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 1220 -120 0 0 {name=XPC
 L=@l
 W="expr( @wp * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wp * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wp + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wp * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wp + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=pfet_01v8
 spiceprefix=""}
@@ -55,6 +70,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=XNA
 L=@l
 W="expr( @wn * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wn * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wn + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wn * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wn + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}
@@ -62,6 +82,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=XNB
 L=@l
 W="expr( @wn * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wn * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wn + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wn * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wn + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}
@@ -69,6 +94,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 280 0 0 {name=XNC
 L=@l
 W="expr( @wn * @fingers )"
 nf=@fingers
+ad="expr( int((@fingers + 1) / 2) * @wn * 0.29 )"
+pd="expr( 2 * int((@fingers + 1) / 2) * (@wn + 0.29) )"
+as="expr( int((@fingers + 2) / 2) * @wn * 0.29 )"
+ps="expr( 2 * int((@fingers + 2) / 2) * (@wn + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}

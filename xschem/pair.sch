@@ -21,6 +21,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=XA
 L=@l
 W="expr( 2 * @units * @w )"
 nf="expr( 2 * @units )"
+ad="expr( int((2 * @units + 1) / 2) * @w * 0.29 )"
+pd="expr( 2 * int((2 * @units + 1) / 2) * (@w + 0.29) )"
+as="expr( int((2 * @units + 2) / 2) * @w * 0.29 )"
+ps="expr( 2 * int((2 * @units + 2) / 2) * (@w + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}
@@ -28,6 +33,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 1 {name=XB
 L=@l
 W="expr( 2 * @units * @w )"
 nf="expr( 2 * @units )"
+ad="expr( int((2 * @units + 1) / 2) * @w * 0.29 )"
+pd="expr( 2 * int((2 * @units + 1) / 2) * (@w + 0.29) )"
+as="expr( int((2 * @units + 2) / 2) * @w * 0.29 )"
+ps="expr( 2 * int((2 * @units + 2) / 2) * (@w + 0.29) )"
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8
 spiceprefix=""}
