@@ -41,10 +41,20 @@ full is analysed, and a slot cut off by the end of the record is named on
 standard error. A bench should pass ``--slots`` so that a short record
 cannot pass with fewer pulses.
 
-``fit FILE`` reads a two-column text file (time in s, differential voltage
-in V, an optional first line of names), so a waveform from any simulation
-can be checked the same way. It prints ``tau_fit_ps``, ``tau_fft_ps`` and
-``vpp_mv``, and leaves ``tau_fit_ps`` out when the fit fails.
+``fit FILE`` reads a two-column text file (time in s, voltage in V, an
+optional first line of names), so a waveform from any simulation can be
+checked the same way. The baseline of the record, the median of the samples
+in its first and last tenths, is subtracted before the fit and the FFT, so a
+single-ended output or a record with an offset is measured like a
+differential one. The pulse must therefore leave both tenths quiet. The
+command prints ``tau_fit_ps``, ``tau_fft_ps``, ``vpp_mv`` and
+``baseline_mv``, and leaves ``tau_fit_ps`` out when the fit fails.
+
+When the medians of the two tenths differ by more than 2 % of the record's
+peak-to-peak, as they do across a step or a drift, the record has no single
+baseline. Only ``vpp_mv`` is printed then, and a note gives the difference.
+A step of 2 % of the peak-to-peak under the centre of the pulse moves the
+fitted tau by 0.9 %.
 
 Waveform file
 -------------
@@ -218,9 +228,10 @@ Figures
      - front
      - abs(peak-to-peak of the first judged slot / that of the second - 1)
        x 100
-   * - ``tau_fit_ps``, ``tau_fft_ps``, ``vpp_mv``
+   * - ``tau_fit_ps``, ``tau_fft_ps``, ``vpp_mv``, ``baseline_mv``
      - fit
-     - fitted tau, spectral tau and peak-to-peak of the file's one pulse
+     - fitted tau, spectral tau and peak-to-peak of the file's one pulse, and
+       the baseline subtracted before the fit
 
 Values are printed with six significant digits and no unit. A figure that
 cannot be computed (a mean of zero in a ratio, a flat first slot for

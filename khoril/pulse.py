@@ -19,6 +19,7 @@ FIT_SHARE = 0.5
 FIT_EVALUATIONS = 400
 COARSE_POINTS = 2**14
 FINE_RATIO = 64
+BASELINE_AGREE = 0.02
 SQRT_E = math.sqrt(math.e)
 
 MODES = {
@@ -428,11 +429,30 @@ def front_figures(wave, settle=0, count=None):
     return figures, notes
 
 
+def baseline(values):
+    """Median of the record's first and last tenths together, and the last tenth's median less the first's."""
+    count = max(1, len(values) // 10)
+    head, tail = values[:count], values[-count:]
+    return float(np.median(np.concatenate((head, tail)))), float(np.median(tail) - np.median(head))
+
+
 def fit_figures(time, values):
     notes = []
     wave = resample({"time": time, "diff": values})
     values, time = wave["diff"], wave["time"]
     figures = {}
+    vpp = peak_to_peak(values)
+
+    # a step of 2 % of the peak-to-peak under the pulse moves the fitted tau by 0.9 %,
+    # so tenths further apart than that leave no baseline to measure from
+    level, shift = baseline(values)
+    if abs(shift) > BASELINE_AGREE * vpp:
+        notes.append(f"the last tenth of the record sits {shift * 1e3:.4g} mV from the first, more than "
+                     f"{BASELINE_AGREE * 100:g} % of the {vpp * 1e3:.4g} mV peak-to-peak, so the record has no "
+                     f"single baseline: tau_fit_ps, tau_fft_ps and baseline_mv are not printed")
+        figures["vpp_mv"] = vpp * 1e3
+        return figures, notes
+    values = values - level
 
     fit = fit_monocycle(time, values)
     if fit.failure is None:
@@ -444,7 +464,8 @@ def fit_figures(time, values):
         figures["tau_fft_ps"] = tau * 1e12
     else:
         notes.append("flat record: tau_fft_ps is not printed")
-    figures["vpp_mv"] = peak_to_peak(values) * 1e3
+    figures["vpp_mv"] = vpp * 1e3
+    figures["baseline_mv"] = level * 1e3
     return figures, notes
 
 

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import pulse_records as records
 from cases import pulse_trains as trains
 
 from khoril import pulse
-from khoril.waveform import resample
+from khoril.waveform import read_pulse, resample
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -455,7 +456,7 @@ def test_fit_command(tmp_path, capsys):
     code, out, err = run(["fit", path], capsys)
     assert code == 0, err
     values = printed(out)
-    assert list(values) == ["tau_fit_ps", "tau_fft_ps", "vpp_mv"]
+    assert list(values) == ["tau_fit_ps", "tau_fft_ps", "vpp_mv", "baseline_mv"]
     assert values["tau_fit_ps"] == pytest.approx(450, rel=0.01)
     assert abs(values["tau_fft_ps"] - 450) <= tau_step(450e-12) * 1e12
     assert values["vpp_mv"] == pytest.approx(300, rel=0.005)
@@ -466,8 +467,50 @@ def test_fit_command_on_a_flat_record(tmp_path, capsys):
     np.savetxt(path, np.column_stack([np.arange(100) * 1e-11, np.zeros(100)]))
     code, out, err = run(["fit", path], capsys)
     assert code == 0
-    assert printed(out) == {"vpp_mv": 0}
+    assert printed(out) == {"vpp_mv": 0, "baseline_mv": 0}
     assert "tau_fit_ps is not printed" in err
+
+
+@pytest.mark.parametrize("name", ["pulse_offset.txt", "pulse_single_ended.txt"])
+def test_fit_command_removes_the_baseline(name, capsys):
+    spec = records.RECORDS[name]
+    tau = spec.get("tau", records.TAU) * 1e12
+    code, out, err = run(["fit", CASES / name], capsys)
+    assert code == 0, err
+    values = printed(out)
+    assert list(values) == ["tau_fit_ps", "tau_fft_ps", "vpp_mv", "baseline_mv"]
+    assert values["tau_fit_ps"] == pytest.approx(tau, rel=0.01)
+    assert abs(values["tau_fft_ps"] - tau) <= 1
+    assert values["vpp_mv"] == pytest.approx(2 * records.AMPLITUDE * 1e3, rel=0.005)
+    assert values["baseline_mv"] == pytest.approx(spec["level"] * 1e3, abs=0.01)
+
+
+def tenths_apart(name):
+    """Distance between the medians of a record's first and last tenths, as a share of its peak-to-peak."""
+    values = resample(dict(zip(("time", "diff"), read_pulse(CASES / name))))["diff"]
+    return abs(pulse.baseline(values)[1]) / pulse.peak_to_peak(values)
+
+
+def test_fit_command_with_tenths_just_inside_the_limit(capsys):
+    assert pulse.BASELINE_AGREE - 0.0015 < tenths_apart("pulse_step_inside.txt") < pulse.BASELINE_AGREE
+    code, out, err = run(["fit", CASES / "pulse_step_inside.txt"], capsys)
+    assert code == 0, err
+    values = printed(out)
+    assert values["tau_fit_ps"] == pytest.approx(420, rel=0.01)
+    assert abs(values["tau_fft_ps"] - 420) <= 0.01 * 420
+    assert values["baseline_mv"] == pytest.approx(records.RECORDS["pulse_step_inside.txt"]["step"] / 2 * 1e3,
+                                                  abs=0.01)
+
+
+@pytest.mark.parametrize("name, most", [("pulse_step_past.txt", pulse.BASELINE_AGREE + 0.0015),
+                                        ("pulse_step.txt", 1)], ids=["just past", "far past"])
+def test_fit_command_refuses_a_record_without_one_baseline(name, most, capsys):
+    assert pulse.BASELINE_AGREE < tenths_apart(name) < most
+    code, out, err = run(["fit", CASES / name], capsys)
+    assert code == 0
+    assert list(printed(out)) == ["vpp_mv"]
+    assert "no single baseline" in err
+    assert "tau_fit_ps, tau_fft_ps and baseline_mv are not printed" in err
 
 
 @pytest.mark.parametrize("name, reason", [
