@@ -19,6 +19,8 @@ FIT_SHARE = 0.5
 FIT_EVALUATIONS = 400
 COARSE_POINTS = 2**14
 FINE_RATIO = 64
+SPAN_SHARE = 1e-3
+SPAN_MARGIN = 2
 BASELINE_AGREE = 0.02
 SQRT_E = math.sqrt(math.e)
 
@@ -182,8 +184,16 @@ def _chirp_z(values, first, count, points):
     return after * product[length - 1:length - 1 + count]
 
 
+def pulse_span(values):
+    """Index range of the pulse: its 0.1 % points widened by twice the lobe spacing on each side."""
+    first, second, _ = _lobes(values)
+    lead, lag = lobe_edges(values, (first, second), SPAN_SHARE)
+    margin = SPAN_MARGIN * (second - first)
+    return max(0, math.floor(lead - margin)), min(len(values), math.ceil(lag + margin) + 1)
+
+
 def fft_tau(values, step=STEP):
-    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
+    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed pulse, in s.
 
     The record is padded to 64 times a coarse length of at least 2**14 points, so to at
     least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
@@ -193,6 +203,12 @@ def fft_tau(values, step=STEP):
     """
     values = np.asarray(values, dtype=float)
     values = values - np.mean(values)
+
+    # noise away from the pulse ripples the flat top of its spectrum and moves the peak,
+    # so the samples outside the pulse span are set to zero
+    low, high = pulse_span(values)
+    values = np.concatenate((np.zeros(low), values[low:high], np.zeros(len(values) - high)))
+
     coarse_points = max(COARSE_POINTS, 1 << (len(values) - 1).bit_length())
     coarse = np.abs(np.fft.rfft(values, coarse_points))
     if not np.any(coarse[1:] > 0):

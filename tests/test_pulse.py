@@ -109,6 +109,13 @@ def test_fft_of_a_differentiated_gaussian():
     assert abs(pulse.fft_tau(wave["diff"]) - expected) <= tau_step(expected) + 0.1e-12
 
 
+def test_noise_away_from_the_pulse_leaves_the_fft_peak():
+    time, clean = single(420e-12, amplitude=0.045, steps=(1e-12,))
+    noise = np.random.default_rng(5).normal(0, 2e-3, len(time))
+    noisy = clean + np.where(np.abs(time - 1.5e-9) > 700e-12, noise, 0.0)
+    assert abs(pulse.fft_tau(noisy) - pulse.fft_tau(clean)) <= 1e-12
+
+
 @pytest.mark.parametrize("shape", ["step", "late step", "noise", "zero"])
 def test_unfittable_record(shape):
     time = np.arange(4000) * 1e-12
@@ -511,6 +518,27 @@ def test_fit_command_refuses_a_record_without_one_baseline(name, most, capsys):
     assert list(printed(out)) == ["vpp_mv"]
     assert "no single baseline" in err
     assert "tau_fit_ps, tau_fft_ps and baseline_mv are not printed" in err
+
+
+def noisy_figures():
+    figures, notes = pulse.fit_figures(*read_pulse(CASES / "pulse_noisy.txt"))
+    assert notes == []
+    assert figures["tau_fit_ps"] == pytest.approx(420, rel=0.01)
+    return figures
+
+
+def test_fft_of_a_noisy_record():
+    # 2 mV of white noise on the 90 mV pulse puts tau_fft 1.4 % rms from tau_fit over 40 seeds,
+    # so 3 % is about two standard deviations
+    figures = noisy_figures()
+    assert figures["tau_fft_ps"] == pytest.approx(figures["tau_fit_ps"], rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="noise inside the pulse span still ripples the flat top of the spectrum, "
+                   "and tau_fft reads 1.4 % above tau_fit on this record against the 1 % the fit is held to")
+def test_fft_of_a_noisy_record_within_the_fit_tolerance():
+    figures = noisy_figures()
+    assert figures["tau_fft_ps"] == pytest.approx(figures["tau_fit_ps"], rel=0.01)
 
 
 @pytest.mark.parametrize("name, reason", [
