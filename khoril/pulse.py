@@ -19,6 +19,9 @@ FIT_SHARE = 0.5
 FIT_EVALUATIONS = 400
 COARSE_POINTS = 2**14
 FINE_RATIO = 64
+SPAN_SHARE = 1e-3
+SPAN_MARGIN = 2
+BASELINE_AGREE = 0.02
 SQRT_E = math.sqrt(math.e)
 
 MODES = {
@@ -181,8 +184,16 @@ def _chirp_z(values, first, count, points):
     return after * product[length - 1:length - 1 + count]
 
 
+def pulse_span(values):
+    """Index range of the pulse: its 0.1 % points widened by twice the lobe spacing on each side."""
+    first, second, _ = _lobes(values)
+    lead, lag = lobe_edges(values, (first, second), SPAN_SHARE)
+    margin = SPAN_MARGIN * (second - first)
+    return max(0, math.floor(lead - margin)), min(len(values), math.ceil(lag + margin) + 1)
+
+
 def fft_tau(values, step=STEP):
-    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
+    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed pulse, in s.
 
     The record is padded to 64 times a coarse length of at least 2**14 points, so to at
     least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
@@ -192,6 +203,12 @@ def fft_tau(values, step=STEP):
     """
     values = np.asarray(values, dtype=float)
     values = values - np.mean(values)
+
+    # noise away from the pulse ripples the flat top of its spectrum and moves the peak,
+    # so the samples outside the pulse span are set to zero
+    low, high = pulse_span(values)
+    values = np.concatenate((np.zeros(low), values[low:high], np.zeros(len(values) - high)))
+
     coarse_points = max(COARSE_POINTS, 1 << (len(values) - 1).bit_length())
     coarse = np.abs(np.fft.rfft(values, coarse_points))
     if not np.any(coarse[1:] > 0):
@@ -428,11 +445,30 @@ def front_figures(wave, settle=0, count=None):
     return figures, notes
 
 
+def baseline(values):
+    """Median of the record's first and last tenths together, and the last tenth's median less the first's."""
+    count = max(1, len(values) // 10)
+    head, tail = values[:count], values[-count:]
+    return float(np.median(np.concatenate((head, tail)))), float(np.median(tail) - np.median(head))
+
+
 def fit_figures(time, values):
     notes = []
     wave = resample({"time": time, "diff": values})
     values, time = wave["diff"], wave["time"]
     figures = {}
+    vpp = peak_to_peak(values)
+
+    # a step of 2 % of the peak-to-peak under the pulse moves the fitted tau by 0.9 %,
+    # so tenths further apart than that leave no baseline to measure from
+    level, shift = baseline(values)
+    if abs(shift) > BASELINE_AGREE * vpp:
+        notes.append(f"the last tenth of the record sits {shift * 1e3:.4g} mV from the first, more than "
+                     f"{BASELINE_AGREE * 100:g} % of the {vpp * 1e3:.4g} mV peak-to-peak, so the record has no "
+                     f"single baseline: tau_fit_ps, tau_fft_ps and baseline_mv are not printed")
+        figures["vpp_mv"] = vpp * 1e3
+        return figures, notes
+    values = values - level
 
     fit = fit_monocycle(time, values)
     if fit.failure is None:
@@ -444,7 +480,8 @@ def fit_figures(time, values):
         figures["tau_fft_ps"] = tau * 1e12
     else:
         notes.append("flat record: tau_fft_ps is not printed")
-    figures["vpp_mv"] = peak_to_peak(values) * 1e3
+    figures["vpp_mv"] = vpp * 1e3
+    figures["baseline_mv"] = level * 1e3
     return figures, notes
 
 
