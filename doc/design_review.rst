@@ -343,15 +343,28 @@ are from that run.
        read again on the extracted netlist.
      - lead_margin_ps at least 198 ps and spread_bpsk (run of D3)
    * - G5
-     - The schematic netlists carry no junction capacitance (ad, as, pd and
-       ps are 0), so each output lacks the drains of two 150 um pair
+     - The schematic netlists carried no junction capacitance (ad, as, pd
+       and ps were 0), so each output lacked the drains of two 150 um pair
        devices, about 0.25 to 0.3 pF, a pole of 25 to 30 ps into 100 ohm,
-       and the tail devices lack theirs. Schematic margins are optimistic.
-     - minor
-     - None at schematic level; the extracted netlist carries them. The
-       figures most at risk are vpp at ff_hot (427.9 mV), the lag margin
-       (83 ps at ff_hot) and the energy rows.
-     - the uwb_tx rows on the extracted netlist (layout step)
+       and every gate of the control and front chains lacked its own.
+       Schematic figures were optimistic.
+     - serious
+     - Fixed. Every MOS of the family schematics carries the areas and
+       perimeters of its drain and source as the kit's symbols compute them
+       from W and nf, and the netlist check holds them. They are 0.875 to
+       1.0 times Magic's extracted values on one sweep cell of each MOS
+       family. On the schematic, energy_ook rose from 18.57 to 21.14 pJ at
+       ss_hot and fails there and at tt_hot (20.19 pJ), steer_floor rose
+       from 65.7 to 67.5 mV at ss_hot and fails, tau_bpsk rose from 439.1
+       to 515.1 ps at ss_hot, vpp_bpsk fell from 427.9 to 403.0 mV at
+       ff_hot and the data margin from 435 to 126 ps at ss_cold. Every row
+       and margin is in the table "Junction capacitance" of the pulse
+       generator's manual. The two failing rows are listed in
+       ``signoff/pending`` for the energy and driver issues.
+     - tests/test_junctions.py, the junction cases of
+       test_mirror_sizes_are_checked and test_switch_sizes_are_checked,
+       and ``signoff run signoff/uwb_tx.toml`` before and after the change
+       (2026-12-20)
    * - G6
      - The mismatch bench has two settling periods, against the 24 ns time
        constant of the divider, so a drift along the pattern reads as
@@ -371,11 +384,12 @@ The reference starts at every corner. The startup bench ramps VDD from 0 to
 row bias_startup and below 0.01 uA when the start-up device is held off (run
 of D3; the held-off case from a study run with the earlier PTAT resistor).
 
-The planted faults of the schematic, from the run of D3: legs_alike and
+The planted faults of the schematic, from the run with the junctions of G5
+(``signoff run signoff/uwb_tx.toml``, 2026-12-20): legs_alike and
 cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
-156.7 mV at ff_hot), leg_doubled by mismatch_mc (64.2 to 82.7 % on the 40
+141.1 mV at ff_hot), leg_doubled by mismatch_mc (66.0 to 83.7 % on the 40
 samples). cap_quartered_tau is not caught, as the plan expects: the largest
-tau falls from 439.1 to 398.9 ps at ss_hot. It is listed in signoff/pending.
+tau falls from 515.1 to 471.5 ps at ss_hot. It is listed in signoff/pending.
 
 The whole uwb_tx sign-off (``taskset -c 2,3 signoff run
 signoff/uwb_tx.toml`` in the project, 2026-12-20) took 2053 s on two cores,
@@ -617,3 +631,57 @@ simulation, and are kept with the test or run that covers them.
        the front's Y peak are looked at together when the driver is
        listed.
      - steer bench steer_floor on the extracted driver, once it can run
+   * - P20
+     - khoril/blocks/uwb_driver.py imported khoril/build.py for the family
+       table while the build imported the blocks, so the blocks depended
+       on the command-line entry above them through an import circle.
+     - minor
+     - The family table and the layout entry that attaches the build
+       record moved into khoril/primitives/families.py. The blocks, the
+       build and the layout rule script import it from there.
+     - tests/test_imports.py walks every import of the package, those
+       inside functions too, for a circle, and imports every block module
+       in a fresh interpreter without the build or the rule script
+   * - P21
+     - ``python3 -m khoril.pulse fit`` failed on a clean monocycle on a DC
+       level: with 20 mV under a 90 mV pulse the fit accounted for 44 % of
+       the energy and no tau was printed, and a single-ended output near
+       1.7 V could not be fitted.
+     - minor
+     - The median of the record's first and last tenths is subtracted
+       first and printed as baseline_mv. Tenths that differ by more than
+       2 % of the peak-to-peak leave no single baseline, and only vpp_mv is
+       printed. The pattern benches keep their analysis: the baseline of
+       their slots is within 1 uV of zero, and removing it moved no fitted
+       tau by 0.001 % (bpsk at tt and ff_hot, ook at ss_cold, on the
+       waveforms of the G5 run).
+     - the fit-command cases of tests/test_pulse.py on the records of
+       tests/cases/pulse_records.py (offset, single-ended, a step just
+       inside and just past 2 %, a large step)
+   * - P22
+     - On a 90 mV monocycle with 2 mV of white noise at 1 ps the spectral
+       tau read several percent off the fit (6.5 % rms over 40 seeds). The
+       noise of the empty part of the 4 ns slot ripples the flat top of the
+       monocycle's spectrum and moves its peak. Neither the zero padding
+       nor the mean removal was the cause.
+     - minor
+     - Samples outside the pulse span (the 0.1 % points of the lobes,
+       widened by twice the lobe spacing) are set to zero before the FFT,
+       which gives 1.4 % rms. The rest is noise inside the span and stays
+       a listed miss. The change moves the benches' tau_disagree_pct on
+       the same waveforms by -0.2 to +1.8 points (ook at ss_cold 4.29 to
+       6.05 %, bpsk at tt 3.17 to 3.51 %), well inside the 20 % rows.
+     - test_fft_of_a_noisy_record and the strict xfail
+       test_fft_of_a_noisy_record_within_the_fit_tolerance in
+       tests/test_pulse.py, on tests/cases/pulse_noisy.txt
+   * - P23
+     - The dly schematic gave its inverter devices Y as drain, while the
+       layout puts Y on the outer diffusion strips of those fingers, which
+       is where the kit's formula puts the source. With junctions in the
+       schematic, Y carried the smaller area and n1 and p1 the larger.
+     - minor
+     - The two inverter devices of dly.sch are flipped, so their source is
+       Y. LVS is unchanged, since netgen takes drain and source as
+       interchangeable.
+     - test_schematic_junctions_match_the_extracted_cell[dly_m] in
+       tests/test_junctions.py, which failed on the first netlist

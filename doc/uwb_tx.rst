@@ -81,7 +81,9 @@ joined to its net by a label, writes a symbol for each block, and netlists
 the schematics to ``build/spice/``. The netlister checks that each netlist
 opens with the cell's ports and that every instance carries the devices and
 sizes of its family; for the top it checks each block's devices under the
-block's instance name.
+block's instance name. Every MOS carries the areas and perimeters of its
+drain and source as the kit's xschem symbols compute them from W and nf, so
+a schematic simulation sees the junction capacitance of every device.
 
 Control (uwb_ctrl)
 ------------------
@@ -256,12 +258,13 @@ includes about 218 uA at tt drawn by the bias stand-ins (1.6 pJ per slot) but
 no VB divider.
 
 The margins and figures of the present sizes come from the bpsk and ook
-benches of the signoff configuration, from ``signoff run signoff/uwb_tx.toml
---only spec,faults -v`` on the schematics (2026-12-20), after the bias block's
-PTAT resistor was made 12 % longer and VB was decoupled. The stage delays
-above were measured before that change, and the starved stages, whose
-current is now about 11 % lower, are slower than listed there. The study deck
-was not rerun for either table.
+benches of the signoff configuration, from ``signoff run
+signoff/uwb_tx.toml`` on the schematics with the junction capacitance of
+every device (2026-12-20). The stage delays above were measured before the
+bias block's PTAT resistor was made 12 % longer and before the schematics
+carried their junctions. Both make the stages slower than listed there (the
+impulse width, set by a chain of plain inverters, grew from 168 to 196 ps at
+tt with the junctions), and the study deck was not rerun for either table.
 
 .. list-table::
    :header-rows: 1
@@ -276,68 +279,68 @@ was not rerun for either table.
      - spread_bpsk %
      - spread_ook %
    * - tt
-     - 272
-     - 117
-     - 678
-     - 478
-     - 14.20
-     - 15.39
-     - 2.63
+     - 373
+     - 177
+     - 470
+     - 456
+     - 16.18
+     - 17.43
+     - 2.51
      - 0.29
    * - tt_cold
-     - 332
-     - 137
-     - 614
      - 458
-     - 12.34
-     - 13.34
-     - 2.70
-     - 0.19
+     - 211
+     - 369
+     - 441
+     - 14.20
+     - 15.24
+     - 2.57
+     - 0.20
    * - tt_hot
-     - 243
-     - 117
-     - 680
-     - 451
-     - 16.55
-     - 17.99
-     - 2.62
-     - 0.61
-   * - ss_cold
-     - 390
-     - 184
-     - 435
-     - 476
-     - 13.10
-     - 14.08
-     - 2.50
-     - 0.31
-   * - ss_hot
-     - 301
+     - 329
      - 170
      - 491
-     - 459
-     - 17.19
-     - 18.57
-     - 2.51
-     - 0.90
+     - 427
+     - 18.69
+     - 20.19
+     - 2.47
+     - 0.61
+   * - ss_cold
+     - 543
+     - 282
+     - 126
+     - 462
+     - 15.33
+     - 16.35
+     - 2.50
+     - 0.23
+   * - ss_hot
+     - 406
+     - 242
+     - 252
+     - 439
+     - 19.70
+     - 21.14
+     - 2.41
+     - 0.97
    * - ff_cold
-     - 286
-     - 103
-     - 756
-     - 432
-     - 11.83
-     - 12.87
-     - 2.78
+     - 388
+     - 156
+     - 565
+     - 411
+     - 13.37
+     - 14.45
+     - 2.71
      - 0.23
    * - ff_hot
-     - 198
-     - 83
-     - 820
-     - 428
-     - 16.44
-     - 18.02
-     - 2.58
-     - 0.19
+     - 269
+     - 121
+     - 671
+     - 403
+     - 18.29
+     - 19.92
+     - 2.48
+     - 0.22
 
 The study run at the earlier sizes (ct_inv1 of wn 1.0, ct_win of three
 fingers, ct_enb of wn 4.0 and fifteen window inverters) gives the tail's
@@ -1030,11 +1033,15 @@ The project's own rows hold the front to the plan's design targets.
 Results on the schematic
 ------------------------
 
-Every binding row of the specification is met on the schematic of uwb_tx at
-all seven corners and on the 40 mismatch samples, in ``signoff run
-signoff/uwb_tx.toml --only spec,faults -v`` (2026-12-20). The rows stay open
-in ``signoff/pending`` until the layout is extracted. The margins, energies
-and spreads of each corner are in the table of the Control section.
+The schematics carry the drain and source junctions of every device since
+``signoff run signoff/uwb_tx.toml`` of 2026-12-20, whose figures are given
+here. Every binding row of the specification is met on the schematic of
+uwb_tx at all seven corners and on the 40 mismatch samples except
+energy_ook, which gives 21.14 pJ at ss_hot and 20.19 pJ at tt_hot against
+at most 20 pJ. The rows stay open in ``signoff/pending`` until the layout
+is extracted, and energy_ook and the own row steer_floor are listed there
+as unmet on the schematic. The margins, energies and spreads of each corner
+are in the table of the Control section.
 
 .. list-table::
    :header-rows: 1
@@ -1045,69 +1052,69 @@ and spreads of each corner are in the table of the Control section.
      - corner
    * - vpp_bpsk
      - at least 300 mV
-     - 427.9 mV
+     - 403.0 mV
      - ff_hot
    * - vpp_ook
      - at least 300 mV
-     - 459.1 mV
+     - 431.1 mV
      - ff_hot
    * - tau_bpsk
      - at most 600 ps
-     - 439.1 ps
+     - 515.1 ps
      - ss_hot
    * - tau_ook
      - at most 600 ps
-     - 429.0 ps
+     - 505.5 ps
      - ss_hot
    * - tau_agree_bpsk
      - at most 20 %
-     - 2.43 %
-     - ss_hot
+     - 5.12 %
+     - ss_cold
    * - tau_agree_ook
      - at most 20 %
-     - 3.82 %
+     - 6.05 %
      - ss_cold
    * - energy_bpsk
      - at most 20 pJ
-     - 17.19 pJ
+     - 19.70 pJ
      - ss_hot
    * - energy_ook
      - at most 20 pJ
-     - 18.57 pJ
+     - 21.14 pJ (unmet)
      - ss_hot
    * - spread_bpsk
      - at most 5 %
-     - 2.78 %
+     - 2.71 %
      - ff_cold
    * - spread_ook
      - at most 5 %
-     - 0.90 %
+     - 0.97 %
      - ss_hot
    * - mismatch_corners
      - at most 10 %
-     - 0.025 %
-     - ff_hot
+     - 0.023 %
+     - ss_cold
    * - mismatch_mc
      - at most 10 % on each of 40 samples
-     - 0.49 %
+     - 0.50 %
      - tt, sample 29
    * - residual_ook
      - at most 5 %
-     - 0.001 %
+     - 0.0007 %
      - ff_cold
    * - fpeak (stretch)
      - at least 1.7 GHz
-     - 2.31 GHz
+     - 2.02 GHz
      - ss_hot
 
-The first judged OOK slot, a '1' after the operating point, is within 0.6 %
-of the mean of the other '1' pulses at every hot corner. The supply current
-of uwb_bias is 220.5 uA at tt and 289.5 uA at ff_hot, and IBIAS follows the
+The first judged OOK slot, a '1' after the operating point, is within 0.7 %
+of the mean of the other '1' pulses at every corner (0.62 % at ss_hot). The supply current
+of uwb_bias is 220.6 uA at tt and 289.5 uA at ff_hot, and IBIAS follows the
 PTAT current from 66.5 uA (tt_cold) to 119.6 uA (ff_hot), 88.1 uA at tt.
 
 The front end's own figures below are from the front and steer benches of
-the run recorded in the design review (issue 9), before the cancel devices
-were added to the driver. The rows are unchanged in the run above.
+the same run. The spectral tau of the front bench is taken over the pulse
+span only (design review, P22).
 
 .. list-table::
    :header-rows: 1
@@ -1123,89 +1130,91 @@ were added to the driver. The rows are unchanged in the run above.
      - first_pulse_pct
      - y_floor_mv
    * - tt
-     - 94.7
-     - 1379
-     - 35.0
-     - 1.8
-     - 168
-     - 351
-     - 2.3
-     - 0.03
-     - 57.4
-   * - tt_cold
-     - 96.3
-     - 1327
-     - 34.5
-     - 0.7
-     - 167
-     - 340
-     - 2.0
+     - 92.2
+     - 1404
+     - 34.8
+     - 3.5
+     - 195
+     - 408
+     - 4.8
      - 0.00
-     - 55.2
+     - 58.5
+   * - tt_cold
+     - 94.0
+     - 1357
+     - 34.8
+     - 0.7
+     - 195
+     - 397
+     - 4.9
+     - 0.02
+     - 56.2
    * - tt_hot
-     - 90.3
-     - 1415
-     - 36.5
-     - 5.6
-     - 168
-     - 374
-     - 2.5
-     - 0.20
-     - 62.1
+     - 87.3
+     - 1439
+     - 36.4
+     - 7.6
+     - 195
+     - 430
+     - 4.5
+     - 0.15
+     - 63.4
    * - ss_cold
-     - 101.3
-     - 1195
-     - 39.3
-     - 3.3
-     - 194
-     - 393
-     - 2.8
+     - 99.3
+     - 1233
+     - 39.8
+     - 1.6
+     - 230
+     - 467
+     - 6.1
      - 0.03
-     - 59.3
+     - 60.7
    * - ss_hot
-     - 95.7
-     - 1307
+     - 93.1
+     - 1340
      - 41.4
-     - 8.3
-     - 192
-     - 427
-     - 3.0
+     - 10.9
+     - 228
+     - 500
+     - 6.2
      - 0.45
-     - 65.7
+     - 67.5
    * - ff_cold
-     - 87.6
-     - 1476
-     - 29.7
-     - 1.5
-     - 148
-     - 300
-     - 1.7
-     - 0.06
-     - 50.8
-   * - ff_hot
-     - 81.1
-     - 1513
-     - 31.4
-     - 4.6
-     - 151
-     - 334
-     - 1.3
+     - 84.7
+     - 1495
+     - 29.9
+     - 2.5
+     - 170
+     - 345
+     - 3.8
      - 0.08
-     - 58.1
+     - 51.5
+   * - ff_hot
+     - 77.9
+     - 1534
+     - 31.4
+     - 6.1
+     - 173
+     - 379
+     - 3.6
+     - 0.12
+     - 59.0
 
-With the tail settled, the steer bench gives 435 mV at tt, 418 mV at
-ss_cold and 432 mV at ff_hot for a 70 mV Y peak. As a check of the small
+With the tail settled, the steer bench gives 427 mV at tt, 410 mV at
+ss_cold and 426 mV at ff_hot for a 70 mV Y peak. As a check of the small
 signal figure, the DC steering curve at tt gives 0.398 of the 3.98 mA tail
 at 100 mV of differential input, a transconductance near 15.8 mS, so a 40 mV
 Y peak should give about 4 x 15.8 mS x 40 mV x 100 ohm = 253 mV
-peak-to-peak; the bench prints 254 mV. The settled tail carries
+peak-to-peak; the bench prints 249 mV, 2 % less, as the drain junctions
+now load the outputs. The settled tail carries
 3.98 mA at tt, 2.88 mA at ss_cold and 5.58 mA at ff_hot, with the tail node
 between 0.28 and 0.31 V at every corner.
 
 Bias figures from the startup bench of
 ``signoff run signoff/uwb_tx.toml --only spec,faults -v`` on the schematics
 (2026-12-20), with the PTAT resistor of 1.89 um units and the MOS
-decoupling of VB.
+decoupling of VB. The junctions of the later run moved none of these
+figures by more than 0.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -1315,6 +1324,111 @@ step, IBIAS reaches 90 % of its final value in 0.53 us at tt and within
 0.77 us (ss_hot) at every corner. With the start-up device's gate tied to VSS
 the block stays off at every corner, with IBIAS below 0.01 uA.
 
+Junction capacitance
+--------------------
+
+Until the run above the schematic netlists gave every MOS zero drain and
+source area, so each output lacked the drains of two 150 um pair devices and
+every gate of the control and front chains lacked its own junctions (design
+review, G5). The table gives the worst value of every row and margin before
+and after the change, each from a whole ``signoff run
+signoff/uwb_tx.toml`` on the schematics (2026-12-20). The run after the
+change also takes the spectral tau over the pulse span only (design review,
+P22), which moved tau_agree by -0.2 to +1.8 points on the same waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row or figure
+     - without junctions
+     - with junctions
+   * - vpp_bpsk
+     - 427.9 mV (ff_hot)
+     - 403.0 mV (ff_hot)
+   * - vpp_ook
+     - 459.1 mV (ff_hot)
+     - 431.1 mV (ff_hot)
+   * - tau_bpsk
+     - 439.1 ps (ss_hot)
+     - 515.1 ps (ss_hot)
+   * - tau_ook
+     - 429.0 ps (ss_hot)
+     - 505.5 ps (ss_hot)
+   * - tau_agree_bpsk
+     - 2.43 % (ss_hot)
+     - 5.12 % (ss_cold)
+   * - tau_agree_ook
+     - 3.82 % (ss_cold)
+     - 6.05 % (ss_cold)
+   * - energy_bpsk
+     - 17.19 pJ (ss_hot)
+     - 19.70 pJ (ss_hot)
+   * - energy_ook
+     - 18.57 pJ (ss_hot)
+     - 21.14 pJ (ss_hot)
+   * - spread_bpsk
+     - 2.78 % (ff_cold)
+     - 2.71 % (ff_cold)
+   * - spread_ook
+     - 0.90 % (ss_hot)
+     - 0.97 % (ss_hot)
+   * - mismatch_corners
+     - 0.024 % (ff_hot)
+     - 0.023 % (ss_cold)
+   * - residual_ook
+     - 0.0010 % (ff_cold)
+     - 0.0007 % (ff_cold)
+   * - fpeak
+     - 2.31 GHz (ss_hot)
+     - 2.02 GHz (ss_hot)
+   * - front_rc
+     - 41.4 ps (ss_hot)
+     - 41.4 ps (ss_hot)
+   * - front_y_peak
+     - 81.1 mV (ff_hot)
+     - 77.9 mV (ff_hot)
+   * - front_skew
+     - 8.3 ps (ss_hot)
+     - 10.9 ps (ss_hot)
+   * - front_first_pulse
+     - 0.45 % (ss_hot)
+     - 0.45 % (ss_hot)
+   * - steer_floor
+     - 65.7 mV (ss_hot)
+     - 67.5 mV (ss_hot)
+   * - bias_startup
+     - 66.5 uA (tt_cold)
+     - 66.5 uA (tt_cold)
+   * - lead_margin_ps
+     - 198 ps (ff_hot)
+     - 269 ps (ff_hot)
+   * - lag_margin_ps
+     - 83 ps (ff_hot)
+     - 121 ps (ff_hot)
+   * - data_margin_ps
+     - 435 ps (ss_cold)
+     - 126 ps (ss_cold)
+   * - impulse width w_ps
+     - 194 ps (ss_cold)
+     - 230 ps (ss_cold)
+   * - x_swing_mv
+     - 1195 mV (ss_cold)
+     - 1233 mV (ss_cold)
+   * - mismatch_mc
+     - 0.49 % (tt, sample 29)
+     - 0.50 % (tt, sample 29)
+
+The added capacitance slows every gate. The impulse width, set by a chain of
+plain inverters, grows by 15 to 18 %, so tau grows by 47 to 76 ps. The
+lead margin grows because the launch chain delays the pulse more than it
+delays the rise of WIN, and the lag margin because the window chain, the
+longest, delays the fall of WIN more than the pulse. That later fall takes
+309 ps from the data margin at ss_cold. The gates' own junctions add 1.5 to
+2.6 pJ per pulse, which puts energy_ook over its limit at ss_hot and tt_hot.
+The amplitude falls by 3 to 6 %, from the drains on the outputs and from a
+Y peak 2 to 4 % lower, and the steer floor rises above the own row's 66 mV
+at ss_hot.
+
 Open points
 -----------
 
@@ -1328,10 +1442,11 @@ mirrors (design review, G3).
 
 The enable path takes about 2.5 pJ per pulse at ff_hot, mostly in the tail
 switch gates and the charge-cancel devices, against 0.5 pJ in the plan's
-energy table, and energy_ook has 1.4 pJ of margin at ss_hot on the
-schematic. The schematic netlists carry no junction capacitance, so the
-extracted netlist will move the energy, the lag margin and the amplitude at
-ff_hot (design review, G2 and G5).
+energy table. With the junctions of every device energy_ook is 21.14 pJ at
+ss_hot and 20.19 pJ at tt_hot, over its 20 pJ limit, and energy_bpsk has
+0.3 pJ of margin, before wiring, mismatch and extraction add to them
+(design review, G2 and G5). The steer floor is 67.5 mV at ss_hot against
+the own row's 66 mV, while the front's Y peak is 93.1 mV at that corner.
 
 VBN and VBP have no decoupling capacitor. The whole generator's runs include
 the kicks of the delay stages on them and the coupling of the tail into VBP
