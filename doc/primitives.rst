@@ -302,6 +302,49 @@ The port order is the symbol's and the ``.subckt`` line's.
      - XQ1 with emitter E1 and the N group with emitters joined at EN,
        common base B and collector C (the substrate and the guard ring)
 
+Every MOS of a family schematic carries the areas and perimeters of its
+drain and source (ad, as, pd, ps) as the kit's xschem symbols compute them
+from W and nf: a drain of int((nf + 1) / 2) strips and a source of
+int((nf + 2) / 2) strips, each 0.29 um long, with diffusion shared by two
+fingers counted once. Each device's ``lvs_format`` writes them, the
+netlister refuses a MOS whose values differ, and netgen ignores them in
+LVS. The device's drain is the terminal that the layout draws on the inner
+strips, so the inverter devices of dly have Y as their source.
+
+The junctions of one sweep cell of each MOS family were compared with
+Magic's extraction of its layout, summed on each net (tests/test_junctions.py,
+which fails past 15 %). The schematic values are 0.875 to 1.0 times the
+extracted ones, and lowest on the outputs of the logic cells, whose inner
+strips are 0.33 um long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - nets
+     - schematic over extracted
+   * - inv_m
+     - 3
+     - 0.879 (Y area) to 0.994 (VDD perimeter)
+   * - nand2_m
+     - 4
+     - 0.879 (Y area) to 0.990 (VDD perimeter)
+   * - nand3_m
+     - 5
+     - 0.879 (Y area) to 0.994 (VDD perimeter)
+   * - dly_m
+     - 5
+     - 0.935 (n1 area) to 1.000 (VDD area)
+   * - mirror_m
+     - 3
+     - 0.875 (VDD area, which takes the dummies) to 1.000 (OUT perimeter)
+   * - mirror_sw
+     - 4
+     - 0.879 (OUT area) to 1.000 (IN area)
+   * - pair_m
+     - 3
+     - 0.909 (S area, which takes the dummies) to 1.000 (DA perimeter)
+
 Sweep
 -----
 
