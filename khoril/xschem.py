@@ -37,7 +37,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po_0p35"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-# sizes that each kit device must carry, by model prefix (a MOS carries W, L and nf)
+# sizes that each kit device must carry, by model prefix (a MOS carries W, L, nf and its junctions)
 CARRIED = (("cap_mim_", ("W", "L", "m")), ("res_", ("L", "m")), ("pnp_", ("m",)))
 JUNCTIONS = ("AD", "AS", "PD", "PS")
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
