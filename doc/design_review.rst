@@ -665,14 +665,17 @@ simulation, and are kept with the test or run that covers them.
        monocycle's spectrum and moves its peak. Neither the zero padding
        nor the mean removal was the cause.
      - minor
-     - Samples outside the pulse span (the 0.1 % points of the lobes,
-       widened by twice the lobe spacing) are set to zero before the FFT,
-       which gives 1.4 % rms. The rest is noise inside the span and stays
-       a listed miss. The change moves the benches' tau_disagree_pct on
-       the same waveforms by -0.2 to +1.8 points (ook at ss_cold 4.29 to
-       6.05 %, bpsk at tt 3.17 to 3.51 %), well inside the 20 % rows.
-     - test_fft_of_a_noisy_record and the strict xfail
-       test_fft_of_a_noisy_record_within_the_fit_tolerance in
+     - ``fit FILE`` sets the samples outside the pulse span (the 0.1 %
+       points of the lobes, widened by twice the lobe spacing) to zero
+       before the FFT, which gives 1.4 % rms. The rest is noise inside the
+       span and stays a listed miss. The pattern benches keep the whole
+       slot, which the plan names and whose waveforms carry no noise. On
+       their slots the span moved tau_disagree_pct by -0.3 to +2.4 points
+       (bpsk at tt_cold 1.32 to 3.70 %), where the slot holds up to 0.7 mV
+       of slow tail outside the span, so it did not help them.
+     - test_fft_of_a_noisy_record, the strict xfail
+       test_fft_of_a_noisy_record_within_the_fit_tolerance and
+       test_bench_slots_keep_the_whole_period_in_the_fft in
        tests/test_pulse.py, on tests/cases/pulse_noisy.txt
    * - P23
      - The dly schematic gave its inverter devices Y as drain, while the

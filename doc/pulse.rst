@@ -135,24 +135,27 @@ The last rule is what fails a flat slot with noise, which the solver fits
 with a tiny amplitude at any tau.
 
 The spectral value of tau is 1 / f at the peak of the FFT magnitude of the
-pulse. The slot's 4000 samples are mean removed, every sample outside the
-pulse span is set to zero, and the record is zero-padded to 2^20 points
-(1.05 us). The bin is 0.95 MHz, so the step of 1 / f near the peak is
-0.17 ps at 420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins
-within two bins of the peak of an unpadded 2^14-point FFT are computed, with
-a chirp-z transform that gives the same bins as the padded FFT. For an exact
+slot's 4000 samples, mean removed and zero-padded to 2^20 points (1.05 us).
+The bin is 0.95 MHz, so the step of 1 / f near the peak is 0.17 ps at
+420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins within two bins
+of the peak of an unpadded 2^14-point FFT are computed, with a chirp-z
+transform that gives the same bins as the padded FFT. For an exact
 monocycle 1 / f at the peak equals tau.
 
-The pulse span runs from the point where the first lobe's excursion falls to
-0.1 % of its peak to the point where the second lobe's excursion does, found
-as for the 10 % points below, and is widened on each side by twice the
-spacing of the two lobes. The spectrum of a monocycle is flat near its peak
-(0.5 % down at 7 % from the peak frequency), so noise spread over the whole
-slot would move the peak by several percent. In a noisy record the 0.1 %
-points fall where the pulse sinks into the noise, which keeps the noise of
-the rest of the slot out. With 2 mV of white noise on a 90 mV pulse at
-420 ps, 1 / f at the peak is 1.4 % rms from the fitted tau, against 6.5 %
-over the whole slot.
+``fit FILE`` sets every sample outside the pulse span to zero before the
+FFT, because a record from another simulation can carry noise. The span runs
+from the point where the first lobe's excursion falls to 0.1 % of its peak
+to the point where the second lobe's excursion does, found as for the 10 %
+points below, and is widened on each side by twice the spacing of the two
+lobes. The spectrum of a monocycle is flat near its peak (0.5 % down at 7 %
+from the peak frequency), so noise spread over the whole record moves the
+peak by several percent. With 2 mV of white noise on a 90 mV pulse at
+420 ps, 1 / f at the peak is 1.4 % rms from the fitted tau over the span,
+against 6.5 % over the whole record (40 seeds). The pattern benches keep
+the whole slot, as their waveforms carry no noise. On the slots of the
+uwb_tx benches the span alone moves tau_disagree_pct by -0.3 to +2.4 points,
+so ``fit FILE`` on a bench slot can differ from the bench's own figure by as
+much.
 
 In BPSK the polarity of a pulse is the sign of its fitted A. When the fit
 failed, the polarity is that of the earlier of the slot's largest and

@@ -1068,12 +1068,12 @@ are in the table of the Control section.
      - ss_hot
    * - tau_agree_bpsk
      - at most 20 %
-     - 5.12 %
+     - 4.15 %
      - ss_cold
    * - tau_agree_ook
      - at most 20 %
-     - 6.05 %
-     - ss_cold
+     - 4.95 %
+     - ss_hot
    * - energy_bpsk
      - at most 20 pJ
      - 19.70 pJ
@@ -1104,7 +1104,7 @@ are in the table of the Control section.
      - ff_cold
    * - fpeak (stretch)
      - at least 1.7 GHz
-     - 2.02 GHz
+     - 2.01 GHz
      - ss_hot
 
 The first judged OOK slot, a '1' after the operating point, is within 0.7 %
@@ -1113,8 +1113,7 @@ of uwb_bias is 220.6 uA at tt and 289.5 uA at ff_hot, and IBIAS follows the
 PTAT current from 66.5 uA (tt_cold) to 119.6 uA (ff_hot), 88.1 uA at tt.
 
 The front end's own figures below are from the front and steer benches of
-the same run. The spectral tau of the front bench is taken over the pulse
-span only (design review, P22).
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1136,7 +1135,7 @@ span only (design review, P22).
      - 3.5
      - 195
      - 408
-     - 4.8
+     - 4.9
      - 0.00
      - 58.5
    * - tt_cold
@@ -1146,7 +1145,7 @@ span only (design review, P22).
      - 0.7
      - 195
      - 397
-     - 4.9
+     - 5.0
      - 0.02
      - 56.2
    * - tt_hot
@@ -1156,7 +1155,7 @@ span only (design review, P22).
      - 7.6
      - 195
      - 430
-     - 4.5
+     - 4.6
      - 0.15
      - 63.4
    * - ss_cold
@@ -1166,7 +1165,7 @@ span only (design review, P22).
      - 1.6
      - 230
      - 467
-     - 6.1
+     - 6.3
      - 0.03
      - 60.7
    * - ss_hot
@@ -1176,7 +1175,7 @@ span only (design review, P22).
      - 10.9
      - 228
      - 500
-     - 6.2
+     - 5.4
      - 0.45
      - 67.5
    * - ff_cold
@@ -1186,7 +1185,7 @@ span only (design review, P22).
      - 2.5
      - 170
      - 345
-     - 3.8
+     - 3.6
      - 0.08
      - 51.5
    * - ff_hot
@@ -1196,7 +1195,7 @@ span only (design review, P22).
      - 6.1
      - 173
      - 379
-     - 3.6
+     - 3.2
      - 0.12
      - 59.0
 
@@ -1332,9 +1331,7 @@ source area, so each output lacked the drains of two 150 um pair devices and
 every gate of the control and front chains lacked its own junctions (design
 review, G5). The table gives the worst value of every row and margin before
 and after the change, each from a whole ``signoff run
-signoff/uwb_tx.toml`` on the schematics (2026-12-20). The run after the
-change also takes the spectral tau over the pulse span only (design review,
-P22), which moved tau_agree by -0.2 to +1.8 points on the same waveforms.
+signoff/uwb_tx.toml`` on the schematics (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -1356,10 +1353,10 @@ P22), which moved tau_agree by -0.2 to +1.8 points on the same waveforms.
      - 505.5 ps (ss_hot)
    * - tau_agree_bpsk
      - 2.43 % (ss_hot)
-     - 5.12 % (ss_cold)
+     - 4.15 % (ss_cold)
    * - tau_agree_ook
      - 3.82 % (ss_cold)
-     - 6.05 % (ss_cold)
+     - 4.95 % (ss_hot)
    * - energy_bpsk
      - 17.19 pJ (ss_hot)
      - 19.70 pJ (ss_hot)
@@ -1380,7 +1377,7 @@ P22), which moved tau_agree by -0.2 to +1.8 points on the same waveforms.
      - 0.0007 % (ff_cold)
    * - fpeak
      - 2.31 GHz (ss_hot)
-     - 2.02 GHz (ss_hot)
+     - 2.01 GHz (ss_hot)
    * - front_rc
      - 41.4 ps (ss_hot)
      - 41.4 ps (ss_hot)

@@ -192,10 +192,10 @@ def pulse_span(values):
     return max(0, math.floor(lead - margin)), min(len(values), math.ceil(lag + margin) + 1)
 
 
-def fft_tau(values, step=STEP):
-    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed pulse, in s.
+def fft_tau(values, step=STEP, span_only=False):
+    """1 / f at the peak of the zero-padded FFT magnitude of the mean-removed record, in s.
 
-    The record is padded to 64 times a coarse length of at least 2**14 points, so to at
+    With span_only the samples outside the pulse span are set to zero first. The record is padded to 64 times a coarse length of at least 2**14 points, so to at
     least 2**20 points (1.05 us at 1 ps) and a 0.95 MHz bin. The tau step is then 0.17 ps
     at 420 ps, 0.34 ps at 600 ps and 1 ps at 1.02 ns. Only the bins within two coarse bins
     of the coarse peak are computed, with a chirp-z transform that gives the same bins as
@@ -203,11 +203,9 @@ def fft_tau(values, step=STEP):
     """
     values = np.asarray(values, dtype=float)
     values = values - np.mean(values)
-
-    # noise away from the pulse ripples the flat top of its spectrum and moves the peak,
-    # so the samples outside the pulse span are set to zero
-    low, high = pulse_span(values)
-    values = np.concatenate((np.zeros(low), values[low:high], np.zeros(len(values) - high)))
+    if span_only:
+        low, high = pulse_span(values)
+        values = np.concatenate((np.zeros(low), values[low:high], np.zeros(len(values) - high)))
 
     coarse_points = max(COARSE_POINTS, 1 << (len(values) - 1).bit_length())
     coarse = np.abs(np.fft.rfft(values, coarse_points))
@@ -475,7 +473,9 @@ def fit_figures(time, values):
         figures["tau_fit_ps"] = fit.tau * 1e12
     else:
         notes.append(f"{fit.failure}: tau_fit_ps is not printed")
-    tau = fft_tau(values)
+    # noise away from the pulse ripples the flat top of its spectrum and moves the peak,
+    # so a record from another simulation is transformed over the pulse span only
+    tau = fft_tau(values, span_only=True)
     if math.isfinite(tau):
         figures["tau_fft_ps"] = tau * 1e12
     else:

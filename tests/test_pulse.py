@@ -109,11 +109,22 @@ def test_fft_of_a_differentiated_gaussian():
     assert abs(pulse.fft_tau(wave["diff"]) - expected) <= tau_step(expected) + 0.1e-12
 
 
-def test_noise_away_from_the_pulse_leaves_the_fft_peak():
+def noise_away_from_the_pulse():
+    """A clean 90 mV monocycle, and the same with 2 mV of noise only further than 700 ps from its centre."""
     time, clean = single(420e-12, amplitude=0.045, steps=(1e-12,))
     noise = np.random.default_rng(5).normal(0, 2e-3, len(time))
-    noisy = clean + np.where(np.abs(time - 1.5e-9) > 700e-12, noise, 0.0)
-    assert abs(pulse.fft_tau(noisy) - pulse.fft_tau(clean)) <= 1e-12
+    return clean, clean + np.where(np.abs(time - 1.5e-9) > 700e-12, noise, 0.0)
+
+
+def test_noise_away_from_the_pulse_leaves_the_span_fft():
+    clean, noisy = noise_away_from_the_pulse()
+    assert abs(pulse.fft_tau(noisy, span_only=True) - pulse.fft_tau(clean, span_only=True)) <= 1e-12
+
+
+def test_bench_slots_keep_the_whole_period_in_the_fft():
+    clean, noisy = noise_away_from_the_pulse()
+    assert abs(pulse.fft_tau(noisy) - pulse.fft_tau(clean)) > 2e-12
+    assert pulse.fft_tau(clean) == pulse.fft_tau(clean, span_only=True)
 
 
 @pytest.mark.parametrize("shape", ["step", "late step", "noise", "zero"])
