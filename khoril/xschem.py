@@ -312,7 +312,7 @@ def read_devices(text, cell, carried=True):
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             values = {key.lower(): value for key, value in values.items()}
             needed = next((keys for part, keys in CARRIED
-                            if model.startswith(f"sky130_fd_pr__{part}")), ("W", "L", "nf", *JUNCTIONS))
+                           if model.startswith(f"sky130_fd_pr__{part}")), ("W", "L", "nf", *JUNCTIONS))
             sizes = {key: _number(values.get(key.lower(), "")) for key in ("W", "L", "nf", "m", *JUNCTIONS)}
             for key, size in sizes.items():
                 if size is None and ((carried and key in needed) or key.lower() in values):

@@ -9,6 +9,7 @@ from khoril.primitives import families, sweep
 CELLS = ("inv_m", "nand2_m", "nand3_m", "dly_m", "mirror_m", "mirror_sw", "pair_m")
 TOLERANCE = 0.15
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+SWEEP = {cell: (family, params) for family, cell, params in sweep.cells()}
 
 
 @pytest.mark.parametrize("width, fingers, expected", [
@@ -60,9 +61,8 @@ def mismatches(schematic, extracted, tolerance=TOLERANCE):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("junctions")
-    table = {cell: (family, params) for family, cell, params in sweep.cells()}
     for cell in CELLS:
-        family, params = table[cell]
+        family, params = SWEEP[cell]
         families.layout(family, cell, params, root).write()
         xschem.netlist(cell, family, params, root)
     body = "\n".join(f"load {cell}\nextract all\next2spice lvs\next2spice -o {cell}.extracted.spice"
@@ -73,9 +73,7 @@ def built(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_junctions_match_the_extracted_cell(cell, built):
-    family = dict((name, family) for family, name, _ in sweep.cells())[cell]
-    params = dict((name, params) for _, name, params in sweep.cells())[cell]
-    ports = xschem.ports_of(family, params)
+    ports = xschem.ports_of(*SWEEP[cell])
     schematic = diffusion((built / "spice" / f"{cell}.spice").read_text(), cell, ports)
     extracted = diffusion((built / "mag" / f"{cell}.extracted.spice").read_text(), cell, ports, extracted=True)
     assert sorted(schematic) == sorted(extracted)
