@@ -172,15 +172,20 @@ class MirrorParams:
 
 @dataclass(frozen=True)
 class PairParams:
-    """Differential pair in ABBA order; units per device, two fingers each."""
+    """Differential pair in ABBA order; units per device, two fingers each.
+
+    kind "p" draws PFETs in an n-well with the bulk and ring on VDD.
+    """
 
     w: float
     l: float = L_MATCHED_MIN_UM
     units: int = 2
     dummies: int = 1
     ring_width: float = RING_WIDTH_MIN_UM
+    kind: str = "n"
 
     def __post_init__(self):
+        kind("kind", self.kind)
         object.__setattr__(self, "w", length("w", self.w, 1.0, W_MAX_UM))
         object.__setattr__(self, "l", length("l", self.l, L_MATCHED_MIN_UM, L_MAX_UM))
         count("units", self.units, 2, 32, even=True)

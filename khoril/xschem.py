@@ -17,7 +17,7 @@ RCFILE = LIBRARY / "xschemrc"
 FAMILIES = {"inv": GateParams, "inv_split": GateParams, "nand2": GateParams, "nand3": GateParams,
             "dly": DelayParams, "ring": RingParams, "mirror_n": MirrorParams,
             "mirror_nsw": MirrorParams, "mirror_p": MirrorParams, "pair": PairParams,
-            "capcc": CapArrayParams, "resarr_series": ResArrayParams,
+            "pair_pfet": PairParams, "capcc": CapArrayParams, "resarr_series": ResArrayParams,
             "resarr_parallel": ResArrayParams, "pnparr": PnpArrayParams}
 LOGIC_FAMILIES = ("inv", "inv_split", "nand2", "nand3", "dly")
 # layout families whose symbol follows their parameters, with the values each symbol stands for
@@ -28,6 +28,7 @@ VARIANTS = {
     "mirror": {"mirror_n": {"kind": "n", "switched": False},
                "mirror_nsw": {"kind": "n", "switched": True},
                "mirror_p": {"kind": "p"}},
+    "pair": {"pair": {"kind": "n"}, "pair_pfet": {"kind": "p"}},
     "resarr": {"resarr_series": {"connection": "series"},
                "resarr_parallel": {"connection": "parallel"}},
 }
@@ -158,10 +159,11 @@ def _devices(family, params):
         return devices
     if family == "ring":
         return {}
-    if family == "pair":
+    if family in ("pair", "pair_pfet"):
+        model = f"sky130_fd_pr__{params.kind}fet_01v8"
         fingers = 2 * params.units
         sizes = {"nf": fingers, "W": params.w * fingers, "L": params.l}
-        return {"XA": (NFET, sizes), "XB": (NFET, sizes)}
+        return {"XA": (model, sizes), "XB": (model, sizes)}
     if family.startswith("mirror_"):
         model = f"sky130_fd_pr__{params.kind}fet_01v8"
         reference, output = 2 * params.ref_units, 2 * params.out_units

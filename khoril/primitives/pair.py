@@ -1,13 +1,16 @@
 from .. import magic
-from ..layout import NFET, Cell
+from ..layout import NFET, PFET, Cell
 from . import matched, ring
 from .mirror import _label_bar
 
-PORTS = ("INA", "INB", "DA", "DB", "S", "VSS")
 RING_MARGIN = 0.40
 SOURCE_BAR = 0.40
 SOURCE_BAR_GAP = 0.20
 RING_TO_SOURCE_BAR = 0.30
+
+
+def ports(kind):
+    return ("INA", "INB", "DA", "DB", "S", "VSS" if kind == "n" else "VDD")
 
 
 def pattern(params):
@@ -23,26 +26,27 @@ def pattern(params):
 
 
 def layout(name, params, build_dir="build"):
-    cell = Cell(name, build_dir, order=PORTS)
+    model, rail, ring_kind = (NFET, "VSS", "p") if params.kind == "n" else (PFET, "VDD", "n")
+    cell = Cell(name, build_dir, order=ports(params.kind))
     nets = {"A": ("DA", "INA"), "B": ("DB", "INB")}
     units = [nets[side] for side in pattern(params)]
     rw = params.ring_width
     nf = 2 * len(units) + 2 * params.dummies
-    geometry = magic.probe(NFET, params.w, params.l, nf, build_dir, {"topc": 1, "botc": 0})
+    geometry = magic.probe(model, params.w, params.l, nf, build_dir, {"topc": 1, "botc": 0})
 
     # source bar between the ring and the row
     bar_bottom = rw + RING_TO_SOURCE_BAR
     diff_bottom = bar_bottom + SOURCE_BAR + SOURCE_BAR_GAP
     x = rw + RING_MARGIN - geometry["extent"][0]
     y = diff_bottom - geometry["diff"][1]
-    row = matched.place(cell, "XM", NFET, params.w, params.l, units, "S", params.dummies, x, y,
+    row = matched.place(cell, "XM", model, params.w, params.l, units, "S", params.dummies, x, y,
                         {"DA": "top", "DB": "bottom"}, ["INA", "INB"], source_to=bar_bottom)
     stripes = row.placed.stripes
     cell.port("S", "metal1", stripes[0][0], bar_bottom, stripes[-1][2], bar_bottom + SOURCE_BAR)
 
     extent = row.placed.extent
     inner = (rw, rw, extent[2] + RING_MARGIN, max(extent[3], row.top) + RING_MARGIN)
-    ring.draw(cell, inner, rw, "p", net="VSS")
+    ring.draw(cell, inner, rw, ring_kind, net=rail)
     for net in ("INA", "INB"):
         _label_bar(cell, net, row.gate_bars[net])
     for net in ("DA", "DB"):
