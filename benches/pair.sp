@@ -1,13 +1,13 @@
-pair systematic input offset of the three differential pair cells
+pair systematic input offset of the four differential pair cells
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}
 
-* inputs shared by the three pairs (differential input v(ina) - v(inb))
+* inputs shared by every pair (differential input v(ina) - v(inb))
 vcommon inb 0 1.1
 vdiff ina inb 0
 
-* each tail sets 10 uA per um of width in the pair devices, about 0.2 V of overdrive at tt.
+* each n tail sets 10 uA per um of width in the pair devices, about 0.2 V of overdrive at tt.
 * each load drops 0.7 V at balance at every corner, so the drains sit at the input common mode
 * and the gain around balance is about 5 to 7.
 
@@ -29,6 +29,18 @@ itail_pair_l s_pair_l 0 640u
 rloada_pair_l vdd da_pair_l 2.1875k
 rloadb_pair_l vdd db_pair_l 2.1875k
 
+* the p pair sees the same differential input through two equal level shifts, at a common mode
+* of 0.3 V, which keeps its source below vdd at ss_cold. its tail from vdd sets 2 uA per um of
+* width, about 0.2 V of overdrive at tt, and each load to ground takes 0.7 V at balance.
+
+* pair_p, 16 + 16 um of pfet at l = 1
+vshifta_pair_p ina ina_pair_p 0.8
+vshiftb_pair_p inb inb_pair_p 0.8
+xpair_p ina_pair_p inb_pair_p da_pair_p db_pair_p s_pair_p vdd pair_p
+itail_pair_p vdd s_pair_p 64u
+rloada_pair_p da_pair_p 0 21.875k
+rloadb_pair_p db_pair_p 0 21.875k
+
 * the sweep reaches ten times the limit in 10 uV steps. a larger offset leaves its measure empty.
 .dc vdiff -10m 10m 10u
 
@@ -40,12 +52,14 @@ run
 meas dc vos_pair_s when v(da_pair_s)=v(db_pair_s)
 meas dc vos_pair_m when v(da_pair_m)=v(db_pair_m)
 meas dc vos_pair_l when v(da_pair_l)=v(db_pair_l)
+meas dc vos_pair_p when v(da_pair_p)=v(db_pair_p)
 
 * offset per pair in mV
 let offset_pair_s = 1000 * abs(vos_pair_s)
 let offset_pair_m = 1000 * abs(vos_pair_m)
 let offset_pair_l = 1000 * abs(vos_pair_l)
-compose offsets values offset_pair_s offset_pair_m offset_pair_l
+let offset_pair_p = 1000 * abs(vos_pair_p)
+compose offsets values offset_pair_s offset_pair_m offset_pair_l offset_pair_p
 let offset_mv = vecmax(offsets)
 print offset_mv
 
