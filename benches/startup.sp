@@ -51,6 +51,9 @@ meas tran vibias_v find v(ibias) at=3u
 meas tran vbn_v find v(vbn) at=3u
 meas tran vbp_v find v(vbp) at=3u
 meas tran vtail_v find v(xdut.tail) at=3u
+meas tran vpbias_v find v(xdut.pbias) at=3u
+meas tran voload_v find v(xdut.oload) at=3u
+meas tran vbase_v find v(xdut.base) at=3u
 let rptat = 0.1 / -i(vforce)[0]
 
 let ibias_ua = 1e6 * ibias_now
@@ -63,7 +66,15 @@ let vbn_density_mid = 1e6 * isink_n / 2
 let vbp_density_mid = -1e6 * isource_p / 2
 print ibias_ua iref_ua idd_ua emit_diff_mv vb_v
 print vbn_density vbp_density vbn_density_mid vbp_density_mid
-print vibias_v vbn_v vbp_v vtail_v
+print vibias_v vbn_v vbp_v vtail_v vbase_v
+
+* headroom of the error amplifier: its tail, and the drain-source voltage of each pair device
+let amp_tail_vds_v = vtail_v
+let pair_vds = vector(2)
+let pair_vds[0] = vpbias_v - vtail_v
+let pair_vds[1] = voload_v - vtail_v
+let amp_pair_vds_v = vecmin(pair_vds)
+print amp_tail_vds_v amp_pair_vds_v
 
 quit
 .endc

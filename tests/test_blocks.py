@@ -45,59 +45,52 @@ def test_driver_legs_cross_their_drains(netlists):
 def test_bias_devices(netlists):
     block, text = netlists["uwb_bias"]
     devices = xschem.read_devices(text, "uwb_bias")
-    mirrors = [instance for instance in block.instances if block.cells[instance.cell][0] == "mirror"]
-    # two devices per mirror, pair, inverter, capcc and series array, four in the parallel ptat resistor
-    assert len(mirrors) == 9
-    assert len(devices) == 2 * len(mirrors) + 2 * 2 + 2 + 2 * 2 + 2 + 3 * 2 + 4 == 40
+    family = [block.cells[instance.cell][0] for instance in block.instances]
+    assert (family.count("mirror"), family.count("pair")) == (5, 5)
+    # two devices per mirror, pair, inverter, capcc and series array, 16 in the parallel ptat resistor
+    assert len(devices) == 2 * 5 + 2 * 5 + 2 * 2 + 2 + 3 * 2 + 16 + 2 == 50
 
     # the decoupling pair has both gates on VB and everything else on VSS
     for device in (device for device in devices if device.name.startswith("xvbcap.")):
         assert device.terminals == ("VSS", "VB", "VSS", "VSS")
 
 
-def test_bias_pnp_array_is_one_to_eight(netlists):
+def test_bias_emitters_meet_the_amplifier_directly(netlists):
     _, text = netlists["uwb_bias"]
     devices = {device.name: device for device in xschem.read_devices(text, "uwb_bias")}
     unit, group = devices["xpnp.XQ1"], devices["xpnp.XQN"]
-    assert unit.terminals == ("VSS", "VSS", "EMIT1") and unit.m == 1
-    assert group.terminals == ("VSS", "VSS", "EMIT8") and group.m == 8
+    assert unit.terminals == ("VSS", "BASE", "EMIT1") and unit.m == 1
+    assert group.terminals == ("VSS", "BASE", "EMIT8") and group.m == 8
 
-    # the ptat resistor sits between the group's emitter and RTOP, and the pair compares the two
-    # emitter branches through the two equal groups of the shift array
-    resistor = [device for device in devices.values() if device.name.startswith("xres.")]
-    assert {net for device in resistor for net in device.terminals[:2]} == {"RTOP", "RMID", "EMIT8"}
-    assert set(devices["xshift.XRA"].terminals[:2]) == {"SHIFT1", "EMIT1"}
-    assert set(devices["xshift.XRB"].terminals[:2]) == {"SHIFT8", "RTOP"}
-    assert devices["xshift.XRA"].L == devices["xshift.XRB"].L
-    assert devices["xamp.XA"].terminals[:3] == ("PBIAS", "SHIFT1", "TAIL")
-    assert devices["xamp.XB"].terminals[:3] == ("PLOAD", "SHIFT8", "TAIL")
+    # each emitter node holds only its branch source, its emitter or resistor and one amplifier gate
+    def touching(net):
+        return {(name, index) for name, device in devices.items()
+                for index, terminal in enumerate(device.terminals) if terminal == net}
 
-
-def _copies(devices, reference):
-    """Drain current of every mirror output per unit current in the diodes on REFERENCE."""
-    on_gate = [device for device in devices if device.terminals[1] == reference]
-    diodes = sum(device.W / device.L for device in on_gate if device.terminals[0] == reference)
-    return {device.terminals[0]: device.W / device.L / diodes
-            for device in on_gate if device.terminals[0] != reference and device.name.endswith(".XO")}
+    resistor = {(name, index) for name, index in touching("RTOP") if name.startswith("xres.")}
+    assert touching("EMIT1") == {("xpnp.XQ1", 2), ("xcore.XA", 0), ("xamp.XB", 1)}
+    assert touching("RTOP") == {("xcore.XB", 0), ("xamp.XA", 1)} | resistor
+    assert len(resistor) == 8
 
 
-def test_bias_mirror_ratios(netlists):
+def test_bias_copies_of_pbias(netlists):
     _, text = netlists["uwb_bias"]
     devices = xschem.read_devices(text, "uwb_bias")
-    pbias = _copies(devices, "PBIAS")
-    nbias = {net: pbias["NBIAS"] * share for net, share in _copies(devices, "NBIAS").items()}
 
-    # the tail is twice the amplifier's diode current, so the loop settles with the emitters equal
-    assert nbias["TAIL"] == pytest.approx(2)
-    assert pbias["SHIFT1"] == pbias["SHIFT8"]
+    # every device on PBIAS is a plain source from VDD, since the amplifier drives the node
+    on_gate = [device for device in devices if device.terminals[1] == "PBIAS"]
+    assert all(device.terminals[2] == "VDD" and device.terminals[0] != "PBIAS" for device in on_gate)
+    assert len({device.L for device in on_gate}) == 1
+    current = {}
+    for device in on_gate:
+        current[device.terminals[0]] = current.get(device.terminals[0], 0) + device.W
+    assert current["EMIT1"] == current["RTOP"]
+    assert current["IBIAS"] == 8 * current["EMIT1"]
 
-    # 20 uA per emitter branch gives 25 uA in each starving diode and 100 uA at IBIAS
-    branch = pbias["SHIFT1"]
-    assert 20 * pbias["VBN"] / branch == pytest.approx(25)
-    assert 20 * nbias["VBP"] / branch == pytest.approx(25)
-    assert 20 * nbias["VBP"] * _copies(devices, "VBP")["IBIAS"] / branch == pytest.approx(100)
+    # the load diode has the branch devices' width per current, so PBIAS sits at its voltage
     sizes = {device.name: device for device in devices}
-    assert (sizes["xvbn.XR"].W, sizes["xvbn.XR"].L) == (2.0, 0.5)
+    assert (sizes["xload.XR"].W, sizes["xload.XR"].L) == (sizes["xcore.XA"].W, sizes["xcore.XA"].L)
+    assert (sizes["xvbn.XR"].W, sizes["xvbn.XR"].L) == (4.0, 0.5)
     assert (sizes["xvbp.XR"].W, sizes["xvbp.XR"].L) == (5.6, 0.5)
 
 
