@@ -5,8 +5,8 @@ import pytest
 from khoril import magic, xschem
 from khoril.primitives import families, sweep
 
-# one sweep cell of every MOS family, the switched mirror too
-CELLS = ("inv_m", "nand2_m", "nand3_m", "dly_m", "mirror_m", "mirror_sw", "pair_m")
+# one sweep cell of every MOS family, the switched mirror and the p pair too
+CELLS = ("inv_m", "nand2_m", "nand3_m", "dly_m", "mirror_m", "mirror_sw", "pair_m", "pair_p")
 TOLERANCE = 0.15
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 SWEEP = {cell: (family, params) for family, cell, params in sweep.cells()}

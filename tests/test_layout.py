@@ -9,7 +9,7 @@ import pytest
 
 from khoril import build, magic
 from khoril.layout import Cell, LayoutError
-from khoril.params import DelayParams, GateParams, ParameterError
+from khoril.params import DelayParams, GateParams, PairParams, ParameterError
 from khoril.primitives import families, inverter, nand3, stack, sweep
 
 
@@ -174,7 +174,7 @@ def test_gate_contacts_keep_their_size_off_the_grid(family, wn, wp, tmp_path):
 
 
 def test_sweep_has_three_sizes_per_family():
-    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw"]}
+    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw"], "pair": ["pair_p"]}
     for family, members in sweep.SWEEP.items():
         assert sorted(members) == sorted([f"{family}_{size}" for size in "sml"] + typed.get(family, []))
 
@@ -188,6 +188,28 @@ def test_split_inverter_has_two_gate_ports(tmp_path):
     assert labels == {"AP", "AN", "Y", "VDD", "VSS"}
     gates = (layers[(65, 20)] & layers[(66, 20)]).merged()
     assert gates.count() == 2
+
+
+@pytest.mark.parametrize("kind, rail", [("n", "VSS"), ("p", "VDD")])
+def test_pair_kind_sets_the_devices_well_and_rail(kind, rail, tmp_path):
+    path = families.layout("pair", "pair_t", PairParams(w=1.0, units=2, kind=kind), tmp_path).write()
+    layout, top, layers = _layers(path)
+    labels = {shape.text.string for shape in top.shapes(layout.layer(68, 5)).each()}
+    labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
+    assert labels == {"INA", "INB", "DA", "DB", "S", rail}
+
+    gates = (layers[(65, 20)] & layers[(66, 20)]).merged()
+    tap = layers[(65, 44)]
+    assert gates.count() == 2 * 2 * 2 + 2
+    if kind == "n":
+        assert (64, 20) not in layers
+        assert (tap - layers[(94, 20)]).is_empty(), "tap outside psdm"
+        return
+    well = layers[(64, 20)].merged()
+    assert (gates - well).is_empty(), "gate outside the n-well"
+    assert (tap - well).is_empty(), "tap outside the n-well"
+    assert (tap - layers[(93, 44)]).is_empty(), "tap outside nsdm"
+    assert (gates - layers[(94, 20)]).is_empty(), "gate outside psdm"
 
 
 @pytest.mark.parametrize("family", ["nand2", "nand3"])

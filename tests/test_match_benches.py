@@ -12,7 +12,9 @@ PAIR = BENCHES / "pair.sp"
 RATIOS = {"mirror_s": 1, "mirror_m": 4, "mirror_l": 8, "mirror_sw": 2}
 # nets after IN and OUT; mirror_sw has its EN at vdd
 RAILS = {"mirror_s": "0", "mirror_m": "vdd", "mirror_l": "0", "mirror_sw": "vdd 0"}
-PAIRS = ("pair_s", "pair_m", "pair_l")
+PAIRS = ("pair_s", "pair_m", "pair_l", "pair_p")
+# the p pair takes its inputs through level shifts, its tail from vdd and its loads to ground
+P_PAIRS = ("pair_p",)
 
 # input currents for the arithmetic, in amperes
 REFERENCES = {"mirror_s": 40e-6, "mirror_m": 15e-6, "mirror_l": 25e-6, "mirror_sw": 40e-6}
@@ -74,13 +76,22 @@ def test_mirror_currents_are_sensed_in_the_intended_direction():
     assert re.search(rf"(?m)^vout_{cell} out_{cell} hold_{cell} 0$", text)
 
 
-def test_pair_deck_covers_the_three_cells():
+def test_pair_deck_covers_every_cell():
     text = PAIR.read_text()
     assert re.findall(r"(?m)^let offset_(pair_\w+) = ", text) == list(PAIRS)
+    assert re.search(r"(?m)^compose offsets values " + " ".join(f"offset_{cell}" for cell in PAIRS) + "$", text)
     for cell in PAIRS:
-        assert re.search(rf"(?m)^x{cell} ina inb da_{cell} db_{cell} s_{cell} 0 {cell}$", text)
-        assert re.search(rf"(?m)^itail_{cell} s_{cell} 0 \S+$", text)
-        loads = re.findall(rf"(?m)^rload[ab]_{cell} vdd d([ab])_{cell} (\S+)$", text)
+        if cell in P_PAIRS:
+            shifts = re.findall(rf"(?m)^vshift([ab])_{cell} in([ab]) in([ab])_{cell} (\S+)$", text)
+            assert [shift[:3] for shift in shifts] == [("a", "a", "a"), ("b", "b", "b")]
+            assert shifts[0][3] == shifts[1][3]
+            assert re.search(rf"(?m)^x{cell} ina_{cell} inb_{cell} da_{cell} db_{cell} s_{cell} vdd {cell}$", text)
+            assert re.search(rf"(?m)^itail_{cell} vdd s_{cell} \S+$", text)
+            loads = re.findall(rf"(?m)^rload[ab]_{cell} d([ab])_{cell} 0 (\S+)$", text)
+        else:
+            assert re.search(rf"(?m)^x{cell} ina inb da_{cell} db_{cell} s_{cell} 0 {cell}$", text)
+            assert re.search(rf"(?m)^itail_{cell} s_{cell} 0 \S+$", text)
+            loads = re.findall(rf"(?m)^rload[ab]_{cell} vdd d([ab])_{cell} (\S+)$", text)
         assert [side for side, _ in loads] == ["a", "b"] and loads[0][1] == loads[1][1]
         assert f"meas dc vos_{cell} when v(da_{cell})=v(db_{cell})" in text
         assert f"let offset_{cell} = 1000 * abs(vos_{cell})" in text
@@ -158,7 +169,7 @@ def test_mirror_prints_nothing_for_a_missing_current(tmp_path):
 
 @pytest.mark.parametrize("worst", list(PAIRS))
 def test_worst_pair_is_picked_wherever_it_stands(tmp_path, worst):
-    offsets = {"pair_s": 0.2e-3, "pair_m": -0.35e-3, "pair_l": 0.5e-3}
+    offsets = {"pair_s": 0.2e-3, "pair_m": -0.35e-3, "pair_l": 0.5e-3, "pair_p": -0.6e-3}
     offsets[worst] = -0.8e-3
     out, _ = run_ngspice(tmp_path, [*pair_inputs(offsets), *pair_arithmetic(), *(f"print offset_{cell}" for cell in PAIRS)])
     for cell, offset in offsets.items():
@@ -166,9 +177,11 @@ def test_worst_pair_is_picked_wherever_it_stands(tmp_path, worst):
     assert printed(out, "offset_mv") == pytest.approx(0.8, rel=1e-9)
 
 
+@pytest.mark.parametrize("cell", ["pair_s", "pair_p"])
 @pytest.mark.parametrize("offset, passes", [(1.001e-3, False), (-1.001e-3, False), (0.999e-3, True), (-0.999e-3, True)])
-def test_pair_limit(tmp_path, offset, passes):
-    offsets = {"pair_s": offset, "pair_m": 0.1e-3, "pair_l": -0.1e-3}
+def test_pair_limit(tmp_path, cell, offset, passes):
+    offsets = {"pair_s": 0.1e-3, "pair_m": 0.1e-3, "pair_l": -0.1e-3, "pair_p": -0.1e-3}
+    offsets[cell] = offset
     out, _ = run_ngspice(tmp_path, [*pair_inputs(offsets), *pair_arithmetic()])
     figure = printed(out, "offset_mv")
     assert figure == pytest.approx(1000 * abs(offset), rel=1e-9)
@@ -180,3 +193,10 @@ def test_pair_prints_nothing_for_a_missing_crossing(tmp_path):
     out, errors = run_ngspice(tmp_path, [*pair_inputs(offsets), *pair_arithmetic()])
     assert "offset_mv =" not in out
     assert "vos_pair_m" in out + errors
+
+
+def test_pair_prints_nothing_for_a_missing_p_crossing(tmp_path):
+    offsets = {"pair_s": 0.1e-3, "pair_m": 0.2e-3, "pair_l": 0.3e-3}
+    out, errors = run_ngspice(tmp_path, [*pair_inputs(offsets), *pair_arithmetic()])
+    assert "offset_mv =" not in out
+    assert "vos_pair_p" in out + errors

@@ -222,7 +222,7 @@ def test_rejected_value_writes_nothing(tmp_path, monkeypatch, cls, changes):
 SIZES = {
     RingParams: dict(kind="p", width=2.0, height=2.0, ring_width=0.29),
     MirrorParams: dict(kind="n", w=1.0, l=0.5, ref_units=1, ratio=2, dummies=1, ring_width=0.29),
-    PairParams: dict(w=1.0, l=0.5, units=2, dummies=1, ring_width=0.29),
+    PairParams: dict(w=1.0, l=0.5, units=2, dummies=1, ring_width=0.29, kind="n"),
     CapArrayParams: dict(unit_w=4.0, unit_l=4.0, units=2, dummy_rings=1),
     ResArrayParams: dict(l=0.51, units=2, connection="series", dummies=1, ring_width=0.29),
     PnpArrayParams: dict(rows=1, columns=3, ring_width=0.29),
@@ -249,6 +249,10 @@ PAST_LIMIT = [
     (PairParams, "units", 3, "even"),
     (PairParams, "units", 34, "2 to 32"),
     (PairParams, "l", 0.495, "0.5 to 20"),
+    (PairParams, "kind", "x", "'n' and 'p'"),
+    (PairParams, "kind", "P", "'n' and 'p'"),
+    (PairParams, "kind", "pfet", "'n' and 'p'"),
+    (PairParams, "kind", None, "'n' and 'p'"),
     (CapArrayParams, "unit_l", 3.995, "4 to 30"),
     (CapArrayParams, "unit_w", 30.005, "2 to 30"),
     (CapArrayParams, "units", 3, "even"),
@@ -326,3 +330,17 @@ def test_mirror_without_a_switch():
 def test_switch_on_a_p_mirror_is_refused():
     with pytest.raises(ParameterError, match="switch_w = 1 um: only a kind 'n' mirror takes an enable switch"):
         MirrorParams(**dict(SIZES[MirrorParams], kind="p", switch_w=1.0))
+
+
+def test_pair_kind_defaults_to_n():
+    assert PairParams(w=2.0).kind == "n"
+    assert PairParams(w=2.0, kind="p").kind == "p"
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_pair_of_either_kind_takes_the_same_limits(kind):
+    for field, value, allowed in [("w", 0.995, "1 to 20"), ("units", 34, "2 to 32"), ("units", 3, "even"),
+                                  ("dummies", 5, "1 to 4"), ("ring_width", 0.285, "0.29 to 5")]:
+        with pytest.raises(ParameterError, match=allowed):
+            PairParams(**dict(SIZES[PairParams], kind=kind, **{field: value}))
+    assert PairParams(**dict(SIZES[PairParams], kind=kind, w=20.0, units=32, dummies=4)).kind == kind

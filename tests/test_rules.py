@@ -13,7 +13,7 @@ from khoril.blocks import uwb_driver
 from khoril.params import as_dict
 from khoril.primitives import capcc, sweep
 
-CELLS = ("pair_s", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
+CELLS = ("pair_s", "pair_p", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -121,13 +121,19 @@ def test_clean_cells_pass(built, capsys):
     assert status == 0
 
 
+def test_clean_pfet_pair_passes(built, capsys):
+    status, lines = _check(capsys, built, "pair_p")
+    assert lines == ["pair_p: pass (ring 0.29 um, dummies 1 + 1)", "rules: 1 cell, 0 failed"]
+    assert status == 0
+
+
 def test_logic_cell_needs_no_ring(built, capsys):
     status, lines = _check(capsys, built, "inv_s")
     assert lines[0] == "inv_s: pass (logic cell with 2 gates, no ring or dummy required)"
     assert status == 0
 
 
-@pytest.mark.parametrize("cell", ["pair_s", "ring_s"])
+@pytest.mark.parametrize("cell", ["pair_s", "pair_p", "ring_s"])
 def test_open_ring_fails(built, tmp_path, capsys, cell):
     status, lines = _check(capsys, _edited(built, tmp_path, cell, _open_left_side(cell)), cell)
     assert lines[0] == f"{cell}: FAIL no closed tap ring (no tap polygon has a hole)"
@@ -175,8 +181,8 @@ def test_ring_side_without_contacts_fails(built, tmp_path, capsys):
     assert status == 1
 
 
-def _pair_s_gates():
-    params = sweep.SWEEP["pair"]["pair_s"]
+def _pair_gates(cell="pair_s"):
+    params = sweep.SWEEP["pair"][cell]
     assert params.dummies == 1
     units = 2 * params.units
     return 2 * units + 2 * params.dummies, units
@@ -189,24 +195,26 @@ def test_gate_outside_the_ring_fails(built, tmp_path, capsys):
         top.shapes(layout.layer(*POLY)).insert(db.Box(box.right + 800, -200, box.right + 1300, 1200))
 
     status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", stray_gate), "pair_s")
-    gates, units = _pair_s_gates()
+    gates, units = _pair_gates()
     assert lines[0] == (f"pair_s: FAIL no closed tap ring encloses every gate (1 of {gates + 1} outside); "
                         f"{gates + 1} gates in the row, expected {gates} "
                         f"({units} units of two fingers and dummies 1 + 1)")
     assert status == 1
 
 
-def test_deleted_dummy_poly_fails(built, tmp_path, capsys):
-    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", _delete_left_dummy), "pair_s")
-    gates, units = _pair_s_gates()
-    assert lines[0] == (f"pair_s: FAIL {gates - 1} gates in the row, expected {gates} "
+@pytest.mark.parametrize("cell", ["pair_s", "pair_p"])
+def test_deleted_dummy_poly_fails(built, tmp_path, capsys, cell):
+    status, lines = _check(capsys, _edited(built, tmp_path, cell, _delete_left_dummy), cell)
+    gates, units = _pair_gates(cell)
+    assert lines[0] == (f"{cell}: FAIL {gates - 1} gates in the row, expected {gates} "
                         f"({units} units of two fingers and dummies 1 + 1)")
     assert status == 1
 
 
-def test_untied_dummy_gate_fails(built, tmp_path, capsys):
-    status, lines = _check(capsys, _edited(built, tmp_path, "pair_s", _untie_left_dummy), "pair_s")
-    assert lines[0].startswith(f"pair_s: FAIL gate 1 of {_pair_s_gates()[0]} at x = ")
+@pytest.mark.parametrize("cell", ["pair_s", "pair_p"])
+def test_untied_dummy_gate_fails(built, tmp_path, capsys, cell):
+    status, lines = _check(capsys, _edited(built, tmp_path, cell, _untie_left_dummy), cell)
+    assert lines[0].startswith(f"{cell}: FAIL gate 1 of {_pair_gates(cell)[0]} at x = ")
     assert ";" not in lines[0]
     assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
     assert status == 1
@@ -466,6 +474,7 @@ def test_switched_mirror_without_gates_fails(built, tmp_path, capsys):
 OWN_CELLS = {
     "my_pair": ("pair", ["w=2.5", "units=6"]),
     "my_mirror": ("mirror", ["kind=p", "w=1.5", "l=1.0", "ref_units=2", "ratio=3", "dummies=2"]),
+    "my_ppair": ("pair", ["kind=p", "w=1.5", "l=1.0", "units=6", "dummies=2"]),
 }
 
 
@@ -485,7 +494,8 @@ def test_cells_outside_the_sweep_pass(own_built):
                             capture_output=True, text=True, timeout=120)
     assert result.stdout.splitlines() == ["my_pair: pass (ring 0.29 um, dummies 1 + 1)",
                                           "my_mirror: pass (ring 0.29 um, dummies 2 + 2)",
-                                          "rules: 2 cells, 0 failed"]
+                                          "my_ppair: pass (ring 0.29 um, dummies 2 + 2)",
+                                          "rules: 3 cells, 0 failed"]
     assert result.returncode == 0
 
 
@@ -494,6 +504,8 @@ def test_record_holds_the_command_line_sizes(own_built):
     assert record["cell"] == "my_mirror" and record["family"] == "mirror"
     assert record["params"]["w"] == 1.5 and record["params"]["ratio"] == 3
     assert record["params"]["switch_w"] is None
+    record = json.loads((own_built / "cells" / "my_ppair.json").read_text())
+    assert record["family"] == "pair" and record["params"]["kind"] == "p"
 
 
 def _with_record(own_built, tmp_path, text):

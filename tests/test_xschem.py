@@ -30,6 +30,8 @@ PORTS = {
     "mirror_p": (("IN", "in"), ("OUT", "out"), ("VDD", "inout")),
     "pair": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
              ("VSS", "inout")),
+    "pair_pfet": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
+                  ("VDD", "inout")),
     "capcc": (("TOPA", "inout"), ("BOTA", "inout"), ("TOPB", "inout"), ("BOTB", "inout"),
               ("VSS", "inout")),
     "resarr_series": (("A1", "inout"), ("A2", "inout"), ("B1", "inout"), ("B2", "inout"),
@@ -91,6 +93,10 @@ ANALOG = {
     "pair": ("pair", PairParams(2.0, units=4), {
         "XA": ("DA INA S VSS", "nfet", 8, 16.0),
         "XB": ("DB INB S VSS", "nfet", 8, 16.0),
+    }),
+    "pair_pfet": ("pair", PairParams(2.0, l=1.0, units=4, kind="p"), {
+        "XA": ("DA INA S VDD", "pfet", 8, 16.0),
+        "XB": ("DB INB S VDD", "pfet", 8, 16.0),
     }),
 }
 
@@ -502,11 +508,64 @@ def test_mirror_kind_picks_the_symbol(tmp_path):
         xschem.write_wrapper("pair_t", "pair", ANALOG["mirror_n"][1], build_dir=tmp_path)
 
 
+def test_pair_kind_picks_the_symbol(tmp_path):
+    text = xschem.write_wrapper("pair_t", "pair", {"w": 2.0, "units": 4, "kind": "p"},
+                                build_dir=tmp_path).read_text()
+    assert "C {pair_pfet.sym}" in text
+    assert "schematic=pair_t_core w=2 l=0.5 units=4 dummies=1 ring_width=0.29 kind=p}" in text
+    assert "C {pair.sym}" in xschem.write_wrapper("pair_t", "pair", ANALOG["pair"][1],
+                                                  build_dir=tmp_path).read_text()
+    assert xschem.ports_of("pair", ANALOG["pair_pfet"][1]) == ("INA", "INB", "DA", "DB", "S", "VDD")
+    with pytest.raises(ParameterError, match="pair_pfet takes kind='p', got kind='n'"):
+        xschem.write_wrapper("pair_t", "pair_pfet", ANALOG["pair"][1], build_dir=tmp_path)
+    with pytest.raises(ParameterError, match="kind = 'q'"):
+        xschem.ports_of("pair", {"w": 2.0, "kind": "q"})
+
+
+def test_sweep_cell_pair_p_clears_the_symbol_library():
+    cells = {cell for members in SWEEP.values() for cell in members}
+    assert "pair_p" in cells
+    xschem._check_cell("pair_p")
+
+
+PFET_PAIR_NETLIST = with_junctions("""\
+.subckt pair_t INA INB DA DB S VDD
+x1 INA INB DA DB S VDD pair_t_core
+.ends
+.subckt pair_t_core INA INB DA DB S VDD
+XA DA INA S VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=8 m=1
+XB DB INB S VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=8 m=1
+.ends
+""")
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (None, None),
+    (("XB DB INB S VDD sky130_fd_pr__pfet_01v8", "XB DB INB S VDD sky130_fd_pr__nfet_01v8"),
+     "XB: sky130_fd_pr__nfet_01v8, expected sky130_fd_pr__pfet_01v8"),
+    (("L=1 W=16 nf=8 ad=2.32", "L=0.5 W=16 nf=8 ad=2.32"), "XA: L=0.5, expected 1"),
+    (("ad=2.32 pd=18.32", "ad=2.9 pd=18.32"), "XA: AD=2.9, expected 2.32"),
+    (("S VDD\nx1", "S VSS\nx1"), "expected '.subckt pair_t INA INB DA DB S VDD'"),
+], ids=["right", "model", "length", "drain-area", "rail"])
+def test_pfet_pair_sizes_are_checked(edit, problem):
+    netlist = PFET_PAIR_NETLIST if edit is None else PFET_PAIR_NETLIST.replace(*edit, 1)
+    assert netlist != PFET_PAIR_NETLIST or edit is None
+    found = xschem.check_netlist(netlist, "pair_t", "pair", ANALOG["pair_pfet"][1])
+    if problem is None:
+        assert found is None
+    else:
+        assert problem in found
+
+
 def test_command_line_takes_the_kind(tmp_path, monkeypatch, empty_home):
     monkeypatch.chdir(tmp_path)
     assert xschem.main(["mirror", "mirror_cli", "kind=p", "w=2.0", "ratio=4"]) == 0
     text = (tmp_path / "build" / "spice" / "mirror_cli.spice").read_text()
     assert first_line(text).split() == ".subckt mirror_cli IN OUT VDD".split()
+    assert xschem.main(["pair", "pair_cli", "kind=p", "w=2.0", "units=4"]) == 0
+    text = (tmp_path / "build" / "spice" / "pair_cli.spice").read_text()
+    assert first_line(text).split() == ".subckt pair_cli INA INB DA DB S VDD".split()
+    assert xschem.main(["pair", "pair_cli", "kind=pmos", "w=2.0"]) == 1
 
 
 def test_command_line_takes_split(tmp_path, monkeypatch, empty_home):
