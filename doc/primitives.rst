@@ -72,7 +72,14 @@ above the row, one bar per gate net. Source stripes run down on metal 1.
        rail
    * - pair
      - ABBA, repeated for every two units of each device
-     - a metal 1 source bar S between the row and the ring; the ring is VSS
+     - a metal 1 source bar S between the row and the ring, which is the
+       VSS (NMOS) or VDD (PMOS) rail
+
+Both families take ``kind``. A kind p mirror or pair is drawn with PMOS
+fingers in the n-well of an n-tap ring on VDD, with the same unit order,
+bars and dummies as kind n. The p pair is used where an amplifier output
+drives the gates of two matched PMOS devices with their common source near
+VDD, as in a bias reference.
 
 A kind n mirror can carry an enable switch in series with its output
 (``switch_w`` set), which is the tail of a transmitter driver leg. The
@@ -185,8 +192,9 @@ and nothing is written to ``build/``.
      - mirror, pair
    * - kind
      - n or p
-     - NMOS in a p-tap ring, or PMOS in an n-tap ring
-     - mirror, ring
+     - NMOS in a p-tap ring, or PMOS in an n-tap ring (n by default in
+       pair)
+     - mirror, pair, ring
    * - ref_units, ratio
      - count
      - 1 to 8 and 1 to 128, with ref_units x ratio even and at most 128
@@ -246,7 +254,10 @@ and nothing is written to ``build/``.
 Ports and devices
 -----------------
 
-The port order is the symbol's and the ``.subckt`` line's.
+The port order is the symbol's and the ``.subckt`` line's. A family with a
+kind or a switch has a symbol for each variant, chosen from the cell's
+parameters. The symbol of the kind p pair is ``pair_pfet``, because
+pair_p is a sweep cell and a cell may not share its name with a symbol.
 
 .. list-table::
    :header-rows: 1
@@ -285,10 +296,13 @@ The port order is the symbol's and the ``.subckt`` line's.
    * - mirror (kind p)
      - IN OUT VDD
      - XR and XO as above, to VDD
-   * - pair
+   * - pair (kind n)
      - INA INB DA DB S VSS
      - XA from DA to S gated by INA, XB from DB to S gated by INB, body at
        VSS
+   * - pair (kind p)
+     - INA INB DA DB S VDD
+     - XA and XB as above, PMOS, body at VDD
    * - capcc
      - TOPA BOTA TOPB BOTB VSS
      - XCA from TOPA (top plate) to BOTA and XCB from TOPB to BOTB, each
@@ -344,6 +358,9 @@ strips are 0.33 um long.
    * - pair_m
      - 3
      - 0.909 (S area, which takes the dummies) to 1.000 (DA perimeter)
+   * - pair_p
+     - 3
+     - 0.909 (S area, which takes the dummies) to 1.000 (DA perimeter)
 
 Sweep
 -----
@@ -395,7 +412,9 @@ stays near 20 %.
    * - mirror_l
      - NMOS, w 2.0 um, l 1.0 um, 1 reference unit, ratio 8
    * - pair_s, pair_m, pair_l
-     - w 1.0, 2.0 and 2.0 um, l 0.5 um, 4, 4 and 8 units per device
+     - NMOS, w 1.0, 2.0 and 2.0 um, l 0.5 um, 4, 4 and 8 units per device
+   * - pair_p
+     - PMOS, w 2.0 um, l 1.0 um, 4 units per device
 
 Every mirror and pair has one dummy finger at each end and a 0.29 um
 p-tap or n-tap ring.
@@ -760,7 +779,10 @@ reference currents give about 0.2 V of overdrive at tt (40, 15, 25 and
 40 uA). ``benches/pair.sp`` sets
 10 uA per um of device width (5 uA per um in pair_s) with equal load
 resistors, sweeps the differential input in 10 uV steps and prints the
-largest input at which the drains balance as ``offset_mv``. Both rows use
+largest input at which the drains balance as ``offset_mv``. pair_p sees the
+same differential input through two equal level shifts, at a common mode of
+0.3 V that keeps its source below VDD at ss_cold, with a tail of 2 uA per um
+from VDD and its loads to ground. Both rows use
 ``parasitics = "rc"``, so the wiring and contact resistance of the layout is
 in the figure. Planted asymmetries in hand-made netlists moved both figures
 by the amount a hand calculation gives (3.00 % for a 3 % larger output
@@ -837,6 +859,43 @@ place.
 
 The worst mirror is mirror_s at every corner (0.45 % at tt, against 0.20 %
 for mirror_m and 0.07 % for mirror_l), and the worst pair is pair_s.
+
+Results of the p pair
+---------------------
+
+From ``signoff run signoff/primitives.toml`` with pair_p in the sweep.
+pair_p passes drc, lvs and pex (150.7 um2, 47.4 fF of wiring), and every
+row that passed before still passes. The pair_p figure is ``vos_pair_p``
+from the log of each corner's run of the pair bench. pair_s remains the
+worst pair at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pair_p offset (mV)
+     - pair_offset (mV, limit 1)
+   * - tt
+     - 0.020
+     - 0.043
+   * - tt_cold
+     - 0.020
+     - 0.043
+   * - tt_hot
+     - 0.020
+     - 0.043
+   * - ss_cold
+     - 0.020
+     - 0.043
+   * - ss_hot
+     - 0.020
+     - 0.043
+   * - ff_cold
+     - 0.019
+     - 0.043
+   * - ff_hot
+     - 0.020
+     - 0.042
 
 Results of the pulse-generator cells
 ------------------------------------
