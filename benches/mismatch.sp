@@ -1,4 +1,4 @@
-polarity mismatch of the pulse generator, one mismatch sample per run
+one mismatch sample of the pulse generator, short bpsk pattern
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}
@@ -24,10 +24,12 @@ run
 let diff = v(outp) - v(outn)
 let clk = v(clk)
 let data = v(data)
+let isupply = -i(vsupply)
 let vdd = v(vdd)
+let win = v(xdut.win)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat diff clk data vdd
+wrdata pulse.dat diff clk data isupply vdd win
 
 quit
 .endc

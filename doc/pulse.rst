@@ -26,7 +26,7 @@ Commands
      - the '1' slots; the '0' slots are checked for residue
    * - ``mismatch [--file F] [--settle 2] [--slots N]``
      - 2
-     - every judged slot
+     - every judged slot, with the polarity of its DATA bit
    * - ``front [--file F] [--settle 0] [--slots N]``
      - 0
      - every judged slot
@@ -86,18 +86,19 @@ one value per name, at the transient's own time points.
    * - ``win``
      - V
      - window signal WIN
-     - bpsk margins only
+     - mismatch, and bpsk for its margins
    * - ``isupply``
      - A
      - current drawn from the VDD supply, positive into the block
-     - bpsk, ook
+     - bpsk, ook, mismatch
    * - ``vdd``
      - V
      - supply voltage
      - every mode
 
 Other columns are ignored. Without a ``win`` column the bpsk command leaves
-the three margins out and says so on standard error.
+the three margins out and says so on standard error, while the mismatch
+command exits with 1 because its own rows judge the margins on every sample.
 
 Slots and bits
 --------------
@@ -189,11 +190,11 @@ Figures
      - commands
      - definition
    * - ``vpp_min_mv``
-     - bpsk, ook, front
-     - smallest peak-to-peak over the pulses; left out in bpsk when
-       ``polarity_errors`` is not 0
+     - bpsk, ook, mismatch, front
+     - smallest peak-to-peak over the pulses; left out in bpsk and mismatch
+       when ``polarity_errors`` is not 0
    * - ``polarity_errors``
-     - bpsk
+     - bpsk, mismatch
      - pulses whose polarity differs from their bit (1 is a positive first
        lobe); always printed
    * - ``tau_max_ps``
@@ -220,22 +221,22 @@ Figures
      - ook
      - largest '0' slot peak-to-peak / mean '1' peak-to-peak x 100
    * - ``energy_pj``
-     - bpsk, ook
+     - bpsk, ook, mismatch
      - integral of isupply x vdd from the first judged slot's start to the
-       last judged slot's end, divided by the pulses sent (bpsk: every
-       judged slot, ook: the '1' slots)
+       last judged slot's end, divided by the pulses sent (bpsk and
+       mismatch: every judged slot, ook: the '1' slots)
    * - ``fpeak_ghz``
      - bpsk
      - 1 / tau_fft of the first judged slot
    * - ``lead_margin_ps``
-     - bpsk
+     - bpsk, mismatch
      - smallest time from WIN rising to the leading 10 % point, minus 250 ps
    * - ``lag_margin_ps``
-     - bpsk
+     - bpsk, mismatch
      - smallest time from the trailing 10 % point to WIN falling, minus
        150 ps
    * - ``data_margin_ps``
-     - bpsk
+     - bpsk, mismatch
      - smallest time from WIN falling to the first DATA crossing of
        ``vdd / 2`` in the same slot, over the slots where DATA changes;
        negative when DATA changes first
@@ -247,6 +248,13 @@ Figures
      - fit
      - fitted tau, spectral tau and peak-to-peak of the file's one pulse, and
        the baseline subtracted before the fit
+
+The mismatch command prints ``vpp_min_mv``, ``polarity_errors``,
+``mismatch_pct``, ``energy_pj`` and the three margins, computed as
+in bpsk, and no tau figure. On the 40 samples of the mismatch bench they
+feed the own rows vpp_mc_spread, energy_mc_spread, lead_margin_mc and
+lag_margin_mc of uwb_tx, whose limits and reasons are given in
+``doc/uwb_tx.rst``.
 
 Values are printed with six significant digits and no unit. A figure that
 cannot be computed (a mean of zero in a ratio, a flat first slot for

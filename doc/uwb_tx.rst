@@ -926,16 +926,21 @@ waveforms and prints the figures of the locked rows.
    * - mismatch
      - 1
      - 2 settling bits 10, then 1010, on 40 mismatch samples at tt
-     - mismatch_pct
+     - vpp_min_mv, mismatch_pct, energy_pj, lead_margin_ps, lag_margin_ps,
+       data_margin_ps
 
 In OOK a '0' fires nothing, so the first judged slot of the ook bench is a
 '1' that follows the operating point with the front end and the tails as
 they were at time zero. Its pulse is judged with the others, so a lopsided
-first pulse after a long idle fails vpp_ook or spread_ook. The bpsk bench
-also writes WIN, from which the analysis takes the lead, lag and data
-margins. ``tests/test_pattern_benches.py`` reads each deck's DATA source back
-and checks the bits at every rising edge, that DATA moves only at the
-falling edges, and the level of MODE.
+first pulse after a long idle fails vpp_ook or spread_ook. The bpsk and
+mismatch benches also write WIN, from which the analysis takes the lead, lag
+and data margins. The mismatch bench computes its figures as the bpsk bench
+does, so each of the 40 samples gives its least peak-to-peak, its energy per
+pulse over the four judged slots and its window margins, and a record
+without the supply current or WIN is an error.
+``tests/test_pattern_benches.py`` reads each deck's DATA source back and
+checks the bits at every rising edge, that DATA moves only at the falling
+edges, and the level of MODE.
 
 The front bench drives uwb_front from an ideal clock with 50 ps edges, FIRE
 high and VB at 1.2 V, and loads the Y nodes with uwb_driver, leg A enabled
@@ -1003,7 +1008,8 @@ gate voltage. VB is unloaded.
    * - vbn_density_mid, vbp_density_mid
      - the same with the drain at 0.9 V
 
-The project's own rows hold the front to the plan's design targets.
+The project's own rows hold the front, the bias, the generator's spread over
+mismatch and its window to the plan's design targets.
 
 .. list-table::
    :header-rows: 1
@@ -1029,6 +1035,51 @@ The project's own rows hold the front to the plan's design targets.
    * - bias_startup
      - startup.ibias_ua
      - at least 40 uA, against at least 74.8 uA started and about 0 stuck
+   * - vpp_mc_spread
+     - mismatch.vpp_min_mv
+     - sigma / mean at most 0.05 over 40 samples
+   * - energy_mc_spread
+     - mismatch.energy_pj
+     - sigma / mean at most 0.025 over 40 samples
+   * - lead_margin, lag_margin
+     - bpsk.lead_margin_ps, bpsk.lag_margin_ps
+     - at least 0 ps at the seven corners
+   * - lead_margin_mc, lag_margin_mc
+     - mismatch.lead_margin_ps, mismatch.lag_margin_ps
+     - at least 0 ps on each of 40 samples
+
+The locked mismatch row judges only the polarity ratio, which a common error
+of IBIAS leaves unchanged, so the spread rows hold the amplitude and the
+energy over mismatch. A die at three sigma must still fit between the worst
+corner and the specification's limit. Three sigma of the peak-to-peak row
+(15 %) takes the 353 mV budgeted at the worst corner after extraction to
+300 mV, and three sigma of the energy row (7.5 %) keeps the 16 pJ that the
+schematic is held to at its worst corner under 20 pJ, with room left for
+extraction. The window margins move with IBIAS through the starved delays,
+so they are held at the corners and on every sample.
+
+``signoff sim signoff/uwb_tx.toml mismatch --schematic --samples 40`` and
+``signoff sim signoff/uwb_tx.toml bpsk --schematic`` (2026-12-21) gave the
+figures below. Both spread rows are unmet, because the tail current follows
+IBIAS (see Open points), and the four margin rows are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - on the schematic
+   * - vpp_mc_spread
+     - 0.105 (unmet), 320.6 to 572.9 mV around a mean of 452.6 mV
+   * - energy_mc_spread
+     - 0.069 (unmet), 13.53 to 19.56 pJ around a mean of 16.22 pJ
+   * - lead_margin
+     - 269.4 ps at ff_hot
+   * - lag_margin
+     - 121.0 ps at ff_hot
+   * - lead_margin_mc
+     - 272.6 ps, sample 26
+   * - lag_margin_mc
+     - 87.9 ps, sample 26
 
 Results on the schematic
 ------------------------
@@ -1435,7 +1486,8 @@ samples at tt, from 57.0 to 131.9 uA, and the tail current, the starved
 delays and the energy of a die with it. The own row bias_spread (at most
 2.5 %) is unmet and listed in
 ``signoff/pending``; the fix needs a p-input error amplifier or much larger
-mirrors (design review, G3).
+mirrors (design review, G3). For the same reason the own rows vpp_mc_spread
+and energy_mc_spread are unmet (see Benches).
 
 The enable path takes about 2.5 pJ per pulse at ff_hot, mostly in the tail
 switch gates and the charge-cancel devices, against 0.5 pJ in the plan's

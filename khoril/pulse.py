@@ -27,7 +27,7 @@ SQRT_E = math.sqrt(math.e)
 MODES = {
     "bpsk": (("diff", "clk", "data", "isupply", "vdd"), 4),
     "ook": (("diff", "clk", "data", "isupply", "vdd"), 4),
-    "mismatch": (("diff", "clk", "data", "vdd"), 2),
+    "mismatch": (("diff", "clk", "data", "isupply", "vdd", "win"), 2),
     "front": (("diff", "clk", "vdd"), 0),
 }
 
@@ -358,12 +358,11 @@ def _margins(wave, pulses, figures, notes):
         notes.append("DATA does not change in any judged slot: data_margin_ps is not printed")
 
 
-def bpsk_figures(wave, settle=4, count=None):
-    notes = []
+def _bpsk_pulses(wave, settle, count, figures, notes):
+    """Judged slots and their pulses, with vpp_min_mv and polarity_errors."""
     judged = slots(wave, settle, count, notes)
     _require_both_bits(judged)
     pulses = [analyse(wave, slot) for slot in judged]
-    figures = {}
 
     errors = 0
     for pulse in pulses:
@@ -379,6 +378,13 @@ def bpsk_figures(wave, settle=4, count=None):
     else:
         figures["vpp_min_mv"] = min(vpps) * 1e3
     figures["polarity_errors"] = errors
+    return judged, pulses
+
+
+def bpsk_figures(wave, settle=4, count=None):
+    figures, notes = {}, []
+    judged, pulses = _bpsk_pulses(wave, settle, count, figures, notes)
+    vpps = [pulse.vpp for pulse in pulses]
 
     _tau_figures(pulses, figures, notes)
     _spread(vpps, figures, notes)
@@ -417,12 +423,14 @@ def ook_figures(wave, settle=4, count=None):
 
 
 def mismatch_figures(wave, settle=2, count=None):
-    notes = []
-    judged = slots(wave, settle, count, notes)
-    _require_both_bits(judged)
-    vpps = [peak_to_peak(samples(wave, slot)) for slot in judged]
-    figures = {}
-    _mismatch(judged, vpps, figures, notes)
+    missing = [name for name in MODES["mismatch"][0] if name not in wave]
+    if missing:
+        raise WaveformError(f"missing column {', '.join(missing)}")
+    figures, notes = {}, []
+    judged, pulses = _bpsk_pulses(wave, settle, count, figures, notes)
+    _mismatch(judged, [pulse.vpp for pulse in pulses], figures, notes)
+    figures["energy_pj"] = energy(wave, judged, len(judged)) * 1e12
+    _margins(wave, pulses, figures, notes)
     return figures, notes
 
 

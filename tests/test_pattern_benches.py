@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from khoril import pulse
+
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 VDD = 1.8
 PERIOD = 4.0
@@ -65,6 +67,14 @@ def test_data_pattern(name):
     assert re.search(rf"(?m)^vmode mode 0 {'{vdd}' if mode else '0'}$", text)
     stop = float(re.search(r"(?m)^\.tran \S+ ([0-9.]+)n", text).group(1))
     assert stop >= FIRST_EDGE + PERIOD * len(settle + judged)
+
+
+@pytest.mark.parametrize("name", sorted(PATTERNS))
+def test_deck_writes_what_its_mode_reads(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    written = re.search(r"(?m)^wrdata pulse\.dat (.*)$", text).group(1).split()
+    needed, _ = pulse.MODES[name]
+    assert set(needed) <= set(written)
 
 
 def test_ook_first_judged_slot_follows_an_idle():

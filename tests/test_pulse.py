@@ -13,7 +13,7 @@ from cases import pulse_records as records
 from cases import pulse_trains as trains
 
 from khoril import pulse
-from khoril.waveform import read_pulse, resample
+from khoril.waveform import WaveformError, read_pulse, resample
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -408,9 +408,8 @@ def test_ook_worst_slot(name, change, expected, index):
 
 # mismatch and front
 
-def test_mismatch_prints_one_figure():
+def test_mismatch_ratio():
     result, notes = figures("mismatch", [1, 0, 1, 0], shots={1: {"amplitude": 0.1}, 3: {"amplitude": 0.1}})
-    assert list(result) == ["mismatch_pct"]
     assert result["mismatch_pct"] == pytest.approx(100 * 0.1 / 0.15, rel=0.001)
 
 
@@ -562,6 +561,36 @@ def test_committed_bad_files(name, reason, capsys):
     assert code == 1
     assert out == ""
     assert reason in err
+
+
+def test_mismatch_record(capsys):
+    code, out, err = run(["mismatch", "--file", CASES / "pulse_mismatch.dat", "--slots", 4], capsys)
+    assert code == 0, err
+    values = printed(out)
+    assert list(values) == ["vpp_min_mv", "polarity_errors", "mismatch_pct", "energy_pj", "lead_margin_ps",
+                            "lag_margin_ps", "data_margin_ps"]
+
+    # the record's 10 ps grid cuts the lobes and moves the 10 % points by under 1 mV and 1 ps
+    assert values["vpp_min_mv"] == pytest.approx(380, abs=1)
+    assert values["polarity_errors"] == 0
+    assert values["mismatch_pct"] == pytest.approx(100 * 10 / 395, rel=0.001)
+    assert values["energy_pj"] == pytest.approx(records.MISMATCH["current"] * 1.8 * 4e-9 * 1e12, rel=1e-6)
+    assert values["lead_margin_ps"] == pytest.approx(nominal_margins(win_rise=0.25e-9)["lead_margin_ps"], abs=1)
+    assert values["lag_margin_ps"] == pytest.approx(nominal_margins(win_fall=1.3e-9)["lag_margin_ps"], abs=1)
+    assert values["data_margin_ps"] == pytest.approx(nominal_margins()["data_margin_ps"], abs=1)
+
+
+@pytest.mark.parametrize("name", ["isupply", "win"])
+def test_mismatch_needs_supply_and_window(name, tmp_path, capsys):
+    columns = trains.train([1, 0, 1, 0], settle=2)
+    del columns[name]
+    path = trains.write(tmp_path / "pulse.dat", columns)
+    code, out, err = run(["mismatch", "--file", path], capsys)
+    assert code == 1
+    assert out == ""
+    assert f"missing column {name}" in err
+    with pytest.raises(WaveformError, match=f"missing column {name}"):
+        pulse.mismatch_figures(resample(columns))
 
 
 def bad_file(kind, path):

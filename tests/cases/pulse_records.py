@@ -1,10 +1,14 @@
-"""Generates the single-pulse records of the fit command's tests.
+"""Generates the single-pulse records of the fit command's tests and the mismatch bench's record.
 
-The .txt records beside this script were written by running it from the repository root
-(python3 tests/cases/pulse_records.py). Every record is a 90 mV peak-to-peak monocycle
+The records beside this script were written by running it from the repository root
+(python3 tests/cases/pulse_records.py). Every .txt record is a 90 mV peak-to-peak monocycle
 in a 4 ns record. The noisy one is drawn from numpy's default_rng with a fixed seed, and
 a later numpy can draw other values from the same seed, so the committed file is the
 test input and is not regenerated at test time.
+
+pulse_mismatch.dat holds the mismatch bench's columns and pattern (2 settling bits, then
+1010, up to 25.2 ns) on a 10 ps grid, with one low '0' pulse, one early WIN fall and one
+late WIN rise.
 """
 from pathlib import Path
 
@@ -34,6 +38,17 @@ RECORDS = {
     "pulse_noisy.txt": {"level": 0.0, "step": 0.0, "noise": NOISE},
 }
 
+# keys of pulse_trains.train for pulse_mismatch.dat
+MISMATCH = {
+    "bits": [1, 0, 1, 0],
+    "settle": 2,
+    "shots": {1: {"amplitude": 0.19}, 2: {"win_fall": 1.3e-9}, 3: {"win_rise": 0.25e-9}},
+    "current": 2.5e-3,
+    "settle_current": 10e-3,
+    "tail": 0.2e-9,
+    "steps": (10e-12,),
+}
+
 
 def record(level, step, amplitude=AMPLITUDE, tau=TAU, noise=0.0):
     """Time and voltage of one record.
@@ -61,3 +76,4 @@ def write(path, time, values):
 if __name__ == "__main__":
     for name, spec in RECORDS.items():
         write(HERE / name, *record(**spec))
+    trains.write(HERE / "pulse_mismatch.dat", trains.train(**MISMATCH))
