@@ -12,7 +12,7 @@ CELLS = {
     "bias_load": ("mirror", MirrorParams(kind="p", w=20.0, l=2.0, ref_units=2, ratio=1)),
     "bias_core": ("pair", PairParams(kind="p", w=20.0, l=2.0, units=2)),
     "bias_out": ("pair", PairParams(kind="p", w=20.0, l=2.0, units=8)),
-    "bias_aux": ("pair", PairParams(kind="p", w=4.0, l=2.0, units=2)),
+    "bias_aux": ("pair", PairParams(kind="p", w=4.4, l=2.0, units=2)),
     "bias_tail": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
     "bias_vbpfeed": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
     "bias_vbp": ("mirror", MirrorParams(kind="p", w=2.8, l=0.5, ref_units=1, ratio=2)),
