@@ -320,15 +320,18 @@ are from that run.
        energy of a die follow it, and no locked row sees it, because the
        mismatch row judges only the ratio of the two polarities.
      - serious
-     - Not fixed. The fix is an error amplifier on the emitters without a
-       shift, which needs a p-input pair (a new kind of the pair family
-       with its layout), or branch mirrors and an amplifier pair of about
-       25 times the area. The own row bias_spread (IBIAS sigma over mean
-       at most 2.5 % on 40 samples) makes the miss visible and is listed
-       in signoff/pending.
+     - Fixed. The reference was rebuilt (pulse generator manual, Bias):
+       the PNP bases sit on a divider tap, the emitters go straight to an
+       n-pair amplifier with a mirror load, and the amplifier drives the
+       gates of p pairs (a new kind of the pair family) that feed the
+       branches and IBIAS. A hand estimate from the kit's mismatch
+       parameters gives 1.51 % against the simulated 1.35 %. The rows
+       vpp_mc_spread and energy_mc_spread judge the whole generator over
+       the same kind of samples.
      - bias_spread on the startup bench, 40 samples at tt: sigma over mean
-       0.169, IBIAS 57.0 to 131.9 uA (``signoff sim signoff/uwb_tx.toml
-       startup --schematic --samples 40``, 2026-12-20)
+       0.0135, IBIAS 82.7 to 86.9 uA (``signoff sim signoff/uwb_tx.toml
+       startup --schematic``, 2026-12-21), against 0.169 and 57.0 to
+       131.9 uA before (2026-12-20)
    * - G4
      - lead_margin_ps is taken from WIN, but the tail conducts about 150 ps
        later. At ff_hot the tail was at 93 % of its settled current 50 ps
@@ -400,6 +403,47 @@ rest, because three of them run the bpsk bench at seven corners and
 leg_doubled runs the 40 mismatch samples again. The stage still fits the
 60 minute CI limit with the other stages, and it grows with the extracted
 netlist, so the stage budget is to be set again with the layout.
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review of the plan found six cases (E1 to E6). E2 and E5 concern
+the bias reference and are built. E1, E3, E4 and E6 belong to the energy and
+extraction work and are not taken in yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E2
+     - A p-input error amplifier has no headroom on the emitters:
+       pfet_01v8 at l = 1 um needs 1.33 V of VSG at 10 uA at -40 C, and the
+       emitters sit near 0.85 V there.
+     - serious
+     - The amplifier keeps an n pair. Both PNP bases are lifted by about
+       0.26 V from a tap of the VB divider, which carries no branch
+       current, so the emitters sit at 0.83 to 1.1 V. The p devices have
+       l = 2 um and 80 um per branch, which leaves at least 0.22 V across
+       the amplifier's pair at the cold corners.
+     - startup bench at seven corners: amp_pair_vds_v at least 0.219 V
+       (ff_cold) and amp_tail_vds_v at least 0.210 V (ss_hot), rows
+       bias_amp_pair and bias_amp_tail; bias_startup; the amplifier's gain
+       of 67.8 to 80.9 dB from a study run (2026-12-21)
+   * - E5
+     - The bias spread budget left out the amplifier's own offset, which
+       enters I R directly (1.9 % per mV at 27 C).
+     - serious
+     - The amplifier pair is 48 x 4 um per device (0.335 mV of offset at
+       one sigma), and every copy between the core and IBIAS is one p pair
+       of the branch devices' finger and length. The hand estimate gives
+       0.62 % from the pair and 1.51 % in all.
+     - bias_spread, 1.35 % on 40 samples at tt (run of G3), and the
+       contributor table in the pulse generator manual (Bias, Mismatch)
 
 Findings from the work
 ----------------------
@@ -688,3 +732,75 @@ simulation, and are kept with the test or run that covers them.
        interchangeable.
      - test_schematic_junctions_match_the_extracted_cell[dly_m] in
        tests/test_junctions.py, which failed on the first netlist
+   * - P24
+     - A base lift made of a resistor fed by a copy of PBIAS gave the rebuilt
+       reference a second operating point. With PBIAS low the lift rose
+       with the current until both emitters reached VDD and the amplifier
+       sat in triode, with IBIAS near 550 uA at the cold corners. An
+       operating point from a default start found it at six corners.
+     - serious
+     - The bases sit on a tap of the VB divider, which does not grow with
+       the current. From five starting states the operating point search
+       then found only the intended point at tt, ss_cold, ff_cold and
+       ff_hot.
+     - A study run on a flat copy of the block (2026-12-21), not kept in
+       the repository. bias_startup at seven corners, and the fault entry
+       startup_held_off, which shows that the block without its start-up
+       stays without current.
+   * - P25
+     - With p devices of l = 4 um the amplifier's pair had 0.15 to 0.18 V at
+       the cold corners, where its gain fell to 35 to 41 dB against 68 dB
+       at tt.
+     - serious
+     - The p devices have l = 2 um with twice the width, which lowers their
+       gate voltage by about 0.1 V at -40 C. The gain is 67.8 to 80.9 dB at
+       every corner.
+     - bias_amp_pair and bias_amp_tail on the startup bench; the gain from
+       the study run of P24
+   * - P26
+     - In a flat study deck, m on a sky130_fd_pr__res_high_po_0p35 instance
+       was ignored by ngspice, so a group of eight parallel units
+       simulated as one unit.
+     - minor
+     - None needed in the project: the schematic netlist already writes a
+       parallel group as one instance per unit, which also gives every
+       unit its own mismatch draw.
+     - test_bias_devices in tests/test_blocks.py counts the 16 units of the
+       PTAT resistor
+   * - P27
+     - The 8-unit PNP group is one instance with m = 8, so its copies share
+       one mismatch draw and the group varies as much as one unit.
+     - minor
+     - None: the error overstates the PNP term (0.10 mV between the two
+       emitters, 0.19 % of IBIAS) by less than sqrt(8), which leaves the
+       estimate on the safe side.
+     - the contributor table of the pulse generator manual (Bias, Mismatch)
+   * - P28
+     - With the rebuilt reference the launch delay grew by 38 ps and the
+       window by 27 ps at tt at the same IBIAS and the same starving
+       densities, which cost 0.3 pJ per pulse. The former VBP and VBN were
+       kicked by the delay stages by up to 53 mV, which shortened both;
+       1 pF on VBP gave back 27 ps of the launch delay in a study run and
+       left the window unchanged.
+     - minor
+     - The starving feed (bias_aux) is 10 % wider, so the starving densities
+       at tt are 11.3 (n) and 11.2 (p) uA per um against 11.1 and 10.8
+       before, and the PTAT resistor 4 % longer. No decoupling was added to VBP or VBN.
+     - energy_bpsk, energy_ook and the margins of the bpsk bench at seven
+       corners (run of G3)
+   * - P29
+     - The rebuilt reference sets I R from the PNP array, so IBIAS follows
+       the resistor corner: at -40 C it is 61.3 uA at ss_cold and 76.5 uA
+       at ff_cold, where the former one gave 66.8 and 67.1 uA because its
+       own offset moved with the process corner. Energy per pulse rose at
+       ff_cold by 0.63 pJ (bpsk, 14.00 pJ) and 0.72 pJ (ook, 15.17 pJ), past
+       the 0.3 pJ that the bias work was allowed to add at any corner.
+       energy_ook at ff_hot rose by 0.25 pJ to 20.17 pJ, over its limit,
+       while at ss_hot it fell by 0.78 pJ to 20.36 pJ.
+     - minor
+     - Listed as a miss of the bias work at ff_cold, which keeps 6 pJ below
+       the limit. No change was found that keeps I R set by the PNP array
+       and takes out the resistor corner. energy_ook stays in
+       signoff/pending for the energy work.
+     - energy_bpsk and energy_ook at seven corners (run of G3), against
+       the run of G5

@@ -259,12 +259,15 @@ no VB divider.
 
 The margins and figures of the present sizes come from the bpsk and ook
 benches of the signoff configuration, from ``signoff run
-signoff/uwb_tx.toml`` on the schematics with the junction capacitance of
-every device (2026-12-20). The stage delays above were measured before the
-bias block's PTAT resistor was made 12 % longer and before the schematics
-carried their junctions. Both make the stages slower than listed there (the
-impulse width, set by a chain of plain inverters, grew from 168 to 196 ps at
-tt with the junctions), and the study deck was not rerun for either table.
+signoff/uwb_tx.toml --only spec`` on the schematics with the junction
+capacitance of every device and the bias reference of the Bias section
+(2026-12-21). The stage delays above were measured before the bias block's
+PTAT resistor was made longer, before the schematics carried their
+junctions and before the reference was rebuilt. All three make the stages
+slower than listed there (the impulse width, set by a chain of plain
+inverters, grew from 168 to 196 ps at tt with the junctions, and the launch
+delay grew by 38 ps at tt with the rebuilt reference, design review P28),
+and the study deck was not rerun for either table.
 
 .. list-table::
    :header-rows: 1
@@ -279,68 +282,68 @@ tt with the junctions), and the study deck was not rerun for either table.
      - spread_bpsk %
      - spread_ook %
    * - tt
-     - 373
-     - 177
-     - 470
-     - 456
-     - 16.18
-     - 17.43
-     - 2.51
-     - 0.29
-   * - tt_cold
-     - 458
-     - 211
-     - 369
-     - 441
-     - 14.20
-     - 15.24
-     - 2.57
-     - 0.20
-   * - tt_hot
-     - 329
-     - 170
-     - 491
-     - 427
-     - 18.69
-     - 20.19
-     - 2.47
-     - 0.61
-   * - ss_cold
-     - 543
-     - 282
-     - 126
-     - 462
-     - 15.33
-     - 16.35
-     - 2.50
-     - 0.23
-   * - ss_hot
      - 406
-     - 242
-     - 252
-     - 439
-     - 19.70
-     - 21.14
-     - 2.41
-     - 0.97
-   * - ff_cold
-     - 388
-     - 156
-     - 565
-     - 411
-     - 13.37
-     - 14.45
-     - 2.71
-     - 0.23
-   * - ff_hot
-     - 269
-     - 121
-     - 671
-     - 403
-     - 18.29
-     - 19.92
+     - 160
+     - 452
+     - 448
+     - 16.02
+     - 17.28
      - 2.48
-     - 0.22
+     - 0.41
+   * - tt_cold
+     - 470
+     - 168
+     - 399
+     - 449
+     - 14.25
+     - 15.33
+     - 2.52
+     - 0.21
+   * - tt_hot
+     - 361
+     - 165
+     - 463
+     - 418
+     - 18.41
+     - 19.90
+     - 2.43
+     - 0.73
+   * - ss_cold
+     - 584
+     - 255
+     - 110
+     - 442
+     - 14.79
+     - 15.80
+     - 2.48
+     - 0.14
+   * - ss_hot
+     - 450
+     - 248
+     - 201
+     - 418
+     - 18.95
+     - 20.36
+     - 2.41
+     - 1.20
+   * - ff_cold
+     - 373
+     - 100
+     - 635
+     - 448
+     - 14.00
+     - 15.17
+     - 2.55
+     - 0.26
+   * - ff_hot
+     - 287
+     - 105
+     - 668
+     - 405
+     - 18.49
+     - 20.17
+     - 2.46
+     - 0.24
 
 The study run at the earlier sizes (ct_inv1 of wn 1.0, ct_win of three
 fingers, ct_enb of wn 4.0 and fifteen window inverters) gives the tail's
@@ -742,7 +745,7 @@ Bias (uwb_bias)
      - description
    * - IBIAS
      - output
-     - current from VDD into the driver's two tail reference diodes, 88 uA
+     - current from VDD into the driver's two tail reference diodes, 84.6 uA
        at tt and 27 C, proportional to absolute temperature
    * - VBP
      - output
@@ -752,50 +755,59 @@ Bias (uwb_bias)
      - gate of the n starving devices of the delay stages
    * - VB
      - output
-     - about 1.2 V for the differentiator resistors of uwb_front
+     - about 1.19 V for the differentiator resistors of uwb_front
    * - VDD, VSS
      - supply
      - 1.8 V and ground
 
-The reference is a self-biased PTAT loop around the 1:8 PNP array. The unit
-emitter (EMIT1) and the top of the PTAT resistor (RTOP), whose lower end
-sits on the 8-unit emitter (EMIT8), each take one copy of the current of the
-PBIAS diodes. An n pair compares the two branches and sinks its A side from
-the PBIAS diodes, and every current of the block is mirrored from PBIAS. When
-the current rises above the operating point, RTOP rises above EMIT1, the B
-side takes more of the tail and PBIAS carries less, so the loop is negative.
-The tail is fed from PBIAS at exactly twice the PBIAS current, so the pair is
-balanced only with the two gates at the same voltage, and the current is
-I = (kT/q) ln(8) / R. Below the operating point the pair is steered to the A
-side and the current grows by itself.
+The reference is a PTAT loop around the 1:8 PNP array. A p pair (bias_core)
+feeds equal currents into the unit emitter EMIT1 and into RTOP, the top of
+the PTAT resistor, whose lower end sits on the 8-unit emitter EMIT8. An n
+pair (bias_amp) with a p mirror load compares RTOP with EMIT1, and its
+output drives PBIAS, the gates of every p pair of the block. When the
+current rises above the operating point, RTOP rises above EMIT1 and the
+amplifier raises PBIAS, so the loop is negative. It settles with both inputs
+equal, where I = (kT/q) ln(8) / R. Every current of the block is a copy of
+PBIAS in a p pair of the same finger width and length, so IBIAS is one
+mirror away from the branches. No diode sits on PBIAS.
 
-The emitters sit near 0.7 V at tt, too low for the n pair and a tail mirror
-below it, so each branch passes through one group of a series resistor array
-before its emitter. Both groups are equal and carry equal currents, so the
-gates are lifted by about 0.22 V without a difference between them. The
-pair's B drain goes into a load diode of the same size as the PBIAS diodes,
-so both drains sit at the same voltage.
+Each emitter node holds only its branch device, its emitter or resistor and
+one gate of the amplifier. Both PNP bases sit on BASE, a tap of the VB
+divider near 0.26 V that carries no branch current, which lifts both
+emitters to about 1.0 V at tt (1.1 V at -40 C, 0.83 V at 125 C). There the n
+pair and its tail have room at every corner. The load mirror has the same
+width per current as the branch devices, so the amplifier's drains sit at
+the voltage of PBIAS and the loop settles within 0.05 mV of balance at every
+corner.
 
-VBN is a 2 um n diode (1 um fingers) fed from PBIAS, and VBP is a 5.6 um p
-diode (2.8 um fingers) fed through the NBIAS mirror, both at l = 0.5 um and
-at the same current density. The fingers are those of the delay stages,
-because a VBP diode of 1.4 um fingers made the 2.8 um fingers of dly_m read
-14 % low.
-IBIAS is a 1:4 copy of the VBP diode.
+A base lift made of a resistor fed by a copy of PBIAS was tried first. It
+gave a second operating point in which PBIAS is low, the emitters reach VDD
+and the amplifier is held in triode, because the lift grows with the
+current. The divider tap does not grow with the current, and an operating
+point search from five starting states found only the intended one at tt,
+ss_cold, ff_cold and ff_hot.
+
+The starving biases come from a small p pair (bias_aux) into NBIAS, which
+feeds the amplifier's tail and the VBP diode. The VBP diode (5.6 um, 2.8 um
+fingers) copies twice its current into the VBN diode (4 um, 1 um fingers),
+both at l = 0.5 um and at the current density of the delay stages. Its
+output cell can copy at least twice, so VBN carries 44 uA at tt, twice the
+former 22 uA in a diode of twice the width.
 
 The start-up node START is pulled up by an inverter of l = 4 um with its
 input on VSS and pulled down by the output of the VBN mirror. While the
 reference is off, START is high and the n device of a split-gate inverter
-(AP on VDD) pulls PBIAS down. Once VBN carries about 6 % of its current,
-START falls and the n device is off. From there the loop grows by itself.
+(AP on VDD) pulls PBIAS down. Once VBN carries current, START falls and the
+n device is off. With that device held off (fault entry startup_held_off)
+the block stays without current after the supply ramp.
 
-VB is a divider of two series resistor arrays of 5.04 um units, two units
-per group above and four below. A leg that turns on draws its channel charge
-from VB through the differentiator resistors, about 0.2 pC, so VB is held by
-a pair cell used as a MOS capacitor (960 um2 of gate at l = 4 um, about
-10 pF) beside a MiM array of 1.6 pF. With the MiM array alone VB fell by
-0.14 V in each window at ff_hot and crept along the pattern (design review,
-G1).
+VB is a divider of three series resistor arrays from VDD to VSS: four units
+of 5.04 um per group above VB (bias_divtop), four of 5.64 um per group below
+it (bias_divmid) and two of 7.95 um per group at the bottom (bias_divbase),
+whose middle node is BASE. It draws 14 uA. A leg that turns on draws its
+channel charge from VB through the differentiator resistors, about 0.2 pC,
+so VB is held by a pair cell used as a MOS capacitor (960 um2 of gate at
+l = 4 um, about 10 pF) beside a MiM array of 1.6 pF (design review, G1).
 
 .. list-table::
    :header-rows: 1
@@ -807,50 +819,46 @@ G1).
    * - bias_pnp
      - pnparr
      - 3 x 3, unit 1 in the centre
-     - 1:8 PNP array, base and collector on VSS
+     - 1:8 PNP array, bases on BASE, collectors on VSS
    * - bias_res
      - resarr, parallel
-     - 2 units of 1.89 um per group, A and B in series
-     - PTAT resistor, about 2.85 kohm at tt
-   * - bias_shift
-     - resarr, series
-     - 2 units of 5.04 um per group
-     - level shift of both branches
+     - 8 units of 20.0 um per group, A and B in series
+     - PTAT resistor, about 5.2 kohm at tt
+   * - bias_core
+     - pair, p
+     - w 20, l 2, 2 units (80 um per device)
+     - branch sources of EMIT1 and RTOP
+   * - bias_out
+     - pair, p
+     - w 20, l 2, 8 units (320 um per device), both drains on IBIAS
+     - IBIAS, eight times a branch
+   * - bias_aux
+     - pair, p
+     - w 4.4, l 2, 2 units, both drains on NBIAS
+     - feed of the amplifier's tail and the starving biases
    * - bias_amp
-     - pair
-     - w 2.0, l 0.5, 4 units (16 um per device)
+     - pair, n
+     - w 12, l 4, 2 units (48 um per device)
      - error amplifier
    * - bias_load
      - mirror, p
-     - w 1.0, l 1.0, 2 reference units, ratio 1, OUT on IN
-     - B drain load, 8 um diode
-   * - bias_branch
-     - mirror, p
-     - w 1.0, l 1.0, ratio 8
-     - both emitter branches
-   * - bias_vbnfeed
-     - mirror, p
-     - w 1.0, l 1.0, ratio 10
-     - VBN diode current
-   * - bias_feed
-     - mirror, p
-     - w 1.0, l 1.0, ratio 2
-     - NBIAS diode current
+     - w 20, l 2, 2 reference units, ratio 1
+     - amplifier load, diode on the RTOP side, output on PBIAS
    * - bias_tail
      - mirror, n
-     - w 1.0, l 2.0, ratio 8
-     - pair tail
+     - w 1, l 2, ratio 8
+     - amplifier tail
    * - bias_vbpfeed
      - mirror, n
-     - w 1.0, l 2.0, ratio 10
+     - w 1, l 2, ratio 8
      - VBP diode current
    * - bias_vbp
      - mirror, p
-     - w 2.8, l 0.5, ratio 4
-     - VBP diode, IBIAS
+     - w 2.8, l 0.5, ratio 2
+     - VBP diode, VBN diode current
    * - bias_vbn
      - mirror, n
-     - w 1.0, l 0.5, ratio 2
+     - w 1, l 0.5, 2 reference units, ratio 1
      - VBN diode, start-up sense
    * - bias_pull
      - inv
@@ -860,10 +868,10 @@ G1).
      - inv, split
      - wn 1.0, wp 0.42
      - start-up pull-down of PBIAS
-   * - bias_divtop, bias_divbot
+   * - bias_divtop, bias_divmid, bias_divbase
      - resarr, series
-     - 2 and 4 units of 5.04 um per group
-     - VB divider
+     - 4 units of 5.04 um, 4 of 5.64 um and 2 of 7.95 um per group
+     - VB divider and base tap
    * - bias_vbcap
      - pair
      - w 6.0, l 4.0, 10 units, gates on VB, the rest on VSS
@@ -873,23 +881,160 @@ G1).
      - 4 units of 10 x 10 um per side
      - VB decoupling, 1.6 pF
 
-The PTAT resistor is 12 % longer than the value that gives 100 uA of IBIAS
-at tt, for two reasons: the extracted 1:8 array reads about 6 % more dVBE,
-and the energy rows want the rest (design review, G2). At tt each emitter
-branch carries 17.8 uA, IBIAS 88.1 uA and the whole block 220.5 uA, and the
-starving biases give 11.0 uA (n) and 10.8 uA (p) per um of n width, below
-the 12.5 uA per um of the contract that uwb_ctrl was first sized against
-(startup bench, in the run of the Results section). The margins of the
-Control section are taken with them.
+The startup bench gives the following at each corner, from
+``signoff sim signoff/uwb_tx.toml startup --schematic`` (2026-12-21). The
+amplifier's gain is the change of PBIAS over the change of its input
+difference when an offset of +-0.5 mV is put in series with its EMIT1 input.
+It comes from a study run of a flat copy of the block's devices with the
+same models, which is not kept in the repository, and it agrees with the
+bench in IBIAS within 0.2 %.
 
-The schematic netlist writes a series group as one resistor of the summed
-length, with the end resistance of one unit, while the layout has the end
-resistance of every unit. The divider ratio is the same in both, and VB reads
-1.182 V on the schematic against 1.2 V from the unit values. The PTAT
-resistor is made of parallel units, which the netlist writes one by one. The
-library's sign-off reads the 1:8 dVBE of the extracted array about 6 % high
-at 50 uA, so IBIAS is expected to rise by up to about 6 % once the block is
-extracted.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IBIAS (uA)
+     - block (uA)
+     - amplifier pair VDS (V)
+     - amplifier tail VDS (V)
+     - amplifier gain (dB)
+   * - tt
+     - 84.6
+     - 220.0
+     - 0.385
+     - 0.323
+     - 80.9
+   * - tt_cold
+     - 67.5
+     - 183.3
+     - 0.225
+     - 0.386
+     - 68.4
+   * - tt_hot
+     - 106.4
+     - 265.7
+     - 0.633
+     - 0.219
+     - 70.5
+   * - ss_cold
+     - 61.3
+     - 168.1
+     - 0.230
+     - 0.374
+     - 69.4
+   * - ss_hot
+     - 96.6
+     - 242.3
+     - 0.639
+     - 0.210
+     - 69.9
+   * - ff_cold
+     - 76.5
+     - 205.4
+     - 0.219
+     - 0.398
+     - 67.8
+   * - ff_hot
+     - 120.8
+     - 299.6
+     - 0.627
+     - 0.226
+     - 70.4
+
+The own rows bias_amp_pair (at least 0.2 V) and bias_amp_tail (at least
+0.15 V) hold this headroom. In the sizing study the p devices had l = 4 um
+at first, which left 0.15 to 0.18 V across the pair at the cold corners and
+35 to 41 dB of gain there. At l = 2 um with twice the width the p devices
+need about 0.1 V less gate voltage at -40 C.
+
+IBIAS follows the resistor corner, since I R is fixed by the PNP array. At
+-40 C it is 61.3 uA at ss_cold and 76.5 uA at ff_cold, while the reference
+before this one gave 66.8 and 67.1 uA there because its own offset changed
+with the process corner (1.6 mV at ss_cold, 7.9 mV at ff_cold). The PTAT
+resistor is 4 % longer than the value for 88 uA at tt, so that IBIAS at
+ff_hot stays at the former 120 uA and the energy rows at the hot corners do
+not rise.
+
+Mismatch
+~~~~~~~~
+
+The combined SKY130 models that signoff runs vary only the threshold of
+nfet_01v8 and pfet_01v8 with mismatch. The term is added to ``delvto`` in
+``libs.tech/combined/continuous/models_fet.spice`` as A / sqrt(W L mult)
+times a unit normal number, with W the total width and L in um. A is
+``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` = 3.356 mV um and
+``sw_mm_vth0_sky130_fd_pr__pfet_01v8`` = 5.856 mV um, both in
+``continuous/models_global.spice``. For the nfet the term is multiplied by a
+geometry factor, (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)
+(0.001 x 56/(W L) + 0.999), which is 0.98 for the amplifier's devices. The
+difference of two equal devices has sqrt(2) times the sigma of one, and a
+mirror output has a current error of gm/ID times that difference. The
+oxide and mobility terms are commented out in the model file. The high
+resistance poly of ``sky130_fd_pr__res_high_po_0p35`` has a body term of
+2.06 % / sqrt(w l mult) (``sw_mm_sky130_fd_pr__res_high_po``) and a head
+term of 6.3 % / sqrt(w mult) on its 718 ohm head
+(``sw_mm_sky130_fd_pr__res_generic_po_head``), with w = 0.35 um. The PNP has
+terms on bf and is that give about 0.1 mV between two emitters at 10 uA. An
+instance multiplier m shares one draw among its copies, so the 8-unit PNP
+group counts as one unit here. These values were checked against ngspice
+runs of 100 seeds (device pairs, mirrors and resistor pairs) in a study run
+of 2026-12-21, which agreed within the sampling error.
+
+An offset V at the amplifier's input moves IBIAS by V / ((kT/q) ln 8), which
+is 1.86 % per mV at 27 C (1.84 % per mV measured). A ratio error d between
+the two branch devices moves it by d / ln 8. The hand estimate at tt uses
+gm/ID of 15.2 per volt for the p devices at 10.5 uA and 18.1 per volt for
+the amplifier's n devices at 11.3 uA, from an operating point of the study
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - devices
+     - sigma
+     - sigma of IBIAS
+   * - amplifier pair
+     - 48 x 4 um each
+     - 0.335 mV
+     - 0.62 %
+   * - amplifier load, referred to the input by 15.1 / 18.1
+     - 80 x 2 um each
+     - 0.655 mV, 0.545 mV at the input
+     - 1.01 %
+   * - branch devices, divided by ln 8
+     - 80 x 2 um each
+     - 0.655 mV, 1.00 % of current
+     - 0.48 %
+   * - IBIAS against the 8-unit branch
+     - 640 x 2 um against 80 x 2 um
+     - 0.491 mV
+     - 0.75 %
+   * - PTAT resistor
+     - 16 units of 20 um
+     - 0.84 % per unit
+     - 0.21 %
+   * - PNP array
+     - 1 and 8 units
+     - 0.10 mV
+     - 0.19 %
+   * - all, root sum of squares
+     -
+     -
+     - 1.51 %
+
+The startup bench on its 40 mismatch samples at tt gives IBIAS from 82.7 to
+86.9 uA with a sigma of 1.14 uA, 1.35 % of its mean (row bias_spread, at
+most 2.5 %), in the run of the table above. The hand estimate is 1.12 times
+the simulated figure. The reference before this one gave 16.9 %, because a
+level shift that carried branch current sat between each emitter and the
+amplifier (design review, G3).
+
+The starving biases pass through three copies after PBIAS with small
+devices, so VBN and VBP vary more than IBIAS. The startup bench reads the n
+and p starving density of a dly_m stage with a sigma of 7 % and 4 % over the
+same samples, the stage's own devices included. The window margins over
+mismatch are held by the rows lead_margin_mc and lag_margin_mc.
 
 Benches
 -------
@@ -1034,7 +1179,13 @@ mismatch and its window to the plan's design targets.
      - at most 66 mV
    * - bias_startup
      - startup.ibias_ua
-     - at least 40 uA, against at least 74.8 uA started and about 0 stuck
+     - at least 40 uA, against at least 61.3 uA started and about 0 stuck
+   * - bias_spread
+     - startup.ibias_ua
+     - sigma / mean at most 0.025 over 40 samples
+   * - bias_amp_pair, bias_amp_tail
+     - startup.amp_pair_vds_v, startup.amp_tail_vds_v
+     - at least 0.2 V and 0.15 V at the seven corners
    * - vpp_mc_spread
      - mismatch.vpp_min_mv
      - sigma / mean at most 0.05 over 40 samples
@@ -1058,10 +1209,11 @@ schematic is held to at its worst corner under 20 pJ, with room left for
 extraction. The window margins move with IBIAS through the starved delays,
 so they are held at the corners and on every sample.
 
-``signoff sim signoff/uwb_tx.toml mismatch --schematic --samples 40`` and
-``signoff sim signoff/uwb_tx.toml bpsk --schematic`` (2026-12-21) gave the
-figures below. Both spread rows are unmet, because the tail current follows
-IBIAS (see Open points), and the four margin rows are met.
+``signoff run signoff/uwb_tx.toml --only spec`` on the schematics
+(2026-12-21, with the bias reference of the Bias section) gave the figures
+below, and every row is met. With the former reference the two spread rows
+were unmet, at 0.105 (320.6 to 572.9 mV) and 0.069 (13.53 to 19.56 pJ),
+because its IBIAS varied by 16.9 % over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -1069,27 +1221,27 @@ IBIAS (see Open points), and the four margin rows are met.
    * - row
      - on the schematic
    * - vpp_mc_spread
-     - 0.105 (unmet), 320.6 to 572.9 mV around a mean of 452.6 mV
+     - 0.0109
    * - energy_mc_spread
-     - 0.069 (unmet), 13.53 to 19.56 pJ around a mean of 16.22 pJ
+     - 0.0168
    * - lead_margin
-     - 269.4 ps at ff_hot
+     - 287.5 ps at ff_hot
    * - lag_margin
-     - 121.0 ps at ff_hot
+     - 100.4 ps at ff_cold
    * - lead_margin_mc
-     - 272.6 ps, sample 26
+     - 371.9 ps, sample 6
    * - lag_margin_mc
-     - 87.9 ps, sample 26
+     - 84.6 ps, sample 7
 
 Results on the schematic
 ------------------------
 
-The schematics carry the drain and source junctions of every device since
-``signoff run signoff/uwb_tx.toml`` of 2026-12-20, whose figures are given
-here. Every binding row of the specification is met on the schematic of
-uwb_tx at all seven corners and on the 40 mismatch samples except
-energy_ook, which gives 21.14 pJ at ss_hot and 20.19 pJ at tt_hot against
-at most 20 pJ. The rows stay open in ``signoff/pending`` until the layout
+The figures below are from ``signoff run signoff/uwb_tx.toml --only spec``
+of 2026-12-21 on the schematics, which carry the drain and source junctions
+of every device and the bias reference of the Bias section. Every binding
+row of the specification is met on the schematic of uwb_tx at all seven
+corners and on the 40 mismatch samples except energy_ook, which gives
+20.36 pJ at ss_hot and 20.17 pJ at ff_hot against at most 20 pJ. The rows stay open in ``signoff/pending`` until the layout
 is extracted, and energy_ook and the own row steer_floor are listed there
 as unmet on the schematic. The margins, energies and spreads of each corner
 are in the table of the Control section.
@@ -1103,11 +1255,11 @@ are in the table of the Control section.
      - corner
    * - vpp_bpsk
      - at least 300 mV
-     - 403.0 mV
+     - 405.2 mV
      - ff_hot
    * - vpp_ook
      - at least 300 mV
-     - 431.1 mV
+     - 433.7 mV
      - ff_hot
    * - tau_bpsk
      - at most 600 ps
@@ -1115,53 +1267,53 @@ are in the table of the Control section.
      - ss_hot
    * - tau_ook
      - at most 600 ps
-     - 505.5 ps
+     - 505.3 ps
      - ss_hot
    * - tau_agree_bpsk
      - at most 20 %
-     - 4.15 %
+     - 4.55 %
      - ss_cold
    * - tau_agree_ook
      - at most 20 %
-     - 4.95 %
+     - 4.76 %
      - ss_hot
    * - energy_bpsk
      - at most 20 pJ
-     - 19.70 pJ
+     - 18.95 pJ
      - ss_hot
    * - energy_ook
      - at most 20 pJ
-     - 21.14 pJ (unmet)
+     - 20.36 pJ (unmet)
      - ss_hot
    * - spread_bpsk
      - at most 5 %
-     - 2.71 %
+     - 2.55 %
      - ff_cold
    * - spread_ook
      - at most 5 %
-     - 0.97 %
+     - 1.20 %
      - ss_hot
    * - mismatch_corners
      - at most 10 %
-     - 0.023 %
+     - 0.028 %
      - ss_cold
    * - mismatch_mc
      - at most 10 % on each of 40 samples
-     - 0.50 %
-     - tt, sample 29
+     - 0.45 %
+     - tt, sample 23
    * - residual_ook
      - at most 5 %
-     - 0.0007 %
+     - 0.0006 %
      - ff_cold
    * - fpeak (stretch)
      - at least 1.7 GHz
      - 2.01 GHz
      - ss_hot
 
-The first judged OOK slot, a '1' after the operating point, is within 0.7 %
-of the mean of the other '1' pulses at every corner (0.62 % at ss_hot). The supply current
-of uwb_bias is 220.6 uA at tt and 289.5 uA at ff_hot, and IBIAS follows the
-PTAT current from 66.5 uA (tt_cold) to 119.6 uA (ff_hot), 88.1 uA at tt.
+The first judged OOK slot, a '1' after the operating point, is one of the
+pulses of spread_ook, which is at most 1.20 % (ss_hot). The supply current
+of uwb_bias is 220.0 uA at tt and 299.6 uA at ff_hot, and IBIAS goes from
+61.3 uA (ss_cold) to 120.8 uA (ff_hot), 84.6 uA at tt (Bias).
 
 The front end's own figures below are from the front and steer benches of
 the same run.
@@ -1260,11 +1412,10 @@ now load the outputs. The settled tail carries
 3.98 mA at tt, 2.88 mA at ss_cold and 5.58 mA at ff_hot, with the tail node
 between 0.28 and 0.31 V at every corner.
 
-Bias figures from the startup bench of
-``signoff run signoff/uwb_tx.toml --only spec,faults -v`` on the schematics
-(2026-12-20), with the PTAT resistor of 1.89 um units and the MOS
-decoupling of VB. The junctions of the later run moved none of these
-figures by more than 0.1 %.
+Bias figures from the startup bench of ``signoff run signoff/uwb_tx.toml
+--only spec`` on the schematics (2026-12-21), with the reference of the Bias
+section. iref_ua is the branch current, from the voltage across the PTAT
+resistor and a replica of it.
 
 .. list-table::
    :header-rows: 1
@@ -1279,100 +1430,106 @@ figures by more than 0.1 %.
      - vbn_density_mid
      - vbp_density_mid
      - vb_v
+     - vbase_v
    * - tt
-     - 88.1
-     - 17.8
-     - 220.5
-     - 4.7
-     - 11.05
-     - 10.78
-     - 11.11
-     - 10.73
-     - 1.182
+     - 84.6
+     - 10.5
+     - 220.0
+     - -0.02
+     - 11.29
+     - 11.24
+     - 11.32
+     - 11.19
+     - 1.190
+     - 0.267
    * - tt_cold
-     - 66.5
-     - 13.7
-     - 176.2
-     - 4.7
-     - 8.52
-     - 8.07
-     - 8.54
-     - 8.03
-     - 1.182
+     - 67.5
+     - 8.4
+     - 183.2
+     - -0.04
+     - 9.38
+     - 9.25
+     - 9.40
+     - 9.21
+     - 1.191
+     - 0.270
    * - tt_hot
-     - 112.9
-     - 22.4
-     - 270.0
-     - 7.6
-     - 13.88
-     - 13.92
-     - 13.91
-     - 13.82
-     - 1.183
+     - 106.4
+     - 13.3
+     - 265.7
+     - 0.02
+     - 13.72
+     - 13.81
+     - 13.76
+     - 13.70
+     - 1.188
+     - 0.263
    * - ss_cold
-     - 66.8
-     - 13.4
-     - 172.8
-     - 1.6
-     - 8.37
-     - 8.05
-     - 8.34
-     - 8.02
-     - 1.182
+     - 61.3
+     - 7.6
+     - 168.1
+     - -0.05
+     - 8.55
+     - 8.56
+     - 8.56
+     - 8.53
+     - 1.189
+     - 0.266
    * - ss_hot
-     - 108.3
-     - 21.2
-     - 256.4
-     - 4.7
-     - 13.12
-     - 13.30
-     - 13.13
-     - 13.23
-     - 1.183
+     - 96.6
+     - 12.0
+     - 242.3
+     - 0.01
+     - 12.49
+     - 12.66
+     - 12.51
+     - 12.59
+     - 1.187
+     - 0.259
    * - ff_cold
-     - 67.1
-     - 14.1
-     - 182.8
-     - 7.9
-     - 8.81
-     - 8.20
-     - 8.86
-     - 8.15
-     - 1.181
+     - 76.5
+     - 9.5
+     - 205.4
+     - -0.04
+     - 10.55
+     - 10.28
+     - 10.59
+     - 10.22
+     - 1.193
+     - 0.275
    * - ff_hot
-     - 119.6
-     - 24.1
-     - 289.5
-     - 10.9
-     - 14.88
-     - 14.81
-     - 14.95
-     - 14.67
-     - 1.182
+     - 120.8
+     - 15.1
+     - 299.6
+     - 0.05
+     - 15.43
+     - 15.47
+     - 15.49
+     - 15.32
+     - 1.190
+     - 0.266
 
-IBIAS follows the absolute temperature within 4 % from -40 C to 125 C at tt.
-At ff_hot it is 1.36 times the tt value, below the 1.47 that the energy
-table assumes. The static supply current of 220.5 uA at tt meets the
-0.26 mA budget. The emitters settle 1.6 to 10.9 mV apart, because the tail
-mirror's output sits near 0.27 V against 0.66 V on its diode and the pair
-is then not exactly balanced, which lowers the current by a few percent.
-The vbp_density figure reads 2.5 % below vbn_density at tt because the p
-device of the delay stage has its inverter device in series.
+IBIAS at tt is 0.80 of its 27 C value at -40 C and 1.26 at 125 C, against
+0.78 and 1.33 for the absolute temperature, since the poly resistance falls
+slightly from hot to cold. At ff_hot it is 1.43 times the tt value, below
+the 1.47 that the energy table assumes. The static supply current of
+220.0 uA at tt meets the 0.26 mA budget. The emitters settle within 0.05 mV
+of each other at every corner. The vbp_density figure reads 0.5 % below
+vbn_density at tt because the p device of the delay stage has its inverter
+device in series.
 
 As a check of iref_ua against a hand calculation at tt: kT/q ln 8 is
-53.8 mV at 27 C, the emitters settle 4.7 mV apart, and the resistor of two
-groups of two parallel 1.89 um units is about 2 x (960 + 1890) / 2 =
-2850 ohm from the unit values, so I = (53.8 - 4.7) mV / 2850 ohm =
-17.2 uA. The bench prints 17.8 uA across a replica of 2844 ohm, 50.6 mV,
-so the model's dVBE is about 3 % above kT/q ln 8 at this current.
+53.8 mV at 27 C, and the resistor of two groups of eight parallel 20.0 um
+units is 2 x (718 + 325 x 20.25 / 0.326) / 8 = 5223 ohm from the model's
+head and sheet values, so I = 53.8 mV / 5223 ohm = 10.30 uA. The bench
+prints 10.53 uA across a replica of 5216 ohm, 54.9 mV, so the model's dVBE
+is about 2 % above kT/q ln 8 at this current.
 
-A study outside the committed benches, with the earlier PTAT resistor of
-1.58 um units and without the MOS decoupling, ramped VDD in 10 us and stepped it
-from 0 in 1 ns at all seven corners. Both ended at the values of its 1 us
-ramp. After the
-step, IBIAS reaches 90 % of its final value in 0.53 us at tt and within
-0.77 us (ss_hot) at every corner. With the start-up device's gate tied to VSS
-the block stays off at every corner, with IBIAS below 0.01 uA.
+The start-up was studied for the reference before this one with slower and
+faster supply ramps (10 us, and a 1 ns step), which ended at the values of
+the 1 us ramp. That study was not repeated for the present reference. With
+the start-up device's gate tied to VSS (fault entry startup_held_off) the
+present block stays without current, which the row bias_startup catches.
 
 Junction capacitance
 --------------------
@@ -1480,21 +1637,11 @@ at ss_hot.
 Open points
 -----------
 
-The PTAT loop's level shift multiplies the mismatch of its branch mirrors by
-about 4.6, so IBIAS varies by 16.9 % (one sigma) over the 40 mismatch
-samples at tt, from 57.0 to 131.9 uA, and the tail current, the starved
-delays and the energy of a die with it. The own row bias_spread (at most
-2.5 %) is unmet and listed in
-``signoff/pending``; the fix needs a p-input error amplifier or much larger
-mirrors (design review, G3). For the same reason the own rows vpp_mc_spread
-and energy_mc_spread are unmet (see Benches).
-
 The enable path takes about 2.5 pJ per pulse at ff_hot, mostly in the tail
 switch gates and the charge-cancel devices, against 0.5 pJ in the plan's
-energy table. With the junctions of every device energy_ook is 21.14 pJ at
-ss_hot and 20.19 pJ at tt_hot, over its 20 pJ limit, and energy_bpsk has
-0.3 pJ of margin, before wiring, mismatch and extraction add to them
-(design review, G2 and G5). The steer floor is 67.5 mV at ss_hot against
+energy table. energy_ook is 20.36 pJ at ss_hot and 20.17 pJ at ff_hot,
+over its 20 pJ limit, and energy_bpsk has 1.05 pJ of margin, before wiring,
+mismatch and extraction add to them (design review, G2, G5 and P29). The steer floor is 67.5 mV at ss_hot against
 the own row's 66 mV, while the front's Y peak is 93.1 mV at that corner.
 
 VBN and VBP have no decoupling capacitor. The whole generator's runs include

@@ -98,6 +98,7 @@ BLOCK_FAULTS = {
     "cap_quartered": ("uwb_front", "xcap.XCA", "m", 2),
     "leg_doubled": ("uwb_driver", "xpaira.XA", "W", 300.16),
     "legs_alike": ("uwb_driver", "xpairb.XA", "terminals", ("OUTN", "YP", "TAILB", "VSS")),
+    "startup_held_off": ("uwb_bias", "xkick.XN", "terminals", ("PBIAS", "VSS", "VSS", "VSS")),
 }
 
 
