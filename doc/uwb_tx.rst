@@ -1310,6 +1310,15 @@ are in the table of the Control section.
      - 2.01 GHz
      - ss_hot
 
+The bpsk bench on 40 mismatch samples at tt (``signoff sim
+signoff/uwb_tx.toml bpsk --schematic --samples 40``, 2026-12-21) gives
+vpp_min_mv from 436.9 to 460.4 mV around 448.1 mV at nominal (sigma
+1.1 %), energy_pj from 15.38 to 16.72 pJ around 16.02 pJ (sigma 1.7 %) and
+lag_margin_ps from 84.7 to 227.9 ps. The same command on the first
+generator schematic, with the former bias reference and without the
+junctions (2026-12-20), gave 335 to 602 mV around 478 mV and 11.7 to
+17.3 pJ around 14.2 pJ.
+
 The first judged OOK slot, a '1' after the operating point, is one of the
 pulses of spread_ook, which is at most 1.20 % (ss_hot). The supply current
 of uwb_bias is 220.0 uA at tt and 299.6 uA at ff_hot, and IBIAS goes from
