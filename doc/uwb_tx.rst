@@ -1030,11 +1030,19 @@ the simulated figure. The reference before this one gave 16.9 %, because a
 level shift that carried branch current sat between each emitter and the
 amplifier (design review, G3).
 
-The starving biases pass through three copies after PBIAS with small
-devices, so VBN and VBP vary more than IBIAS. The startup bench reads the n
-and p starving density of a dly_m stage with a sigma of 7 % and 4 % over the
-same samples, the stage's own devices included. The window margins over
-mismatch are held by the rows lead_margin_mc and lag_margin_mc.
+The starving biases vary more than IBIAS. The startup bench reads the n and
+p starving density of a dly_m stage with a sigma of 7.1 % and 4.2 % over the
+same samples, the stage's own devices included. VBP is two copies after
+PBIAS and VBN three, one more than the fewest, because the VBP cell's output
+has at least twice the units of its one-unit diode and would otherwise need
+a load of its own. The spread is set by the two diodes and the stage's
+devices at l = 0.5 um, whose area per current the density of the delay
+stages fixes. A trial with both feed copies (bias_aux and bias_vbpfeed) at
+four times their area and l = 4 um, which also lowered the starving current
+by a quarter, gave an n spread of 7.7 % (startup bench, 40 samples,
+2026-12-21), so they stay at their present size. The window
+margins over mismatch are held by the rows lead_margin_mc and
+lag_margin_mc.
 
 Benches
 -------
