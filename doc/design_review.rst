@@ -382,17 +382,19 @@ Runs of the generator at schematic level
 ----------------------------------------
 
 The reference starts at every corner. The startup bench ramps VDD from 0 to
-1.8 V in 1 us and reads IBIAS 2 us later: 88.1 uA at tt, 66.5 uA at tt_cold
-(the least), 119.6 uA at ff_hot (the most), against at least 40 uA in the
-row bias_startup and below 0.01 uA when the start-up device is held off (run
-of D3; the held-off case from a study run with the earlier PTAT resistor).
+1.8 V in 1 us and reads IBIAS 2 us later: 84.6 uA at tt, 61.3 uA at ss_cold
+(the least), 120.8 uA at ff_hot (the most), against at least 40 uA in the
+row bias_startup. With the start-up device held off (fault entry
+startup_held_off) IBIAS stays below 0.0005 uA at every corner, which
+bias_startup catches.
 
-The planted faults of the schematic, from the run with the junctions of G5
-(``signoff run signoff/uwb_tx.toml``, 2026-12-20): legs_alike and
-cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
-141.1 mV at ff_hot), leg_doubled by mismatch_mc (66.0 to 83.7 % on the 40
-samples). cap_quartered_tau is not caught, as the plan expects: the largest
-tau falls from 515.1 to 471.5 ps at ss_hot. It is listed in signoff/pending.
+The planted faults of the schematic, from ``signoff run
+signoff/uwb_tx.toml`` with the rebuilt reference (2026-12-21): legs_alike
+and cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
+141.9 mV at ff_hot), leg_doubled by mismatch_mc (74.2 to 76.5 % on the 40
+samples) and startup_held_off by bias_startup. cap_quartered_tau is not
+caught, as the plan expects: the largest tau falls from 515.1 to 471.1 ps at
+ss_hot. It is listed in signoff/pending.
 
 The whole uwb_tx sign-off (``taskset -c 2,3 signoff run
 signoff/uwb_tx.toml`` in the project, 2026-12-20) took 2053 s on two cores,
