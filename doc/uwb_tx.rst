@@ -844,14 +844,10 @@ l = 4 um, about 10 pF) beside a MiM array of 1.6 pF (design review, G1).
      - mirror, p
      - w 20, l 2, 2 reference units, ratio 1
      - amplifier load, diode on the RTOP side, output on PBIAS
-   * - bias_tail
+   * - bias_nfeed
      - mirror, n
      - w 1, l 2, ratio 8
-     - amplifier tail
-   * - bias_vbpfeed
-     - mirror, n
-     - w 1, l 2, ratio 8
-     - VBP diode current
+     - amplifier tail (xtail) and VBP diode current (xvbpfeed)
    * - bias_vbp
      - mirror, p
      - w 2.8, l 0.5, ratio 2
@@ -1037,7 +1033,7 @@ PBIAS and VBN three, one more than the fewest, because the VBP cell's output
 has at least twice the units of its one-unit diode and would otherwise need
 a load of its own. The spread is set by the two diodes and the stage's
 devices at l = 0.5 um, whose area per current the density of the delay
-stages fixes. A trial with both feed copies (bias_aux and bias_vbpfeed) at
+stages fixes. A trial with both feed copies (bias_aux and xvbpfeed) at
 four times their area and l = 4 um, which also lowered the starving current
 by a quarter, gave an n spread of 7.7 % (startup bench, 40 samples,
 2026-12-21), so they stay at their present size. The window

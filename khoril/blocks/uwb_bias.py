@@ -13,8 +13,7 @@ CELLS = {
     "bias_core": ("pair", PairParams(kind="p", w=20.0, l=2.0, units=2)),
     "bias_out": ("pair", PairParams(kind="p", w=20.0, l=2.0, units=8)),
     "bias_aux": ("pair", PairParams(kind="p", w=4.4, l=2.0, units=2)),
-    "bias_tail": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
-    "bias_vbpfeed": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
+    "bias_nfeed": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
     "bias_vbp": ("mirror", MirrorParams(kind="p", w=2.8, l=0.5, ref_units=1, ratio=2)),
     "bias_vbn": ("mirror", MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=1)),
     "bias_pull": ("inv", GateParams(wn=0.42, wp=0.42, l=4.0)),
@@ -41,7 +40,7 @@ def block():
         Instance("xamp", "bias_amp", {"INA": "RTOP", "INB": "EMIT1", "DA": "OLOAD", "DB": "PBIAS",
                                       "S": "TAIL", "VSS": "VSS"}),
         Instance("xload", "bias_load", {"IN": "OLOAD", "OUT": "PBIAS", "VDD": "VDD"}),
-        Instance("xtail", "bias_tail", {"IN": "NBIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        Instance("xtail", "bias_nfeed", {"IN": "NBIAS", "OUT": "TAIL", "VSS": "VSS"}),
 
         # outputs straight from PBIAS
         Instance("xout", "bias_out", {"INA": "PBIAS", "INB": "PBIAS", "DA": "IBIAS", "DB": "IBIAS",
@@ -50,7 +49,7 @@ def block():
                                       "S": "VDD", "VDD": "VDD"}),
 
         # starving biases
-        Instance("xvbpfeed", "bias_vbpfeed", {"IN": "NBIAS", "OUT": "VBP", "VSS": "VSS"}),
+        Instance("xvbpfeed", "bias_nfeed", {"IN": "NBIAS", "OUT": "VBP", "VSS": "VSS"}),
         Instance("xvbp", "bias_vbp", {"IN": "VBP", "OUT": "VBN", "VDD": "VDD"}),
         Instance("xvbn", "bias_vbn", {"IN": "VBN", "OUT": "START", "VSS": "VSS"}),
 
