@@ -1,0 +1,105 @@
+"""Supply energy per pulse of the bpsk and ook benches, split by where it goes.
+
+ien is the summed drain current of the enable path's pull-up devices, which ngspice reports
+for the gate and drain charge that they deliver but not for the charge of their bulk junctions.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .pulse import SLOT, slots
+from .waveform import WaveformError, bench_file, read_waveform, resample
+
+COLUMNS = ("diff", "clk", "data", "isupply", "vdd", "win", "ien")
+SETTLE = {"bpsk": 4, "ook": 4}
+LOAD_OHM = 100.0
+
+
+def integral(time, values, start, stop):
+    """Trapezoid integral of values from start to stop, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the span {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the "
+                            f"waveform ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    sampled = np.interp(points, time, values)
+    return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(points)))
+
+
+def pulses_sent(mode, judged):
+    """Every judged slot fires in BPSK; in OOK only the slots whose DATA is 1."""
+    if mode == "bpsk":
+        return len(judged)
+    ones = sum(1 for slot in judged if slot.bit == 1)
+    if ones == 0:
+        raise WaveformError("no judged OOK slot holds a '1', so no pulse was sent")
+    return ones
+
+
+def breakdown(wave, mode, settle=None, count=None):
+    """Energies per pulse sent in pJ, and the delivered share in %."""
+    missing = [name for name in COLUMNS if name not in wave]
+    if missing:
+        raise WaveformError(f"missing column {', '.join(missing)}")
+    if mode not in SETTLE:
+        raise WaveformError(f"unknown pattern {mode!r}; one of {', '.join(SETTLE)}")
+    judged = slots(wave, SETTLE[mode] if settle is None else settle, count)
+    sent = pulses_sent(mode, judged)
+    time = wave["time"]
+    start, stop = judged[0].start, judged[-1].start + SLOT
+
+    power = wave["isupply"] * wave["vdd"]
+    open_window = wave["win"] > wave["vdd"] / 2
+    load = wave["diff"] ** 2 / (2 * LOAD_OHM)
+    total = integral(time, power, start, stop) / sent
+    window = integral(time, np.where(open_window, power, 0.0), start, stop) / sent
+    enable = integral(time, wave["ien"] * wave["vdd"], start, stop) / sent
+    delivered = integral(time, load, start, stop) / sent
+    if total <= 0:
+        raise WaveformError(f"the supply gave {total * 1e12:.4g} pJ per pulse, so no share is defined")
+    return {
+        "energy_pj": total * 1e12,
+        "window_pj": window * 1e12,
+        "outside_pj": (total - window) * 1e12,
+        "enable_pj": enable * 1e12,
+        "load_pj": delivered * 1e12,
+        "efficiency_pct": delivered / total * 100,
+        "pulses": sent,
+    }
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m khoril.energy",
+                                     description="Energy per pulse of a pattern bench, split by where it goes.")
+    parser.add_argument("mode", choices=sorted(SETTLE))
+    parser.add_argument("--file", type=Path)
+    parser.add_argument("--settle", type=int)
+    parser.add_argument("--slots", type=int, help="number of judged slots the waveform must cover")
+    return parser
+
+
+def main(argv=None):
+    try:
+        options = _parser().parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 2
+    if options.settle is not None and options.settle < 0 or options.slots is not None and options.slots < 1:
+        print("energy: --settle must be at least 0 and --slots at least 1", file=sys.stderr)
+        return 2
+    try:
+        path = bench_file(options.file, "pulse.dat")
+        wave = resample(read_waveform(path, ("time",) + COLUMNS))
+        figures = breakdown(wave, options.mode, options.settle, options.slots)
+    except (OSError, WaveformError) as error:
+        print(f"energy: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
