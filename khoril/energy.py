@@ -49,7 +49,10 @@ def breakdown(wave, mode, settle=None, count=None):
     judged = slots(wave, SETTLE[mode] if settle is None else settle, count)
     sent = pulses_sent(mode, judged)
     time = wave["time"]
-    start, stop = judged[0].start, judged[-1].start + SLOT
+
+    # slots() takes a last slot whose final sample is up to one step short of its end,
+    # so the span stops at the final sample rather than past the record
+    start, stop = judged[0].start, min(judged[-1].start + SLOT, time[-1])
 
     power = wave["isupply"] * wave["vdd"]
     open_window = wave["win"] > wave["vdd"] / 2
