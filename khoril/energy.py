@@ -1,7 +1,10 @@
 """Supply energy per pulse of the bpsk and ook benches, split by where it goes.
 
-ien is the summed drain current of the enable path's pull-up devices, which ngspice reports
-for the gate and drain charge that they deliver but not for the charge of their bulk junctions.
+ien is the summed BSIM4 id of the enable path's pull-up devices. That is their channel current,
+so it carries the charge of every capacitance on their outputs, their own drain junctions
+included, and the crowbar current. ngspice keeps the sign of id when a pull-up conducts from its
+drain back to its source, so the charge it returns to VDD while its output overshoots VDD is
+counted as drawn.
 """
 
 import argparse
