@@ -21,16 +21,6 @@ rloadn outn vdd 100
 
 .control
 set num_threads=1
-* the enable path's pull-up drain currents, which ngspice saves only when named
-save all
-save @m.xdut.xctrl.xena.xpa.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xena.xpb.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xena.xpc.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xenb.xpa.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xenb.xpb.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xenb.xpc.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xenab.xp.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xctrl.xenbb.xp.msky130_fd_pr__pfet_01v8[id]
 run
 
 let diff = v(outp) - v(outn)
@@ -38,18 +28,10 @@ let clk = v(clk)
 let data = v(data)
 let isupply = -i(vsupply)
 let vdd = v(vdd)
-let ien = @m.xdut.xctrl.xena.xpa.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xena.xpb.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xena.xpc.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xenb.xpa.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xenb.xpb.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xenb.xpc.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xenab.xp.msky130_fd_pr__pfet_01v8[id]
-let ien = ien + @m.xdut.xctrl.xenbb.xp.msky130_fd_pr__pfet_01v8[id]
 let win = v(xdut.win)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat diff clk data isupply vdd win ien
+wrdata pulse.dat diff clk data isupply vdd win
 
 quit
 .endc

@@ -1,10 +1,9 @@
-"""Supply energy per pulse of the bpsk and ook benches, split by where it goes.
+"""Supply energy per pulse of the pattern benches, split by where it goes.
 
-ien is the summed BSIM4 id of the enable path's pull-up devices. That is their channel current,
-so it carries the charge of every capacitance on their outputs, their own drain junctions
-included, and the crowbar current. ngspice keeps the sign of id when a pull-up conducts from its
-drain back to its source, so the charge it returns to VDD while its output overshoots VDD is
-counted as drawn.
+ien is the current that the driver's four enable inputs draw while it flows into them, which is
+charge the enable gates' pull-ups take from VDD. ictrl, ifront, iref and iload, where the bench
+gives each block its own supply, split the same energy by block (iload is the tail current that
+the output loads carry).
 """
 
 import argparse
@@ -19,6 +18,7 @@ from .waveform import WaveformError, bench_file, read_waveform, resample
 COLUMNS = ("diff", "clk", "data", "isupply", "vdd", "win", "ien")
 SETTLE = {"bpsk": 4, "ook": 4}
 LOAD_OHM = 100.0
+BLOCKS = {"ictrl": "ctrl_pj", "ifront": "front_pj", "iref": "bias_pj", "iload": "tail_pj"}
 
 
 def integral(time, values, start, stop):
@@ -66,6 +66,11 @@ def breakdown(wave, mode, settle=None, count=None):
     delivered = integral(time, load, start, stop) / sent
     if total <= 0:
         raise WaveformError(f"the supply gave {total * 1e12:.4g} pJ per pulse, so no share is defined")
+    blocks = {figure: integral(time, wave[column] * wave["vdd"], start, stop) / sent * 1e12
+              for column, figure in BLOCKS.items() if column in wave}
+    if blocks and len(blocks) != len(BLOCKS):
+        missing = [column for column in BLOCKS if column not in wave]
+        raise WaveformError(f"the block split lacks column {', '.join(missing)}")
     return {
         "energy_pj": total * 1e12,
         "window_pj": window * 1e12,
@@ -73,6 +78,7 @@ def breakdown(wave, mode, settle=None, count=None):
         "enable_pj": enable * 1e12,
         "load_pj": delivered * 1e12,
         "efficiency_pct": delivered / total * 100,
+        **blocks,
         "pulses": sent,
     }
 
@@ -97,7 +103,9 @@ def main(argv=None):
         return 2
     try:
         path = bench_file(options.file, "pulse.dat")
-        wave = resample(read_waveform(path, ("time",) + COLUMNS))
+        columns = read_waveform(path, ("time",) + COLUMNS)
+        wave = resample({name: values for name, values in columns.items()
+                         if name in ("time",) + COLUMNS + tuple(BLOCKS)})
         figures = breakdown(wave, options.mode, options.settle, options.slots)
     except (OSError, WaveformError) as error:
         print(f"energy: {error}", file=sys.stderr)

@@ -90,8 +90,11 @@ def test_bias_copies_of_pbias(netlists):
     # the load diode has the branch devices' width per current, so PBIAS sits at its voltage
     sizes = {device.name: device for device in devices}
     assert (sizes["xload.XR"].W, sizes["xload.XR"].L) == (sizes["xcore.XA"].W, sizes["xcore.XA"].L)
-    assert (sizes["xvbn.XR"].W, sizes["xvbn.XR"].L) == (4.0, 0.5)
-    assert (sizes["xvbp.XR"].W, sizes["xvbp.XR"].L) == (5.6, 0.5)
+
+    # the starving diodes keep the current per width of the delay cells' starving devices at half
+    # the former current, so each is half its former width at the starving length
+    assert (sizes["xvbn.XR"].W, sizes["xvbn.XR"].L) == (2.0, 0.5)
+    assert (sizes["xvbp.XR"].W, sizes["xvbp.XR"].L) == (2.8, 0.5)
 
 
 def test_wrong_size_in_the_netlist_is_named(netlists):
@@ -240,9 +243,13 @@ def path_from(driven, start, end, seen=()):
 def test_enables_pass_the_same_gates(netlists):
     _, text = netlists["uwb_ctrl"]
     driven = gates(text, "uwb_ctrl")
-    path_a = path_from(driven, "WIN", "EN_A")
-    assert path_a == path_from(driven, "WIN", "EN_B") == ["ct_en", "ct_enb"]
-    assert path_from(driven, "WIN", "EN_AN") == path_from(driven, "WIN", "EN_BN") == ["ct_en"]
+    path_a = path_from(driven, "LWIN", "EN_A")
+    assert path_a == path_from(driven, "LWIN", "EN_B") == ["ct_en", "ct_enb"]
+    assert path_from(driven, "LWIN", "EN_AN") == path_from(driven, "LWIN", "EN_BN") == ["ct_en", "ct_enb", "ct_enn"]
+
+    # WIN, which the benches time, is as many gates from the same nets as the enables
+    assert path_from(driven, "LWIN", "WIN") == ["ct_shot", "ct_win"]
+    assert len(path_from(driven, "CLKDN", "WIN")) == len(path_from(driven, "CLKDN", "EN_A")) == 2
 
 
 def test_an_extra_gate_on_one_enable_is_seen(netlists):
@@ -252,15 +259,15 @@ def test_an_extra_gate_on_one_enable_is_seen(netlists):
         longer = text.replace(line, line.replace(f" EN_{leg} ", " SPARE ") + "\n"
                               f"xspare1 SPARE SPARE2 VDD VSS ct_inv1\nxspare2 SPARE2 EN_{leg} VDD VSS ct_inv1")
         driven = gates(longer, "uwb_ctrl")
-        assert len(path_from(driven, "WIN", f"EN_{leg}")) == 4
-        assert len(path_from(driven, "WIN", f"EN_{other}")) == 2
+        assert len(path_from(driven, "LWIN", f"EN_{leg}")) == 4
+        assert len(path_from(driven, "LWIN", f"EN_{other}")) == 2
 
 
 def test_enable_path_checks_refuse_a_broken_netlist(netlists):
     _, text = netlists["uwb_ctrl"]
     cut = "\n".join(line for line in text.splitlines() if not line.startswith("xenbb "))
     with pytest.raises(ValueError, match="EN_B has no driver"):
-        path_from(gates(cut, "uwb_ctrl"), "WIN", "EN_B")
+        path_from(gates(cut, "uwb_ctrl"), "LWIN", "EN_B")
     with pytest.raises(ValueError, match="no .subckt"):
         gates(text.replace(".subckt uwb_ctrl ", ".subckt uwb_other "), "uwb_ctrl")
     line = next(line for line in text.splitlines() if line.startswith("xenab "))
@@ -274,15 +281,32 @@ def test_window_one_shot_is_a_nand3_of_clock_and_inverted_delayed_clock(netlists
     _, text = netlists["uwb_ctrl"]
     driven = gates(text, "uwb_ctrl")
     _, kind, inputs = driven["WINN"]
-    assert kind == "ct_shot" and sorted(inputs) == ["CLKB", "CLKDN", "FIRE"]
+    assert kind == "ct_shot" and sorted(inputs) == ["CLKDN", "FIRED", "LWIN"]
     assert path_from(driven, "WINN", "WIN") == ["ct_win"]
+    for enable, data in (("ENAI", "DATA"), ("ENBI", "DATB")):
+        _, kind, inputs = driven[enable]
+        assert kind == "ct_en" and sorted(inputs) == sorted(["CLKDN", data, "LWIN"])
 
     # every stage from CLKB to CLKDN inverts, so CLKDN is the delayed clock inverted
     stages = path_from(driven, "CLKB", "CLKDN")
     assert len(stages) % 2 == 1
     assert "ct_dly" in stages and "ct_inv1" in stages
     assert len(path_from(driven, "CLKB", "CLKD")) % 2 == 0
-    assert "ct_dly" in path_from(driven, "CLKB", "CLKD")
+    assert "ct_ldly" in path_from(driven, "CLKB", "CLKD")
+    assert len(path_from(driven, "CLKB", "LWIN")) % 2 == 0
+
+
+def test_launch_chain_is_gated_by_a_late_fire(netlists):
+    _, text = netlists["uwb_ctrl"]
+    driven = gates(text, "uwb_ctrl")
+    _, kind, inputs = driven["CLKG"]
+    assert kind == "ct_gate" and sorted(inputs) == ["CLKB", "FIRED"]
+    assert path_from(driven, "FIRE", "FIRED") == ["ct_inv1", "ct_inv1"]
+    assert path_from(driven, "CLKG", "CLKD")[0] != "ct_gate"
+
+    # leg B fires on a '0' only when MODE is high
+    _, kind, inputs = driven["DATBN"]
+    assert kind == "ct_fire" and sorted(inputs) == ["DATAN", "MODE"]
 
 
 def test_ctrl_stage_counts_keep_the_clock_sense(monkeypatch):

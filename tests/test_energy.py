@@ -266,3 +266,29 @@ def test_command_line(tmp_path, capsys):
     assert code == 1
     assert out == ""
     assert "covers 2 of the 3 judged slots" in err
+
+
+def test_block_split_adds_up():
+    wave = resample(two_pulses())
+    time = wave["time"]
+    wave["ictrl"] = np.full_like(time, 0.1e-3) + box(time, FIRST + 0.2e-9, FIRST + 0.25e-9, 6e-3)
+    wave["ifront"] = np.full_like(time, 0.2e-3)
+    wave["iref"] = np.full_like(time, 0.3e-3)
+    wave["iload"] = np.full_like(time, 0.4e-3) + box(time, SECOND + 0.5e-9, SECOND + 0.9e-9, 10e-3)
+    figures = energy.breakdown(wave, "bpsk", settle=SETTLE)
+
+    # two slots of 4 ns per two pulses, so each static mA gives 7.2 pJ per pulse
+    assert figures["ctrl_pj"] == pytest.approx(0.1 * 7.2 + 6e-3 * 50e-12 * VDD / 2 * 1e12, rel=1e-6)
+    assert figures["front_pj"] == pytest.approx(0.2 * 7.2, rel=1e-6)
+    assert figures["bias_pj"] == pytest.approx(0.3 * 7.2, rel=1e-6)
+    assert figures["tail_pj"] == pytest.approx(0.4 * 7.2 + 10e-3 * 0.4e-9 * VDD / 2 * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("lacking", ["ictrl", "iload"])
+def test_block_split_lacking_a_column(lacking):
+    wave = resample(two_pulses())
+    for column in ("ictrl", "ifront", "iref", "iload"):
+        if column != lacking:
+            wave[column] = np.full_like(wave["time"], 1e-3)
+    with pytest.raises(WaveformError, match=f"lacks column {lacking}"):
+        energy.breakdown(wave, "bpsk", settle=SETTLE)

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from khoril import pulse
+from khoril import energy, pulse
+from khoril.blocks import uwb_tx
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 VDD = 1.8
@@ -14,6 +15,7 @@ PATTERNS = {
     "bpsk": ("1010", "1001110100011010", VDD),
     "ook": ("0000", "110110111010110110101101", 0.0),
     "mismatch": ("10", "1010", VDD),
+    "energy": ("1010", "1001110100011010", VDD),
 }
 
 
@@ -73,7 +75,7 @@ def test_data_pattern(name):
 def test_deck_writes_what_its_mode_reads(name):
     text = (BENCHES / f"{name}.sp").read_text()
     written = re.search(r"(?m)^wrdata pulse\.dat (.*)$", text).group(1).split()
-    needed, _ = pulse.MODES[name]
+    needed = energy.COLUMNS if name == "energy" else pulse.MODES[name][0]
     assert set(needed) <= set(written)
 
 
@@ -100,3 +102,41 @@ def test_pattern_reader_refuses_garbled_sources():
 def test_pattern_reader_sees_a_late_edge():
     points = [(0, 0.0), (5.0, 0.0), (5.05, VDD)]
     assert bits_at_edges(points, 3) == "001"
+
+
+def _instances(text):
+    """Nets of each x instance line and the two nets of each zero-volt source."""
+    parts, sources = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            parts[words[0]] = (words[-1], words[1:-1])
+        elif len(words) == 4 and words[0].startswith("v") and words[3] == "0":
+            sources[words[1]] = words[2]
+    return parts, sources
+
+
+def test_energy_bench_wires_the_blocks_as_the_top():
+    parts, sensed = _instances((BENCHES / "energy.sp").read_text())
+    supplies = {"xctrl": "vddctrl", "xfront": "vddfront", "xbias": "vddbias"}
+    top = uwb_tx.top()
+    assert sorted(parts) == sorted(part.name for part in top.parts)
+    for part in top.parts:
+        cell, nets = parts[part.name]
+        assert cell == part.block.name
+        expected = [part.pins[port].lower() for port, _ in part.block.ports]
+        wired = [sensed.get(net, net) for net in nets]
+        wired = ["vdd" if net == supplies.get(part.name) else "0" if net == "0" else net for net in wired]
+        assert wired == [net if net != "vss" else "0" for net in expected], part.name
+
+    # each enable input of the driver is sensed on its own
+    assert sorted(sensed.values()) == ["en_a", "en_an", "en_b", "en_bn"]
+
+
+def test_energy_bench_wiring_check_sees_a_swapped_enable(monkeypatch):
+    text = (BENCHES / "energy.sp").read_text()
+    swapped = text.replace("vsensea enac en_a 0", "vsensea enac en_an 0").replace(
+        "vsensean enanc en_an 0", "vsensean enanc en_a 0")
+    monkeypatch.setattr(Path, "read_text", lambda self, *args, **kwargs: swapped)
+    with pytest.raises(AssertionError):
+        test_energy_bench_wires_the_blocks_as_the_top()

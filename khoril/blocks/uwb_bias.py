@@ -14,8 +14,9 @@ CELLS = {
     "bias_out": ("pair", PairParams(kind="p", w=20.0, l=2.0, units=8)),
     "bias_aux": ("pair", PairParams(kind="p", w=4.4, l=2.0, units=2)),
     "bias_nfeed": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=8)),
-    "bias_vbp": ("mirror", MirrorParams(kind="p", w=2.8, l=0.5, ref_units=1, ratio=2)),
-    "bias_vbn": ("mirror", MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=1)),
+    "bias_vfeed": ("mirror", MirrorParams(kind="n", w=1.0, l=2.0, ref_units=1, ratio=4)),
+    "bias_vbp": ("mirror", MirrorParams(kind="p", w=1.4, l=0.5, ref_units=1, ratio=2)),
+    "bias_vbn": ("mirror", MirrorParams(kind="n", w=1.0, l=0.5, ref_units=1, ratio=2)),
     "bias_pull": ("inv", GateParams(wn=0.42, wp=0.42, l=4.0)),
     "bias_kick": ("inv", GateParams(wn=1.0, wp=0.42, split=True)),
     "bias_divtop": ("resarr", ResArrayParams(l=5.04, units=4, connection="series")),
@@ -49,7 +50,7 @@ def block():
                                       "S": "VDD", "VDD": "VDD"}),
 
         # starving biases
-        Instance("xvbpfeed", "bias_nfeed", {"IN": "NBIAS", "OUT": "VBP", "VSS": "VSS"}),
+        Instance("xvbpfeed", "bias_vfeed", {"IN": "NBIAS", "OUT": "VBP", "VSS": "VSS"}),
         Instance("xvbp", "bias_vbp", {"IN": "VBP", "OUT": "VBN", "VDD": "VDD"}),
         Instance("xvbn", "bias_vbn", {"IN": "VBN", "OUT": "START", "VSS": "VSS"}),
 

@@ -12,7 +12,7 @@ PORTS = (("YP", "in"), ("YN", "in"), ("EN_A", "in"), ("EN_B", "in"), ("EN_AN", "
 CELLS = {
     "drv_pair": ("pair", PairParams(w=4.69, l=0.5, units=16)),
     "drv_tail": ("mirror", MirrorParams(kind="n", w=6.0, l=0.5, ref_units=1, ratio=86,
-                                        switch_w=1.5, switch_l=0.15)),
+                                        switch_w=1.0, switch_l=0.15)),
     "drv_cancel": ("pair", PairParams(w=6.5, l=0.5, units=6)),
 }
 
