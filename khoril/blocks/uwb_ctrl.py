@@ -18,9 +18,7 @@ CELLS = {
     "ct_gate": ("nand2", GateParams(wn=1.0, wp=1.4, fingers=1)),
     "ct_en": ("nand3", GateParams(wn=2.0, wp=3.0, fingers=2)),
     "ct_enb": ("inv", GateParams(wn=4.0, wp=6.0, fingers=4)),
-    # fast to fall and slow to rise, so the cancel channel forms as the tail switch closes and
-    # leaves only after it has opened
-    "ct_enn": ("inv", GateParams(wn=4.0, wp=0.6, fingers=4)),
+    "ct_enn": ("inv", GateParams(wn=4.0, wp=4.0, fingers=4)),
 }
 
 # stage counts, where a starved stage is a dly cell into a small inverter
