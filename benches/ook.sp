@@ -30,9 +30,10 @@ let clk = v(clk)
 let data = v(data)
 let isupply = -i(vsupply)
 let vdd = v(vdd)
+let win = v(xdut.win)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat diff clk data isupply vdd
+wrdata pulse.dat diff clk data isupply vdd win
 
 quit
 .endc

@@ -419,6 +419,12 @@ def ook_figures(wave, settle=4, count=None):
     else:
         notes.append("every '1' slot is flat: residual_pct is not printed")
     figures["energy_pj"] = energy(wave, judged, len(pulses)) * 1e12
+
+    # the first '1' after a run of '0' slots starts from chains that stood still
+    if "win" in wave:
+        _margins(wave, pulses, figures, notes)
+    else:
+        notes.append("no win column: lead, lag and data margins are not printed")
     return figures, notes
 
 
@@ -532,7 +538,7 @@ def main(argv=None):
             path = bench_file(options.file, "pulse.dat")
             needed, _ = MODES[options.mode]
             columns = read_waveform(path, ("time",) + needed)
-            keep = set(needed) | {"time"} | ({"win"} if options.mode == "bpsk" else set())
+            keep = set(needed) | {"time"} | ({"win"} if options.mode in ("bpsk", "ook") else set())
             wave = resample({name: values for name, values in columns.items() if name in keep})
             figures, notes = FIGURES[options.mode](wave, options.settle, options.slots)
     except (OSError, WaveformError) as error:

@@ -366,7 +366,7 @@ def test_ook_train():
     result, notes = figures("ook", OOK_BITS)
     assert notes == []
     assert list(result) == ["vpp_min_mv", "tau_max_ps", "tau_disagree_pct", "fit_failures", "spread_pct",
-                            "residual_pct", "energy_pj"]
+                            "residual_pct", "energy_pj", "lead_margin_ps", "lag_margin_ps", "data_margin_ps"]
     assert result["vpp_min_mv"] == pytest.approx(400, rel=0.005)
     assert result["residual_pct"] < 1e-6
     assert result["energy_pj"] == pytest.approx(2e-3 * 1.8 * 4e-9 * len(OOK_BITS) / len(ONES) * 1e12, rel=1e-6)
@@ -383,7 +383,11 @@ def test_empty_ook_slot(index):
 
 def test_ook_with_every_pulse_missing():
     result, notes = figures("ook", OOK_BITS, shots={index: {"shape": "empty"} for index in ONES})
+    margins = {name: result.pop(name) for name in ("lead_margin_ps", "lag_margin_ps", "data_margin_ps")}
     assert result == {"vpp_min_mv": 0, "fit_failures": len(ONES), "energy_pj": pytest.approx(14.4 * len(OOK_BITS) / len(ONES), rel=1e-6)}
+
+    # flat slots have no lobes to time, so their margins come out far below zero and fail
+    assert margins["lead_margin_ps"] < -100 and margins["lag_margin_ps"] < -100
     assert any("spread_pct is not printed" in note for note in notes)
     assert any("residual_pct is not printed" in note for note in notes)
 
@@ -404,6 +408,32 @@ def test_ook_worst_residual(index):
 def test_ook_worst_slot(name, change, expected, index):
     result, _ = figures("ook", OOK_BITS, shots={index: change})
     assert result[name] == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("index", [ONES[0], ONES[-1]], ids=ENDS_IDS)
+@pytest.mark.parametrize("name, change", [
+    ("lead_margin_ps", {"win_rise": 0.3e-9}),
+    ("lag_margin_ps", {"win_fall": 1.3e-9}),
+], ids=["lead_margin", "lag_margin"])
+def test_ook_worst_margin(name, change, index):
+    result, notes = figures("ook", OOK_BITS, shots={index: change})
+    assert notes == []
+    assert result[name] == pytest.approx(nominal_margins(**change)[name], rel=0.005)
+    assert result[name] < nominal_margins()[name] - 40
+
+
+def test_ook_margins_leave_the_zero_slots_out():
+    # a window in a '0' slot opens no pulse, so its timing is not a margin
+    result, _ = figures("ook", OOK_BITS, shots={ZEROS[0]: {"win_rise": 0.8e-9}})
+    assert result["lead_margin_ps"] == pytest.approx(nominal_margins()["lead_margin_ps"], abs=0.5)
+
+
+def test_ook_without_win():
+    result, notes = figures("ook", OOK_BITS, win=False)
+    for name in ("lead_margin_ps", "lag_margin_ps", "data_margin_ps"):
+        assert name not in result
+    assert "vpp_min_mv" in result
+    assert any("no win column" in note for note in notes)
 
 
 # mismatch and front
