@@ -89,11 +89,12 @@ level, so a test that belongs to a later block is marked as not written yet.
        (tests/test_pulse.py). In the run of D3 energy_ook is 18.02 pJ and
        energy_bpsk 16.44 pJ at ff_hot against the 20 pJ limit (17.9 pJ
        planned for OOK), and the worst corner is ss_hot, with 18.57 and
-       17.19 pJ. The window is not gated by FIRE in the way the fix says:
-       its one-shot takes FIRE as a third input (doc/uwb_tx.rst, Control),
-       so WIN and the tails stay off in a '0' slot, while the clock buffer,
-       launch and window chains still switch. The margin after extraction
-       is open (G2).
+       17.19 pJ. A NAND2 of the buffered clock and a late copy of FIRE now
+       feeds the launch chain, so the launch and window chains stand still
+       in a '0' slot (pulse generator manual, Control). energy_ook is at
+       most 15.84 pJ (ff_hot) and energy_bpsk at most 14.81 pJ (ff_hot) on
+       the schematic (run of E3). The margin after extraction is open
+       (G2).
    * - R7
      - At a 1 ps step the generator sign-off alone takes about 85 minutes on
        two cores, past the 60 minute CI limit.
@@ -304,13 +305,14 @@ are from that run.
      - uwb_ctrl resized (0.4 to 0.6 pJ less), and the PTAT resistor made
        12 % longer than the value for 50 uA per leg, so the tail runs
        about 11 % below the plan's 4 mA on the schematic and near 6 %
-       below it after extraction. The launch and window chains are not
-       gated by FIRE (R6). The enable path into the 258 um switch gates
-       and the cancel devices takes 2.5 pJ per pulse at ff_hot, far above
-       the plan's 0.5 pJ, and is left for the layout step.
+       below it after extraction. The energy work then gated the launch
+       and window chains by FIRE (R6), sized the enable gates and the tail
+       switch for their load, shortened the window and halved the
+       starving bias current (E3). The enable inputs of the driver take
+       1.42 to 1.60 pJ per pulse against the plan's 0.5 pJ.
      - energy_ook 18.57 pJ and energy_bpsk 17.19 pJ at ss_hot, 18.02 and
-       16.44 pJ at ff_hot (run of D3). To be repeated on the extracted
-       netlist.
+       16.44 pJ at ff_hot (run of D3); at most 15.84 and 14.81 pJ now (run
+       of E3). To be repeated on the extracted netlist.
    * - G3
      - The level shift of the PTAT loop multiplies the mismatch of the
        branch mirrors: with a branch mismatch e, I R = VT ln 8 + e (VT +
@@ -410,8 +412,8 @@ Findings of the fourth review
 -----------------------------
 
 The fourth review of the plan found six cases (E1 to E6). E2 and E5 concern
-the bias reference and are built. E1, E3, E4 and E6 belong to the energy and
-extraction work and are not taken in yet.
+the bias reference and E3 the energy, and these three are built. E1, E4 and
+E6 belong to the extraction work and are not taken in yet.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +448,22 @@ extraction work and are not taken in yet.
        0.62 % from the pair and 1.51 % in all.
      - bias_spread, 1.35 % on 40 samples at tt (run of G3), and the
        contributor table in the pulse generator manual (Bias, Mismatch)
+   * - E3
+     - The plan's energy table could not reach its own 16 pJ: with the
+       enable path at its measured 2.5 pJ, OOK at ff_hot came to 19.9 pJ,
+       and the schematic gave 20.36 pJ at ss_hot and 20.17 pJ at ff_hot.
+     - serious
+     - Fixed on the schematic. The launch and window chains are gated by a
+       late copy of FIRE, the enables are one-shots of their own with the
+       complements after them, the enable gates and the tail switch
+       (172 um) are sized for their load, the window opens two gates
+       later and has nine plain inverters, and the starving biases draw
+       half their current. Each lever was budgeted before it was built and
+       measured after by taking it out alone (pulse generator manual,
+       Energy).
+     - energy_bpsk and energy_ook at seven corners, at most 14.81 and
+       15.84 pJ (ff_hot), and the energy bench's split at seven corners
+       (run of E3)
 
 Findings from the work
 ----------------------
@@ -806,3 +824,95 @@ simulation, and are kept with the test or run that covers them.
        signoff/pending for the energy work.
      - energy_bpsk and energy_ook at seven corners (run of G3), against
        the run of G5
+   * - P30
+     - EN_AN came from the enable NAND3 and rose one gate before EN_A fell,
+       so the cancel devices gave their charge back to IBIAS while the tail
+       was still on. At ss_hot the tail rose from 3.8 to 6.0 mA after WIN
+       fell, and the loads drew 2.5 of their 10.6 pJ per pulse outside the
+       window.
+     - serious
+     - Fixed. Each complement is an inverter after its enable, so the
+       switch opens before the cancel channel leaves. tail_kick_pct stays
+       between -2.0 and +0.1 % at the seven corners.
+     - the energy bench's split and tail_kick_pct of the steer bench at
+       seven corners (run of E3)
+   * - P31
+     - With weak pull-ups in the complement inverters (wp = 0.6 um, so the
+       cancel channel forms as the switch closes), the cancel charge
+       returned over about 1.5 ns after each pulse. IBIAS sat up to 3.9 mV
+       high before the next pulse, and the OOK amplitude followed the bit
+       before it: spread_ook rose from 0.14 to 3.87 % at ss_cold.
+     - serious
+     - Fixed. The complement inverter has wn = wp = 4.0 um, and IBIAS
+       before each pulse stays within 0.4 mV of its idle value at ss_cold
+       (study run, 2026-12-21). spread_ook is at most SPREADOOK.
+     - spread_ook at seven corners (run of E3)
+   * - P32
+     - With the launch and window chains still in a '0' slot, the starved
+       stages no longer pull on VBN and VBP in every slot. At ss_cold VBN
+       sits at 867 mV before a pulse that follows a '0' and at 855 mV after
+       a '1', and the window of the ook pattern is 1297 to 1362 ps wide
+       (805 to 811 ps at ff_hot).
+     - minor
+     - None: the margins of the ook pattern are judged by their own rows,
+       and the window widths move least at ff_hot, where the margins are
+       least.
+     - lead_margin_ook and lag_margin_ook at seven corners (run of E3)
+   * - P33
+     - The shorter lead puts the first lobe into the tail's turn-on
+       transient. The tail current overshoots after EN_A rises and takes
+       about 250 ps to come within 5 % of its settled value, while EN_A
+       rises 96 to 140 ps after WIN. Fifty ps ahead of the first lobe the
+       tail reads 15 to 20 % above its settled value at the hot corners,
+       against 1.4 to 3.7 % (tt, ss_hot and ff_hot) in the design before
+       the energy work. lead_margin_ps, taken from WIN as the plan defines
+       it, does not see this (G4).
+     - serious
+     - None on the schematic. Opening the window at LPLAIN, two gates
+       earlier, brings the tail within 5.0 % at tt, ss_hot, ff_hot and
+       ff_cold, but energy_ook rises to 16.42 pJ at ss_hot and 16.71 pJ at
+       ff_hot, over the 16 pJ target. The least peak-to-peak at ff_hot
+       moves by less than 1 % between the two (403.6 against 407.3 mV on
+       the energy bench), and the spread rows hold. The turn-on transient
+       is the driver's and is to be taken up with the driver's layout.
+     - the tail table of the pulse generator manual (Energy), vpp_bpsk,
+       spread_bpsk and spread_ook at seven corners (run of E3)
+   * - P34
+     - Cancel devices of the same gate area at l = 1 um (w 3.25 um, six
+       units) took 0.23 pJ less per pulse but left tail_kick_pct at +5.8
+       to +8.1 % at the seven corners, and eight units of w 6.5 um at
+       l = 0.5 um gave -8.7 to -14.6 % at tt, ss_cold and ff_hot (steer
+       bench, study runs). The balance is not set by the gate area
+       alone.
+     - minor
+     - The cancel devices keep w 6.5 um, l 0.5 um and six units.
+     - tail_kick_pct of the steer bench at seven corners (run of E3)
+   * - P35
+     - Half the amplifier's tail current (bias_nfeed ratio 4) took
+       0.1 pJ per slot but left 0.1998 V across the amplifier's pair at
+       ff_cold against the 0.2 V of bias_amp_pair.
+     - minor
+     - The amplifier's tail keeps ratio 8.
+     - bias_amp_pair at seven corners (run of E3)
+   * - P36
+     - A launch stage with starving devices of l = 0.25 um was slower at
+       the cold corners than one of 0.3 um (lead margin 301 against 263 ps
+       at ff_cold in study runs). The cause was not studied.
+     - minor
+     - The launch stage (ct_ldly) has starve_l = 0.3 um.
+     - lead_margin and lead_margin_ook at seven corners (run of E3)
+   * - P37
+     - The benches may not name a kit device (tests/test_decks.py), so
+       the enable current cannot be read from the gates' own devices in
+       the pattern benches. The energy bench therefore senses the four
+       enable inputs of the driver, and its enable figure leaves out the
+       enable gates' own capacitance and crowbar current (1.49 pJ per
+       pulse at tt against 2.02 pJ from the pull-ups' drain currents in a
+       study run). No row uses the bench, so ``signoff run`` does not run
+       it.
+     - minor
+     - The gates' share is counted under uwb_ctrl in the block split, and
+       the breakdown is run with ``signoff sim``.
+     - test_energy_bench_wires_the_blocks_as_the_top in
+       tests/test_pattern_benches.py, tests/test_energy.py, and the hand
+       check of the enable figure (pulse generator manual, Energy)

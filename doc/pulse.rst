@@ -86,7 +86,7 @@ one value per name, at the transient's own time points.
    * - ``win``
      - V
      - window signal WIN
-     - mismatch, and bpsk for its margins
+     - mismatch, and bpsk and ook for their margins
    * - ``isupply``
      - A
      - current drawn from the VDD supply, positive into the block
@@ -96,9 +96,10 @@ one value per name, at the transient's own time points.
      - supply voltage
      - every mode
 
-Other columns are ignored. Without a ``win`` column the bpsk command leaves
-the three margins out and says so on standard error, while the mismatch
-command exits with 1 because its own rows judge the margins on every sample.
+Other columns are ignored. Without a ``win`` column the bpsk and ook
+commands leave the three margins out and say so on standard error, while the
+mismatch command exits with 1 because its own rows judge the margins on
+every sample. In ook the margins are taken over the '1' slots only.
 
 Slots and bits
 --------------
@@ -229,14 +230,14 @@ Figures
      - bpsk
      - 1 / tau_fft of the first judged slot
    * - ``lead_margin_ps``
-     - bpsk, mismatch
+     - bpsk, ook, mismatch
      - smallest time from WIN rising to the leading 10 % point, minus 250 ps
    * - ``lag_margin_ps``
-     - bpsk, mismatch
+     - bpsk, ook, mismatch
      - smallest time from the trailing 10 % point to WIN falling, minus
        150 ps
    * - ``data_margin_ps``
-     - bpsk, mismatch
+     - bpsk, ook, mismatch
      - smallest time from WIN falling to the first DATA crossing of
        ``vdd / 2`` in the same slot, over the slots where DATA changes;
        negative when DATA changes first
@@ -282,3 +283,41 @@ Exit codes
        slot (bpsk, ook, mismatch)
    * - 2
      - bad command line
+
+Energy split
+------------
+
+``python3 -m khoril.energy bpsk|ook [--file FILE] [--settle N] [--slots N]``
+reads the same judged slots as the pulse commands and splits the supply
+energy per pulse sent. It needs the columns ``diff``, ``clk``, ``data``,
+``isupply``, ``vdd``, ``win`` and ``ien``, where ``ien`` is the current
+that the driver's enable inputs draw while it flows into them. With all of
+``ictrl``, ``ifront``, ``iref`` and ``iload`` (the supply current of each
+block, the last the current through the loads) it also splits the energy
+by block. The energy bench (``benches/energy.sp``) writes every one of
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``energy_pj``
+     - integral of isupply x vdd over the judged slots per pulse sent, as
+       the pulse commands compute it
+   * - ``window_pj``, ``outside_pj``
+     - the part drawn while win is above vdd / 2, and the rest
+   * - ``enable_pj``
+     - integral of ien x vdd per pulse sent
+   * - ``load_pj``
+     - integral of diff squared over 200 ohm per pulse sent
+   * - ``efficiency_pct``
+     - load_pj / energy_pj x 100
+   * - ``ctrl_pj``, ``front_pj``, ``bias_pj``, ``tail_pj``
+     - integral of each block's current x vdd per pulse sent
+   * - ``pulses``
+     - the pulses sent: every judged slot in bpsk, the '1' slots in ook
+
+A missing column, one block column without the others, a garbled record, an
+ook pattern without a '1' or a supply energy of zero or less exits with 1,
+and a bad command line with 2.

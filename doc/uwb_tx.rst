@@ -35,15 +35,15 @@ in its own section.
 
 uwb_ctrl buffers CLK, delays it into CLKD for the front end and opens the
 tail window WIN around the pulse. FIRE (DATA or MODE) lets the front end
-fire, and the enables EN_A (WIN and DATA) and EN_B (WIN and not DATA and
-MODE) switch on the tail of one driver leg. uwb_front turns the rising edge
+fire, and the enables EN_A (the window and DATA) and EN_B (the window, not
+DATA and MODE) switch on the tail of one driver leg. uwb_front turns the rising edge
 of CLKD into the monocycles YP and YN around VB. uwb_driver has two NMOS
 pairs that share the outputs with crossed drains, so the leg that is enabled
 sets the polarity. uwb_bias holds a PTAT reference that sets the tail
 current through IBIAS and the starving biases VBP and VBN of the delay
-stages, and divides VB from VDD. In an OOK '0' slot FIRE is low, so neither
-the impulse, the window nor a tail fires, and the slot spends the static
-bias and the switching of the clock and delay chains.
+stages, and divides VB from VDD. In an OOK '0' slot FIRE is low, so the
+launch and window chains stand still and neither the impulse, the window
+nor a tail fires. The slot spends the static bias and the clock buffer.
 
 .. list-table::
    :header-rows: 1
@@ -111,14 +111,14 @@ Control (uwb_ctrl)
      - launched clock to uwb_front
    * - FIRE
      - output
-     - DATA or MODE, to uwb_front and the window
+     - DATA or MODE, to uwb_front
    * - WIN
      - output
-     - tail window
+     - tail window, the timing reference of the bench margins
    * - EN_A, EN_B
      - output
-     - enables of the tails of leg A (WIN and DATA) and leg B (WIN and not
-       DATA and MODE)
+     - enables of the tails of leg A (window and DATA) and leg B (window,
+       not DATA and MODE)
    * - EN_AN, EN_BN
      - output
      - complements of EN_A and EN_B, to the charge-cancel devices of
@@ -127,33 +127,75 @@ Control (uwb_ctrl)
      - supply
      - 1.8 V and ground
 
-CLK is buffered by two inverters to CLKB. The launch chain takes CLKB through
-two plain inverters and one starved stage to CLKL, and a two-inverter driver
-gives CLKD. A starved stage is a dly cell, whose starving devices are gated by
-VBP and VBN, followed by a small inverter that restores the edge and keeps the
-sense. The window's delayed clock continues from CLKL through thirteen plain
-inverters and a second starved stage to CLKDN, which is CLKB delayed and
-inverted. A NAND3 of CLKB, CLKDN and FIRE gives WINN and an inverter gives
-WIN, so WIN rises with CLKB and falls when CLKDN falls, 1.05 ns later at tt.
-FIRE is a NAND2 of the inverted DATA and MODE.
+CLK is buffered by two inverters to CLKB. A NAND2 of CLKB and FIRED, a copy
+of FIRE two inverters late, gives CLKG, so the launch and window chains stay
+still in a slot that sends no pulse. One inverter takes CLKG to LPLAIN, and
+a starved stage gives CLKL. A starved stage is a dly cell, whose starving
+devices are gated by VBP and VBN, followed by an inverter that restores the
+edge and keeps the sense. The launch stage (ct_ldly) has starving devices
+of l = 0.3 um, so it is faster than the window's. A two-inverter driver
+takes CLKL to CLKD. The window's delayed clock continues from CLKL through
+nine plain inverters and a starved stage (ct_dly into ct_inv2) to CLKDN,
+which is the gated clock delayed and inverted. Two inverters take LPLAIN to
+LWIN, which opens the window.
 
-The window is a NAND3 rather than a NAND2 of CLKB and FIRE because DATA, and
-FIRE with it, changes at the falling edge of CLK while CLKB is still high for
-about 70 ps. A NAND2 would open a short window there, and in OOK a short tail
-pulse. CLKDN is low from the end of the window until the chain delay after the
-falling edge, so the one-shot holds while DATA and FIRE move. This needs the
-chain to end within the high phase of CLK, which it does with 650 ps to spare
-at ss_cold, the slowest corner.
+The window and the two enables are three one-shots of the same form. WINN
+is a NAND3 of LWIN, CLKDN and FIRED, and an inverter gives WIN. ENAI is a
+NAND3 of LWIN, CLKDN and DATA, and ENBI a NAND3 of LWIN, CLKDN and DATB,
+where DATB is the inverted DATA and MODE (a NAND2 and an inverter). An
+inverter (ct_enb) drives each enable, and a further inverter (ct_enn) takes
+it to its complement. Each one-shot opens as LWIN rises and closes as
+CLKDN falls, two gates later in every case, so WIN, EN_A and EN_B open and
+close together. WIN has no load in the top and is kept as the timing
+reference of the benches.
 
-The pulse ends a fixed plain path after CLKL (the CLKD driver and uwb_front),
-and the window ends a chain after the same node. The lag margin therefore does
-not depend on the launch delay. Counted from CLKB, the window's delay has
-about 480 ps of plain gates and 530 ps of starved stages at tt.
+The complements follow the enables rather than lead them. When a leg turns
+off, its switch opens first, and only then does the cancel channel leave
+and give its charge back to IBIAS. With the former order, in which EN_AN
+came from the NAND3 and rose before EN_A fell, the tail drew a surge of up
+to 6 mA for 140 ps at ss_hot as it turned off. ct_enn is balanced: with
+weak pull-ups (wp = 0.6 um) the cancel charge returned over about 1.5 ns
+after each pulse, IBIAS sat up to 3.5 mV high before the next one, and the
+OOK pulses varied with the bit before them by up to 3.9 % at ss_cold
+(design review, P31).
 
-EN_AN is a NAND3 of WIN, DATA and VDD, EN_BN a NAND3 of WIN, the inverted DATA
-and MODE, and EN_A and EN_B are their inverters. Both legs pass the same two
-cells, so their tails switch together, and each inverted enable falls as its
-enable rises.
+The gate NAND2 and the window one-shot take FIRED rather than FIRE because
+DATA changes at the falling edge of CLK, when CLKB is still high. FIRE moves
+two gates after CLK, as CLKB does, and a FIRE that rose before CLKB fell
+would pass a short clock pulse into the launch chain. FIRED moves 124 to
+131 ps after CLKB falls at ff_hot and 144 to 159 ps at ss_cold, so CLKG
+only moves with CLKB. The enables' one-shots take DATA directly, because
+CLKDN is low from the end of the window until the chain delay after the
+falling edge, so they hold while DATA moves. The window must close before
+DATA changes (data_margin_ps), which it does with 222 ps to spare at
+ss_cold, the slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - FIRED after CLKB falls
+     - WIN pulses, width
+     - EN_A pulses, width
+     - highest WIN, EN_A or EN_B in a '0' slot
+   * - ss_cold
+     - 144 to 159 ps
+     - 16, 1297 to 1362 ps
+     - 16, 1265 to 1329 ps
+     - 0.8 mV
+   * - ff_hot
+     - 124 to 131 ps
+     - 16, 805 to 811 ps
+     - 16, 773 to 779 ps
+     - 1.2 mV
+
+The table is from the ook bench's pattern (16 ones in 24 judged slots after
+4 zeros) at ss_cold and ff_hot, run in a study deck that writes the control
+nets (2026-12-21, not in the repository). Every '1' slot opens one window
+and one EN_A pulse of the full width, and no '0' slot opens either.
+EN_B stays low throughout because MODE is 0. spread_ook, which includes
+the first '1' after the idle of the operating point, is at most
+0.93 % (ss_hot), so no first lobe is clipped.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +207,28 @@ enable rises.
    * - ct_inv1
      - inv
      - wn 0.5, wp 1.4, 1 finger
-     - plain delay, clock input, CLKD driver input, DATA and MODE inverters
+     - plain delay, clock input, first LWIN and CLKD inverters, DATA, MODE
+       and FIRE inverters
    * - ct_inv2
      - inv
      - wn 1.0, wp 2.8, 2 fingers
-     - CLKB and CLKD
+     - CLKB, LPLAIN, LWIN, CLKD and CLKDN
+   * - ct_gate
+     - nand2
+     - wn 1.0, wp 1.4, 1 finger
+     - CLKG
+   * - ct_ldly
+     - dly
+     - wn 1.0, wp 2.8, 4 fingers, starve_l 0.3
+     - launch starved stage
    * - ct_dly
      - dly
      - wn 1.0, wp 2.8, 4 fingers, starve_l 0.5
-     - starved stages, 50 uA at tt from the bias contract
+     - window starved stage
    * - ct_dbuf
      - inv
      - wn 0.42, wp 1.2, 1 finger
-     - inverter after each dly cell
+     - inverter after the launch dly cell
    * - ct_shot
      - nand3
      - wn 2.0, wp 2.85, 2 fingers
@@ -189,85 +240,149 @@ enable rises.
    * - ct_fire
      - nand2
      - wn 1.0, wp 1.7, 1 finger
-     - FIRE
+     - FIRE and DATBN
    * - ct_en
      - nand3
-     - wn 3.0, wp 6.0, 6 fingers
-     - EN_AN and EN_BN
+     - wn 2.0, wp 3.0, 2 fingers
+     - enable one-shots
    * - ct_enb
      - inv
-     - wn 6.0, wp 6.0, 6 fingers
-     - EN_A and EN_B
+     - wn 4.0, wp 6.0, 4 fingers
+     - EN_A and EN_B, into 172 um of tail switch each
+   * - ct_enn
+     - inv
+     - wn 4.0, wp 4.0, 4 fingers
+     - EN_AN and EN_BN, into the cancel devices
+
+The edges below are at VDD/2, in ps from the rising edge of CLK, averaged
+over the 16 judged slots of the bpsk pattern in a study deck that writes
+the control nets (2026-12-21, not in the repository). CLKG, CLKDN and the
+complements fall at the first time and rise at the second.
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - stages
+   * - net
      - tt
-     - ff_hot
+     - tt_cold
+     - tt_hot
      - ss_cold
-   * - launch, plain
-     - 2 ct_inv1
-     - 103 ps
-     - 92 ps
-     - 122 ps
-   * - launch, starved
-     - 1 (dly output falling)
-     - 261 ps
-     - 216 ps
-     - 335 ps
-   * - window, plain
-     - 13 ct_inv1
-     - 381 ps
-     - 349 ps
-     - 429 ps
-   * - window, starved
-     - 1 (dly output rising)
-     - 268 ps
-     - 240 ps
-     - 319 ps
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - CLKB rises
+     - 82
+     - 79
+     - 85
+     - 94
+     - 102
+     - 66
+     - 72
+   * - LPLAIN rises
+     - 174
+     - 165
+     - 186
+     - 194
+     - 221
+     - 141
+     - 160
+   * - LWIN rises
+     - 304
+     - 289
+     - 324
+     - 341
+     - 383
+     - 248
+     - 280
+   * - CLKL rises
+     - 490
+     - 583
+     - 432
+     - 690
+     - 504
+     - 489
+     - 373
+   * - CLKD rises
+     - 610
+     - 706
+     - 552
+     - 836
+     - 648
+     - 592
+     - 474
+   * - CLKDN falls
+     - 1265
+     - 1405
+     - 1214
+     - 1633
+     - 1387
+     - 1202
+     - 1065
+   * - WIN rises
+     - 370
+     - 350
+     - 395
+     - 413
+     - 466
+     - 300
+     - 342
+   * - EN_A rises
+     - 485
+     - 458
+     - 520
+     - 534
+     - 606
+     - 396
+     - 454
+   * - EN_AN falls
+     - 542
+     - 512
+     - 581
+     - 600
+     - 678
+     - 436
+     - 504
+   * - WIN falls
+     - 1380
+     - 1528
+     - 1316
+     - 1777
+     - 1508
+     - 1304
+     - 1153
+   * - EN_A falls
+     - 1464
+     - 1608
+     - 1405
+     - 1865
+     - 1606
+     - 1375
+     - 1234
+   * - EN_AN rises
+     - 1604
+     - 1745
+     - 1551
+     - 2029
+     - 1775
+     - 1488
+     - 1360
 
-The stage delays are taken at VDD/2 from CLKB, LPLAIN, CLKL, WPLAIN and CLKDN
-in the bpsk bench's deck at each corner, averaged over three judged slots. The
-last plain inverter of each chain drives a four-finger dly cell, so the launch
-pair is slower than two stages of the window chain.
+EN_A rises 96 to 140 ps after WIN and falls 71 to 98 ps after it, because
+ct_enb drives 172 um of switch gate and ct_win drives nothing. The margins
+below are taken on WIN, as the plan defines them, so the tail's own lead on
+the first lobe is shorter by the rise offset: 171 ps at ff_hot, where the
+lead margin is 33 ps. The tail current 50 ps ahead of the first lobe is
+given in the Energy section.
 
-The 300 ps of plain launch delay in the KHORIL architecture (Signal path) is
-not needed. With ten plain inverters (248 ps at tt) the lead margin was 324 ps
-at ff_hot and 423 ps at tt. Two inverters leave 177 ps at ff_hot. With none,
-the lead margin was 89 ps at ff_hot and the BPSK energy 0.76 pJ lower, but the
-tail current 50 ps ahead of the first lobe read 2.5 to 3.7 % below its settled
-value, and the lead margin would rest on the starved stage alone. The two
-inverters are kept for that reason and for the bias block, whose currents were
-stood in by ideal sources. A dly cell of eight fingers gave 280 ps at tt
-instead of 318 ps for twice the current and input load, so four fingers are
-used.
+The starved launch stage moves the most between corners (LPLAIN to CLKL,
+213 ps at ff_hot and 496 ps at ss_cold), and the window opens before it, so
+the lead margin is least at ff_hot. The pulse ends a fixed plain path after
+CLKL (the CLKD driver and uwb_front), and the window ends a chain after the
+same node, so the lag margin does not depend on the launch delay. It is
+least at ff_hot too, where the nine plain inverters are fastest.
 
-The sizing study ran the whole path on the schematics with ``signoff sim`` at
-each corner, from a study deck that is not in the repository. It drives
-uwb_ctrl into uwb_front and uwb_driver with 100 ohm from OUTP and OUTN to VDD,
-VB at 1.2 V and MODE at 1. CLK runs at 250 MHz with 50 ps edges, and DATA
-changes at the falling edge, with 4 settling and 16 judged bits of both
-values. IBIAS takes 100 uA. VBN is set by 50 uA into the 4 um reference of
-mirror_s, and VBP by 17.9 uA drawn from the 4 um reference of mirror_m, which
-gives the bias contract's 12.5 uA per um of wn. All three currents scale with
-absolute temperature and with the corner's poly resistance, as in the steer
-bench. ``python3 -m khoril.pulse bpsk`` reads its waveforms. The supply energy
-includes about 218 uA at tt drawn by the bias stand-ins (1.6 pJ per slot) but
-no VB divider.
-
-The margins and figures of the present sizes come from the bpsk and ook
-benches of the signoff configuration, from ``signoff run
-signoff/uwb_tx.toml --only spec`` on the schematics with the junction
-capacitance of every device and the bias reference of the Bias section
-(2026-12-21). The stage delays above were measured before the bias block's
-PTAT resistor was made longer, before the schematics carried their
-junctions and before the reference was rebuilt. All three make the stages
-slower than listed there (the impulse width, set by a chain of plain
-inverters, grew from 168 to 196 ps at tt with the junctions, and the launch
-delay grew by 38 ps at tt with the rebuilt reference, design review P28),
-and the study deck was not rerun for either table.
+The margins and figures of each corner come from the bpsk and ook benches
+of ``signoff run signoff/uwb_tx.toml`` on the schematics (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -276,148 +391,90 @@ and the study deck was not rerun for either table.
      - lead_margin_ps
      - lag_margin_ps
      - data_margin_ps
+     - ook lead ps
+     - ook lag ps
      - vpp_min_mv
      - energy_bpsk pJ
      - energy_ook pJ
      - spread_bpsk %
      - spread_ook %
    * - tt
-     - 406
-     - 160
-     - 452
-     - 448
-     - 16.02
-     - 17.28
-     - 2.48
-     - 0.41
+     - 152
+     - 109
+     - 620
+     - 142
+     - 113
+     - 447
+     - 13.29
+     - 13.96
+     - 2.39
+     - 0.22
    * - tt_cold
-     - 470
-     - 168
-     - 399
-     - 449
-     - 14.25
-     - 15.33
-     - 2.52
-     - 0.21
-   * - tt_hot
-     - 361
-     - 165
-     - 463
-     - 418
-     - 18.41
-     - 19.90
-     - 2.43
-     - 0.73
-   * - ss_cold
-     - 584
-     - 255
-     - 110
-     - 442
-     - 14.79
-     - 15.80
-     - 2.48
-     - 0.14
-   * - ss_hot
-     - 450
-     - 248
-     - 201
-     - 418
-     - 18.95
-     - 20.36
+     - 256
+     - 180
+     - 471
+     - 229
+     - 183
+     - 447
+     - 12.48
+     - 12.99
      - 2.41
-     - 1.20
-   * - ff_cold
-     - 373
-     - 100
-     - 635
-     - 448
-     - 14.00
-     - 15.17
-     - 2.55
-     - 0.26
-   * - ff_hot
-     - 287
-     - 105
-     - 668
-     - 405
-     - 18.49
-     - 20.17
-     - 2.46
-     - 0.24
-
-The study run at the earlier sizes (ct_inv1 of wn 1.0, ct_win of three
-fingers, ct_enb of wn 4.0 and fifteen window inverters) gives the tail's
-behaviour with the real enables. The settled
-tail is the current of a second uwb_driver on its own supply with its enable
-held high. EN_A rises 130 to 200 ps after WIN rises and falls 115 to 170 ps
-after WIN falls. Fifty ps ahead of the first lobe's 10 % point the tail was
-within 3 % of its settled value at every corner in that study, with ideal
-bias sources. The review of the schematic, with the present sizes and the
-real bias block, read the tail at 93 % of its settled current 50 ps ahead of
-the lobe at ff_hot (design review, G4). At the first lobe's peak the
-sum of the two load currents reads 8 to 28 % above the settled tail. That sum
-also carries the pair's response to the pulse, so it is not a measure of the
-kick alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - settled tail mA
-     - tail ahead of the lobe, %
-     - load sum at the lobe peak, %
-     - tail charge per pulse pC
-   * - tt
-     - 4.00
-     - +0.2 to +0.4
-     - +16.0 to +16.5
-     - 4.59
-   * - tt_cold
-     - 3.20
-     - -1.3 to -1.1
-     - +24.6 to +25.1
-     - 3.83
+     - 0.27
    * - tt_hot
-     - 5.00
-     - +2.1 to +2.3
-     - +11.8 to +12.3
-     - 5.50
+     - 80
+     - 73
+     - 683
+     - 76
+     - 77
+     - 420
+     - 14.59
+     - 15.44
+     - 2.35
+     - 0.40
    * - ss_cold
-     - 2.90
-     - -1.2 to -1.0
-     - +27.6 to +28.3
-     - 4.07
+     - 347
+     - 224
+     - 222
+     - 296
+     - 226
+     - 439
+     - 12.86
+     - 13.25
+     - 2.33
+     - 0.53
    * - ss_hot
-     - 4.50
-     - +2.8 to +2.9
-     - +13.1 to +14.0
-     - 5.75
+     - 132
+     - 92
+     - 491
+     - 122
+     - 96
+     - 421
+     - 14.71
+     - 15.46
+     - 2.21
+     - 0.93
    * - ff_cold
-     - 3.50
-     - -1.3 to -1.2
-     - +17.6 to +18.1
-     - 3.71
+     - 174
+     - 130
+     - 695
+     - 163
+     - 133
+     - 447
+     - 12.27
+     - 12.89
+     - 2.48
+     - 0.29
    * - ff_hot
-     - 5.60
-     - +1.2 to +1.4
-     - +8.3 to +8.6
-     - 5.50
-
-At ff_hot the 18.35 pJ per pulse divide into 9.89 pJ in the loads, 3.98 pJ in
-uwb_ctrl, 2.21 pJ in uwb_front and 2.27 pJ in the bias stand-ins. Most of the
-uwb_ctrl share goes to the window and enable gates and their loads, which draw
-about 1.0 pC as WIN rises and 0.74 pC as it falls, against 0.5 pC per slot for
-the clock and the delay chains. The switch gates of 258 um and the
-charge-cancel devices cost far more than the 0.5 pJ that the energy table of
-the KHORIL architecture (Budgets at tt, 27 C, 250 Mpps) gives the enables.
-
-The launch chain is not gated by FIRE, so in an OOK '0' slot the launch and
-window chains and the front's width chain still switch. The same deck with
-MODE at 0 (8 ones among 16 judged slots) gave 21.9 pJ per pulse at ff_hot,
-18.2 pJ at tt and 16.2 pJ at ss_cold. No run was made with the ook bench's
-pattern of 16 ones in 24 slots, and the energy_ook row at ff_hot is at risk.
-The same run showed no rise of WIN, EN_A or EN_B in the '0' slots at tt,
-ss_cold and ff_hot.
+     - 33
+     - 51
+     - 847
+     - 33
+     - 55
+     - 407
+     - 14.81
+     - 15.84
+     - 2.39
+     - 0.14
 
 Front end (uwb_front)
 ---------------------
@@ -788,11 +845,13 @@ point search from five starting states found only the intended one at tt,
 ss_cold, ff_cold and ff_hot.
 
 The starving biases come from a small p pair (bias_aux) into NBIAS, which
-feeds the amplifier's tail and the VBP diode. The VBP diode (5.6 um, 2.8 um
-fingers) copies twice its current into the VBN diode (4 um, 1 um fingers),
-both at l = 0.5 um and at the current density of the delay stages. Its
-output cell can copy at least twice, so VBN carries 44 uA at tt, twice the
-former 22 uA in a diode of twice the width.
+feeds the amplifier's tail (bias_nfeed, eight times) and the VBP diode
+(bias_vfeed, four times). The VBP diode (2.8 um, 1.4 um fingers) copies
+twice its current into the VBN diode (2 um, 1 um fingers), both at
+l = 0.5 um and at the current density of the delay stages, so VBP carries
+11.6 uA and VBN 22.8 uA at tt. Before the energy work both diodes had twice
+the width and twice the current. The delay stages follow the density, not
+the current, and the 34 uA less is 0.25 pJ per slot at tt.
 
 The start-up node START is pulled up by an inverter of l = 4 um with its
 input on VSS and pulled down by the output of the VBN mirror. While the
@@ -847,14 +906,18 @@ l = 4 um, about 10 pF) beside a MiM array of 1.6 pF (design review, G1).
    * - bias_nfeed
      - mirror, n
      - w 1, l 2, ratio 8
-     - amplifier tail (xtail) and VBP diode current (xvbpfeed)
+     - amplifier tail (xtail)
+   * - bias_vfeed
+     - mirror, n
+     - w 1, l 2, ratio 4
+     - VBP diode current (xvbpfeed)
    * - bias_vbp
      - mirror, p
-     - w 2.8, l 0.5, ratio 2
+     - w 1.4, l 0.5, ratio 2
      - VBP diode, VBN diode current
    * - bias_vbn
      - mirror, n
-     - w 1, l 0.5, 2 reference units, ratio 1
+     - w 1, l 0.5, 1 reference unit, ratio 2
      - VBN diode, start-up sense
    * - bias_pull
      - inv
@@ -879,6 +942,9 @@ l = 4 um, about 10 pF) beside a MiM array of 1.6 pF (design review, G1).
 
 The startup bench gives the following at each corner, from
 ``signoff sim signoff/uwb_tx.toml startup --schematic`` (2026-12-21). The
+block's current is from the same bench in ``signoff run
+signoff/uwb_tx.toml --only spec`` after the starving biases were halved
+(energy work, 2026-12-21), which moved no other column. The
 amplifier's gain is the change of PBIAS over the change of its input
 difference when an offset of +-0.5 mV is put in series with its EMIT1 input.
 It comes from a study run of a flat copy of the block's devices with the
@@ -896,43 +962,43 @@ bench in IBIAS within 0.2 %.
      - amplifier gain (dB)
    * - tt
      - 84.6
-     - 220.0
+     - 185.8
      - 0.385
      - 0.323
      - 80.9
    * - tt_cold
      - 67.5
-     - 183.3
+     - 154.8
      - 0.225
      - 0.386
      - 68.4
    * - tt_hot
      - 106.4
-     - 265.7
+     - 224.2
      - 0.633
      - 0.219
      - 70.5
    * - ss_cold
      - 61.3
-     - 168.1
+     - 141.6
      - 0.230
      - 0.374
      - 69.4
    * - ss_hot
      - 96.6
-     - 242.3
+     - 204.0
      - 0.639
      - 0.210
      - 69.9
    * - ff_cold
      - 76.5
-     - 205.4
+     - 174.1
      - 0.219
      - 0.398
      - 67.8
    * - ff_hot
      - 120.8
-     - 299.6
+     - 253.2
      - 0.627
      - 0.226
      - 70.4
@@ -1027,8 +1093,11 @@ level shift that carried branch current sat between each emitter and the
 amplifier (design review, G3).
 
 The starving biases vary more than IBIAS. The startup bench reads the n and
-p starving density of a dly_m stage with a sigma of 7.1 % and 4.2 % over the
-same samples, the stage's own devices included. VBP is two copies after
+p starving density of a dly_m stage with a sigma of 8.4 % and 5.1 % over the
+same samples, the stage's own devices included (``signoff sim
+signoff/uwb_tx.toml startup --schematic --samples 40`` after the energy
+work, 2026-12-21). With diodes of twice the width and current before the
+energy work they gave 7.1 % and 4.2 %. VBP is two copies after
 PBIAS and VBN three, one more than the fewest, because the VBP cell's output
 has at least twice the units of its one-unit diode and would otherwise need
 a load of its own. The spread is set by the two diodes and the stage's
@@ -1039,6 +1108,264 @@ by a quarter, gave an n spread of 7.7 % (startup bench, 40 samples,
 2026-12-21), so they stay at their present size. The window
 margins over mismatch are held by the rows lead_margin_mc and
 lag_margin_mc.
+
+Energy
+------
+
+The energy rows divide the supply energy over the judged slots by the
+pulses sent, so an OOK '0' slot pays the static bias and the clock buffer
+and every '1' slot pays the rest. On the schematic both rows stay at or
+below 16 pJ at every corner, which leaves room under the 20 pJ limit for
+three sigma of energy_mc_spread, the rise of IBIAS after extraction and the
+wiring.
+
+Where the energy goes is measured by the energy bench
+(``benches/energy.sp``), which runs the bpsk pattern on the four blocks of
+the top with a supply for each and a zero-volt source in series with each
+enable input of the driver. ``python3 -m khoril.energy bpsk`` integrates,
+over the 16 judged slots and per pulse, the supply energy, the part drawn
+while WIN is above VDD/2, the rest, the charge that flows into the
+driver's enable inputs times VDD, the share of each block and the energy
+that OUTP - OUTN delivers into the 2 x 100 ohm load. No row uses the
+bench, so ``signoff run`` leaves it out. The table is from ``signoff sim
+signoff/uwb_tx.toml energy --schematic`` at the seven corners
+(2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total pJ
+     - in the window
+     - outside
+     - enable inputs
+     - uwb_ctrl
+     - uwb_front
+     - uwb_bias
+     - tail (loads)
+     - delivered
+   * - tt
+     - 13.29
+     - 9.16
+     - 4.13
+     - 1.49
+     - 2.97
+     - 2.55
+     - 1.34
+     - 6.43
+     - 0.035
+   * - tt_cold
+     - 12.48
+     - 8.87
+     - 3.61
+     - 1.45
+     - 2.85
+     - 2.55
+     - 1.12
+     - 5.97
+     - 0.034
+   * - tt_hot
+     - 14.59
+     - 9.75
+     - 4.84
+     - 1.57
+     - 3.23
+     - 2.57
+     - 1.61
+     - 7.18
+     - 0.033
+   * - ss_cold
+     - 12.86
+     - 9.34
+     - 3.51
+     - 1.48
+     - 2.86
+     - 2.69
+     - 1.02
+     - 6.28
+     - 0.038
+   * - ss_hot
+     - 14.71
+     - 10.06
+     - 4.65
+     - 1.60
+     - 3.18
+     - 2.68
+     - 1.47
+     - 7.38
+     - 0.038
+   * - ff_cold
+     - 12.27
+     - 8.51
+     - 3.75
+     - 1.42
+     - 2.84
+     - 2.45
+     - 1.25
+     - 5.72
+     - 0.029
+   * - ff_hot
+     - 14.81
+     - 9.62
+     - 5.19
+     - 1.55
+     - 3.36
+     - 2.52
+     - 1.82
+     - 7.10
+     - 0.027
+
+The tail (the current through the loads) takes about half of every pulse.
+It flows for 0.90 ns (ff_hot) to 1.49 ns (ss_cold), from EN_A rising to
+about 150 ps after EN_A falls, around a monocycle whose lobes span about
+0.35 ns. uwb_ctrl's share is
+mostly the enable gates and the charge of the enable inputs, the rest is
+the clock buffer and the launch and window chains. uwb_front spends its
+share inside the window on the impulse, the gate drives, the combining
+stages and the differentiators. The bias block draws 185.8 uA at tt and
+253.2 uA at ff_hot (startup bench), which is 1.34 pJ and 1.82 pJ per slot.
+
+The tail overshoots as its switch closes and takes about 250 ps to come
+within 5 % of its settled value, while EN_A rises 96 to 140 ps after WIN.
+The first lobe therefore starts in that transient at the hot corners. The
+table gives the tail current 50 ps ahead of each first lobe's 10 % point
+against its mean between the end of the pulse and the fall of WIN, and
+the time the tail is above a tenth of that value, over the 16 pulses of
+the same runs. Before the energy work the same figure was +1.4 % at tt,
++3.7 % at ss_hot and +2.6 % at ff_hot (the energy bench on the design of
+the bias issue, study run). Opening the window at LPLAIN, two gates
+earlier, brings it within 5.0 % at tt, ss_hot, ff_hot and ff_cold, for
+0.5 to 0.9 pJ more per pulse (energy_ook 16.42 pJ at ss_hot and 16.71 pJ
+at ff_hot), and moves the least peak-to-peak at ff_hot by less than 1 %
+(design review, P33).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled tail mA
+     - tail 50 ps ahead of the first lobe
+     - tail on (above 10 %)
+   * - tt
+     - 3.27
+     - +6.2 to +6.4 %
+     - 1112 to 1115 ps
+   * - tt_cold
+     - 2.56
+     - +0.3 to +0.4 %
+     - 1295 to 1297 ps
+   * - tt_hot
+     - 4.11
+     - +18.6 to +20.3 %
+     - 1014 to 1018 ps
+   * - ss_cold
+     - 2.34
+     - +0.9 to +0.9 %
+     - 1486 to 1489 ps
+   * - ss_hot
+     - 3.74
+     - +19.0 to +20.2 %
+     - 1139 to 1144 ps
+   * - ff_cold
+     - 2.89
+     - -0.4 to -0.4 %
+     - 1109 to 1111 ps
+   * - ff_hot
+     - 4.63
+     - +15.0 to +17.6 %
+     - 897 to 900 ps
+
+
+The enable figure was compared with C VDD^2 of EN_A at tt. The gate
+capacitance of the tail switch XS (W = 172 um, L = 0.15 um, nf = 172) was
+taken from two operating points of one drv_tail with IN at 0.72 V, OUT at
+0.3 V and EN at 0 V and 1.8 V. The BSIM4 cgg of this model leaves out the
+overlap, so cgso + cgdo (2 x 42.4 fF with the fringe) was added to the
+mean of 66.1 fF (off) and 173.7 fF (on), which gives 204.6 fF and
+0.663 pJ. The energy bench at tt, with the EN_A current written out,
+gives 355 to 369 fC per EN_A rise through vsensea, 0.638 to 0.665 pJ, so
+0.96 to 1.00 times the hand figure. One EN_A cycle (370 fC) and one EN_AN
+cycle (460 fC) per pulse give 1.493 pJ, the enable_pj that the module
+prints. These runs are study decks in /work/runs/hand19 (2026-12-21), not in
+the repository. The enable figure counts only the charge that enters the
+driver. The enable gates' own capacitance and crowbar current fall under
+uwb_ctrl, and with them the enable path took 2.02 pJ per pulse at tt in a
+study run that summed the drain currents of the gates' pull-ups.
+
+The efficiency is the energy that OUTP - OUTN delivers into the load,
+the integral of its square over 200 ohm, over the supply energy. At tt it
+is 0.035 pJ of 13.29 pJ per pulse (0.26 %) and at ff_hot 0.027 pJ of
+14.81 pJ (0.18 %). The tail takes about half the supply energy, and most
+of that is the common-mode current of the pair and the loads, which
+carries no signal.
+
+Each lever was budgeted from the block split of the first schematic before
+it was built, and its saving was measured afterwards by taking it out of
+the final design alone (study runs of the bpsk and ook patterns,
+2026-12-21, not in the repository).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - budget at ss_hot and ff_hot
+     - measured, bpsk ss_hot / ff_hot
+     - measured, ook ss_hot / ff_hot
+   * - launch and window chains gated by FIRE
+     - 0.3 pJ in ook only, 8 '0' slots of the chains over 16 pulses
+     - 0 / 0 pJ
+     - 0.57 / 0.56 pJ
+   * - enable gates sized for their load (ct_en 2 fingers of wn 2.0 and
+       wp 3.0, ct_enb 4 fingers of wn 4.0 and wp 6.0, against 6 fingers of
+       3.0 and 6.0 and of 6.0 and 6.0)
+     - 1.9 / 2.0 pJ with the switch, from 2.9 and 3.0 pJ of enable path
+     - 1.75 / 1.66 pJ
+     - 1.67 / 1.59 pJ
+   * - tail switch of 1.0 um per finger (172 um) against 1.5 um
+     - part of the line above
+     - 0.46 / 0.48 pJ
+     - 0.46 / 0.48 pJ
+   * - shorter window (opened from LWIN, nine plain window inverters,
+       the faster launch stage) against opening at LPLAIN with thirteen
+     - 1.2 / 0.85 pJ for 150 and 100 ps
+     - 2.00 / 1.77 pJ
+     - 1.99 / 1.77 pJ
+   * - starving bias at half its current (VBP and VBN diodes of half the
+       width)
+     - 0.35 pJ per slot, 34 uA at 1.35 times its tt value
+     - 0.08 / 0.09 pJ
+     - 0.26 / 0.27 pJ
+
+The larger enable gates also load LWIN, which opens the window and the
+enables about 130 ps later, so the lead margin falls below zero at ss_hot
+and ff_hot with them and their measured cost is net of a shorter tail.
+The measured savings come to about the difference from the design before
+the energy work, 4.2 pJ of energy_bpsk and 4.9 pJ of energy_ook at
+ss_hot. The enables' new order, which took out the tail's surge at
+turn-off (design review, P30), is in the design with every line of the
+table taken out, so its saving is not in the table.
+
+The moonshot of the energy issue is 12 pJ at every corner. The worst
+figure is energy_ook at ff_hot, 3.8 pJ above it, and energy_bpsk at
+ff_hot is 2.8 pJ above. The next steps, in the order of their size:
+
+- The tail runs for 0.9 to 1.3 ns around a 0.35 ns monocycle. The lead of
+  250 ps and the lag of 150 ps of the plan, the enable delay and the
+  decay after the switch opens (the pair charging its own source node
+  by about 0.3 V) make up the rest. A tail that opens closer to the lobe
+  needs a faster settle than the present mirror gives, and a pull-up on
+  the tail node at turn-off would shorten the decay.
+- IBIAS (120.8 uA at ff_hot) feeds two reference diodes, one in each
+  tail mirror, although one leg is on at a time. One reference shared by
+  both outputs would halve it and save about 0.4 pJ per slot at ff_hot,
+  0.65 pJ per OOK pulse. The mirror family has no cell without its own
+  reference, so it would need a typed parameter for that.
+- The front takes 2.5 pJ per pulse inside the window. Its gate drives and
+  combining stages were sized for the skew and Y-peak rows, not for
+  energy.
+- The enable inputs take 1.5 pJ per pulse, the switch gates 0.66 pJ of
+  it. A switch below 1.0 um per finger needs the mirror family's switch
+  width extended below its present floor.
 
 Benches
 -------
@@ -1071,7 +1398,13 @@ waveforms and prints the figures of the locked rows.
      - 4 settling bits 0000, then 24 judged bits 110110111010110110101101
        (16 ones)
      - vpp_min_mv, tau_max_ps, tau_disagree_pct, energy_pj, spread_pct,
-       residual_pct
+       residual_pct, lead_margin_ps, lag_margin_ps, data_margin_ps
+   * - energy
+     - 1
+     - as bpsk, with a supply for each block and the driver's enable
+       inputs sensed
+     - energy_pj, window_pj, outside_pj, enable_pj, load_pj,
+       efficiency_pct, ctrl_pj, front_pj, bias_pj, tail_pj
    * - mismatch
      - 1
      - 2 settling bits 10, then 1010, on 40 mismatch samples at tt
@@ -1081,9 +1414,14 @@ waveforms and prints the figures of the locked rows.
 In OOK a '0' fires nothing, so the first judged slot of the ook bench is a
 '1' that follows the operating point with the front end and the tails as
 they were at time zero. Its pulse is judged with the others, so a lopsided
-first pulse after a long idle fails vpp_ook or spread_ook. The bpsk and
+first pulse after a long idle fails vpp_ook or spread_ook. The bpsk, ook and
 mismatch benches also write WIN, from which the analysis takes the lead, lag
-and data margins. The mismatch bench computes its figures as the bpsk bench
+and data margins of every pulse. In the ook pattern they include each
+first '1' after '0' slots, whose launch and window chains start from rest
+(rows lead_margin_ook and lag_margin_ook). The energy bench wires the four
+blocks as the top does, which ``tests/test_pattern_benches.py`` checks
+against the top's table, and ``python3 -m khoril.energy`` reads it
+(section Energy). The mismatch bench computes its figures as the bpsk bench
 does, so each of the 40 samples gives its least peak-to-peak, its energy per
 pulse over the four judged slots and its window margins, and a record
 without the supply current or WIN is an error.
@@ -1241,14 +1579,14 @@ Results on the schematic
 ------------------------
 
 The figures below are from ``signoff run signoff/uwb_tx.toml --only spec``
-of 2026-12-21 on the schematics, which carry the drain and source junctions
-of every device and the bias reference of the Bias section. Every binding
-row of the specification is met on the schematic of uwb_tx at all seven
-corners and on the 40 mismatch samples except energy_ook, which gives
-20.36 pJ at ss_hot and 20.17 pJ at ff_hot against at most 20 pJ. The rows stay open in ``signoff/pending`` until the layout
-is extracted, and energy_ook and the own row steer_floor are listed there
-as unmet on the schematic. The margins, energies and spreads of each corner
-are in the table of the Control section.
+of 2026-12-21 on the schematics after the energy work, which carry the
+drain and source junctions of every device and the bias reference of the
+Bias section. Every binding row of the specification is met on the
+schematic of uwb_tx at all seven corners and on the 40 mismatch samples.
+The rows stay open in ``signoff/pending`` until the layout is extracted,
+and the own row steer_floor is listed there as unmet on the schematic. The
+margins, energies and spreads of each corner are in the table of the
+Control section.
 
 .. list-table::
    :header-rows: 1
@@ -1259,73 +1597,73 @@ are in the table of the Control section.
      - corner
    * - vpp_bpsk
      - at least 300 mV
-     - 405.2 mV
+     - 407.3 mV
      - ff_hot
    * - vpp_ook
      - at least 300 mV
-     - 433.7 mV
+     - 435.8 mV
      - ff_hot
    * - tau_bpsk
      - at most 600 ps
-     - 515.1 ps
+     - 515.4 ps
      - ss_hot
    * - tau_ook
      - at most 600 ps
-     - 505.3 ps
+     - 506.0 ps
      - ss_hot
    * - tau_agree_bpsk
      - at most 20 %
-     - 4.55 %
-     - ss_cold
+     - 4.99 %
+     - ss_hot
    * - tau_agree_ook
      - at most 20 %
-     - 4.76 %
+     - 6.08 %
      - ss_hot
    * - energy_bpsk
      - at most 20 pJ
-     - 18.95 pJ
-     - ss_hot
+     - 14.81 pJ
+     - ff_hot
    * - energy_ook
      - at most 20 pJ
-     - 20.36 pJ (unmet)
-     - ss_hot
+     - 15.84 pJ
+     - ff_hot
    * - spread_bpsk
      - at most 5 %
-     - 2.55 %
+     - 2.48 %
      - ff_cold
    * - spread_ook
      - at most 5 %
-     - 1.20 %
+     - 0.93 %
      - ss_hot
    * - mismatch_corners
      - at most 10 %
-     - 0.028 %
-     - ss_cold
+     - 0.015 %
+     - ff_cold
    * - mismatch_mc
      - at most 10 % on each of 40 samples
-     - 0.45 %
-     - tt, sample 23
+     - 0.36 %
+     - tt, sample 32
    * - residual_ook
      - at most 5 %
-     - 0.0006 %
-     - ff_cold
+     - 0.0003 %
+     - ss_hot
    * - fpeak (stretch)
      - at least 1.7 GHz
-     - 2.01 GHz
+     - 2.03 GHz
      - ss_hot
 
-The bpsk bench on 40 mismatch samples at tt (``signoff sim
-signoff/uwb_tx.toml bpsk --schematic --samples 40``, 2026-12-21) gives
-vpp_min_mv from 436.9 to 460.4 mV around 448.1 mV at nominal (sigma
-1.1 %), energy_pj from 15.38 to 16.72 pJ around 16.02 pJ (sigma 1.7 %) and
-lag_margin_ps from 84.7 to 227.9 ps. The same command on the first
-generator schematic, with the former bias reference and without the
-junctions (2026-12-20), gave 335 to 602 mV around 478 mV and 11.7 to
-17.3 pJ around 14.2 pJ.
+The mismatch bench's 40 samples at tt in the same run give vpp_min_mv from
+435.6 to 454.3 mV (sigma 1.1 %), energy_pj over its four judged slots from
+13.00 to 13.86 pJ (sigma 1.3 %), lead_margin_ps from 122.8 to 203.4 ps and
+lag_margin_ps from 73.7 to 192.9 ps. Before the energy work the bpsk bench
+on 40 samples gave 15.38 to 16.72 pJ around 16.02 pJ and a lag margin from
+84.7 ps. The same command on the first generator schematic, with the former
+bias reference and without the junctions (2026-12-20), gave 335 to 602 mV
+around 478 mV and 11.7 to 17.3 pJ around 14.2 pJ.
 
 The first judged OOK slot, a '1' after the operating point, is one of the
-pulses of spread_ook, which is at most 1.20 % (ss_hot). The supply current
-of uwb_bias is 220.0 uA at tt and 299.6 uA at ff_hot, and IBIAS goes from
+pulses of spread_ook, which is at most 0.93 % (ss_hot). The supply current
+of uwb_bias is 185.8 uA at tt and 253.2 uA at ff_hot, and IBIAS goes from
 61.3 uA (ss_cold) to 120.8 uA (ff_hot), 84.6 uA at tt (Bias).
 
 The front end's own figures below are from the front and steer benches of
@@ -1345,85 +1683,85 @@ the same run.
      - first_pulse_pct
      - y_floor_mv
    * - tt
-     - 92.2
+     - 92.3
      - 1404
-     - 34.8
+     - 34.3
      - 3.5
      - 195
      - 408
      - 4.9
      - 0.00
-     - 58.5
+     - 58.6
    * - tt_cold
      - 94.0
      - 1357
-     - 34.8
+     - 34.7
      - 0.7
      - 195
      - 397
      - 5.0
      - 0.02
-     - 56.2
+     - 56.3
    * - tt_hot
-     - 87.3
+     - 87.4
      - 1439
-     - 36.4
+     - 35.7
      - 7.6
      - 195
      - 430
      - 4.6
      - 0.15
-     - 63.4
+     - 63.5
    * - ss_cold
      - 99.3
      - 1233
-     - 39.8
-     - 1.6
+     - 39.7
+     - 1.5
      - 230
      - 467
      - 6.3
      - 0.03
-     - 60.7
+     - 60.9
    * - ss_hot
-     - 93.1
+     - 93.2
      - 1340
-     - 41.4
-     - 10.9
+     - 40.6
+     - 11.0
      - 228
-     - 500
+     - 499
      - 5.4
-     - 0.45
-     - 67.5
+     - 0.46
+     - 67.7
    * - ff_cold
      - 84.7
      - 1495
      - 29.9
-     - 2.5
+     - 2.6
      - 170
      - 345
      - 3.6
      - 0.08
-     - 51.5
+     - 51.6
    * - ff_hot
-     - 77.9
-     - 1534
-     - 31.4
+     - 78.1
+     - 1533
+     - 30.8
      - 6.1
      - 173
      - 379
      - 3.2
      - 0.12
-     - 59.0
+     - 59.1
 
-With the tail settled, the steer bench gives 427 mV at tt, 410 mV at
-ss_cold and 426 mV at ff_hot for a 70 mV Y peak. As a check of the small
-signal figure, the DC steering curve at tt gives 0.398 of the 3.98 mA tail
+With the tail settled, the steer bench gives 426 mV at tt, 408 mV at
+ss_cold and 425 mV at ff_hot for a 70 mV Y peak. As a check of the small
+signal figure, the DC steering curve at tt gives 0.399 of the 3.97 mA tail
 at 100 mV of differential input, a transconductance near 15.8 mS, so a 40 mV
 Y peak should give about 4 x 15.8 mS x 40 mV x 100 ohm = 253 mV
-peak-to-peak; the bench prints 249 mV, 2 % less, as the drain junctions
-now load the outputs. The settled tail carries
-3.98 mA at tt, 2.88 mA at ss_cold and 5.58 mA at ff_hot, with the tail node
-between 0.28 and 0.31 V at every corner.
+peak-to-peak. The bench prints 249 mV, 2 % less, as the drain junctions
+load the outputs. The settled tail carries 3.97 mA at tt, 2.88 mA at
+ss_cold and 5.54 mA at ff_hot, with the tail node between 0.28 and 0.31 V
+at every corner.
 
 Bias figures from the startup bench of ``signoff run signoff/uwb_tx.toml
 --only spec`` on the schematics (2026-12-21), with the reference of the Bias
@@ -1447,78 +1785,78 @@ resistor and a replica of it.
    * - tt
      - 84.6
      - 10.5
-     - 220.0
+     - 185.8
      - -0.02
-     - 11.29
-     - 11.24
-     - 11.32
-     - 11.19
+     - 11.34
+     - 9.57
+     - 11.37
+     - 9.53
      - 1.190
      - 0.267
    * - tt_cold
      - 67.5
      - 8.4
-     - 183.2
+     - 154.8
      - -0.04
-     - 9.38
-     - 9.25
-     - 9.40
-     - 9.21
+     - 9.43
+     - 7.59
+     - 9.45
+     - 7.55
      - 1.191
      - 0.270
    * - tt_hot
      - 106.4
      - 13.3
-     - 265.7
+     - 224.2
      - 0.02
-     - 13.72
-     - 13.81
-     - 13.76
-     - 13.70
+     - 13.77
+     - 12.09
+     - 13.80
+     - 12.00
      - 1.188
      - 0.263
    * - ss_cold
      - 61.3
      - 7.6
-     - 168.1
+     - 141.6
      - -0.05
-     - 8.55
-     - 8.56
-     - 8.56
-     - 8.53
+     - 8.75
+     - 7.08
+     - 8.76
+     - 7.06
      - 1.189
      - 0.266
    * - ss_hot
      - 96.6
      - 12.0
-     - 242.3
+     - 204.0
      - 0.01
-     - 12.49
      - 12.66
-     - 12.51
-     - 12.59
+     - 11.17
+     - 12.67
+     - 11.11
      - 1.187
      - 0.259
    * - ff_cold
      - 76.5
      - 9.5
-     - 205.4
+     - 174.1
      - -0.04
-     - 10.55
-     - 10.28
-     - 10.59
-     - 10.22
+     - 10.44
+     - 8.38
+     - 10.48
+     - 8.33
      - 1.193
      - 0.275
    * - ff_hot
      - 120.8
      - 15.1
-     - 299.6
+     - 253.2
      - 0.05
-     - 15.43
-     - 15.47
-     - 15.49
-     - 15.32
+     - 15.34
+     - 13.46
+     - 15.40
+     - 13.34
      - 1.190
      - 0.266
 
@@ -1547,8 +1885,8 @@ present block stays without current, which the row bias_startup catches.
 Junction capacitance
 --------------------
 
-Until the run above the schematic netlists gave every MOS zero drain and
-source area, so each output lacked the drains of two 150 um pair devices and
+Until the runs of 2026-12-20 the schematic netlists gave every MOS zero
+drain and source area, so each output lacked the drains of two 150 um pair devices and
 every gate of the control and front chains lacked its own junctions (design
 review, G5). The table gives the worst value of every row and margin before
 and after the change, each from a whole ``signoff run
@@ -1642,7 +1980,8 @@ lead margin grows because the launch chain delays the pulse more than it
 delays the rise of WIN, and the lag margin because the window chain, the
 longest, delays the fall of WIN more than the pulse. That later fall takes
 309 ps from the data margin at ss_cold. The gates' own junctions add 1.5 to
-2.6 pJ per pulse, which puts energy_ook over its limit at ss_hot and tt_hot.
+2.6 pJ per pulse, which put energy_ook over its limit at ss_hot and tt_hot
+until the energy work.
 The amplitude falls by 3 to 6 %, from the drains on the outputs and from a
 Y peak 2 to 4 % lower, and the steer floor rises above the own row's 66 mV
 at ss_hot.
@@ -1650,12 +1989,15 @@ at ss_hot.
 Open points
 -----------
 
-The enable path takes about 2.5 pJ per pulse at ff_hot, mostly in the tail
-switch gates and the charge-cancel devices, against 0.5 pJ in the plan's
-energy table. energy_ook is 20.36 pJ at ss_hot and 20.17 pJ at ff_hot,
-over its 20 pJ limit, and energy_bpsk has 1.05 pJ of margin, before wiring,
-mismatch and extraction add to them (design review, G2, G5 and P29). The steer floor is 67.5 mV at ss_hot against
-the own row's 66 mV, while the front's Y peak is 93.1 mV at that corner.
+energy_ook is at most 15.84 pJ and energy_bpsk at most 14.81 pJ on the
+schematic (ff_hot), with the margins of the window at 33 ps (lead) and
+51 ps (lag) at ff_hot. Wiring, mismatch and extraction will add to the
+energy and move the margins, and both are to be read again on the
+extracted netlist. At the hot corners the first lobe starts while the tail
+is still 15 to 20 % above its settled current (Energy, and design review
+P33). The enable inputs take 1.4 to 1.6 pJ per pulse against 0.5 pJ in the
+plan's energy table. The steer floor is 67.7 mV at ss_hot against the own
+row's 66 mV, while the front's Y peak is 93.2 mV at that corner.
 
 VBN and VBP have no decoupling capacitor. The whole generator's runs include
 the kicks of the delay stages on them and the coupling of the tail into VBP
