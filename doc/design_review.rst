@@ -391,12 +391,15 @@ startup_held_off) IBIAS stays below 0.0005 uA at every corner, which
 bias_startup catches.
 
 The planted faults of the schematic, from ``signoff run
-signoff/uwb_tx.toml`` with the rebuilt reference (2026-12-21): legs_alike
-and cap_quartered_vpp are caught by vpp_bpsk (no vpp_min_mv printed, and
-141.9 mV at ff_hot), leg_doubled by mismatch_mc (74.2 to 76.5 % on the 40
-samples) and startup_held_off by bias_startup. cap_quartered_tau is not
-caught, as the plan expects: the largest tau falls from 515.1 to 471.1 ps at
-ss_hot. It is listed in signoff/pending.
+signoff/uwb_tx.toml`` after the energy work (2026-12-21, the "run of E3";
+its spec figures are from a second ``--only spec`` run of the same design
+with the ook margins added): legs_alike and cap_quartered_vpp are caught by
+vpp_bpsk (no vpp_min_mv printed, and 143.3 mV at ff_hot), leg_doubled by
+mismatch_mc (74.7 to 76.3 % on the 40 samples), startup_held_off by
+bias_startup, and driver_ring_removed and driver_dummy_removed by the
+layout rule script. cap_quartered_tau is not caught, as the plan expects:
+the largest tau falls from 515.4 to 470.8 ps at ss_hot. It is listed in
+signoff/pending.
 
 The whole uwb_tx sign-off (``taskset -c 2,3 signoff run
 signoff/uwb_tx.toml`` in the project, 2026-12-20) took 2053 s on two cores,
