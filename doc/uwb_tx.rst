@@ -1286,8 +1286,7 @@ mean of 66.1 fF (off) and 173.7 fF (on), which gives 204.6 fF and
 gives 355 to 369 fC per EN_A rise through vsensea, 0.638 to 0.665 pJ, so
 0.96 to 1.00 times the hand figure. One EN_A cycle (370 fC) and one EN_AN
 cycle (460 fC) per pulse give 1.493 pJ, the enable_pj that the module
-prints. These runs are study decks in /work/runs/hand19 (2026-12-21), not in
-the repository. The enable figure counts only the charge that enters the
+prints. These runs are study decks outside the repository (2026-12-21). The enable figure counts only the charge that enters the
 driver. The enable gates' own capacitance and crowbar current fall under
 uwb_ctrl, and with them the enable path took 2.02 pJ per pulse at tt in a
 study run that summed the drain currents of the gates' pull-ups.
@@ -1345,13 +1344,13 @@ ss_hot. The enables' new order, which took out the tail's surge at
 turn-off (design review, P30), is in the design with every line of the
 table taken out, so its saving is not in the table.
 
-The moonshot of the energy issue is 12 pJ at every corner. The worst
-figure is energy_ook at ff_hot, 3.8 pJ above it, and energy_bpsk at
-ff_hot is 2.8 pJ above. The next steps, in the order of their size:
+The energy work also aimed at 12 pJ at every corner, a goal of its own
+beside the 16 pJ. The worst figure is energy_ook at ff_hot, 3.8 pJ above
+that goal, and energy_bpsk at ff_hot is 2.8 pJ above it. The next steps, in the order of their size:
 
-- The tail runs for 0.9 to 1.3 ns around a 0.35 ns monocycle. The lead of
-  250 ps and the lag of 150 ps of the plan, the enable delay and the
-  decay after the switch opens (the pair charging its own source node
+- The tail runs for 0.90 to 1.49 ns around a 0.35 ns monocycle. The
+  250 ps and 150 ps that the rows lead_margin and lag_margin keep between
+  WIN and the lobes, the enable delay and the decay after the switch opens (the pair charging its own source node
   by about 0.3 V) make up the rest. A tail that opens closer to the lobe
   needs a faster settle than the present mirror gives, and a pull-up on
   the tail node at turn-off would shorten the decay.
