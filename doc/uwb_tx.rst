@@ -1291,6 +1291,14 @@ driver. The enable gates' own capacitance and crowbar current fall under
 uwb_ctrl, and with them the enable path took 2.02 pJ per pulse at tt in a
 study run that summed the drain currents of the gates' pull-ups.
 
+Two more figures of the split agree with figures from elsewhere. The
+bias block's 1.34 pJ at tt is its supply current on the startup bench
+over one slot, 185.8 uA x 1.8 V x 4 ns = 1.34 pJ. The delivered energy of
+a monocycle of peak A and width tau is A^2 e sqrt(pi) tau / (4 pi) over
+200 ohm, 0.040 pJ for the least peak-to-peak of 447 mV and tau of 422 ps
+at tt, against 0.035 pJ from the waveform (0.87 times), since the
+simulated pulse is not an exact monocycle.
+
 The efficiency is the energy that OUTP - OUTN delivers into the load,
 the integral of its square over 200 ohm, over the supply energy. At tt it
 is 0.035 pJ of 13.29 pJ per pulse (0.26 %) and at ff_hot 0.027 pJ of
@@ -1334,6 +1342,12 @@ the final design alone (study runs of the bpsk and ook patterns,
      - 0.35 pJ per slot, 34 uA at 1.35 times its tt value
      - 0.08 / 0.09 pJ
      - 0.26 / 0.27 pJ
+
+Of the other static currents, half the amplifier's tail current took
+0.1 pJ per slot but left the amplifier's pair below the 0.2 V of
+bias_amp_pair at ff_cold, so it was not kept (design review, P35). The VB
+divider keeps its 14 uA (0.10 pJ per slot at tt). A smaller divider was
+not tried in this work, and it could save at most 0.05 pJ per slot.
 
 The larger enable gates also load LWIN, which opens the window and the
 enables about 130 ps later, so the lead margin falls below zero at ss_hot
