@@ -468,6 +468,130 @@ E6 belong to the extraction work and are not taken in yet.
        15.84 pJ (ff_hot), and the energy bench's split at seven corners
        (run of E3)
 
+Review of the energy work
+-------------------------
+
+A fresh review read the specification, the plan and the generator after
+the energy work, and ran the bpsk, ook and energy benches with probes of
+the control and driver nets, patterns with long runs of one bit, DATA
+moved ahead of the clock's fall and its own mismatch samples (20 at
+ff_hot, 40 at tt). It did not read this table or the manual. Its runs are
+study decks outside the repository (2026-12-21). V1 to V8 were confirmed
+by simulation, V9 by reasoning only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - The lead margin is taken from WIN, which now drives nothing. The
+       enables rise 113 ps after WIN at ff_hot and 141 ps at ss_hot, so
+       the tail has 171 ps before the first lobe's 10 % point at ff_hot
+       (205 ps at tt_hot, 241 ps at ss_hot) against the plan's 250 ps,
+       and 57 to 87 ps less than 250 ps over 20 samples at ff_hot. The
+       tail device's current is within 2 % of its final value 19 ps before
+       the lobe at ff_hot (15 ps on the worst sample) and within 0.8 % at
+       the lobe at nominal.
+     - serious
+     - None on the schematic. The row keeps the plan's definition on WIN.
+       Opening the tail about 80 ps earlier at ff_hot costs about 0.66 pJ
+       and puts energy_ook near 16.5 pJ, over the 16 pJ target, and
+       larger enable gates do not close the gap (the tail still starts
+       85 ps short, for 0.84 pJ more). Extraction will delay the enables
+       further, so the margin from the enables is to be printed and judged
+       with the extracted netlist, against a settling figure of the tail
+       rather than a fixed 250 ps.
+     - lead_margin, lead_margin_ook and lead_margin_mc (run of E3); the
+       load current table of the pulse generator manual (Energy)
+   * - V2
+     - In a long run of one bit the idle leg's tail node keeps rising
+       (0.68 to 0.79 V over 8 slots at ff_hot), and the amplitude with it:
+       407.4 mV after an opposite bit, 423.2 mV after 8 equal bits and
+       431.3 mV after 40. Sixteen pulses that end a run of 40 give a spread
+       of 5.3 to 5.6 % against the 5 % limit, and a run of 15 gives 4.62 %
+       at ff_hot and 4.18 % at ss_hot. The bench pattern has runs of three
+       at most and gives 2.39 %. G4 saw the same drift at 1 to 2 %.
+     - serious
+     - None in this work. A defined idle level of each tail node (a weak
+       device of a primitive family that holds it while the leg is off)
+       belongs to the driver's redraw, and the bpsk pattern is to take a
+       long run when it comes. It is listed in the closing note of the
+       energy work as a miss.
+     - the review's runs with runs of 8, 15 and 40 equal bits at ff_hot
+       and ss_hot
+   * - V3
+     - EN_AN follows EN_A through one more inverter, so IBIAS moves by
+       +24.5 mV as a leg turns on and -20.6 mV as it turns off at ff_hot
+       (+22 and -18 mV at tt) and recovers in about 150 ps.
+     - minor
+     - None in this work. Complements from ENAI and ENBI through their own
+       drivers would line the cancel up with the switch, but a trial that
+       took EN_AN from its own NAND3 loaded LWIN and CLKDN and moved the
+       window by about 110 ps (study run), and the cancel devices straight
+       on ENAI overloaded the NAND3 (310 mV of peak-to-peak). The cancel
+       still balances the charge over a pulse (P31).
+     - tail_kick_pct of the steer bench and spread_ook (run of E3)
+   * - V4
+     - In OOK a '1' after a '0' launches 53 ps earlier and closes its
+       window 60 ps earlier than a '1' after a '1' at ss_cold (14 ps at
+       ss_hot, 4 ps at ff_hot), because the starved stages kick VBP and
+       VBN by about 40 mV and the halved diode currents take more than
+       4 ns to recover (P32).
+     - minor
+     - None: no row fails, and the first '1' after the idle is the least
+       lead margin of the ook pattern (33.1 ps at ff_hot). A MOS capacitor
+       on VBP and VBN would hold them.
+     - lead_margin_ook and lag_margin_ook (run of E3)
+   * - V5
+     - The split's window is WIN, while the tail follows the enables:
+       0.9 of the 7.10 pJ of tail energy at ff_hot flows after the enables
+       fall, as the pair's source node charges, and the tail inside the
+       enables is 6.18 pJ against 5.46 pJ inside WIN.
+     - minor
+     - None: the window of the split is the one that the margins use, and
+       the manual says where the tail flows. The enable inputs take
+       1.55 pJ per pulse at ff_hot against the 0.5 pJ of the plan's table.
+     - the energy split (pulse generator manual, Energy)
+   * - V6
+     - No hazard was found in the race of FIRE, FIRED and CLKB or at the
+       falling edge of CLK. At ff_cold FIRED rises 115 ps after CLKB falls,
+       and DATA may lead the fall of CLK by 120 ps without effect (at
+       180 ps CLKG glitches but LWIN does not move). No runt was seen on
+       EN_A, EN_B, WIN or CLKD, and the output late in each slot stays
+       within 0.13 mV.
+     - none
+     - None needed.
+     - the gating table of the pulse generator manual (Control)
+   * - V7
+     - The margin rows over mismatch sample tt only, while ff_hot is the
+       corner of the least margins. Twenty samples at ff_hot gave 27 ps of
+       lead and 34 ps of lag at the least, about four sigma.
+     - minor
+     - None in this work: the own mismatch rows run the plan's 40 samples
+       at tt. Samples at ff_hot are to be added with V1.
+     - lead_margin_mc and lag_margin_mc (run of E3)
+   * - V8
+     - The tail mirror's output runs at 0.24 V against its 0.16 V of
+       saturation at ff_hot, and its ratio is 77.7 to 79.4 against 86
+       because its drain sits lower than the diode's, so the tail carries
+       4.63 mA at ff_hot, not the 5.9 mA of the plan's table.
+     - none
+     - None needed for the rows. The plan's figure belongs to the plan.
+     - the steer bench's itail_ma and the energy split (run of E3)
+   * - V9
+     - At ss_cold the enables fall 137 ps before DATA moves, so a CLK high
+       for less than about 1.86 ns would let DATB move while leg B's
+       one-shot is still open.
+     - minor
+     - The pin table of the pulse generator manual asks CLK to be high for
+       at least 1.86 ns.
+     - data_margin_ps of the bpsk and ook benches (run of E3)
+
 Findings from the work
 ----------------------
 
@@ -862,13 +986,15 @@ simulation, and are kept with the test or run that covers them.
        least.
      - lead_margin_ook and lag_margin_ook at seven corners (run of E3)
    * - P33
-     - The shorter lead puts the first lobe into the tail's turn-on
-       transient. The tail current overshoots after EN_A rises and takes
-       about 250 ps to come within 5 % of its settled value, while EN_A
-       rises 96 to 140 ps after WIN. Fifty ps ahead of the first lobe the
-       tail reads 15 to 20 % above its settled value at the hot corners,
-       against 1.4 to 3.7 % (tt, ss_hot and ff_hot) in the design before
-       the energy work. lead_margin_ps, taken from WIN as the plan defines
+     - The shorter lead puts the first lobe into the turn-on transient of
+       the leg. The current through the loads overshoots after EN_A rises,
+       as the pair's source node falls, and takes about 250 ps to come
+       within 5 % of its value after the pulse, while EN_A rises 96 to
+       140 ps after WIN. Fifty ps ahead of the first lobe it reads 15 to
+       20 % above that value at the hot corners, against 1.4 to 3.7 % (tt,
+       ss_hot and ff_hot) in the design before the energy work. The tail
+       device's own current is within 2 % 19 ps before the lobe at ff_hot
+       (V1). lead_margin_ps, taken from WIN as the plan defines
        it, does not see this (G4).
      - serious
      - None on the schematic. Opening the window at LPLAIN, two gates

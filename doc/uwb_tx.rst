@@ -19,7 +19,8 @@ in its own section.
      - description
    * - CLK
      - input
-     - pulse clock, 250 MHz; each rising edge may send a pulse
+     - pulse clock, 250 MHz, high for at least 1.86 ns; each rising edge
+       may send a pulse
    * - DATA
      - input
      - bit to send; it must change only while CLK is low
@@ -168,7 +169,9 @@ only moves with CLKB. The enables' one-shots take DATA directly, because
 CLKDN is low from the end of the window until the chain delay after the
 falling edge, so they hold while DATA moves. The window must close before
 DATA changes (data_margin_ps), which it does with 222 ps to spare at
-ss_cold, the slowest corner.
+ss_cold, the slowest corner. EN_A and EN_B fall 88 ps after WIN there, so
+DATB could move under an open leg B one-shot if CLK were high for less
+than about 1.86 ns of its 4 ns period (design review, V9).
 
 .. list-table::
    :header-rows: 1
@@ -1225,27 +1228,30 @@ share inside the window on the impulse, the gate drives, the combining
 stages and the differentiators. The bias block draws 185.8 uA at tt and
 253.2 uA at ff_hot (startup bench), which is 1.34 pJ and 1.82 pJ per slot.
 
-The tail overshoots as its switch closes and takes about 250 ps to come
-within 5 % of its settled value, while EN_A rises 96 to 140 ps after WIN.
-The first lobe therefore starts in that transient at the hot corners. The
-table gives the tail current 50 ps ahead of each first lobe's 10 % point
-against its mean between the end of the pulse and the fall of WIN, and
-the time the tail is above a tenth of that value, over the 16 pulses of
-the same runs. Before the energy work the same figure was +1.4 % at tt,
-+3.7 % at ss_hot and +2.6 % at ff_hot (the energy bench on the design of
-the bias issue, study run). Opening the window at LPLAIN, two gates
-earlier, brings it within 5.0 % at tt, ss_hot, ff_hot and ff_cold, for
-0.5 to 0.9 pJ more per pulse (energy_ook 16.42 pJ at ss_hot and 16.71 pJ
-at ff_hot), and moves the least peak-to-peak at ff_hot by less than 1 %
-(design review, P33).
+The current through the loads overshoots as a tail switch closes, while
+the pair's source node falls, and takes about 250 ps to come within 5 % of
+its value after the pulse. EN_A rises 96 to 140 ps after WIN, so the first
+lobe starts in that transient at the hot corners. The table gives the sum
+of the load currents 50 ps ahead of each first lobe's 10 % point against
+its mean between the end of the pulse and the fall of WIN, and the time
+the sum is above a tenth of that value, over the 16 pulses of the same
+runs. Before the energy work the same figure was +1.4 % at tt, +3.7 % at
+ss_hot and +2.6 % at ff_hot (the energy bench on the design of the bias
+issue, study run). The tail device's own current settles sooner: at
+ff_hot it is within 2 % of its final value 19 ps before the first lobe,
+and within 0.8 % at the lobe (design review, V1). Opening the window at
+LPLAIN, two gates earlier, brings the load figure within 5.0 % at tt,
+ss_hot, ff_hot and ff_cold, for 0.5 to 0.9 pJ more per pulse (energy_ook
+16.42 pJ at ss_hot and 16.71 pJ at ff_hot), and moves the least
+peak-to-peak at ff_hot by less than 1 % (design review, P33).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settled tail mA
-     - tail 50 ps ahead of the first lobe
-     - tail on (above 10 %)
+     - load current after the pulse, mA
+     - load current 50 ps ahead of the first lobe
+     - load current above 10 %
    * - tt
      - 3.27
      - +6.2 to +6.4 %
@@ -2006,9 +2012,13 @@ energy_ook is at most 15.84 pJ and energy_bpsk at most 14.81 pJ on the
 schematic (ff_hot), with the margins of the window at 33 ps (lead) and
 51 ps (lag) at ff_hot. Wiring, mismatch and extraction will add to the
 energy and move the margins, and both are to be read again on the
-extracted netlist. At the hot corners the first lobe starts while the tail
-is still 15 to 20 % above its settled current (Energy, and design review
-P33). The enable inputs take 1.4 to 1.6 pJ per pulse against 0.5 pJ in the
+extracted netlist. The enables rise 96 to 140 ps after WIN, so the tail has
+171 ps before the first lobe at ff_hot, where the row lead_margin counts
+250 ps from WIN, and the load current is still 15 to 20 % above its
+later value 50 ps ahead of the lobe at the hot corners (Energy, and
+design review P33 and V1). In a long run of one bit the idle leg's tail
+node keeps rising, and the amplitude with it, by up to 5.6 % after 40
+equal bits at ff_hot (design review, V2). The enable inputs take 1.4 to 1.6 pJ per pulse against 0.5 pJ in the
 plan's energy table. The steer floor is 67.7 mV at ss_hot against the own
 row's 66 mV, while the front's Y peak is 93.2 mV at that corner.
 
