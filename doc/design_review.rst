@@ -411,6 +411,11 @@ leg_doubled runs the 40 mismatch samples again. The stage still fits the
 60 minute CI limit with the other stages, and it grows with the extracted
 netlist, so the stage budget is to be set again with the layout.
 
+After the energy work, ``.ci/run`` on a fresh clone with ``taskset -c 0,1``
+(2026-12-21) passed with ``make test`` in 1942 s: pytest 159 s, the
+primitives sign-off 182 s and the uwb_tx sign-off 1537 s (25.6 minutes,
+within the 30 minute budget of the stage).
+
 Findings of the fourth review
 -----------------------------
 
