@@ -224,7 +224,8 @@ Figures
    * - ``energy_pj``
      - bpsk, ook, mismatch
      - integral of isupply x vdd from the first judged slot's start to the
-       last judged slot's end, divided by the pulses sent (bpsk and
+       last judged slot's end (or the record's end, which may be one step
+       short of it), divided by the pulses sent (bpsk and
        mismatch: every judged slot, ook: the '1' slots)
    * - ``fpeak_ghz``
      - bpsk

@@ -12,24 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .pulse import SLOT, slots
-from .waveform import WaveformError, bench_file, read_waveform, resample
+from .pulse import energy as supply_energy, judged_span, slots
+from .waveform import WaveformError, bench_file, integral, read_waveform, resample
 
 COLUMNS = ("diff", "clk", "data", "isupply", "vdd", "win", "ien")
 SETTLE = {"bpsk": 4, "ook": 4}
 LOAD_OHM = 100.0
 BLOCKS = {"ictrl": "ctrl_pj", "ifront": "front_pj", "iref": "bias_pj", "iload": "tail_pj"}
-
-
-def integral(time, values, start, stop):
-    """Trapezoid integral of values from start to stop, with both ends interpolated."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"the span {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the "
-                            f"waveform ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    sampled = np.interp(points, time, values)
-    return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(points)))
 
 
 def pulses_sent(mode, judged):
@@ -52,15 +41,12 @@ def breakdown(wave, mode, settle=None, count=None):
     judged = slots(wave, SETTLE[mode] if settle is None else settle, count)
     sent = pulses_sent(mode, judged)
     time = wave["time"]
-
-    # slots() takes a last slot whose final sample is up to one step short of its end,
-    # so the span stops at the final sample rather than past the record
-    start, stop = judged[0].start, min(judged[-1].start + SLOT, time[-1])
+    start, stop = judged_span(time, judged)
 
     power = wave["isupply"] * wave["vdd"]
     open_window = wave["win"] > wave["vdd"] / 2
     load = wave["diff"] ** 2 / (2 * LOAD_OHM)
-    total = integral(time, power, start, stop) / sent
+    total = supply_energy(wave, judged, sent)
     window = integral(time, np.where(open_window, power, 0.0), start, stop) / sent
     enable = integral(time, wave["ien"] * wave["vdd"], start, stop) / sent
     delivered = integral(time, load, start, stop) / sent

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from khoril.waveform import STEP, WaveformError, bench_file, crossings, read_pulse, read_waveform, resample
+from khoril.waveform import (STEP, WaveformError, bench_file, crossings, integral, read_pulse, read_waveform,
+                             resample)
 
 SLOT = 4e-9
 SLOT_POINTS = round(SLOT / STEP)
@@ -282,14 +283,18 @@ def _require_both_bits(judged):
             raise WaveformError(f"the judged pattern has no '{bit}' slot")
 
 
+def judged_span(time, judged):
+    """First judged edge to the end of the last judged slot, held to the record.
+
+    slots() takes a last slot whose final sample is up to one step short of its end.
+    """
+    return judged[0].start, min(judged[-1].start + SLOT, time[-1])
+
+
 def energy(wave, judged, pulses_sent):
-    """Supply energy from the first judged edge to the end of the last judged slot per pulse, in J."""
-    time = wave["time"]
-    start, stop = judged[0].start, judged[-1].start + SLOT
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    power = np.interp(points, time, wave["isupply"] * wave["vdd"])
-    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(points))) / pulses_sent
+    """Supply energy over the judged slots per pulse, in J."""
+    start, stop = judged_span(wave["time"], judged)
+    return integral(wave["time"], wave["isupply"] * wave["vdd"], start, stop) / pulses_sent
 
 
 def _excursion(magnitude, index, level, forward):

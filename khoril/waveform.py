@@ -117,3 +117,14 @@ def bench_file(path, name):
     if "SIGNOFF_DIR" not in os.environ:
         raise WaveformError("no --file given and SIGNOFF_DIR is not set")
     return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
+def integral(time, values, start, stop):
+    """Trapezoid integral of values from start to stop, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the span {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the "
+                            f"waveform ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    sampled = np.interp(points, time, values)
+    return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(points)))

@@ -318,6 +318,11 @@ def test_ctrl_stage_counts_keep_the_clock_sense(monkeypatch):
     with pytest.raises(ParameterError, match="launch count must be even"):
         uwb_ctrl.block()
 
+    # the gate NAND2 is the first launch stage, so the chain cannot go without one
+    monkeypatch.setattr(uwb_ctrl, "LAUNCH_PLAIN", 0)
+    with pytest.raises(ParameterError, match="at least 2"):
+        uwb_ctrl.block()
+
 
 def test_block_netlists_after_its_ports_change(tmp_path):
     # a symbol from the earlier port list sits beside the schematic when the ports change

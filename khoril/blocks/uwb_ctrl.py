@@ -43,19 +43,18 @@ def _starved(prefix, count, start, end, stage="ct_dly", last="ct_dbuf"):
 def block():
     if LAUNCH_PLAIN % 2 or LAUNCH_PLAIN < 2 or WINDOW_PLAIN % 2 != 1 or min(LAUNCH_STARVED, WINDOW_STARVED) < 1:
         raise ParameterError(f"uwb_ctrl: {LAUNCH_PLAIN} launch and {WINDOW_PLAIN} window inverters "
-                             "with at least one starved stage each; the launch count must be even "
-                             "and the window count odd")
+                             "with at least one starved stage each; the launch count must be even and at "
+                             "least 2 (the gate NAND2 is one of them), and the window count odd")
     instances = [inverter("xclk1", "ct_inv1", "CLK", "CLKI"),
                  inverter("xclk2", "ct_inv2", "CLKI", "CLKB")]
 
     # launch delay, gated so that a slot without a pulse leaves the launch and window chains still
     instances.append(Instance("xgate", "ct_gate", {"A": "CLKB", "B": "FIRED", "Y": "CLKG", **RAILS}))
     instances += chain("lp", ["ct_inv2"] * (LAUNCH_PLAIN - 1), "CLKG", "LPLAIN")
-    plain_end = "LPLAIN"
 
     # the window and the enables open two plain gates after the launch chain's plain part
     instances += chain("wd", ["ct_inv1", "ct_inv2"], "LPLAIN", "LWIN")
-    instances += _starved("ls", LAUNCH_STARVED, plain_end, "CLKL", stage="ct_ldly")
+    instances += _starved("ls", LAUNCH_STARVED, "LPLAIN", "CLKL", stage="ct_ldly")
     instances.append(inverter("xclkd1", "ct_inv1", "CLKL", "CLKLN"))
     instances.append(inverter("xclkd2", "ct_inv2", "CLKLN", "CLKD"))
 
