@@ -1297,7 +1297,10 @@ driver. The enable gates' own capacitance and crowbar current fall under
 uwb_ctrl, and with them the enable path took 2.02 pJ per pulse at tt in a
 study run that summed the drain currents of the gates' pull-ups.
 
-Two more figures of the split agree with figures from elsewhere. The
+Three more figures of the split agree with figures from elsewhere. The
+four block shares add up to the total (2.97 + 2.55 + 1.34 + 6.43 =
+13.29 pJ at tt), which equals energy_bpsk from the bpsk bench's own run of
+the whole top. The
 bias block's 1.34 pJ at tt is its supply current on the startup bench
 over one slot, 185.8 uA x 1.8 V x 4 ns = 1.34 pJ. The delivered energy of
 a monocycle of peak A and width tau is A^2 e sqrt(pi) tau / (4 pi) over
