@@ -1050,3 +1050,10 @@ simulation, and are kept with the test or run that covers them.
      - test_energy_bench_wires_the_blocks_as_the_top in
        tests/test_pattern_benches.py, tests/test_energy.py, and the hand
        check of the enable figure (pulse generator manual, Energy)
+   * - P38
+     - spread_bpsk was given as met, though the bpsk pattern skips the
+       pulses after the stopped clock and has no run of over three equal
+       bits (V2).
+     - serious
+     - Stated as unmet; CLK's least low time added.
+     - signoff/pending

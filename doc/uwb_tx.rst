@@ -19,8 +19,8 @@ in its own section.
      - description
    * - CLK
      - input
-     - pulse clock, 250 MHz, high for at least 1.86 ns; each rising edge
-       may send a pulse
+     - pulse clock, 250 MHz, high for at least 1.86 ns and low for at
+       least 1.95 ns; each rising edge may send a pulse
    * - DATA
      - input
      - bit to send; it must change only while CLK is low
@@ -171,7 +171,12 @@ falling edge, so they hold while DATA moves. The window must close before
 DATA changes (data_margin_ps), which it does with 222 ps to spare at
 ss_cold, the slowest corner. EN_A and EN_B fall 88 ps after WIN there, so
 DATB could move under an open leg B one-shot if CLK were high for less
-than about 1.86 ns of its 4 ns period (design review, V9).
+than about 1.86 ns of its 4 ns period (design review, V9). The window and
+enable one-shots close as CLKDN falls, and CLKDN comes back only a chain
+delay after CLK falls, so the one-shots need a low phase of CLK to be ready
+for the next edge. The benches run CLK low for 1.95 ns between its 50 ps
+edges, which the pin table gives as the least low time; no shorter low
+time has been run.
 
 .. list-table::
    :header-rows: 1
@@ -1603,8 +1608,9 @@ Results on the schematic
 The figures below are from ``signoff run signoff/uwb_tx.toml --only spec``
 of 2026-12-21 on the schematics after the energy work, which carry the
 drain and source junctions of every device and the bias reference of the
-Bias section. Every binding row of the specification is met on the
-schematic of uwb_tx at all seven corners and on the 40 mismatch samples.
+Bias section. Every binding row of the specification but spread_bpsk is
+met on the schematic of uwb_tx at all seven corners and on the 40 mismatch
+samples. spread_bpsk is met on the bench's pattern only (Open points).
 The rows stay open in ``signoff/pending`` until the layout is extracted,
 and the own row steer_floor is listed there as unmet on the schematic. The
 margins, energies and spreads of each corner are in the table of the
@@ -1651,7 +1657,8 @@ Control section.
      - ff_hot
    * - spread_bpsk
      - at most 5 %
-     - 2.48 %
+     - 2.48 % on the bench's pattern; fails after a stopped clock and
+       after a long run of equal bits
      - ff_cold
    * - spread_ook
      - at most 5 %
@@ -2021,8 +2028,10 @@ extracted netlist. The enables rise 96 to 140 ps after WIN, so the tail has
 later value 50 ps ahead of the lobe at the hot corners (Energy, and
 design review P33 and V1). In a long run of one bit the idle leg's tail
 node keeps rising, and the amplitude with it, by up to 5.6 % after 40
-equal bits at ff_hot (design review, V2). The enable inputs take 1.4 to 1.6 pJ per pulse against 0.5 pJ in the
-plan's energy table. The steer floor is 67.7 mV at ss_hot against the own
+equal bits at ff_hot (design review, V2). For the same reason the first
+pulse after a stopped clock is larger than the pulses after it, and the
+first 16 pulses of a burst fail spread_bpsk. The enable inputs take 1.4 to
+1.6 pJ per pulse against 0.5 pJ in the plan's energy table. The steer floor is 67.7 mV at ss_hot against the own
 row's 66 mV, while the front's Y peak is 93.2 mV at that corner.
 
 VBN and VBP have no decoupling capacitor. The whole generator's runs include
