@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import params as params_module
+from . import parasitics
 from .magic import MagicError
 from .layout import LayoutError
 from .primitives import sweep
@@ -16,7 +17,8 @@ def build_cell(family, cell, params, build_dir="build"):
 
 
 def lay_out_blocks(only=None, build_dir="build"):
-    """Lay out every block that has a layout, or only the one named; prints each block's area."""
+    """Lay out every block that has a layout, or only the one named; prints each block's area,
+    extracted device count and wiring capacitance on each output."""
     from .blocks import blocks, layouts, sheet
 
     entries = layouts()
@@ -30,7 +32,12 @@ def lay_out_blocks(only=None, build_dir="build"):
         cell, loads = entries[block.name](build_dir=build_dir)
         cell.write()
         x0, y0, x1, y1 = cell.extent
-        print(f"built {block.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+        # Magic's flat extraction of the written GDS, about 3 s for the driver as drawn now
+        extracted = parasitics.measure(block, build_dir)
+        wiring = ", ".join(f"{net} {value:.1f} fF"
+                           for net, value in parasitics.outputs(block, extracted).items())
+        print(f"built {block.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
+              f"{extracted.devices} extracted devices, {wiring}")
         if only is not None:
             for load in loads:
                 print(f"  {load.text()}")
@@ -98,7 +105,7 @@ def main(argv=None):
     except params_module.ParameterError as error:
         print(f"khoril: bad parameter: {error}", file=sys.stderr)
         return 2
-    except (LayoutError, MagicError, RuntimeError, OSError) as error:
+    except (LayoutError, MagicError, parasitics.ParasiticsError, RuntimeError, OSError) as error:
         print(f"khoril: build failed: {error}", file=sys.stderr)
         return 1
     return 0

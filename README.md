@@ -28,8 +28,10 @@ A single cell can be built with its own sizes, for example
 The pulse generator's blocks are netlisted from their cell tables in
 `khoril/blocks/` by `make`, or alone by `python3 -m khoril.build --blocks`.
 `make` also lays out the blocks that have a layout (so far uwb_driver) and prints
-their area, and `python3 -m khoril.build --block uwb_driver` lays out one of them
-and prints the current load of its straps and vias.
+their area, the number of MOS devices in Magic's flat extraction of the GDS and the
+wiring capacitance on each output (netlist in `build/parasitics/`, read by
+`khoril/parasitics.py`), and `python3 -m khoril.build --block uwb_driver` lays out
+one of them and prints the current load of its straps and vias.
 
 The reference manual is in `doc/`: `doc/primitives.rst` for the library,
 `doc/uwb_tx.rst` for the pulse generator's blocks and benches,
