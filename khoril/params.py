@@ -10,6 +10,12 @@ W_MAX_UM = 20.0
 L_MAX_UM = 20.0
 FINGERS_MAX = 64
 MIRROR_OUT_UNITS_MAX = 128
+# Magic's via1 cuts (the via1 row of CUTS in khoril/blocks/floor.py): cut and spacing in um
+VIA1_CUT_UM, VIA1_SPACE_UM = 0.15, 0.17
+# met1 and met2 past the end cuts of a via1 column 0.26 um wide, which has 0.055 um at its sides
+# (the kit's via.5a and m2.5: 0.085 um on two adjacent edges); one cut gives the 0.32 um drain pad
+VIA1_END_UM = 0.085
+MET2_SPACE_UM = 0.14
 
 
 class ParameterError(ValueError):
@@ -125,8 +131,12 @@ class RingParams:
 class MirrorParams:
     """Current mirror; a unit is two fingers that share a drain stripe.
 
-    switch_w puts an enable switch in series with the output, one finger of
-    switch_w per output finger; None leaves the output bare.
+    The output units sit on both sides of the reference units, an odd one on
+    the right. switch_w puts an enable switch in series with the output, of
+    switch_fingers fingers of switch_w each; None leaves the output bare.
+    switch_fingers None gives one switch finger per output finger. reference
+    False draws the reference units as dummies, for an output that shares the
+    reference of another cell; only a switched mirror takes it.
     """
 
     kind: str
@@ -138,6 +148,8 @@ class MirrorParams:
     ring_width: float = RING_WIDTH_MIN_UM
     switch_w: float | None = None
     switch_l: float = L_MIN_UM
+    switch_fingers: int | None = None
+    reference: bool = True
 
     def __post_init__(self):
         kind("kind", self.kind)
@@ -150,9 +162,6 @@ class MirrorParams:
         if self.out_units > MIRROR_OUT_UNITS_MAX:
             raise ParameterError(f"ref_units x ratio = {self.out_units}: at most "
                                  f"{MIRROR_OUT_UNITS_MAX} output units")
-        if self.out_units % 2:
-            raise ParameterError(f"ref_units x ratio = {self.out_units}: the output units "
-                                 "are split evenly around the reference, so the product must be even")
         if self.switch_w is not None:
             object.__setattr__(self, "switch_w", length("switch_w", self.switch_w, 1.0, W_MAX_UM))
         # the switch is not matched, so it may take the kit's shortest gate
@@ -160,6 +169,25 @@ class MirrorParams:
         if self.switched and self.kind != "n":
             raise ParameterError(f"switch_w = {self.switch_w:g} um: only a kind 'n' mirror "
                                  "takes an enable switch")
+        if not self.switched:
+            if self.switch_fingers is not None:
+                raise ParameterError(f"switch_fingers = {self.switch_fingers!r}: only a switched mirror "
+                                     "(switch_w set) takes switch fingers")
+        else:
+            fingers = 2 * self.out_units if self.switch_fingers is None else self.switch_fingers
+            object.__setattr__(self, "switch_fingers",
+                               count("switch_fingers", fingers, 2, 2 * self.out_units, even=True))
+            needed = 2 * self.switch_pad + MET2_SPACE_UM
+            if self.switch_w < needed - 1e-9:
+                raise ParameterError(
+                    f"switch_w = {self.switch_w:g} um: {self.switch_fingers} switch fingers carry "
+                    f"{2 * self.out_units} output fingers, so each source and drain stripe of the switch "
+                    f"takes {self.switch_cuts} via1 cuts in a column {self.switch_pad:g} um tall, and "
+                    f"the two columns need switch_w of at least {needed:g} um")
+        flag("reference", self.reference)
+        if not self.reference and not self.switched:
+            raise ParameterError("reference = False: only a switched mirror is drawn without its reference "
+                                 "(mirror_nsw_noref is the one schematic without XR)")
 
     @property
     def out_units(self):
@@ -168,6 +196,27 @@ class MirrorParams:
     @property
     def switched(self):
         return self.switch_w is not None
+
+    @property
+    def switch_cuts(self):
+        """via1 cuts on each source and drain stripe of the switch, None without a switch.
+
+        One cut for every two output fingers that an inner stripe carries, as
+        the mirror row's own drain pads have, so that no switch cut carries
+        more current than a drain cut of the mirror row.
+        """
+        if not self.switched:
+            return None
+        # an inner stripe carries two switch fingers, so 2 x (2 x out_units / switch_fingers) output fingers
+        return (2 * self.out_units + self.switch_fingers - 1) // self.switch_fingers
+
+    @property
+    def switch_pad(self):
+        """Height in um of the via1 column on each switch stripe, None without a switch."""
+        if not self.switched:
+            return None
+        cuts = self.switch_cuts
+        return round(cuts * VIA1_CUT_UM + (cuts - 1) * VIA1_SPACE_UM + 2 * VIA1_END_UM, 3)
 
 
 @dataclass(frozen=True)

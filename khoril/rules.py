@@ -296,13 +296,18 @@ def split_rows(gates):
     return gates.interacting(band), gates.not_interacting(band)
 
 
-def check_dummies(shapes, units, dummies, gates=None, what="gates"):
+def check_dummies(shapes, units, dummies, gates=None, what="gates", inner=()):
+    """Dummies at both ends of the row, and at the gate positions in inner (counted from 1).
+
+    An inner dummy must also sit on the net of the end dummies, the rail.
+    """
     gates = _row(shapes.gates() if gates is None else gates, 2 * units + 2 * dummies, what,
                  f"{units} units of two fingers and dummies {dummies} + {dummies}")
 
     nets = _matched_nets(shapes)
     offset = shapes.to_dbu(PROBE_OFFSET_UM)
     problems = []
+    end_nets, inner_nets = set(), {}
     for position, gate in enumerate(gates, start=1):
         box = gate.bbox()
         y = box.center().y
@@ -312,12 +317,28 @@ def check_dummies(shapes, units, dummies, gates=None, what="gates"):
         tied = len(found) == 1 and None not in found
         end = position <= dummies or position > len(gates) - dummies
         where = f"gate {position} of {len(gates)} at x = {shapes.to_um(box.center().x):g} um"
-        if end and not tied:
+        if (end or position in inner) and not tied:
             problems.append(f"{where} is not a dummy (gate and both sides not on one net)")
-        if not end and tied:
+        elif end:
+            end_nets |= found
+        elif position in inner:
+            inner_nets[where] = found.pop()
+        elif tied:
             problems.append(f"{where} is tied as a dummy inside the row")
+    for where, net in inner_nets.items():
+        if end_nets and net not in end_nets:
+            problems.append(f"{where} is a dummy on another net than the end dummies")
     if problems:
         raise Miss("; ".join(problems))
+
+
+def reference_dummies(params):
+    """Gate positions, counted from 1 in the mirror row, of a reference drawn as dummies; none for a diode."""
+    if params.reference:
+        return ()
+    # the output units split around the reference, an odd one on the right
+    first = params.dummies + 2 * (params.out_units // 2) + 1
+    return tuple(range(first, first + 2 * params.ref_units))
 
 
 def check_resistors(shapes, units, dummies, ring):
@@ -355,16 +376,17 @@ def check_resistors(shapes, units, dummies, ring):
 
 
 def check_switched(shapes, params):
-    """Dummies of the mirror row, and a switch row of one gate per output finger above it."""
+    """Dummies of the mirror row, and a switch row of switch_fingers gates above it."""
     gates = shapes.gates()
     if gates.is_empty():
         raise Miss("no gates")
     mirror, switch = split_rows(gates)
     units = params.ref_units + params.out_units
-    check_dummies(shapes, units, params.dummies, mirror, "mirror gates")
+    check_dummies(shapes, units, params.dummies, mirror, "mirror gates", reference_dummies(params))
     if switch.is_empty():
-        raise Miss(f"no switch row above the mirror row, expected {2 * params.out_units} gates")
-    _row(switch, 2 * params.out_units, "switch gates", f"one per output finger of {params.out_units} units")
+        raise Miss(f"no switch row above the mirror row, expected {params.switch_fingers} gates")
+    _row(switch, params.switch_fingers, "switch gates",
+         f"switch_fingers {params.switch_fingers} for {2 * params.out_units} output fingers")
 
 
 def _clusters(values, gap):
@@ -446,13 +468,17 @@ def check_matched(shapes, family, params):
     try:
         if switched:
             check_switched(shapes, params)
+        elif family == "mirror":
+            check_dummies(shapes, units, params.dummies, inner=reference_dummies(params))
         else:
             check_dummies(shapes, units, params.dummies)
     except Miss as miss:
         problems.append(str(miss))
     if problems:
         raise Miss("; ".join(problems))
-    switch = f", switch row of {2 * params.out_units} gates" if switched else ""
+    switch = f", switch row of {params.switch_fingers} gates" if switched else ""
+    if family == "mirror" and not params.reference:
+        switch += f", reference drawn as {2 * params.ref_units} dummies"
     return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}{switch}"
 
 

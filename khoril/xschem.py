@@ -16,7 +16,8 @@ LIBRARY = Path(__file__).resolve().parent.parent / "xschem"
 RCFILE = LIBRARY / "xschemrc"
 FAMILIES = {"inv": GateParams, "inv_split": GateParams, "nand2": GateParams, "nand3": GateParams,
             "dly": DelayParams, "ring": RingParams, "mirror_n": MirrorParams,
-            "mirror_nsw": MirrorParams, "mirror_p": MirrorParams, "pair": PairParams,
+            "mirror_nsw": MirrorParams, "mirror_nsw_noref": MirrorParams, "mirror_p": MirrorParams,
+            "pair": PairParams,
             "pair_pfet": PairParams, "capcc": CapArrayParams, "resarr_series": ResArrayParams,
             "resarr_parallel": ResArrayParams, "pnparr": PnpArrayParams}
 LOGIC_FAMILIES = ("inv", "inv_split", "nand2", "nand3", "dly")
@@ -26,7 +27,8 @@ VARIANTS = {
     "nand2": {"nand2": {"split": False}},
     "nand3": {"nand3": {"split": False}},
     "mirror": {"mirror_n": {"kind": "n", "switched": False},
-               "mirror_nsw": {"kind": "n", "switched": True},
+               "mirror_nsw": {"kind": "n", "switched": True, "reference": True},
+               "mirror_nsw_noref": {"kind": "n", "switched": True, "reference": False},
                "mirror_p": {"kind": "p"}},
     "pair": {"pair": {"kind": "n"}, "pair_pfet": {"kind": "p"}},
     "resarr": {"resarr_series": {"connection": "series"},
@@ -167,10 +169,13 @@ def _devices(family, params):
     if family.startswith("mirror_"):
         model = f"sky130_fd_pr__{params.kind}fet_01v8"
         reference, output = 2 * params.ref_units, 2 * params.out_units
-        devices = {"XR": (model, {"nf": reference, "W": params.w * reference, "L": params.l}),
-                   "XO": (model, {"nf": output, "W": params.w * output, "L": params.l})}
+        devices = {}
+        if params.reference:
+            devices["XR"] = (model, {"nf": reference, "W": params.w * reference, "L": params.l})
+        devices["XO"] = (model, {"nf": output, "W": params.w * output, "L": params.l})
         if params.switched:
-            devices["XS"] = (model, {"nf": output, "W": params.switch_w * output, "L": params.switch_l})
+            switch = params.switch_fingers
+            devices["XS"] = (model, {"nf": switch, "W": params.switch_w * switch, "L": params.switch_l})
         return devices
     if family == "capcc":
         sizes = {"W": params.unit_w, "L": params.unit_l, "m": params.units}

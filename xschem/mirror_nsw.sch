@@ -47,12 +47,12 @@ model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -120 0 0 {name=XS
 L=@switch_l
-W="expr( 2 * @ref_units * @ratio * @switch_w )"
-nf="expr( 2 * @ref_units * @ratio )"
-ad="expr( int((2 * @ref_units * @ratio + 1) / 2) * @switch_w * 0.29 )"
-pd="expr( 2 * int((2 * @ref_units * @ratio + 1) / 2) * (@switch_w + 0.29) )"
-as="expr( int((2 * @ref_units * @ratio + 2) / 2) * @switch_w * 0.29 )"
-ps="expr( 2 * int((2 * @ref_units * @ratio + 2) / 2) * (@switch_w + 0.29) )"
+W="expr( @switch_fingers * @switch_w )"
+nf=@switch_fingers
+ad="expr( int((@switch_fingers + 1) / 2) * @switch_w * 0.29 )"
+pd="expr( 2 * int((@switch_fingers + 1) / 2) * (@switch_w + 0.29) )"
+as="expr( int((@switch_fingers + 2) / 2) * @switch_w * 0.29 )"
+ps="expr( 2 * int((@switch_fingers + 2) / 2) * (@switch_w + 0.29) )"
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 mult=1
 model=nfet_01v8

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname w=@w l=@l ref_units=@ref_units ratio=@ratio switch_w=@switch_w switch_l=@switch_l"
-template="name=x1 w=2 l=0.5 ref_units=1 ratio=2 switch_w=2 switch_l=0.15"
+format="@name @pinlist @symname w=@w l=@l ref_units=@ref_units ratio=@ratio switch_w=@switch_w switch_l=@switch_l switch_fingers=@switch_fingers"
+template="name=x1 w=2 l=0.5 ref_units=1 ratio=2 switch_w=2 switch_l=0.15 switch_fingers=4"
 }
 V {}
 S {}
@@ -32,4 +32,4 @@ T {VSS} 5 42.5 0 0 0.15 0.15 {}
 T {@symname} -50 -77.5 0 0 0.2 0.2 {}
 T {@name} -50 62.5 0 0 0.2 0.2 {}
 T {w=@w l=@l ref_units=@ref_units ratio=@ratio} -50 80 0 0 0.15 0.15 {layer=13}
-T {switch_w=@switch_w switch_l=@switch_l} -50 95 0 0 0.15 0.15 {layer=13}
+T {switch_w=@switch_w switch_l=@switch_l switch_fingers=@switch_fingers} -50 95 0 0 0.15 0.15 {layer=13}

@@ -3,8 +3,9 @@
 The generator draws every finger of the row as one device with its gate
 contacts on top only. KHORIL decides the net of every stripe and every gate:
 a unit is two fingers that share a drain stripe, sources sit between the
-units, and the dummy fingers at both ends have gate, source and drain on the
-source net, so the sign-off LVS drops them as shorted. Drains run on met2
+units, and the dummy fingers at both ends, and any unit given the source net as
+drain and gate, have gate, source and drain on the source net, so the sign-off
+LVS drops them as shorted. Drains run on met2
 bars inside the diffusion height, gates on met2 bars above the row, and the
 source stripes run down on met1.
 """
@@ -86,16 +87,19 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
     # dummy gates tied to the source stripes beside them
     pads = placed.top_pads
     pad_top = max(pad[3] for pad in pads)
-    for first, last in ((0, dummies), (len(gates) - dummies, len(gates))):
+    for first, last in dummy_runs(gates, source):
         # the block stops short of the first real source stripe, so that stripe
         # takes no second path from the source through the dummy stripes
         left = placed.stripes[first if first == 0 else first + 1][0]
-        right = placed.stripes[last - 1 if first == 0 else last][2]
+        right = placed.stripes[last if last == len(gates) else last - 1][2]
+        if right <= left:
+            raise LayoutError(f"{cell.name}: the dummy fingers {first + 1} to {last} inside the row "
+                              "have no stripe of their own to tie")
         cell.paint("metal1", left, diff[3] - 0.20, right, diff[3])
-        if first == 0:
-            right = pads[last - 1][2] + DUMMY_ENCLOSURE
-        else:
+        if first > 0:
             left = pads[first][0] - DUMMY_ENCLOSURE
+        if last < len(gates):
+            right = pads[last - 1][2] + DUMMY_ENCLOSURE
         cell.paint("metal1", left, diff[3] - 0.20, right, pad_top + MCON_OVERHANG)
         for pad in pads[first:last]:
             viali(cell, pad)
@@ -103,7 +107,9 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
     # real gates on met2 bars above the row
     bar_y = {net: pad_top + GATE_BAR_START + index * (PAD_HEIGHT + GATE_BAR_GAP)
              for index, net in enumerate(gate_order)}
-    for pad, net in zip(pads[dummies:len(gates) - dummies], gates[dummies:len(gates) - dummies]):
+    for pad, net in zip(pads, gates):
+        if net == source:
+            continue
         if net not in bar_y:
             raise LayoutError(f"{cell.name}: gate {net} has no bar")
         centre = snap((pad[0] + pad[2]) / 2)
@@ -117,6 +123,19 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
         cell.paint("metal2", bar[0] - PAD_HALF_WIDTH, bar[2], bar[1] + PAD_HALF_WIDTH, bar[2] + PAD_HEIGHT)
     row.top = max([pad_top] + [y + PAD_HEIGHT for y in bar_y.values()])
     return row
+
+
+def dummy_runs(gates, source):
+    """(first, last) of each run of fingers whose gate is on the source net, last exclusive."""
+    runs = []
+    for index, net in enumerate(gates):
+        if net != source:
+            continue
+        if runs and runs[-1][1] == index:
+            runs[-1] = (runs[-1][0], index + 1)
+        else:
+            runs.append((index, index + 1))
+    return runs
 
 
 def viali(cell, pad):

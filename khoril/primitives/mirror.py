@@ -7,6 +7,7 @@ SOURCE_DROP = 0.55
 MID = "mid"
 RISER_HALF_WIDTH = 0.085
 MET1_SPACE = 0.14
+MET2_SPACE = 0.14
 PLATE_GAP = 0.30
 SWITCH_GAP = 0.20
 GATE_BAR_REACH = 0.45
@@ -20,16 +21,18 @@ def ports(kind, switched=False):
 
 
 def pattern(params):
-    """Output units split evenly on both sides of the reference units."""
-    half = ["OUT"] * (params.out_units // 2)
-    return half + ["IN"] * params.ref_units + half
+    """Output units split evenly on both sides of the reference units, an odd one on the right."""
+    left = params.out_units // 2
+    return ["OUT"] * left + ["IN"] * params.ref_units + ["OUT"] * (params.out_units - left)
 
 
 def layout(name, params, build_dir="build"):
     model, rail, ring_kind = (NFET, "VSS", "p") if params.kind == "n" else (PFET, "VDD", "n")
     cell = Cell(name, build_dir, order=ports(params.kind, params.switched))
     output = MID if params.switched else "OUT"
-    units = [(output if drain == "OUT" else drain, "IN") for drain in pattern(params)]
+    # without its own reference the reference units are dummies on the rail
+    reference = ("IN", "IN") if params.reference else (rail, rail)
+    units = [(output, "IN") if drain == "OUT" else reference for drain in pattern(params)]
     rw = params.ring_width
     nf = 2 * len(units) + 2 * params.dummies
     geometry = magic.probe(model, params.w, params.l, nf, build_dir, {"topc": 1, "botc": 0})
@@ -41,11 +44,12 @@ def layout(name, params, build_dir="build"):
                         {"IN": "top", output: "bottom"}, ["IN"], source_to=rw - 0.05)
 
     # diode at the reference drain
-    drain = row.drain_bars["IN"]
     gate = row.gate_bars["IN"]
-    centre = (drain[0] + drain[1]) / 2
-    cell.paint("metal2", centre - matched.PAD_HALF_WIDTH, drain[2],
-               centre + matched.PAD_HALF_WIDTH, gate[2] + matched.PAD_HEIGHT)
+    if params.reference:
+        drain = row.drain_bars["IN"]
+        centre = (drain[0] + drain[1]) / 2
+        cell.paint("metal2", centre - matched.PAD_HALF_WIDTH, drain[2],
+                   centre + matched.PAD_HALF_WIDTH, gate[2] + matched.PAD_HEIGHT)
 
     extent = row.placed.extent
     right, top = extent[2], max(extent[3], row.top)
@@ -63,14 +67,17 @@ def _switch(cell, params, row, build_dir):
     """Enable switch row above the mirror row; returns its right and top edges.
 
     Each output drain stripe rises on met1 between its two gate columns to a
-    met2 plate, which also takes every source of the switch.
+    met2 plate, which also takes every source of the switch. Each source and
+    drain stripe of the switch reaches its met2 through a column of
+    params.switch_cuts via1 cuts, params.switch_pad tall.
     """
-    nf = 2 * params.out_units
+    nf = params.switch_fingers
     geometry = magic.probe(NFET, params.switch_w, params.switch_l, nf, build_dir)
     if not geometry["top_pads"] or not geometry["bottom_pads"]:
         raise LayoutError(f"{cell.name}: the switch needs gate pads on both sides")
     half = matched.PAD_HALF_WIDTH
     pad_height = matched.PAD_HEIGHT
+    column = params.switch_pad
     overhang = matched.MCON_OVERHANG
 
     # risers from the output drains
@@ -101,19 +108,22 @@ def _switch(cell, params, row, build_dir):
     y = bottom_bar + overhang - min(pad[1] for pad in geometry["bottom_pads"])
     switch = cell.device("XS", NFET, params.switch_w, params.switch_l, nf, x, y)
     diff = switch.diff
-    if diff[3] - diff[1] < 2 * pad_height + 0.14:
-        raise LayoutError(f"{cell.name}: switch_w = {params.switch_w:g} leaves no room for two bars")
+    if diff[3] - diff[1] < 2 * column + MET2_SPACE - 1e-9:
+        raise LayoutError(f"{cell.name}: switch_w = {params.switch_w:g} leaves no room for two bars "
+                          f"of {column:g} um")
+    if len(switch.stripes) != nf + 1:
+        raise LayoutError(f"{cell.name}: the switch has {len(switch.stripes)} stripes, expected {nf + 1}")
 
     # sources to the plate, drains to OUT
     sources, drains = [], []
     for index, stripe in enumerate(switch.stripes):
         centre = snap((stripe[0] + stripe[2]) / 2)
-        y0 = diff[1] if index % 2 == 0 else diff[3] - pad_height
-        cell.paint("via1", centre - half, y0, centre + half, y0 + pad_height)
+        y0 = diff[1] if index % 2 == 0 else diff[3] - column
+        cell.paint("via1", centre - half, y0, centre + half, y0 + column)
         (sources if index % 2 == 0 else drains).append(centre)
     left = min(risers + sources) - half
-    cell.paint("metal2", left, plate_bottom, max(risers + sources) + half, diff[1] + pad_height)
-    cell.port("OUT", "metal2", min(drains) - half, diff[3] - pad_height, max(drains) + half, diff[3])
+    cell.paint("metal2", left, plate_bottom, max(risers + sources) + half, diff[1] + column)
+    cell.port("OUT", "metal2", min(drains) - half, diff[3] - column, max(drains) + half, diff[3])
 
     # gate pads joined on met1 above and below, linked at both ends
     link_left, link_right = diff[0] - GATE_BAR_REACH, diff[2] + GATE_BAR_REACH
