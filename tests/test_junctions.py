@@ -5,8 +5,13 @@ import pytest
 from khoril import magic, xschem
 from khoril.primitives import families, sweep
 
-# one sweep cell of every MOS family, the switched mirror and the p pair too
-CELLS = ("inv_m", "nand2_m", "nand3_m", "dly_m", "mirror_m", "mirror_sw", "pair_m", "pair_p")
+# one sweep cell of every MOS family, the switched mirrors and the p pair too
+CELLS = ("inv_m", "nand2_m", "nand3_m", "dly_m", "mirror_m", "mirror_sw", "mirror_swf", "mirror_swo", "pair_m",
+         "pair_p")
+# listed misses: the schematic leaves out dummy fingers, which the extracted cell holds
+MISSES = {"mirror_swo": "the schematic has no reference device, and the reference fingers drawn as dummies double "
+                        "the extracted VSS diffusion (area 2.32 against 4.64 um2, perimeter 18.32 against "
+                        "36.64 um); each of those junctions has VSS on both sides"}
 TOLERANCE = 0.15
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 SWEEP = {cell: (family, params) for family, cell, params in sweep.cells()}
@@ -71,7 +76,8 @@ def built(tmp_path_factory):
     return root
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=MISSES[cell]))
+                                  if cell in MISSES else cell for cell in CELLS])
 def test_schematic_junctions_match_the_extracted_cell(cell, built):
     ports = xschem.ports_of(*SWEEP[cell])
     schematic = diffusion((built / "spice" / f"{cell}.spice").read_text(), cell, ports)

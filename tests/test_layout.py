@@ -8,9 +8,10 @@ import klayout.db as db
 import pytest
 
 from khoril import build, magic
+from khoril.blocks import floor
 from khoril.layout import Cell, LayoutError
-from khoril.params import DelayParams, GateParams, PairParams, ParameterError
-from khoril.primitives import families, inverter, nand3, stack, sweep
+from khoril.params import DelayParams, GateParams, MirrorParams, PairParams, ParameterError
+from khoril.primitives import families, inverter, matched, mirror, nand3, stack, sweep
 
 
 def _layers(path):
@@ -174,7 +175,8 @@ def test_gate_contacts_keep_their_size_off_the_grid(family, wn, wp, tmp_path):
 
 
 def test_sweep_has_three_sizes_per_family():
-    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw"], "pair": ["pair_p"]}
+    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw", "mirror_swf", "mirror_swo"],
+             "pair": ["pair_p"]}
     for family, members in sweep.SWEEP.items():
         assert sorted(members) == sorted([f"{family}_{size}" for size in "sml"] + typed.get(family, []))
 
@@ -293,3 +295,94 @@ def test_nand2_from_the_command_line(tmp_path):
     labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
     assert labels == {"A", "B", "Y", "VDD", "VSS"}
     assert (tmp_path / "xschem" / "x.sch").is_file()
+
+
+# the mirror's odd output unit, switch fingers and shared reference
+
+def _labels(path):
+    layout, top, _ = _layers(path)
+    found = set()
+    for layer in ((68, 5), (69, 5)):
+        found |= {shape.text.string for shape in top.shapes(layout.layer(*layer)).each()}
+    return found
+
+
+def _drain_pads(cell, params):
+    """x of the via1 drain pads of the mirror row, split into the reference (top) and output (bottom) level."""
+    probe = magic.probe(stack.NFET if params.kind == "n" else stack.PFET, params.w, params.l,
+                        2 * (params.ref_units + params.out_units) + 2 * params.dummies, cell.build_dir,
+                        {"topc": 1, "botc": 0})
+    height = probe["diff"][3] - probe["diff"][1]
+    pads = [box for box in _boxes(cell, "via1") if abs(box[3] - box[1] - matched.PAD_HEIGHT) < 1e-6]
+    bottom = min(box[1] for box in pads)
+    output = sorted((box[0] + box[2]) / 2 for box in pads if abs(box[1] - bottom) < 1e-6)
+    reference = sorted((box[0] + box[2]) / 2 for box in pads
+                       if abs(box[1] - (bottom + height - matched.PAD_HEIGHT)) < 1e-6)
+    return reference, output
+
+
+@pytest.mark.parametrize("ref_units, ratio, left, right", [(1, 3, 1, 2), (1, 8, 4, 4), (3, 1, 1, 2), (1, 1, 0, 1)])
+def test_odd_output_unit_sits_right_of_the_reference(ref_units, ratio, left, right, tmp_path):
+    params = MirrorParams("n", 2.0, ref_units=ref_units, ratio=ratio)
+    assert mirror.pattern(params) == ["OUT"] * left + ["IN"] * ref_units + ["OUT"] * right
+    cell = families.layout("mirror", "mirror_t", params, tmp_path)
+    reference, output = _drain_pads(cell, params)
+    assert len(reference) == ref_units and len(output) == left + right
+    assert sum(x < reference[0] for x in output) == left
+    assert sum(x > reference[-1] for x in output) == right
+
+
+@pytest.mark.parametrize("cell", ["mirror_swf", "mirror_swo"])
+def test_switch_stripes_take_their_via_columns(cell, tmp_path):
+    params = sweep.SWEEP["mirror"][cell]
+    drawn = families.layout("mirror", cell, params, tmp_path)
+    columns = [box for box in _boxes(drawn, "via1") if abs(box[3] - box[1] - params.switch_pad) < 1e-6]
+    assert params.switch_pad > matched.PAD_HEIGHT
+    # one column on each of the switch_fingers + 1 stripes, alternately at the bottom and the top
+    assert len(columns) == params.switch_fingers + 1
+    assert len({box[1] for box in columns}) == 2
+    assert all(floor.cuts("via1", box) == params.switch_cuts for box in columns)
+    # an inner stripe carries two switch fingers, so its cuts carry no more than two output fingers each
+    carried = 2 * (2 * params.out_units) / params.switch_fingers
+    assert carried / params.switch_cuts <= 2
+
+
+def test_default_switch_keeps_its_one_cut_pads(tmp_path):
+    params = sweep.SWEEP["mirror"]["mirror_sw"]
+    assert params.switch_fingers == 2 * params.out_units
+    drawn = families.layout("mirror", "mirror_sw", params, tmp_path)
+    pads = _boxes(drawn, "via1")
+    assert all(abs(box[3] - box[1] - matched.PAD_HEIGHT) < 1e-6 for box in pads)
+    assert all(floor.cuts("via1", box) == 1 for box in pads)
+
+
+@pytest.mark.parametrize("cell", ["mirror_swf", "mirror_swo"])
+def test_new_switched_mirrors_have_their_ports(cell, tmp_path):
+    params = sweep.SWEEP["mirror"][cell]
+    path = families.layout("mirror", cell, params, tmp_path).write()
+    assert _labels(path) == {"IN", "OUT", "EN", "VSS"}
+    layout, top, layers = _layers(path)
+    gates = (layers[(65, 20)] & layers[(66, 20)]).merged()
+    assert gates.count() == 2 * (params.ref_units + params.out_units) + 2 * params.dummies + params.switch_fingers
+
+
+def test_shared_reference_draws_no_diode(tmp_path):
+    with_diode = families.layout("mirror", "mirror_swf", sweep.SWEEP["mirror"]["mirror_swf"], tmp_path)
+    params = sweep.SWEEP["mirror"]["mirror_swo"]
+    without = families.layout("mirror", "mirror_swo", params, tmp_path)
+    # no reference drain bar and no diode strap from it to the IN gate bar, both on met2; no via1 pad on the
+    # reference drains (one a unit) nor from the reference gates to the IN bar (two a unit)
+    assert len(_boxes(without, "metal2")) == len(_boxes(with_diode, "metal2")) - 2
+    assert len(_boxes(without, "via1")) == len(_boxes(with_diode, "via1")) - 3 * params.ref_units
+    reference, output = _drain_pads(without, params)
+    assert reference == [] and len(output) == params.out_units
+    # on met1 the reference fingers lose their gate columns (two a unit), their drain stripes run down to
+    # the rail as the sources do (one a unit), and a tie block of two boxes joins their gates as at the ends
+    assert len(_boxes(without, "metal1")) == len(_boxes(with_diode, "metal1")) - 2 * params.ref_units \
+        + params.ref_units + 2
+
+
+def test_dummy_runs_find_the_inner_run():
+    assert matched.dummy_runs(["S", "A", "A", "S"], "S") == [(0, 1), (3, 4)]
+    assert matched.dummy_runs(["S", "A", "A", "S", "S", "A", "A", "S"], "S") == [(0, 1), (3, 5), (7, 8)]
+    assert matched.dummy_runs(["A", "A"], "S") == []

@@ -3,9 +3,13 @@ import math
 
 import pytest
 
+from khoril.blocks import floor
 from khoril.params import (
     FINGERS_MAX,
     L_MAX_UM,
+    VIA1_CUT_UM,
+    VIA1_END_UM,
+    VIA1_SPACE_UM,
     W_MAX_UM,
     CapArrayParams,
     DelayParams,
@@ -16,7 +20,9 @@ from khoril.params import (
     PnpArrayParams,
     ResArrayParams,
     RingParams,
+    as_dict,
 )
+from khoril.primitives import matched
 
 # kit minimums are stated here, not imported, so a changed constant fails
 KIT_W_MIN_UM = 0.42
@@ -235,7 +241,7 @@ PAST_LIMIT = [
     (MirrorParams, "w", 0.995, "1 to 20"),
     (MirrorParams, "l", 0.495, "0.5 to 20"),
     (MirrorParams, "ratio", 129, "1 to 128"),
-    (MirrorParams, "ratio", 3, "must be even"),
+    (MirrorParams, "ratio", 0, "1 to 128"),
     (MirrorParams, "dummies", 0, "1 to 4"),
     (MirrorParams, "switch_w", 0.995, "1 to 20"),
     (MirrorParams, "switch_w", 20.005, "1 to 20"),
@@ -246,6 +252,9 @@ PAST_LIMIT = [
     (MirrorParams, "switch_l", 20.005, "0.15 to 20"),
     (MirrorParams, "switch_l", 0.152, "5 nm grid"),
     (MirrorParams, "switch_l", None, "expected a number"),
+    (MirrorParams, "switch_fingers", 2, "only a switched mirror"),
+    (MirrorParams, "reference", False, "only a switched mirror"),
+    (MirrorParams, "reference", "False", "expected True or False"),
     (PairParams, "units", 3, "even"),
     (PairParams, "units", 34, "2 to 32"),
     (PairParams, "l", 0.495, "0.5 to 20"),
@@ -344,3 +353,123 @@ def test_pair_of_either_kind_takes_the_same_limits(kind):
         with pytest.raises(ParameterError, match=allowed):
             PairParams(**dict(SIZES[PairParams], kind=kind, **{field: value}))
     assert PairParams(**dict(SIZES[PairParams], kind=kind, w=20.0, units=32, dummies=4)).kind == kind
+
+
+# switch fingers, an odd count of output units, and an output without its reference
+
+# three output units of two fingers on two switch fingers: three via1 cuts a stripe, a 0.96 um column
+FEW = dict(kind="n", w=2.0, l=0.5, ref_units=1, ratio=3, switch_w=2.06, switch_l=0.15, switch_fingers=2)
+
+
+@pytest.mark.parametrize("ref_units, ratio", [(1, 1), (1, 3), (3, 5), (1, 127)])
+def test_mirror_takes_an_odd_count_of_output_units(ref_units, ratio):
+    assert MirrorParams("n", 1.0, ref_units=ref_units, ratio=ratio).out_units == ref_units * ratio
+
+
+@pytest.mark.parametrize("ratio, allowed", [(0, "1 to 128"), (-1, "1 to 128"), (129, "1 to 128"),
+                                            (3.0, "expected an integer"), ("3", "expected an integer")])
+def test_mirror_still_refuses_an_output_count_out_of_range(ratio, allowed):
+    with pytest.raises(ParameterError, match=f"ratio = .*{allowed}"):
+        MirrorParams("n", 1.0, ratio=ratio)
+
+
+@pytest.mark.parametrize("value", [2, 4, 6])
+def test_switch_fingers_at_and_inside_their_limits(value):
+    params = MirrorParams(**dict(FEW, switch_w=20.0, switch_fingers=value))
+    assert params.switch_fingers == value
+
+
+@pytest.mark.parametrize("value, allowed", [
+    (0, "switch_fingers = 0: allowed range is 2 to 6"),
+    (1, "switch_fingers = 1: allowed range is 2 to 6"),
+    (3, "switch_fingers = 3: must be even (allowed range 2 to 6, even)"),
+    (7, "switch_fingers = 7: allowed range is 2 to 6"),
+    (8, "switch_fingers = 8: allowed range is 2 to 6"),
+    (-2, "switch_fingers = -2: allowed range is 2 to 6"),
+    (4.0, "switch_fingers = 4.0: expected an integer from 2 to 6"),
+    ("4", "switch_fingers = '4': expected an integer from 2 to 6"),
+    (True, "switch_fingers = True: expected an integer from 2 to 6"),
+    (math.nan, "switch_fingers = nan: expected an integer from 2 to 6"),
+], ids=["zero", "one", "odd", "past-twice-the-units", "next-even", "negative", "float", "string", "bool", "nan"])
+def test_switch_fingers_just_past_their_limits(value, allowed):
+    with pytest.raises(ParameterError) as error:
+        MirrorParams(**dict(FEW, switch_w=20.0, switch_fingers=value))
+    assert str(error.value) == allowed
+
+
+def test_switch_fingers_default_to_one_per_output_finger():
+    params = MirrorParams(**dict(FEW, switch_fingers=None, switch_w=1.0))
+    assert params.switch_fingers == 2 * params.out_units == 6
+    assert params.switch_cuts == 1 and params.switch_pad == matched.PAD_HEIGHT
+    # the record carries the integer, and reads back to the same sizes
+    again = MirrorParams(**as_dict(params))
+    assert again == params and as_dict(again)["switch_fingers"] == 6
+
+
+@pytest.mark.parametrize("value", [2, 0, "2"])
+def test_unswitched_mirror_refuses_switch_fingers(value):
+    with pytest.raises(ParameterError, match=f"switch_fingers = {value!r}: only a switched mirror"):
+        MirrorParams("n", 2.0, ratio=3, switch_fingers=value)
+    assert MirrorParams("n", 2.0, ratio=3).switch_fingers is None
+
+
+@pytest.mark.parametrize("out_units, fingers, cuts, column", [
+    (3, 6, 1, 0.32), (3, 4, 2, 0.64), (3, 2, 3, 0.96), (43, 12, 8, 2.56), (43, 14, 7, 2.24), (86, 172, 1, 0.32)])
+def test_switch_stripes_take_one_cut_per_two_output_fingers(out_units, fingers, cuts, column):
+    params = MirrorParams("n", 2.0, ratio=out_units, switch_w=20.0, switch_fingers=fingers)
+    assert params.switch_cuts == cuts
+    assert params.switch_pad == pytest.approx(column)
+    # an inner stripe carries two switch fingers, and no cut more than two output fingers
+    assert 2 * (2 * out_units / fingers) / cuts <= 2
+
+
+def test_switch_fingers_too_few_for_the_widest_switch_are_refused():
+    # 128 output units on two switch fingers would need 128 cuts a stripe
+    with pytest.raises(ParameterError, match="takes 128 via1 cuts in a column 40.96 um tall"):
+        MirrorParams("n", 2.0, ratio=128, switch_w=20.0, switch_fingers=2)
+
+
+def test_switch_via_column_holds_its_cuts():
+    # Magic's cut rule, as khoril/blocks/floor.py gives it, puts exactly switch_cuts cuts in the column
+    assert (VIA1_CUT_UM, VIA1_SPACE_UM) == floor.CUTS["via1"][:2]
+    for fingers, cuts in ((6, 1), (4, 2), (2, 3)):
+        params = MirrorParams(**dict(FEW, switch_w=20.0, switch_fingers=fingers))
+        assert params.switch_cuts == cuts
+        box = (0.0, 0.0, 2 * matched.PAD_HALF_WIDTH, params.switch_pad)
+        assert floor.cuts("via1", box) == cuts
+        # each end cut keeps the kit's 0.085 um of met1 and met2 past it
+        assert params.switch_pad == pytest.approx(cuts * VIA1_CUT_UM + (cuts - 1) * VIA1_SPACE_UM + 2 * VIA1_END_UM)
+    one = MirrorParams(**dict(FEW, switch_w=20.0, switch_fingers=6))
+    assert one.switch_pad == matched.PAD_HEIGHT
+
+
+@pytest.mark.parametrize("switch_w, passes", [(2.055, False), (2.06, True)])
+def test_switch_w_must_hold_two_via_columns(switch_w, passes):
+    sizes = dict(FEW, switch_w=switch_w)
+    if passes:
+        assert MirrorParams(**sizes).switch_w == switch_w
+        return
+    with pytest.raises(ParameterError) as error:
+        MirrorParams(**sizes)
+    assert str(error.value) == ("switch_w = 2.055 um: 2 switch fingers carry 6 output fingers, so each source "
+                                "and drain stripe of the switch takes 3 via1 cuts in a column 0.96 um tall, "
+                                "and the two columns need switch_w of at least 2.06 um")
+
+
+def test_mirror_takes_its_reference_by_default():
+    assert MirrorParams(**FEW).reference is True
+    assert MirrorParams(**dict(FEW, reference=False)).reference is False
+
+
+@pytest.mark.parametrize("value", ["False", 0, 1, None], ids=["string", "zero", "one", "none"])
+def test_reference_takes_only_a_bool(value):
+    with pytest.raises(ParameterError, match=f"reference = {value!r}: expected True or False"):
+        MirrorParams(**dict(FEW, reference=value))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_unswitched_mirror_without_its_reference_is_refused(kind):
+    with pytest.raises(ParameterError) as error:
+        MirrorParams(kind, 2.0, ratio=3, reference=False)
+    assert str(error.value) == ("reference = False: only a switched mirror is drawn without its reference "
+                                "(mirror_nsw_noref is the one schematic without XR)")

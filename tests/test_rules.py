@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import random
 import shutil
@@ -10,10 +11,11 @@ import pytest
 from khoril import rules
 from khoril.primitives import families
 from khoril.blocks import uwb_driver
-from khoril.params import as_dict
+from khoril.params import MirrorParams, as_dict
 from khoril.primitives import capcc, sweep
 
-CELLS = ("pair_s", "pair_p", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
+CELLS = ("pair_s", "pair_p", "mirror_s", "mirror_sw", "mirror_swf", "mirror_swo", "ring_s", "inv_s", "capcc_s",
+         "resarr_s", "pnparr_s")
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -51,23 +53,24 @@ def _replace(layout, top, layer, region):
     top.shapes(index).insert(region)
 
 
-def _record(build_dir, cell):
-    """The build record of a sweep cell, for a GDS made or edited by a test."""
-    family, params = next((family, params) for family, name, params in sweep.cells() if name == cell)
+def _record(build_dir, cell, params=None):
+    """The build record of a sweep cell, or of params, for a GDS made or edited by a test."""
+    family, swept = next((family, params) for family, name, params in sweep.cells() if name == cell)
+    params = swept if params is None else params
     target = build_dir / "cells" / f"{cell}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps({"cell": cell, "family": family, "params": as_dict(params)}))
     return target
 
 
-def _edited(built, tmp_path, cell, edit):
+def _edited(built, tmp_path, cell, edit, params=None):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{cell}.gds"))
     edit(layout, layout.top_cell())
     target = tmp_path / "gds" / f"{cell}.gds"
     target.parent.mkdir(parents=True)
     layout.write(str(target))
-    _record(tmp_path, cell)
+    _record(tmp_path, cell, params)
     return tmp_path
 
 
@@ -444,7 +447,7 @@ def test_switch_gate_deleted_fails(built, tmp_path, capsys, side):
     status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", delete_switch_gate), "mirror_sw")
     _, _, switch = _mirror_sw_gates()
     assert lines[0] == (f"mirror_sw: FAIL {switch - 1} switch gates in the row, expected {switch} "
-                        f"(one per output finger of {switch // 2} units)")
+                        f"(switch_fingers {switch} for {switch} output fingers)")
     assert status == 1
 
 
@@ -466,6 +469,148 @@ def test_switched_mirror_without_gates_fails(built, tmp_path, capsys):
 
     status, lines = _check(capsys, _edited(built, tmp_path, "mirror_sw", move_diffusion_off_the_gates), "mirror_sw")
     assert lines[0] == "mirror_sw: FAIL no gates"
+    assert status == 1
+
+
+# switch fingers, odd output units and a reference drawn as dummies
+
+def _mirror_gates(layout, top):
+    """The gates of the mirror row, sorted along x."""
+    gates = (_region(layout, top, DIFF) & _region(layout, top, POLY)).merged()
+    return sorted((polygon.bbox() for polygon in rules.split_rows(gates)[0].each()), key=lambda box: box.left)
+
+
+def _reference_positions(cell):
+    params = sweep.SWEEP["mirror"][cell]
+    first = params.dummies + 2 * (params.out_units // 2) + 1
+    return params, list(range(first, first + 2 * params.ref_units))
+
+
+def test_clean_cells_of_few_switch_fingers_pass(built, capsys):
+    status, lines = _check(capsys, built, "mirror_swf", "mirror_swo")
+    assert lines == ["mirror_swf: pass (ring 0.29 um, dummies 1 + 1, switch row of 2 gates)",
+                     "mirror_swo: pass (ring 0.29 um, dummies 1 + 1, switch row of 2 gates, "
+                     "reference drawn as 2 dummies)",
+                     "rules: 2 cells, 0 failed"]
+    assert status == 0
+
+
+def test_reference_positions_of_an_odd_mirror():
+    # 3 output units: one left of the reference, two right; gates counted from the left dummy
+    params, positions = _reference_positions("mirror_swo")
+    assert params.out_units == 3 and positions == [4, 5]
+    assert rules.reference_dummies(params) == (4, 5)
+    assert rules.reference_dummies(sweep.SWEEP["mirror"]["mirror_swf"]) == ()
+
+
+def test_switch_row_of_the_wrong_finger_count_fails(built, tmp_path, capsys):
+    # the GDS has two switch fingers; a record of four must not pass
+    params = dataclasses.replace(sweep.SWEEP["mirror"]["mirror_swf"], switch_fingers=4)
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_swf", lambda layout, top: None, params),
+                           "mirror_swf")
+    assert lines[0] == ("mirror_swf: FAIL 2 switch gates in the row, expected 4 "
+                        "(switch_fingers 4 for 6 output fingers)")
+    assert status == 1
+
+
+def test_diode_where_the_record_says_dummies_fails(built, tmp_path, capsys):
+    params = dataclasses.replace(sweep.SWEEP["mirror"]["mirror_swf"], reference=False)
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_swf", lambda layout, top: None, params),
+                           "mirror_swf")
+    problems = lines[0].removeprefix("mirror_swf: FAIL ").split("; ")
+    assert [problem.split(" at x = ")[0] for problem in problems] == ["gate 4 of 10", "gate 5 of 10"]
+    assert all(problem.endswith("is not a dummy (gate and both sides not on one net)") for problem in problems)
+    assert status == 1
+
+
+def test_dummies_where_the_record_says_diode_fails(built, tmp_path, capsys):
+    params = dataclasses.replace(sweep.SWEEP["mirror"]["mirror_swo"], reference=True)
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_swo", lambda layout, top: None, params),
+                           "mirror_swo")
+    problems = lines[0].removeprefix("mirror_swo: FAIL ").split("; ")
+    assert [problem.split(" at x = ")[0] for problem in problems] == ["gate 4 of 10", "gate 5 of 10"]
+    assert all(problem.endswith("is tied as a dummy inside the row") for problem in problems)
+    assert status == 1
+
+
+def test_deleted_reference_dummy_fails(built, tmp_path, capsys):
+    def delete(layout, top):
+        gate = _mirror_gates(layout, top)[_reference_positions("mirror_swo")[1][0] - 1]
+        poly = _region(layout, top, POLY).merged()
+        _replace(layout, top, POLY, poly - poly.interacting(db.Region(gate)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_swo", delete), "mirror_swo")
+    assert lines[0] == ("mirror_swo: FAIL 9 mirror gates in the row, expected 10 "
+                        "(4 units of two fingers and dummies 1 + 1)")
+    assert status == 1
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_untied_reference_dummy_fails(built, tmp_path, capsys, which):
+    position = _reference_positions("mirror_swo")[1][which]
+
+    def untie(layout, top):
+        gate = _mirror_gates(layout, top)[position - 1]
+        above = db.Box(gate.left, gate.top, gate.right, gate.top + 1000)
+        mcon = _region(layout, top, MCON)
+        _replace(layout, top, MCON, mcon - mcon.interacting(db.Region(above)))
+
+    status, lines = _check(capsys, _edited(built, tmp_path, "mirror_swo", untie), "mirror_swo")
+    assert lines[0].startswith(f"mirror_swo: FAIL gate {position} of 10 at x = ")
+    assert ";" not in lines[0]
+    assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
+    assert status == 1
+
+
+SHARED = MirrorParams(kind="n", w=2.0, l=0.5, ref_units=2, ratio=1, switch_w=1.0, switch_l=0.15,
+                      reference=False)
+
+
+@pytest.fixture(scope="module")
+def shared_built(tmp_path_factory):
+    """A mirror of two reference units drawn as dummies, which have a source stripe of their own."""
+    root = tmp_path_factory.mktemp("shared_build")
+    families.layout("mirror", "my_shared", SHARED, root).write()
+    return root
+
+
+def test_two_reference_units_as_dummies_pass(shared_built, capsys):
+    status, lines = _check(capsys, shared_built, "my_shared")
+    assert lines == ["my_shared: pass (ring 0.29 um, dummies 1 + 1, switch row of 4 gates, "
+                     "reference drawn as 4 dummies)", "rules: 1 cell, 0 failed"]
+    assert status == 0
+
+
+def test_reference_dummies_off_the_rail_fail(shared_built, tmp_path, capsys):
+    # cut the met1 of the three inner reference stripes from the rail below them, and the tie block from the
+    # outer source stripes, which it overlaps by 0.03 um at l = 0.5: the block still joins the inner stripes
+    # to the four reference gates, on a net of their own
+    def lift(layout, top):
+        gates = _mirror_gates(layout, top)
+        first, last = gates[3], gates[6]
+        ring = round(SHARED.ring_width / layout.dbu)
+        bottom = _region(layout, top, TAP).merged().bbox().bottom + ring + 20
+        cuts = db.Region([db.Box(first.right + 10, bottom, last.left - 10, first.bottom - 10),
+                          db.Box(first.left - 70, first.top - 250, first.left, first.top + 1000),
+                          db.Box(last.right, last.top - 250, last.right + 70, last.top + 1000)])
+        _replace(layout, top, MET1, _region(layout, top, MET1) - cuts)
+
+    layout = db.Layout()
+    layout.read(str(shared_built / "gds" / "my_shared.gds"))
+    lift(layout, layout.top_cell())
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "my_shared.gds"))
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "my_shared.json").write_text(
+        json.dumps({"cell": "my_shared", "family": "mirror", "params": as_dict(SHARED)}))
+
+    status, lines = _check(capsys, tmp_path, "my_shared")
+    problems = lines[0].removeprefix("my_shared: FAIL ").split("; ")
+    found = [(problem.split(" at x = ")[0], problem.split(" um ", 1)[1]) for problem in problems]
+    assert found == [("gate 4 of 10", "is not a dummy (gate and both sides not on one net)"),
+                     ("gate 7 of 10", "is not a dummy (gate and both sides not on one net)"),
+                     ("gate 5 of 10", "is a dummy on another net than the end dummies"),
+                     ("gate 6 of 10", "is a dummy on another net than the end dummies")]
     assert status == 1
 
 

@@ -15,6 +15,9 @@ DELAY = DelayParams(wn=1.0, wp=2.0, l=0.15, fingers=2, starve_l=0.5)
 SPLIT = GateParams(wn=1.0, wp=2.8, l=0.15, fingers=2, split=True)
 PARAMS = {"inv": GATE, "inv_split": SPLIT, "nand2": GATE, "nand3": GATE, "dly": DELAY}
 SWITCHED = MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=8, switch_w=3.0, switch_l=0.2)
+FEW = MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=3, switch_w=4.0, switch_l=0.2, switch_fingers=2)
+SHARED = MirrorParams("n", 2.0, l=0.5, ref_units=1, ratio=3, switch_w=4.0, switch_l=0.2, switch_fingers=2,
+                      reference=False)
 
 PORTS = {
     "inv": (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
@@ -27,6 +30,7 @@ PORTS = {
     "ring": (("B", "inout"),),
     "mirror_n": (("IN", "in"), ("OUT", "out"), ("VSS", "inout")),
     "mirror_nsw": (("IN", "in"), ("OUT", "out"), ("EN", "in"), ("VSS", "inout")),
+    "mirror_nsw_noref": (("IN", "in"), ("OUT", "out"), ("EN", "in"), ("VSS", "inout")),
     "mirror_p": (("IN", "in"), ("OUT", "out"), ("VDD", "inout")),
     "pair": (("INA", "in"), ("INB", "in"), ("DA", "out"), ("DB", "out"), ("S", "inout"),
              ("VSS", "inout")),
@@ -85,6 +89,10 @@ ANALOG = {
         "XR": ("IN IN VSS VSS", "nfet", 2, 4.0),
         "XO": ("mid IN VSS VSS", "nfet", 16, 32.0),
         "XS": ("OUT EN mid VSS", "nfet", 16, 48.0),
+    }),
+    "mirror_nsw_noref": ("mirror", SHARED, {
+        "XO": ("mid IN VSS VSS", "nfet", 6, 12.0),
+        "XS": ("OUT EN mid VSS", "nfet", 2, 8.0),
     }),
     "mirror_p": ("mirror", MirrorParams("p", 2.0, ref_units=1, ratio=4), {
         "XR": ("IN IN VDD VDD", "pfet", 2, 4.0),
@@ -627,7 +635,7 @@ def test_unswitched_mirror_fails_the_switched_check():
 def test_switch_picks_the_symbol(tmp_path):
     text = xschem.write_wrapper("mirror_t", "mirror", SWITCHED, build_dir=tmp_path).read_text()
     assert "C {mirror_nsw.sym}" in text
-    assert "ratio=8 dummies=1 ring_width=0.29 switch_w=3 switch_l=0.2}" in text
+    assert "ratio=8 dummies=1 ring_width=0.29 switch_w=3 switch_l=0.2 switch_fingers=16 reference=True}" in text
     bare = xschem.write_wrapper("mirror_t", "mirror", ANALOG["mirror_n"][1], build_dir=tmp_path).read_text()
     assert "C {mirror_n.sym}" in bare
     assert "switch_w" not in bare
@@ -670,3 +678,71 @@ def test_split_devices_are_checked_by_gate():
     assert "expected '.subckt inv_t AP AN Y VDD VSS'" in \
         xschem.check_netlist(netlist.replace("AP AN Y", "AN AP Y"), "inv_t", "inv", SPLIT)
     assert "expected '.subckt inv_t A Y VDD VSS'" in xschem.check_netlist(netlist, "inv_t", "inv", GATE)
+
+
+def test_few_switch_fingers_netlist(tmp_path, empty_home):
+    path = xschem.netlist("mirror_few", "mirror", FEW, build_dir=tmp_path)
+    devices = {local(device.name): device for device in xschem.read_devices(path.read_text(), "mirror_few")}
+    assert sorted(devices) == ["XO", "XR", "XS"]
+    assert (devices["XS"].nf, devices["XS"].W) == (2, pytest.approx(8.0))
+    assert (devices["XO"].nf, devices["XO"].W) == (6, pytest.approx(12.0))
+    # the junctions follow the two switch fingers, as the kit's symbol gives them
+    for key, value in xschem.junctions(8.0, 2).items():
+        assert getattr(devices["XS"], key) == pytest.approx(value), key
+
+
+FEW_NETLIST = with_junctions("""\
+.subckt mirror_t IN OUT EN VSS
+x1 IN OUT EN VSS mirror_t_core
+.ends
+.subckt mirror_t_core IN OUT EN VSS
+XR IN IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1
+XO mid IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 m=1
+XS OUT EN mid VSS sky130_fd_pr__nfet_01v8 L=0.2 W=8 nf=2 m=1
+.ends
+""")
+
+
+@pytest.mark.parametrize("edit, params, problem", [
+    (None, FEW, None),
+    (("W=8 nf=2", "W=24 nf=2"), FEW, "XS: W=24, expected 8"),
+    (("W=8 nf=2", "W=8 nf=6"), FEW, "XS: nf=6, expected 2"),
+    ((FEW_NETLIST.splitlines(keepends=True)[4], ""), FEW, "devices x1.XO x1.XS, expected XO XR XS"),
+    ((FEW_NETLIST.splitlines(keepends=True)[4], ""), SHARED, None),
+    (None, SHARED, "devices x1.XR x1.XO x1.XS, expected XO XS"),
+], ids=["right", "width", "fingers", "missing-reference", "shared", "reference-left-in"])
+def test_switch_fingers_and_reference_are_checked(edit, params, problem):
+    assert FEW_NETLIST.splitlines()[4].startswith("XR ")
+    netlist = FEW_NETLIST if edit is None else FEW_NETLIST.replace(*edit)
+    assert netlist != FEW_NETLIST or edit is None
+    found = xschem.check_netlist(netlist, "mirror_t", "mirror", params)
+    if problem is None:
+        assert found is None
+    else:
+        assert problem in found
+
+
+def test_shared_reference_picks_the_symbol(tmp_path):
+    text = xschem.write_wrapper("mirror_t", "mirror", SHARED, build_dir=tmp_path).read_text()
+    assert "C {mirror_nsw_noref.sym}" in text
+    assert "switch_w=4 switch_l=0.2 switch_fingers=2 reference=False}" in text
+    assert "C {mirror_nsw.sym}" in xschem.write_wrapper("mirror_t", "mirror", FEW, build_dir=tmp_path).read_text()
+    assert xschem.ports_of("mirror", SHARED) == ("IN", "OUT", "EN", "VSS")
+    assert sorted(xschem.expected_devices("mirror", SHARED)) == ["XO", "XS"]
+    with pytest.raises(ParameterError, match="mirror_nsw takes reference=True, got reference=False"):
+        xschem.write_wrapper("mirror_t", "mirror_nsw", SHARED, build_dir=tmp_path)
+    with pytest.raises(ParameterError, match="mirror_nsw_noref takes reference=False, got reference=True"):
+        xschem.write_wrapper("mirror_t", "mirror_nsw_noref", FEW, build_dir=tmp_path)
+    with pytest.raises(ParameterError, match="reference = False: only a switched mirror"):
+        xschem.ports_of("mirror", {"kind": "n", "w": 2.0, "ratio": 2, "reference": False})
+
+
+def test_noref_schematic_has_no_reference_device():
+    text = (xschem.LIBRARY / "mirror_nsw_noref.sch").read_text()
+    assert "name=XR" not in text
+    assert re.findall(r"\{name=(X\w+)", text) == ["XO", "XS"]
+    switched = (xschem.LIBRARY / "mirror_nsw.sch").read_text()
+    # the XO and XS devices are those of mirror_nsw, word for word
+    for name in ("XO", "XS"):
+        block = re.search(r"C \{sky130_fd_pr/nfet_01v8.sym\} [^{]*\{name=" + name + r"\n.*?\}\n", text, re.S)
+        assert block and block.group(0) in switched, name

@@ -35,6 +35,12 @@ SWEEP = {
         "mirror_m": MirrorParams(kind="p", w=2.0, l=0.5, ref_units=1, ratio=4),
         "mirror_l": MirrorParams(kind="n", w=2.0, l=1.0, ref_units=1, ratio=8),
         "mirror_sw": MirrorParams(kind="n", w=1.0, l=0.5, ref_units=2, ratio=2, switch_w=1.0, switch_l=0.15),
+        # an odd count of output units, and two switch fingers whose stripes take three via1 cuts each,
+        # at the least switch_w that holds them; then the same output without its reference
+        "mirror_swf": MirrorParams(kind="n", w=2.0, l=0.5, ref_units=1, ratio=3, switch_w=2.06, switch_l=0.15,
+                                   switch_fingers=2),
+        "mirror_swo": MirrorParams(kind="n", w=2.0, l=0.5, ref_units=1, ratio=3, switch_w=2.06, switch_l=0.15,
+                                   switch_fingers=2, reference=False),
     },
     "pair": {
         "pair_s": PairParams(w=1.0, l=0.5, units=4),
