@@ -66,8 +66,9 @@ above the row, one bar per gate net. Source stripes run down on metal 1.
      - sources
    * - mirror
      - output units split evenly on both sides of the reference units
-       (for 1:8, O O O O R O O O O); the reference is diode-connected on
-       metal 2 at its own drain stripe
+       (for 1:8, O O O O R O O O O), an odd one on the right (for 1:3,
+       O R O O); the reference is diode-connected on metal 2 at its own
+       drain stripe
      - straight into the guard ring, which is the VSS (NMOS) or VDD (PMOS)
        rail
    * - pair
@@ -83,8 +84,9 @@ VDD, as in a bias reference.
 
 A kind n mirror can carry an enable switch in series with its output
 (``switch_w`` set), which is the tail of a transmitter driver leg. The
-switch is a second row of NMOS fingers above the mirror row, inside the
-same guard ring, with one switch finger per output finger. The switch row
+switch is a second row of ``switch_fingers`` NMOS fingers of ``switch_w``
+each above the mirror row, inside the same guard ring; by default one switch
+finger per output finger. The switch row
 is centred over the mirror row and uses the generator's default gate
 contacts, so at short ``switch_l`` its gate pads alternate between the top
 and the bottom of the fingers. Both rows of pads are joined on metal 1 and
@@ -94,6 +96,30 @@ columns, past the IN gate bar, to a metal 2 plate that also takes every
 switch source. The switch drains are joined on a metal 2 bar inside the
 diffusion, which is OUT. The output drains of the mirror row are no longer a
 port, and the reference and its dummies are drawn as in the plain mirror.
+
+Each source and drain stripe of the switch reaches its metal 2 through a
+column of via1 cuts at the diffusion's lower (sources) or upper (drains)
+edge. An inner stripe carries two switch fingers, that is 2 x (2 x
+ref_units x ratio / switch_fingers) output fingers, and takes one cut for
+every two of them, rounded up, which is what a drain pad of the mirror row
+carries on its single cut. The column is 0.26 um wide and n x 0.15 + (n - 1)
+x 0.17 + 2 x 0.085 um tall for n cuts (0.32 um for one, as before), so that
+Magic's cut rule (``CUTS`` in ``khoril/blocks/floor.py``) puts exactly n
+cuts in it with the kit's 0.085 um of metal past the end cuts. Both columns
+and the metal 2 spacing must fit in the finger, so ``switch_w`` must be at
+least twice the column height plus 0.14 um, which ``MirrorParams`` checks.
+With the driver's 4 mA through one leg, a tail of ratio 43 and 12 switch
+fingers of 14.33 um has 8 cuts a stripe: 0.083 mA a cut on an inner stripe
+and 0.042 mA on an end source stripe, against 0.093 mA on each drain pad of
+its mirror row and 0.29 mA in ``CUTS``.
+
+``reference=False`` draws the reference units of a switched mirror as
+dummies: their drain stripes run down to the rail as the sources do, and
+their gates are tied to the stripes beside them on metal 1 as at the ends of
+the row. The cell has no diode, and IN reaches only the output gates; it is
+for an output that shares the reference of another cell. An unswitched
+mirror refuses it, because only the switched mirror has a schematic without
+its reference (``mirror_nsw_noref``).
 
 The guard ring (``khoril/primitives/ring.py``) is a p-tap or n-tap ring
 closed on all four sides, with li and metal 1 over its whole width. Each
@@ -197,7 +223,7 @@ and nothing is written to ``build/``.
      - mirror, pair, ring
    * - ref_units, ratio
      - count
-     - 1 to 8 and 1 to 128, with ref_units x ratio even and at most 128
+     - 1 to 8 and 1 to 128, with ref_units x ratio at most 128
      - mirror
    * - switch_w
      - um
@@ -208,6 +234,16 @@ and nothing is written to ``build/``.
      - um
      - 0.15 to 20, 0.15 by default; the switch is not a matched device,
        so the kit minimum is allowed
+     - mirror
+   * - switch_fingers
+     - count
+     - 2 to 2 x ref_units x ratio, even; None (the default) gives one
+       switch finger per output finger and is stored as that number;
+       switched mirror only, and switch_w must hold its via1 columns
+     - mirror
+   * - reference
+     - True or False
+     - False draws the reference units as dummies (switched mirror only)
      - mirror
    * - units
      - count
@@ -292,7 +328,11 @@ pair_p is a sweep cell and a cell may not share its name with a symbol.
    * - mirror (kind n, switched)
      - IN OUT EN VSS
      - XR as above, XO from the internal node mid to VSS, and XS from OUT
-       to mid, gated by EN, with as many fingers as XO
+       to mid, gated by EN, with nf = switch_fingers and W = switch_fingers
+       x switch_w
+   * - mirror (kind n, switched, reference False)
+     - IN OUT EN VSS
+     - XO and XS as above and no XR (symbol ``mirror_nsw_noref``)
    * - mirror (kind p)
      - IN OUT VDD
      - XR and XO as above, to VDD
@@ -327,9 +367,13 @@ strips, so the inverter devices of dly have Y as their source.
 
 The junctions of one sweep cell of each MOS family were compared with
 Magic's extraction of its layout, summed on each net (tests/test_junctions.py,
-which fails past 15 %). The schematic values are 0.875 to 1.0 times the
+which fails past 15 %). The schematic values are 0.857 to 1.0 times the
 extracted ones, and lowest on the outputs of the logic cells, whose inner
-strips are 0.33 um long.
+strips are 0.33 um long, and on the rail that takes the dummies. mirror_swo
+is a listed miss of that test: its schematic has no reference device, and
+the reference fingers drawn as dummies give the extracted VSS twice the
+schematic's area (4.64 against 2.32 um2) and perimeter (36.64 against
+18.32 um); each of those junctions has VSS on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +399,9 @@ strips are 0.33 um long.
    * - mirror_sw
      - 4
      - 0.879 (OUT area) to 1.000 (IN area)
+   * - mirror_swf
+     - 4
+     - 0.857 (VSS area, which takes the dummies) to 1.000 (IN perimeter)
    * - pair_m
      - 3
      - 0.909 (S area, which takes the dummies) to 1.000 (DA perimeter)
@@ -445,11 +492,29 @@ Two sweep cells carry the typed parameters of the pulse generator.
    * - mirror_sw
      - NMOS, w 1.0 um, l 0.5 um, 2 reference units, ratio 2, switch
        w 1.0 um and l 0.15 um per finger (8 switch fingers)
+   * - mirror_swf
+     - NMOS, w 2.0 um, l 0.5 um, 1 reference unit, ratio 3 (O R O O),
+       2 switch fingers of 2.06 um and l 0.15 um, 3 via1 cuts a stripe;
+       2.06 um is the least switch_w that holds them
+   * - mirror_swo
+     - mirror_swf with reference=False
 
 A tail-sized mirror (w 4 um, l 0.5 um, one reference unit, ratio 80, switch
 w 4 um and l 0.15 um) was built once outside the sweep. It has 164 fingers
 in the mirror row and 160 in the switch row, measures 131.7 x 12.5 um, and
 passes drc and lvs (``signoff run`` with only that cell, ``--only drc,lvs``).
+
+Two tails of w 12 um, l 0.5 um, one reference unit, ratio 43 and 12 switch
+fingers of 14.33 um (l 0.15 um), one with reference=False, were built once
+outside the sweep. Each measures 73.02 x 30.60 um and has 90 fingers in the
+mirror row (2 reference, 86 output, 2 dummies) and 12 in the switch row;
+Magic extracts 102 devices from each. Both pass the layout rule script and
+lvs (``signoff run --only drc,lvs`` on a scratch configuration of the two),
+but both fail drc on LU.2 of Magic's rules: 13 points along the lower edge
+of the switch diffusion lie 15 um or more from the nearest p-tap, the ring
+above the 14.33 um fingers and the ring below the mirror row. The same tail
+with 14 switch fingers of 12.285 um (73.02 x 28.56 um) or 16 of 10.75 um
+(73.02 x 27.02 um) passes drc and lvs.
 
 A cell with other sizes is built with, for example,
 ``python3 -m khoril.build --family inv --cell my_inv wn=1.0 wp=2.8 fingers=2``.
@@ -802,8 +867,10 @@ and the emitter count. The planted faults ring_removed and dummy_removed
 (``tests/faults/``) remove the ring of every pair and the left dummy of
 pair_m, and the script fails on each. For a switched mirror the script takes
 the lowest row of gates as the mirror row and checks its dummies, and checks
-that a row of one switch gate per output finger lies above it, inside the
-same closed ring.
+that a row of switch_fingers gates lies above it, inside the same closed
+ring. For a mirror drawn with reference=False it also takes the reference
+fingers, counted from the left end of the row, as dummies, and fails one
+that is not tied or that sits on another net than the end dummies.
 
 The script takes a cell's family and sizes from the record that the build
 writes beside the GDS, ``build/cells/CELL.json``, so it checks any cell that
