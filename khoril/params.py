@@ -175,6 +175,8 @@ class PairParams:
     """Differential pair in ABBA order; units per device, two fingers each.
 
     kind "p" draws PFETs in an n-well with the bulk and ring on VDD.
+    gate_ends 2 contacts every real gate at the bottom of the row as well as
+    at the top, for wide fingers whose gate resistance matters.
     """
 
     w: float
@@ -183,6 +185,7 @@ class PairParams:
     dummies: int = 1
     ring_width: float = RING_WIDTH_MIN_UM
     kind: str = "n"
+    gate_ends: int = 1
 
     def __post_init__(self):
         kind("kind", self.kind)
@@ -191,6 +194,10 @@ class PairParams:
         count("units", self.units, 2, 32, even=True)
         count("dummies", self.dummies, 1, 4)
         object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))
+        ends = self.gate_ends
+        if isinstance(ends, bool) or not isinstance(ends, int) or ends not in (1, 2):
+            raise ParameterError(f"gate_ends = {ends!r}: allowed values are 1 (gates contacted at "
+                                 "the top of the row) and 2 (at the top and the bottom)")
 
 
 @dataclass(frozen=True)

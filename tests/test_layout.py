@@ -10,7 +10,7 @@ import pytest
 from khoril import build, magic
 from khoril.layout import Cell, LayoutError
 from khoril.params import DelayParams, GateParams, PairParams, ParameterError
-from khoril.primitives import families, inverter, nand3, stack, sweep
+from khoril.primitives import families, inverter, matched, nand3, stack, sweep
 
 
 def _layers(path):
@@ -174,7 +174,7 @@ def test_gate_contacts_keep_their_size_off_the_grid(family, wn, wp, tmp_path):
 
 
 def test_sweep_has_three_sizes_per_family():
-    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw"], "pair": ["pair_p"]}
+    typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw"], "pair": ["pair_p", "pair_ge"]}
     for family, members in sweep.SWEEP.items():
         assert sorted(members) == sorted([f"{family}_{size}" for size in "sml"] + typed.get(family, []))
 
@@ -210,6 +210,42 @@ def test_pair_kind_sets_the_devices_well_and_rail(kind, rail, tmp_path):
     assert (tap - well).is_empty(), "tap outside the n-well"
     assert (tap - layers[(93, 44)]).is_empty(), "tap outside nsdm"
     assert (gates - layers[(94, 20)]).is_empty(), "gate outside psdm"
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("gate_ends", [1, 2])
+def test_pair_gate_contacts_at_one_or_both_ends(kind, gate_ends, tmp_path):
+    params = PairParams(w=4.0, units=2, kind=kind, gate_ends=gate_ends)
+    path = families.layout("pair", "pair_t", params, tmp_path).write()
+    layout, top, layers = _layers(path)
+    labels = {shape.text.string for shape in top.shapes(layout.layer(68, 5)).each()}
+    labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
+    assert labels == {"INA", "INB", "DA", "DB", "S", "VSS" if kind == "n" else "VDD"}
+
+    gates = sorted((polygon.bbox() for polygon in (layers[(65, 20)] & layers[(66, 20)]).merged().each()),
+                   key=lambda box: box.left)
+    assert len(gates) == 2 * 2 * 2 + 2
+    mcon = layers[(67, 44)]
+    # the gate pads lie within 0.5 um of the diffusion, the ring's cuts further out
+    reach = round(0.5 / layout.dbu)
+    for position, gate in enumerate(gates):
+        above = mcon & db.Region(db.Box(gate.left, gate.top, gate.right, gate.top + reach))
+        below = mcon & db.Region(db.Box(gate.left, gate.bottom - reach, gate.right, gate.bottom))
+        dummy = position in (0, len(gates) - 1)
+        assert above.count() == 1, position
+        # the dummies' bottom pads stay on their poly
+        assert below.count() == (1 if gate_ends == 2 and not dummy else 0), position
+
+    # the source bar lies below the lowest metal 2 bar of the gates
+    source = next(box for layer, *box in json.loads((tmp_path / "cells" / "pair_t.json").read_text())
+                  ["ports"]["S"])
+    lowest = layers[(69, 20)].bbox().bottom * layout.dbu
+    assert source[3] < lowest
+
+
+def test_gate_ends_other_than_one_or_two_are_refused_by_the_row():
+    with pytest.raises(LayoutError, match="gate_ends = 3: expected 1 or 2"):
+        matched.contacts(3)
 
 
 @pytest.mark.parametrize("family", ["nand2", "nand3"])

@@ -253,6 +253,12 @@ PAST_LIMIT = [
     (PairParams, "kind", "P", "'n' and 'p'"),
     (PairParams, "kind", "pfet", "'n' and 'p'"),
     (PairParams, "kind", None, "'n' and 'p'"),
+    (PairParams, "gate_ends", 0, "allowed values are 1 (gates contacted at the top of the row) and 2"),
+    (PairParams, "gate_ends", 3, "allowed values are 1 (gates contacted at the top of the row) and 2"),
+    (PairParams, "gate_ends", 2.0, "gate_ends = 2.0: allowed values are 1"),
+    (PairParams, "gate_ends", "2", "gate_ends = '2': allowed values are 1"),
+    (PairParams, "gate_ends", True, "gate_ends = True: allowed values are 1"),
+    (PairParams, "gate_ends", None, "gate_ends = None: allowed values are 1"),
     (CapArrayParams, "unit_l", 3.995, "4 to 30"),
     (CapArrayParams, "unit_w", 30.005, "2 to 30"),
     (CapArrayParams, "units", 3, "even"),
@@ -344,3 +350,9 @@ def test_pair_of_either_kind_takes_the_same_limits(kind):
         with pytest.raises(ParameterError, match=allowed):
             PairParams(**dict(SIZES[PairParams], kind=kind, **{field: value}))
     assert PairParams(**dict(SIZES[PairParams], kind=kind, w=20.0, units=32, dummies=4)).kind == kind
+
+
+def test_pair_gates_are_contacted_at_one_end_by_default():
+    assert PairParams(w=2.0).gate_ends == 1
+    assert PairParams(**dict(SIZES[PairParams], gate_ends=1)).gate_ends == 1
+    assert PairParams(**dict(SIZES[PairParams], gate_ends=2)).gate_ends == 2

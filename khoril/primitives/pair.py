@@ -32,20 +32,26 @@ def layout(name, params, build_dir="build"):
     units = [nets[side] for side in pattern(params)]
     rw = params.ring_width
     nf = 2 * len(units) + 2 * params.dummies
-    geometry = magic.probe(model, params.w, params.l, nf, build_dir, {"topc": 1, "botc": 0})
+    geometry = magic.probe(model, params.w, params.l, nf, build_dir, matched.contacts(params.gate_ends))
+    gate_order = ["INA", "INB"]
 
-    # source bar between the ring and the row
+    # source bar between the ring and the row, below the bottom gate bars if any
     bar_bottom = rw + RING_TO_SOURCE_BAR
     diff_bottom = bar_bottom + SOURCE_BAR + SOURCE_BAR_GAP
-    x = rw + RING_MARGIN - geometry["extent"][0]
+    left = geometry["extent"][0]
+    if params.gate_ends == 2:
+        diff_bottom += matched.bottom_depth(geometry, len(gate_order))
+        left = min(left, geometry["stripes"][0][0] - matched.strap_reach(len(gate_order)))
+    x = rw + RING_MARGIN - left
     y = diff_bottom - geometry["diff"][1]
     row = matched.place(cell, "XM", model, params.w, params.l, units, "S", params.dummies, x, y,
-                        {"DA": "top", "DB": "bottom"}, ["INA", "INB"], source_to=bar_bottom)
+                        {"DA": "top", "DB": "bottom"}, gate_order, source_to=bar_bottom,
+                        gate_ends=params.gate_ends)
     stripes = row.placed.stripes
     cell.port("S", "metal1", stripes[0][0], bar_bottom, stripes[-1][2], bar_bottom + SOURCE_BAR)
 
     extent = row.placed.extent
-    inner = (rw, rw, extent[2] + RING_MARGIN, max(extent[3], row.top) + RING_MARGIN)
+    inner = (rw, rw, max(extent[2], row.right) + RING_MARGIN, max(extent[3], row.top) + RING_MARGIN)
     ring.draw(cell, inner, rw, ring_kind, net=rail)
     for net in ("INA", "INB"):
         _label_bar(cell, net, row.gate_bars[net])
