@@ -41,6 +41,8 @@ SWEEP = {
         "pair_m": PairParams(w=2.0, l=0.5, units=4),
         "pair_l": PairParams(w=2.0, l=0.5, units=8),
         "pair_p": PairParams(kind="p", w=2.0, l=1.0, units=4),
+        # gates contacted at both ends, as the driver pair's wide fingers need
+        "pair_ge": PairParams(w=4.0, l=0.5, units=4, gate_ends=2),
     },
     "capcc": {
         "capcc_s": CapArrayParams(unit_w=4.0, unit_l=4.0, units=2),
