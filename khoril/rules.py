@@ -320,6 +320,44 @@ def check_dummies(shapes, units, dummies, gates=None, what="gates"):
         raise Miss("; ".join(problems))
 
 
+def check_gate_ends(shapes, units, dummies):
+    """Return the number of real gates, each contacted at both ends with the two contacts joined on metal.
+
+    A contact is a licon on the gate's own poly finger beyond the diffusion.
+    The poly joins a gate's two ends anyway, so the contacts are traced with
+    the poly left out; a contact that reaches no metal, or metal that does not
+    meet the other end's, fails.
+    """
+    gates = _row(shapes.gates(), 2 * units + 2 * dummies, "gates",
+                 f"{units} units of two fingers and dummies {dummies} + {dummies}")
+    poly = shapes.region("poly").merged()
+    licon = shapes.region("licon").merged()
+    links = [("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+    nets = Nets(shapes, ("licon", "li", "mcon", "met1", "via", "met2"), {}, links)
+    far = 1 << 30
+    problems = []
+    real = gates[dummies:len(gates) - dummies]
+    for position, gate in enumerate(real, start=dummies + 1):
+        box = gate.bbox()
+        finger = poly.interacting(db.Region(gate)) & db.Region(db.Box(box.left, -far, box.right, far))
+        found = licon.interacting(finger)
+        ends = {"top": [contact for contact in found.each() if contact.bbox().bottom >= box.top],
+                "bottom": [contact for contact in found.each() if contact.bbox().top <= box.bottom]}
+        where = f"gate {position} of {len(gates)} at x = {shapes.to_um(box.center().x):g} um"
+        bare = [end for end, contacts in ends.items() if not contacts]
+        if bare:
+            problems.append(f"{where} has no contact at its {' and '.join(bare)} end"
+                            f"{'s' * (len(bare) > 1)}")
+            continue
+        top, bottom = ({nets.at("licon", _inner_point(contact)) for contact in ends[end]} - {None}
+                       for end in ("top", "bottom"))
+        if not top & bottom:
+            problems.append(f"{where} has its top and bottom contacts not joined on metal")
+    if problems:
+        raise Miss("; ".join(problems))
+    return len(real)
+
+
 def check_resistors(shapes, units, dummies, ring):
     bodies = _row(shapes.bodies(), 2 * units + 2 * dummies, "resistor bodies",
                   f"{units} A and {units} B units, dummies {dummies} + {dummies}")
@@ -450,10 +488,19 @@ def check_matched(shapes, family, params):
             check_dummies(shapes, units, params.dummies)
     except Miss as miss:
         problems.append(str(miss))
+    both = getattr(params, "gate_ends", 1) == 2
+    if both:
+        try:
+            contacted = check_gate_ends(shapes, units, params.dummies)
+        except Miss as miss:
+            # a row of the wrong length is already named by the dummy check
+            if str(miss) not in problems:
+                problems.append(str(miss))
     if problems:
         raise Miss("; ".join(problems))
     switch = f", switch row of {2 * params.out_units} gates" if switched else ""
-    return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}{switch}"
+    ends = f", {contacted} gates contacted at both ends" if both else ""
+    return f"ring {width:g} um, dummies {params.dummies} + {params.dummies}{switch}{ends}"
 
 
 def _box_region(shapes, box):

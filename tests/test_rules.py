@@ -13,7 +13,7 @@ from khoril.blocks import uwb_driver
 from khoril.params import as_dict
 from khoril.primitives import capcc, sweep
 
-CELLS = ("pair_s", "pair_p", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
+CELLS = ("pair_s", "pair_p", "pair_ge", "mirror_s", "mirror_sw", "ring_s", "inv_s", "capcc_s", "resarr_s", "pnparr_s")
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -217,6 +217,70 @@ def test_untied_dummy_gate_fails(built, tmp_path, capsys, cell):
     assert lines[0].startswith(f"{cell}: FAIL gate 1 of {_pair_gates(cell)[0]} at x = ")
     assert ";" not in lines[0]
     assert lines[0].endswith("is not a dummy (gate and both sides not on one net)")
+    assert status == 1
+
+
+# gates contacted at both ends
+
+def _bottom_of_gate(layer, position):
+    """An edit that deletes the layer's shapes below real gate position (1-based) of pair_ge."""
+    def edit(layout, top):
+        gates = (_region(layout, top, DIFF) & _region(layout, top, POLY)).merged()
+        gate = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)[position - 1]
+        below = db.Region(db.Box(gate.left, gate.bottom - 1000, gate.right, gate.bottom - 1))
+        shapes = _region(layout, top, layer)
+        assert not shapes.interacting(below).is_empty(), f"nothing on {layer} below gate {position}"
+        _replace(layout, top, layer, shapes - shapes.interacting(below))
+    return edit
+
+
+def test_pair_with_gates_contacted_at_both_ends_passes(built, capsys):
+    status, lines = _check(capsys, built, "pair_ge")
+    assert lines == ["pair_ge: pass (ring 0.29 um, dummies 1 + 1, 16 gates contacted at both ends)",
+                     "rules: 1 cell, 0 failed"]
+    assert status == 0
+
+
+def test_missing_bottom_gate_contact_fails(built, tmp_path, capsys):
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_ge", _bottom_of_gate(LICON, 5)), "pair_ge")
+    assert lines[0].startswith("pair_ge: FAIL gate 5 of 18 at x = ")
+    assert lines[0].endswith(" um has no contact at its bottom end")
+    assert ";" not in lines[0]
+    assert status == 1
+
+
+def test_bottom_gate_contact_off_the_metal_fails(built, tmp_path, capsys):
+    # the licon stays on its li pad, but the pad no longer reaches met1
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_ge", _bottom_of_gate(MCON, 12)), "pair_ge")
+    assert lines[0].startswith("pair_ge: FAIL gate 12 of 18 at x = ")
+    assert lines[0].endswith(" um has its top and bottom contacts not joined on metal")
+    assert ";" not in lines[0]
+    assert status == 1
+
+
+def test_bottom_contact_on_a_dummy_is_not_needed(built, tmp_path, capsys):
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_ge", _bottom_of_gate(LICON, 1)), "pair_ge")
+    assert lines[0] == "pair_ge: pass (ring 0.29 um, dummies 1 + 1, 16 gates contacted at both ends)"
+    assert status == 0
+
+
+def test_pair_contacted_at_the_top_only_fails_as_both_ends(built, tmp_path, capsys):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "pair_s.gds").write_bytes((built / "gds" / "pair_s.gds").read_bytes())
+    record = _record(tmp_path, "pair_s")
+    written = json.loads(record.read_text())
+    written["params"]["gate_ends"] = 2
+    record.write_text(json.dumps(written))
+    status, lines = _check(capsys, tmp_path, "pair_s")
+    problems = lines[0].removeprefix("pair_s: FAIL ").split("; ")
+    assert len(problems) == 16
+    assert all(problem.endswith("has no contact at its bottom end") for problem in problems)
+    assert status == 1
+
+
+def test_short_row_of_gates_contacted_at_both_ends_is_named_once(built, tmp_path, capsys):
+    status, lines = _check(capsys, _edited(built, tmp_path, "pair_ge", _delete_left_dummy), "pair_ge")
+    assert lines[0] == "pair_ge: FAIL 17 gates in the row, expected 18 (8 units of two fingers and dummies 1 + 1)"
     assert status == 1
 
 
@@ -528,6 +592,10 @@ BAD_RECORDS = {
     "other_cell": (json.dumps(GOOD | {"cell": "pair_m"}), "is for cell 'pair_m'"),
     "bad_size": (json.dumps(GOOD | {"params": {"w": 0.3, "units": 6}}), "has bad sizes: w = 0.3"),
     "unknown_size": (json.dumps(GOOD | {"params": {"w": 2.5, "units": 6, "width": 1}}), "has bad sizes: "),
+    "gate_ends_3": (json.dumps(GOOD | {"params": {"w": 2.5, "units": 6, "gate_ends": 3}}),
+                    "has bad sizes: gate_ends = 3"),
+    "gate_ends_text": (json.dumps(GOOD | {"params": {"w": 2.5, "units": 6, "gate_ends": "2"}}),
+                       "has bad sizes: gate_ends = '2'"),
 }
 
 
