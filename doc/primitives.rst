@@ -58,6 +58,22 @@ inside the diffusion height, one near the gates and one near the sources.
 Gates are taken up from every pad on a metal 1 column to a metal 2 bar
 above the row, one bar per gate net. Source stripes run down on metal 1.
 
+A pair with ``gate_ends`` = 2 has the generator draw gate pads at the bottom
+of the fingers as well (``botc 1``), and every real finger is contacted at
+both ends. The bottom pads of each gate net are taken down on metal 1
+columns to a metal 2 bar of their own below the row, INA nearer the row and
+INB below it, with the source bar S below both. The columns are 0.23 um wide
+with 0.06 um of metal 1 above the contact, so that at l = 0.5 um they keep
+0.165 um (0.15 um at the vias to the bars) from the source stripes that run
+past them to S, against the 0.14 um metal 1 spacing. At each end of the
+row the bars of one net are strapped together outside the dummy fingers:
+INA on a metal 1 strap with a via to each bar, crossed by the INB bars, and
+INB on a metal 2 strap beyond it. The gate bars therefore form one net with
+a path at both ends of the row. The dummies' bottom pads stay on their own
+poly, which the top pads tie to S as before. Ports, port order, drain bars
+and dummies are as with ``gate_ends`` = 1, which draws the row as before the
+parameter existed.
+
 .. list-table::
    :header-rows: 1
 
@@ -217,6 +233,11 @@ and nothing is written to ``build/``.
      - count
      - 1 to 4 dummy fingers at each end
      - mirror, pair
+   * - gate_ends
+     - count
+     - 1 (gates contacted at the top of the row, the default) or 2 (at the
+       top and the bottom)
+     - pair
    * - ring_width
      - um
      - 0.29 to 5
@@ -415,6 +436,9 @@ stays near 20 %.
      - NMOS, w 1.0, 2.0 and 2.0 um, l 0.5 um, 4, 4 and 8 units per device
    * - pair_p
      - PMOS, w 2.0 um, l 1.0 um, 4 units per device
+   * - pair_ge
+     - NMOS, w 4.0 um, l 0.5 um, 4 units per device, gates contacted at
+       both ends
 
 Every mirror and pair has one dummy finger at each end and a 0.29 um
 p-tap or n-tap ring.
@@ -805,6 +829,14 @@ the lowest row of gates as the mirror row and checks its dummies, and checks
 that a row of one switch gate per output finger lies above it, inside the
 same closed ring.
 
+For a pair with ``gate_ends`` = 2 the script also checks each real gate of
+the row: there must be a licon on the gate's own poly finger beyond the
+diffusion at the top and at the bottom, and the two contacts must be joined
+through li, metal 1 and metal 2 with the poly left out of the connectivity,
+since the poly joins them anyway. A gate with no bottom contact, or whose
+bottom contact reaches no metal that meets its top contact, fails; the
+dummies are not checked for bottom contacts.
+
 The script takes a cell's family and sizes from the record that the build
 writes beside the GDS, ``build/cells/CELL.json``, so it checks any cell that
 ``python3 -m khoril.build`` has built, in the sweep or not. For example::
@@ -868,6 +900,18 @@ pair_p passes drc, lvs and pex (150.7 um2, 47.4 fF of wiring), and every
 row that passed before still passes. The pair_p figure is ``vos_pair_p``
 from the log of each corner's run of the pair bench. pair_s remains the
 worst pair at every corner.
+
+Results of the pair with gates contacted at both ends
+-----------------------------------------------------
+
+From ``signoff run signoff/primitives.toml --only drc,lvs`` with pair_ge in
+the sweep: pair_ge passes drc and lvs (2 devices and 6 ports match, 164.29
+um2), drc passes for all 35 cells, and lvs fails only the three ring cells,
+which stand in ``signoff/pending`` as before. ``python3 -m khoril.rules``
+passes all 36 cells, pair_ge with 16 gates contacted at both ends. pex and
+the pair bench have not been run on pair_ge. The GDS of pair_s, pair_m,
+pair_l and pair_p, compared layer by layer with a build from before the
+parameter, is unchanged; their build records gain ``"gate_ends": 1``.
 
 .. list-table::
    :header-rows: 1
