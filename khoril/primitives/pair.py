@@ -38,11 +38,11 @@ def layout(name, params, build_dir="build"):
     # source bar between the ring and the row, below the bottom gate bars if any
     bar_bottom = rw + RING_TO_SOURCE_BAR
     diff_bottom = bar_bottom + SOURCE_BAR + SOURCE_BAR_GAP
-    left = geometry["extent"][0]
+    left_edge = geometry["extent"][0]
     if params.gate_ends == 2:
         diff_bottom += matched.bottom_depth(geometry, len(gate_order))
-        left = min(left, geometry["stripes"][0][0] - matched.strap_reach(len(gate_order)))
-    x = rw + RING_MARGIN - left
+        left_edge = min(left_edge, geometry["stripes"][0][0] - matched.strap_reach(len(gate_order)))
+    x = rw + RING_MARGIN - left_edge
     y = diff_bottom - geometry["diff"][1]
     row = matched.place(cell, "XM", model, params.w, params.l, units, "S", params.dummies, x, y,
                         {"DA": "top", "DB": "bottom"}, gate_order, source_to=bar_bottom,
