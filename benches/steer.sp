@@ -4,7 +4,7 @@ driver legs against an ideal monocycle on the Y nodes, leg A on and leg B off
 vsupply vdd 0 {vdd}
 vbias vb 0 {vb}
 
-* ptat reference, 50 uA per leg at tt and 27 C, scaled by the absolute temperature and the poly
+* ptat reference, 100 uA into the driver at tt and 27 C, scaled by the absolute temperature and the poly
 * resistance of the corner (4943.1 ohm is the 4 um group of resarr_s at tt and 27 C)
 vforce rforce 0 1
 xrref rforce 0 0 0 0 resarr_s

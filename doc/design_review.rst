@@ -1050,6 +1050,19 @@ simulation, and are kept with the test or run that covers them.
      - test_energy_bench_wires_the_blocks_as_the_top in
        tests/test_pattern_benches.py, tests/test_energy.py, and the hand
        check of the enable figure (pulse generator manual, Energy)
+   * - P39
+     - The first driver layout extracted to 880 devices with 121.8 fF of
+       wiring on OUTP (46 fF of it to OUTN), and the steer bench at tt took
+       81 s on its "c" netlist against 2 s on the schematic, one thread,
+       with y_floor_mv 65.89 against 58.64 mV.
+     - serious
+     - Attempt 1 of three, fewer devices: the redrawn driver has 296
+       devices and 58.8 and 59.9 fF, and the steer bench at seven corners
+       on its "c" netlist took 83 s in all on two threads, with y_floor_mv
+       59.67 at tt and 68.75 at ss_hot. Its "rc" cost is not measured yet,
+       so the driver is not listed.
+     - ``signoff sim`` of the steer bench on scratch configurations with
+       the driver's layout (2026-12-21), and the build's printed figures
    * - P38
      - spread_bpsk was given as met, though the bpsk pattern skips the
        pulses after the stopped clock and has no run of over three equal

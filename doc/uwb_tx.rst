@@ -590,8 +590,8 @@ Driver (uwb_driver)
      - complements of EN_A and EN_B, on the charge-cancel devices
    * - IBIAS
      - input
-     - reference current into both tails' diode-connected reference devices,
-       50 uA per leg at tt
+     - reference current into tail A's diode-connected reference, which
+       sets both tails
    * - OUTP, OUTN
      - output
      - open drains, each into 100 ohm to VDD
@@ -600,32 +600,43 @@ Driver (uwb_driver)
      - ground
 
 Leg A has gates (YP, YN) and drains (OUTN, OUTP), and leg B has the same
-gates with crossed drains. Each pair is the pair family at w 4.69 um, 16
-units and l 0.5 um (150 um per device). Each tail is a switched mirror
-(mirror family, kind n, w 6 um, l 0.5 um, one reference unit, ratio 86,
-switch_w 1.5 um, switch_l 0.15 um), so the tail carries 86 times the
-reference current through a series switch gated by its enable. The ratio is
-86 rather than 80 because the output device runs at about 0.28 V of drain
-voltage against 0.73 V on the diode.
+gates with crossed drains. Each pair is the pair family at w 9.38 um, 8
+units and l 0.5 um (150 um per device), with its gates contacted at both
+ends of the row (gate_ends 2). Each tail is a switched mirror (mirror
+family, kind n, w 12 um, l 0.5 um, one reference unit, ratio 43, a switch
+of 14 fingers of 12.29 um at l 0.15 um), so its output has 86 fingers of
+12 um in series with a switch gated by its enable. Tail A's reference (two
+fingers of 12 um) takes the whole IBIAS, and tail B is drawn with dummies
+in place of its reference (reference False) and mirrors the same gate
+voltage. Each tail is 43 times the reference's width and carries 43 times
+IBIAS, at the current density of the earlier design, which had a
+reference of half that width in each tail. The ratio is 43 rather than 40
+because the output device runs at about 0.28 V of drain voltage against
+0.73 V on the diode. The wide fingers keep the extracted netlist at 296
+devices (Driver layout).
 
 Driver layout
 ~~~~~~~~~~~~~
 
 The layout cell uwb_driver places the cells of the driver's table as
 subcells and draws all wiring and every port label in its own cell.
-``python3 -m khoril.build --block uwb_driver`` builds drv_pair, drv_tail and
-drv_cancel with the code of the primitive library, writes
-``build/gds/uwb_driver.gds`` and prints the block's size and the current
-load of every strap and via level. The placement and wiring are in
+``python3 -m khoril.build --block uwb_driver`` builds drv_pair, drv_tail,
+drv_tailb and drv_cancel with the code of the primitive library, writes
+``build/gds/uwb_driver.gds`` and prints the block's size, the number of
+devices in Magic's flat extraction, the wiring capacitance on each output
+and the current load of every strap and via level. The placement and wiring are in
 ``khoril/blocks/uwb_driver.py``, and the helpers for placing a subcell,
 finding its port labels and drawing vias, which the other blocks can share,
 are in ``khoril/blocks/floor.py``. Each primitive cell records the layer and
 box of its port labels in ``build/cells/CELL.json``.
 
 Leg A's pair sits left of the vertical axis of the block, and leg B's pair is
-the same cell mirrored about that axis, so the two legs differ only in the
-nets of their drain stripes. Below the pairs follow tail A, tail B and the
-two cancel cells, each of leg B mirrored. Every cell keeps its own guard
+the same cell mirrored about that axis. Leg B's pair takes its two halves
+exchanged (YN on INA and OUTN on DA), so both pairs carry OUTN on their
+upper drain bar and OUTP on their lower one, and the gate nets cross
+between the pairs instead. Below the pairs follow tail A, tail B and the
+two cancel cells, each of leg B mirrored; tail B is drv_tailb, the same
+mirror with dummies in place of the reference. Every cell keeps its own guard
 ring, and one p-tap ring closes around the whole block and is tied to each
 of them on metal 1.
 
@@ -635,9 +646,10 @@ of them on metal 1.
    * - net
      - route
    * - OUTP, OUTN
-     - metal 3 stripes from the drain bars of both pairs up to two metal 4
-       buses above the pairs, which run to the right edge, where they are
-       labelled
+     - via stacks from each drain bar straight up to a metal 4 bus over that
+       bar, OUTN over the upper bars and OUTP over the lower ones; both run
+       to the right edge, where they are labelled, with a VSS shield of
+       metal 4 between them
    * - TAILA, TAILB
      - metal 3 stubs from the pair's source bar into a collector under the
        pair, and drops from it onto the switch drains of the leg's own
@@ -645,14 +657,17 @@ of them on metal 1.
    * - VSS
      - via stacks from the lower ring side of each tail into a metal 4 strap
        over it, the two straps joined at both ends of the block and
-       labelled on the lower one
+       labelled on the lower one; the left join rises to the shield between
+       the outputs
    * - IBIAS
      - a metal 3 spine on the axis from tail A's reference gate bar through
        tail B to the joined gate bars of the cancel cells, labelled at the
        lower edge
    * - YP, YN
-     - the gate bars of both pairs, joined on metal 2 across the axis and
-       labelled there
+     - the gate bars of both pairs, joined across the axis: YP leaves leg A's
+       lower bar on metal 3 over both bars to leg B's upper bar, and YN runs
+       on metal 2 down the axis and on metal 3 over leg B's end strap to
+       leg B's lower bar; each is labelled at leg A's bar
    * - EN_A, EN_B
      - the switch gate bar of each tail (metal 1)
    * - EN_AN, EN_BN
@@ -660,9 +675,9 @@ of them on metal 1.
        metal 3 stripe
 
 Vias sit on tracks half a pitch from the axis and a pitch apart, so the
-tracks of leg B are the mirror images of leg A's. The drain stripes of a
-pair take the upper and the lower drain bar on alternate tracks, and the
-tail stubs take the tracks of the upper bar, where no stripe comes down. The
+tracks of leg B are the mirror images of leg A's. The upper drain bar takes
+a stack on every track, and the lower bar and the tail stubs under it take
+alternate tracks. The
 choices of the layout are the typed parameters of ``Floor``.
 
 .. list-table::
@@ -673,9 +688,13 @@ choices of the layout are the typed parameters of ``Floor``.
      - range
      - use
    * - out_width
-     - 2 um
+     - 1.2 um
      - 0.6 to 4 um
      - width of the OUTP and OUTN buses
+   * - shield_space
+     - 1 um
+     - 0.5 to 4 um
+     - space from each output bus to the VSS shield
    * - vss_width
      - 4 um
      - 4 to 10 um
@@ -693,8 +712,16 @@ choices of the layout are the typed parameters of ``Floor``.
      - 0.29 to 5 um
      - width of the outer ring
 
-With the defaults the block is 145.54 um by 53.96 um (7853 um2), as printed
-by the build.
+With the defaults the block is 77.60 um by 105.35 um (8175 um2). Magic's
+flat extraction holds 296 devices (880 in the first layout), and the wiring
+capacitance is 58.8 fF on OUTP and 59.9 fF on OUTN (121.8 and 121.4 fF), as
+printed by ``python3 -m khoril.build`` (2026-12-21). Half of it is the
+coupling of each pair's drain bars to its source stripes (TAILA and TAILB,
+15 fF each), and only 2.1 fF is left between the two outputs (46 fF
+before). Over the earlier layout, each pair has half the fingers at twice
+the width with its gates contacted at both ends, one reference serves both
+tails, the switch has 14 fingers instead of 172, and the cancel devices
+have 4 units instead of 12.
 
 The build also writes ``build/cells/uwb_driver.json``, which lists every
 subcell with its instance name, cell, placed extent and flip, and the
@@ -708,7 +735,8 @@ closed p-tap ring of at least ring_width, and no gate may lie outside every
 member. A missing or malformed record of the block or of a member fails the
 block. The planted faults driver_ring_removed (no outer ring) and
 driver_dummy_removed (drv_pair without its left dummy finger) each make the
-script fail on uwb_driver.
+script fail on uwb_driver. The reference dummies of the mirrored tail B are
+checked at their mirrored positions.
 
 The straps and vias are sized for the 4 mA tail of one leg, which every
 path is assumed to carry whole, as if one output took all of it. The limits
@@ -732,65 +760,65 @@ parameters, per leg, where both legs are alike.
      - 4 um
      - 1.00 mA/um
      - 6.8 mA/um
-   * - VSS stacks under tail A
+   * - VSS stacks under tail A and under tail B
      - via1, via2, via3
-     - 144 cuts each
-     - 0.03 mA per cut
-     - 0.29 (via1), 0.48 mA per cut
-   * - VSS stacks under tail B
-     - via1, via2, via3
-     - 168 cuts each
-     - 0.02 mA per cut
+     - 82 and 84 cuts each
+     - 0.05 mA per cut
      - 0.29 (via1), 0.48 mA per cut
    * - lower ring side of tail A between stacks
      - met1
      - 0.29 um
-     - 0.31 mA/um
+     - 0.60 mA/um
      - 2.8 mA/um
    * - OUTP bus, OUTN bus
      - met4
-     - 2 um
-     - 2.00 mA/um
+     - 1.2 um
+     - 3.33 mA/um
      - 6.8 mA/um
-   * - drain stripes of one output in one pair
-     - met3
-     - 15 stripes of 0.5 um
-     - 0.53 mA/um
-     - 6.8 mA/um
-   * - the same stripes on the drain bar and the bus
+   * - upper drain bar (OUTN) of one pair between stacks
+     - met2
+     - 0.32 um
+     - 0.94 mA/um
+     - 2.8 mA/um
+   * - lower drain bar (OUTP) of one pair between stacks
+     - met2
+     - 0.32 um
+     - 1.84 mA/um
+     - 2.8 mA/um
+   * - stacks on the upper and on the lower drain bar
      - via2, via3
-     - 15 and 60 cuts
-     - 0.27 and 0.07 mA per cut
+     - 26 and 12 cuts each
+     - 0.15 and 0.33 mA per cut
      - 0.48 mA per cut
    * - pair source bar between stubs
      - met1
      - 0.4 um
-     - 0.31 mA/um
+     - 1.13 mA/um
      - 2.8 mA/um
    * - tail stubs from the source bar
      - met3
-     - 17 stubs of 0.8 um
-     - 0.29 mA/um
+     - 8 stubs of 0.8 um
+     - 0.62 mA/um
      - 6.8 mA/um
    * - the same stubs on the source bar
      - via1, via2
-     - 34 cuts each
-     - 0.12 mA per cut
+     - 16 cuts each
+     - 0.25 mA per cut
      - 0.29 (via1), 0.48 mA per cut
    * - tail collector
      - met3
      - 1 um
      - 4.00 mA/um
      - 6.8 mA/um
-   * - tail drops onto the switch drains
+   * - tail drop onto the switch drains
      - met3
-     - 12 drops of 0.8 um
-     - 0.42 mA/um
+     - 1 drop of 0.8 um
+     - 5.00 mA/um
      - 6.8 mA/um
-   * - the same drops on the switch drains
+   * - the same drop on the switch's drain bar
      - via2
-     - 24 cuts
-     - 0.17 mA per cut
+     - 10 cuts
+     - 0.40 mA per cut
      - 0.48 mA per cut
 
 The collector is counted with the whole 4 mA, although it carries only the

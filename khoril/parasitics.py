@@ -1,12 +1,4 @@
-"""Extracted device count and wiring capacitance of a written block.
-
-Magic reads the block's GDS, flattens it, extracts it with coupling
-capacitance and no resistance, and ext2spice writes one flat subcircuit to
-build/parasitics/CELL.spice. The reader counts its MOS devices, each finger a
-device and the dummies too, and adds up the capacitors on every net, to ground
-and to other nets. This is a figure of the build, to show how far a layout
-is from its targets; the sign-off extraction is the one that is simulated.
-"""
+"""Extracted device count and wiring capacitance of a written block, a figure of the build."""
 
 import re
 from collections import defaultdict

@@ -332,13 +332,20 @@ def check_dummies(shapes, units, dummies, gates=None, what="gates", inner=()):
         raise Miss("; ".join(problems))
 
 
-def reference_dummies(params):
-    """Gate positions, counted from 1 in the mirror row, of a reference drawn as dummies; none for a diode."""
+def reference_dummies(params, flipped=False):
+    """Gate positions, counted from 1 in the mirror row, of a reference drawn as dummies; none for a diode.
+
+    A cell placed mirrored has its odd output unit on the left, so its positions are mirrored too.
+    """
     if params.reference:
         return ()
     # the output units split around the reference, an odd one on the right
     first = params.dummies + 2 * (params.out_units // 2) + 1
-    return tuple(range(first, first + 2 * params.ref_units))
+    positions = range(first, first + 2 * params.ref_units)
+    if flipped:
+        total = 2 * (params.ref_units + params.out_units + params.dummies)
+        positions = sorted(total + 1 - position for position in positions)
+    return tuple(positions)
 
 
 def check_gate_ends(shapes, units, dummies):
@@ -413,14 +420,14 @@ def check_resistors(shapes, units, dummies, ring):
         raise Miss("; ".join(problems))
 
 
-def check_switched(shapes, params):
+def check_switched(shapes, params, flipped=False):
     """Dummies of the mirror row, and a switch row of switch_fingers gates above it."""
     gates = shapes.gates()
     if gates.is_empty():
         raise Miss("no gates")
     mirror, switch = split_rows(gates)
     units = params.ref_units + params.out_units
-    check_dummies(shapes, units, params.dummies, mirror, "mirror gates", reference_dummies(params))
+    check_dummies(shapes, units, params.dummies, mirror, "mirror gates", reference_dummies(params, flipped))
     if switch.is_empty():
         raise Miss(f"no switch row above the mirror row, expected {params.switch_fingers} gates")
     _row(switch, params.switch_fingers, "switch gates",
@@ -494,7 +501,7 @@ def check_capacitors(shapes, params):
     return height, width
 
 
-def check_matched(shapes, family, params):
+def check_matched(shapes, family, params, flipped=False):
     shapes.require(NEEDED["matched"])
     units = params.ref_units + params.out_units if family == "mirror" else 2 * params.units
     problems = []
@@ -505,9 +512,9 @@ def check_matched(shapes, family, params):
     switched = family == "mirror" and params.switched
     try:
         if switched:
-            check_switched(shapes, params)
+            check_switched(shapes, params, flipped)
         elif family == "mirror":
-            check_dummies(shapes, units, params.dummies, inner=reference_dummies(params))
+            check_dummies(shapes, units, params.dummies, inner=reference_dummies(params, flipped))
         else:
             check_dummies(shapes, units, params.dummies)
     except Miss as miss:
@@ -549,7 +556,7 @@ def _members(record, path):
             raise Miss(f"build record {path} has a bad member {member!r}")
         if name in found:
             raise Miss(f"build record {path} names member {name!r} twice")
-        found[name] = {"cell": cell, "extent": box}
+        found[name] = {"cell": cell, "extent": box, "flip": flip}
 
     checked = []
     for group in groups:
@@ -574,7 +581,7 @@ def check_block(cell, build_dir, path, record):
         try:
             family, params = read_record(member["cell"], build_dir)
             if family in MATCHED:
-                check_matched(shapes.clipped(member["extent"]), family, params)
+                check_matched(shapes.clipped(member["extent"]), family, params, member["flip"])
                 matched += 1
         except Miss as miss:
             problems.append(f"{name} ({member['cell']}): {miss}")

@@ -37,7 +37,8 @@ def test_driver_legs_cross_their_drains(netlists):
     _, text = netlists["uwb_driver"]
     devices = {device.name: device for device in xschem.read_devices(text, "uwb_driver")}
     assert devices["xpaira.XA"].terminals[:2] == ("OUTN", "YP")
-    assert devices["xpairb.XA"].terminals[:2] == ("OUTP", "YP")
+    assert devices["xpairb.XA"].terminals[:2] == ("OUTN", "YN")
+    assert devices["xpairb.XB"].terminals[:2] == ("OUTP", "YP")
     assert devices["xtaila.XS"].terminals[1] == "EN_A"
     assert devices["xtailb.XS"].terminals[1] == "EN_B"
 

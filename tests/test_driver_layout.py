@@ -9,7 +9,8 @@ from khoril.layout import Cell, LayoutError
 from khoril.params import ParameterError
 
 LABEL_LAYERS = {(68, 5): "metal1", (69, 5): "metal2", (70, 5): "metal3", (71, 5): "metal4"}
-LEG_CELLS = ("drv_pair", "drv_tail", "drv_cancel")
+# the cells of leg A and of leg B, which differ only where tail B has no reference
+LEG_CELLS = (("drv_pair", "drv_pair"), ("drv_tail", "drv_tailb"), ("drv_cancel", "drv_cancel"))
 
 
 @pytest.fixture(scope="module")
@@ -48,15 +49,15 @@ def test_top_cell_places_the_leg_cells_as_subcells(driver):
     _, _, layout = driver
     top = layout.top_cell()
     placed = sorted(layout.cell(instance.cell_index).name for instance in top.each_inst())
-    assert placed == sorted(name for name in LEG_CELLS for _ in "ab")
+    assert placed == sorted(name for names in LEG_CELLS for name in names)
 
 
-@pytest.mark.parametrize("name", LEG_CELLS)
-def test_leg_b_is_leg_a_mirrored(driver, name):
+@pytest.mark.parametrize("names", LEG_CELLS)
+def test_leg_b_is_leg_a_mirrored(driver, names):
     _, _, layout = driver
     top = layout.top_cell()
     width = top.bbox().width()
-    instances = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == name]
+    instances = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name in names]
     assert len(instances) == 2
     normal, mirror = sorted(instances, key=lambda instance: instance.trans.is_mirror())
     assert not normal.trans.is_mirror() and mirror.trans.is_mirror()
@@ -75,7 +76,7 @@ def test_leg_b_is_leg_a_mirrored(driver, name):
             from_side = box.right - at.x if instance.trans.is_mirror() else at.x - box.left
             moved.add((text, round(from_side * dbu, 3), round((at.y - box.bottom) * dbu, 3)))
         seen[instance.trans.is_mirror()] = moved
-        if name != "drv_tail":
+        if names[0] != "drv_tail":
             assert box.right <= width / layout.dbu / 2 or box.left >= width / layout.dbu / 2
     assert seen[False] == seen[True]
 
@@ -169,11 +170,32 @@ def test_driver_loads_stay_within_the_kit_limits(driver):
     straps = [load for load in loads if load.item.startswith("VSS strap")]
     assert straps and {load.density for load in straps} == {uwb_driver.TAIL_MA / uwb_driver.Floor().vss_width}
     buses = {load.item: load.density for load in loads if load.item.endswith(" bus")}
-    assert buses == {"OUTP bus": 2.0, "OUTN bus": 2.0}
+    density = uwb_driver.TAIL_MA / uwb_driver.Floor().out_width
+    assert buses == {"OUTP bus": density, "OUTN bus": density}
 
 
-FLOOR_RANGES = {"out_width": (0.6, 4.0), "vss_width": (4.0, 10.0), "pitch": (1.2, 2.4),
-                "gap": (2.0, 10.0), "ring_width": (0.29, 5.0)}
+def test_a_vss_shield_runs_between_the_outputs_to_the_right_edge(driver):
+    _, _, layout = driver
+    top = layout.top_cell()
+    metal4 = db.Region(top.begin_shapes_rec(layout.layer(71, 20)))
+    metal4.merge()
+    bounds = metal4.bbox()
+    edge = db.Region(db.Box(bounds.right - round(uwb_driver.LABEL / layout.dbu), bounds.bottom, bounds.right, bounds.top))
+    pieces = sorted((metal4 & edge).each(), key=lambda piece: piece.bbox().bottom)
+    labels = {text: point for text, layer, point in _texts(layout, top) if layer == (71, 5)}
+    named = [next((text for text, point in labels.items() if piece.inside(point)), None) for piece in pieces]
+    outputs = [index for index, name in enumerate(named) if name in ("OUTP", "OUTN")]
+    assert len(outputs) == 2
+    assert named[outputs[0] + 1:outputs[1]] == [None]
+
+    # the shield is VSS: it is one shape with the strap that carries the VSS label
+    shield = db.Region(pieces[outputs[0] + 1])
+    strap = next(shape for shape in metal4.each() if shape.inside(labels["VSS"]))
+    assert not (shield & db.Region(strap)).is_empty()
+
+
+FLOOR_RANGES = {"out_width": (0.6, 4.0), "shield_space": (0.5, 4.0), "vss_width": (4.0, 10.0),
+                "pitch": (1.2, 2.4), "gap": (2.0, 10.0), "ring_width": (0.29, 5.0)}
 
 
 @pytest.mark.parametrize("field", sorted(FLOOR_RANGES))
@@ -219,7 +241,7 @@ def test_floor_is_frozen():
 
 def test_unequal_legs_are_refused_before_the_block_is_written(tmp_path, monkeypatch):
     design = uwb_driver.block()
-    cells = dict(design.cells, drv_wide=("pair", dataclasses.replace(design.cells["drv_pair"][1], w=9.38)))
+    cells = dict(design.cells, drv_wide=("pair", dataclasses.replace(design.cells["drv_pair"][1], w=18.76)))
     instances = tuple(instance._replace(cell="drv_wide") if instance.name == "xpaira" else instance
                       for instance in design.instances)
     monkeypatch.setattr(uwb_driver, "block", lambda: sheet.Block(design.name, design.ports, cells, instances))

@@ -14,9 +14,9 @@ EXPECTED = {
                       "(8 units of two fingers and dummies 1 + 1)"),
 }
 DRIVER_EXPECTED = {
-    "driver_ring_removed": "uwb_driver: FAIL outer ring: no closed tap ring encloses every gate (532 of 880 outside)",
+    "driver_ring_removed": "uwb_driver: FAIL outer ring: no closed tap ring encloses every gate (192 of 296 outside)",
     "driver_dummy_removed": "uwb_driver: FAIL " + "; ".join(
-        f"{name} (drv_pair): 65 gates in the row, expected 66 (32 units of two fingers and dummies 1 + 1)"
+        f"{name} (drv_pair): 33 gates in the row, expected 34 (16 units of two fingers and dummies 1 + 1)"
         for name in ("xpaira", "xpairb")),
 }
 
@@ -97,7 +97,7 @@ def test_fault_fails_the_rules(tmp_path, name):
 BLOCK_FAULTS = {
     "cap_quartered": ("uwb_front", "xcap.XCA", "m", 2),
     "leg_doubled": ("uwb_driver", "xpaira.XA", "W", 300.16),
-    "legs_alike": ("uwb_driver", "xpairb.XA", "terminals", ("OUTN", "YP", "TAILB", "VSS")),
+    "legs_alike": ("uwb_driver", "xpairb.XA", "terminals", ("OUTP", "YN", "TAILB", "VSS")),
     "startup_held_off": ("uwb_bias", "xkick.XN", "terminals", ("PBIAS", "VSS", "VSS", "VSS")),
 }
 

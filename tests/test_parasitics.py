@@ -111,8 +111,8 @@ def fingers(family, params):
         return 2 * params.units * 2 + 2 * params.dummies
     out_units = params.ref_units * params.ratio
     row = 2 * (params.ref_units + out_units) + 2 * params.dummies
-    # the switch row has one finger for each output finger
-    return row + (2 * out_units if params.switch_w is not None else 0)
+    # the switch row has switch_fingers fingers, one for each output finger unless given
+    return row + (params.switch_fingers if params.switch_w is not None else 0)
 
 
 @pytest.mark.parametrize("cell", ["pair_s", "mirror_sw"])

@@ -567,6 +567,13 @@ def test_reference_positions_of_an_odd_mirror():
     assert rules.reference_dummies(sweep.SWEEP["mirror"]["mirror_swf"]) == ()
 
 
+def test_reference_positions_of_a_mirrored_odd_mirror():
+    # the row of mirror_swo holds 10 gates, so its mirror image has the reference at 6 and 7
+    params = sweep.SWEEP["mirror"]["mirror_swo"]
+    assert rules.reference_dummies(params, flipped=True) == (6, 7)
+    assert rules.reference_dummies(params, flipped=False) == (4, 5)
+
+
 def test_switch_row_of_the_wrong_finger_count_fails(built, tmp_path, capsys):
     # the GDS has two switch fingers; a record of four must not pass
     params = dataclasses.replace(sweep.SWEEP["mirror"]["mirror_swf"], switch_fingers=4)
@@ -812,17 +819,17 @@ def test_driver_record_lists_its_members(driver_built):
     assert record["family"] == "block" and record["params"]["ring_width"] == 0.29
     flips = {member["instance"]: (member["cell"], member["flip"]) for member in record["members"]}
     assert flips == {"xpaira": ("drv_pair", False), "xpairb": ("drv_pair", True),
-                     "xtaila": ("drv_tail", False), "xtailb": ("drv_tail", True),
+                     "xtaila": ("drv_tail", False), "xtailb": ("drv_tailb", True),
                      "xcancela": ("drv_cancel", False), "xcancelb": ("drv_cancel", True)}
     assert record["groups"] == [{"name": "outer ring", "members": list(flips), "ring_width": 0.29}]
 
 
 def test_driver_without_a_member_record_fails(driver_built, tmp_path, capsys):
     build_dir = _driver_copy(driver_built, tmp_path)
-    (build_dir / "cells" / "drv_tail.json").unlink()
+    (build_dir / "cells" / "drv_pair.json").unlink()
     status, lines = _check(capsys, build_dir, "uwb_driver")
-    assert lines[0].startswith("uwb_driver: FAIL xtaila (drv_tail): no build record at ")
-    assert "; xtailb (drv_tail): no build record at " in lines[0]
+    assert lines[0].startswith("uwb_driver: FAIL xpaira (drv_pair): no build record at ")
+    assert "; xpairb (drv_pair): no build record at " in lines[0]
     assert lines[0].count("no build record") == 2
     assert status == 1
 
@@ -940,7 +947,7 @@ def test_driver_dummy_deleted_fails(driver_built, tmp_path, capsys):
 
     build_dir = _edit_driver(_driver_copy(driver_built, tmp_path), delete)
     status, lines = _check(capsys, build_dir, "uwb_driver")
-    assert lines[0] == ("uwb_driver: FAIL xcancelb (drv_cancel): 25 gates in the row, expected 26 "
-                        "(12 units of two fingers and dummies 1 + 1)")
+    assert lines[0] == ("uwb_driver: FAIL xcancelb (drv_cancel): 9 gates in the row, expected 10 "
+                        "(4 units of two fingers and dummies 1 + 1)")
     assert status == 1
 

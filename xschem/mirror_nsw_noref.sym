@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname w=@w l=@l ref_units=@ref_units ratio=@ratio switch_w=@switch_w switch_l=@switch_l switch_fingers=@switch_fingers reference=@reference"
-template="name=x1 w=2 l=0.5 ref_units=1 ratio=2 switch_w=2 switch_l=0.15 switch_fingers=4 reference=False"
+format="@name @pinlist @symname w=@w l=@l ref_units=@ref_units ratio=@ratio switch_w=@switch_w switch_l=@switch_l switch_fingers=@switch_fingers"
+template="name=x1 w=2 l=0.5 ref_units=1 ratio=2 switch_w=2 switch_l=0.15 switch_fingers=4"
 }
 V {}
 S {}

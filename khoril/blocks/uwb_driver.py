@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..layout import Cell, LayoutError, snap
 from ..params import RING_WIDTH_MIN_UM, MirrorParams, PairParams, ParameterError, as_dict, length
@@ -9,23 +9,27 @@ from .sheet import Block, Instance
 PORTS = (("YP", "in"), ("YN", "in"), ("EN_A", "in"), ("EN_B", "in"), ("EN_AN", "in"), ("EN_BN", "in"),
          ("IBIAS", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VSS", "inout"))
 
+# tail A's reference takes all of IBIAS and sets both tails; tail B draws dummies in its place
+TAIL = MirrorParams(kind="n", w=12.0, l=0.5, ref_units=1, ratio=43, switch_w=12.29, switch_l=0.15,
+                    switch_fingers=14)
 CELLS = {
-    "drv_pair": ("pair", PairParams(w=4.69, l=0.5, units=16)),
-    "drv_tail": ("mirror", MirrorParams(kind="n", w=6.0, l=0.5, ref_units=1, ratio=86,
-                                        switch_w=1.0, switch_l=0.15)),
-    "drv_cancel": ("pair", PairParams(w=6.5, l=0.5, units=6)),
+    "drv_pair": ("pair", PairParams(w=9.38, l=0.5, units=8, gate_ends=2)),
+    "drv_tail": ("mirror", TAIL),
+    "drv_tailb": ("mirror", replace(TAIL, reference=False)),
+    "drv_cancel": ("pair", PairParams(w=19.5, l=0.5, units=2)),
 }
 
 
 def block():
-    # leg B has the gates of leg A and crossed drains; the tails share one reference input
+    # leg B has the gates of leg A and crossed drains, drawn with its halves exchanged so that
+    # both pairs carry OUTN on the upper drain bar and OUTP on the lower one
     instances = (
         Instance("xpaira", "drv_pair", {"INA": "YP", "INB": "YN", "DA": "OUTN", "DB": "OUTP",
                                         "S": "TAILA", "VSS": "VSS"}),
-        Instance("xpairb", "drv_pair", {"INA": "YP", "INB": "YN", "DA": "OUTP", "DB": "OUTN",
+        Instance("xpairb", "drv_pair", {"INA": "YN", "INB": "YP", "DA": "OUTN", "DB": "OUTP",
                                         "S": "TAILB", "VSS": "VSS"}),
         Instance("xtaila", "drv_tail", {"IN": "IBIAS", "OUT": "TAILA", "EN": "EN_A", "VSS": "VSS"}),
-        Instance("xtailb", "drv_tail", {"IN": "IBIAS", "OUT": "TAILB", "EN": "EN_B", "VSS": "VSS"}),
+        Instance("xtailb", "drv_tailb", {"IN": "IBIAS", "OUT": "TAILB", "EN": "EN_B", "VSS": "VSS"}),
     )
 
     # a tail's output device gives gate charge back to IBIAS as it leaves triode, and a channel that
@@ -41,12 +45,13 @@ def block():
 class Floor:
     """Layout choices of uwb_driver, in um.
 
-    out_width is the width of the OUTP and OUTN buses, vss_width that of the
-    VSS straps, pitch the spacing of the via tracks and gap the spacing
+    out_width is the width of the OUTP and OUTN buses, shield_space the space
+    from each bus to the VSS shield between them, vss_width that of the VSS straps, pitch the spacing of the via tracks and gap the spacing
     between cells and to the outer ring.
     """
 
-    out_width: float = 2.0
+    out_width: float = 1.2
+    shield_space: float = 1.0
     vss_width: float = 4.0
     pitch: float = 1.6
     gap: float = 2.0
@@ -55,6 +60,8 @@ class Floor:
     def __post_init__(self):
         # one leg's 4 mA on met4 needs 0.59 um at the kit's 6.8 mA/um
         object.__setattr__(self, "out_width", length("out_width", self.out_width, 0.6, 4.0))
+        # wider than met4 spacing, so that the fringe to the shield stays small
+        object.__setattr__(self, "shield_space", length("shield_space", self.shield_space, 0.5, 4.0))
         object.__setattr__(self, "vss_width", length("vss_width", self.vss_width, 4.0, 10.0))
         # a track holds a 0.9 um via stack beside met3 spacing, and wider tracks overload the drain vias
         object.__setattr__(self, "pitch", length("pitch", self.pitch, 1.2, 2.4))
@@ -74,6 +81,15 @@ LEGS = {"a": ("xpaira", "xtaila", "xcancela"), "b": ("xpairb", "xtailb", "xcance
 INSET = floor.VIA_INSET
 VIA1_HEIGHT = 0.30
 VIA2_HEIGHT = 0.28
+VIA3_HEIGHT = 0.32
+# two cuts of via2 and of via3 in each stack
+STACK_HALF = 0.36
+SHIELD_MIN = 0.6
+MET4_SPACE = 0.3
+CROSS_REACH = 0.8
+PLATE_CLEARANCE = 0.02
+ROUTE_RISE = 0.8
+MET2_SPACE = 0.14
 STRIPE = 0.25
 STUB = 0.40
 STACK = 0.45
@@ -150,23 +166,22 @@ def layout(params=None, build_dir="build"):
     placed = {}
     for leg, flip in (("a", False), ("b", True)):
         pair_name, tail_name, cancel_name = LEGS[leg]
-        for name, cell, y in ((pair_name, pair, rows["pair"]), (cancel_name, cancel, rows["cancel"])):
-            x = axis + gap / 2 if flip else axis - gap / 2 - _size(cell)[0]
-            placed[name] = floor.place(top, name, cell, x, y, flip)
-        placed[tail_name] = floor.place(top, tail_name, tail, axis - _size(tail)[0] / 2,
+        for name, y in ((pair_name, rows["pair"]), (cancel_name, rows["cancel"])):
+            x = axis + gap / 2 if flip else axis - gap / 2 - _size(cells[name])[0]
+            placed[name] = floor.place(top, name, cells[name], x, y, flip)
+        placed[tail_name] = floor.place(top, tail_name, cells[tail_name], axis - _size(tail)[0] / 2,
                                         rows["tail" + leg], flip)
     plan = _Floorplan(top, design, placed, axis, snap(2 * axis))
 
-    loads = _outputs(plan, params)
+    loads, shield = _outputs(plan, params)
     tail_loads, crossing = _tails(plan, params, rows["pair"] - gap / 2)
-    loads += tail_loads + _ground(plan, params, crossing)
+    loads += tail_loads + _ground(plan, params, crossing, shield)
     _reference(plan)
     _cancel(plan, params)
     _inputs(plan)
 
     # outer ring, tied to the ring of every cell on met1
-    bus_top = max(box[3] for layer, *box in top.labels.get("OUTP", []) + top.labels.get("OUTN", []))
-    ring.draw(top, (rw, rw, plan.right - rw, snap(bus_top + gap)), rw, "p")
+    ring.draw(top, (rw, rw, plan.right - rw, snap(top.extent[3] + gap)), rw, "p")
     for subcell in placed.values():
         box = subcell.extent
         middle = (box[1] + box[3]) / 2
@@ -188,42 +203,55 @@ def layout(params=None, build_dir="build"):
 
 
 def _outputs(plan, params):
-    """Drain stripes on met3 from the pairs' drain bars up to two met4 buses above the pairs."""
-    top, axis = plan.top, plan.axis
-    outputs = [plan.net("xpaira", "DA"), plan.net("xpaira", "DB")]
-    if sorted(outputs) != sorted([plan.net("xpairb", "DA"), plan.net("xpairb", "DB")]):
-        plan.fail("the legs do not share their two outputs")
-    low = snap(plan.bar("xpaira", "DA")[1] - INSET)
-    high = snap(low + params.out_width + BUS_SPACE)
-    buses = {outputs[0]: (low, snap(low + params.out_width)),
-             outputs[1]: (high, snap(high + params.out_width))}
-    bus_top = buses[outputs[1]][1]
+    """Via stacks from each drain bar to a met4 bus right above it, with a VSS shield between the
+    two buses; returns the loads and the shield."""
+    top = plan.top
+    levels = {}
+    for pin in ("DA", "DB"):
+        nets = {plan.net(name, pin) for name in (LEGS["a"][0], LEGS["b"][0])}
+        bars = {plan.bar(name, pin)[1:4:2] for name in (LEGS["a"][0], LEGS["b"][0])}
+        if len(nets) != 1 or len(bars) != 1:
+            plan.fail(f"the {pin} bars of the pairs are not one output at one height")
+        levels[nets.pop()] = _middle(plan.bar(LEGS["a"][0], pin))
+    if len(levels) != 2:
+        plan.fail("the pairs do not drive two outputs")
 
-    # a track takes the upper drain bar where its index on the left of the axis is even
+    # buses centred on the drain bars, the shield centred between them
+    half = params.out_width / 2
+    (low_net, low), (high_net, high) = sorted(levels.items(), key=lambda item: item[1])
+    shield = (snap(low + half + params.shield_space), snap(high - half - params.shield_space))
+    if shield[1] - shield[0] < SHIELD_MIN - 1e-9:
+        plan.fail(f"the drain bars are {high - low:g} um apart, too close for two buses of "
+                  f"{params.out_width:g} um and a shield between them")
+
     loads, left = [], plan.right
     for pair_name in (LEGS["a"][0], LEGS["b"][0]):
-        for pin, parity in (("DA", 0), ("DB", 1)):
+        for pin in ("DA", "DB"):
             drain, output = plan.bar(pair_name, pin), plan.net(pair_name, pin)
-            bus = buses[output]
-            count = via2 = via3 = 0
-            for index, x in floor.tracks(axis, params.pitch, drain[0], drain[2], STRIPE + INSET):
-                if floor.mirrored(index) % 2 != parity:
-                    continue
-                via2 += floor.via(top, "via2", _on_bar(x, STRIPE - INSET, drain, VIA2_HEIGHT))
-                top.paint("metal3", x - STRIPE, _pad_edge(drain, -1), x + STRIPE, bus_top)
-                via3 += floor.via(top, "via3", (x - STRIPE + INSET, bus[0] + INSET,
-                                                x + STRIPE - INSET, bus[1] - INSET))
-                left = min(left, x - STRIPE)
-                count += 1
-            item = f"{output} stripes of {pair_name}"
-            loads += [floor.Load(item, "metal3", TAIL_MA, 2 * STRIPE * count),
+            # the lower bar keeps off the tracks of the tail stubs below it
+            found = floor.tracks(plan.axis, params.pitch, drain[0], drain[2], STACK_HALF + INSET)
+            stacks = [x for index, x in found if output != low_net or floor.mirrored(index) % 2 == 1]
+            if not stacks:
+                plan.fail(f"no via stack fits on the {pin} bar of {pair_name}")
+            via2 = via3 = 0
+            for x in stacks:
+                via2 += floor.via(top, "via2", _on_bar(x, STACK_HALF, drain, VIA2_HEIGHT))
+                via3 += floor.via(top, "via3", _on_bar(x, STACK_HALF, drain, VIA3_HEIGHT))
+            left = min(left, min(stacks) - STACK_HALF - INSET)
+            run = floor.longest_run(drain[0], drain[2], stacks)
+            item = f"{output} bar of {pair_name}"
+            loads += [floor.Load(f"{item} between stacks", "metal2", TAIL_MA * run / (drain[2] - drain[0]),
+                                 drain[3] - drain[1]),
                       floor.Load(item, "via2", TAIL_MA, via2), floor.Load(item, "via3", TAIL_MA, via3)]
 
-    for output, (y0, y1) in buses.items():
-        top.paint("metal4", left, y0, plan.right, y1)
-        top.port(output, "metal4", plan.right - LABEL, y0, plan.right, y1, direction="output")
+    if left < params.ring_width + params.vss_width + MET4_SPACE:
+        plan.fail(f"the output buses start at x = {left:g} um, over the VSS strap")
+    for output, middle in levels.items():
+        box = (left, snap(middle - half), plan.right, snap(middle + half))
+        top.paint("metal4", *box)
+        top.port(output, "metal4", plan.right - LABEL, box[1], plan.right, box[3], direction="output")
         loads.append(floor.Load(f"{output} bus", "metal4", TAIL_MA, params.out_width))
-    return loads
+    return loads, shield
 
 
 def _tails(plan, params, collector_middle):
@@ -244,21 +272,27 @@ def _tails(plan, params, collector_middle):
                                                           STUB + INSET)
                  if floor.mirrored(index) % 2 == 0]
         via1 = via2 = drop_via2 = 0
-        drops = []
         for index, x in found:
             via1 += floor.via(top, "via1", _on_bar(x, STUB - INSET, source, VIA1_HEIGHT))
             via2 += floor.via(top, "via2", _on_bar(x, STUB - INSET, source, VIA2_HEIGHT))
             top.paint("metal3", x - STUB, collector[0], x + STUB, _pad_edge(source, 1))
-            if drains[0] + STUB + INSET <= x <= drains[2] - STUB - INSET:
-                drop_via2 += floor.via(top, "via2", _on_bar(x, STUB - INSET, drains, VIA2_HEIGHT))
-                top.paint("metal3", x - STUB, _pad_edge(drains, -1), x + STUB, collector[1])
-                drops.append(x)
-                if leg == "b":
-                    crossing.append(index)
-        if not drops:
+
+        # drops on the same tracks over the leg's own half of the switch's drain bar, which is as
+        # tall as its via1 columns, so each drop fills it with cuts
+        drops = []
+        for index, x in floor.tracks(plan.axis, params.pitch, drains[0], drains[2], STUB + INSET):
+            if floor.mirrored(index) % 2 or (x < plan.axis) != (leg == "a"):
+                continue
+            drop_via2 += floor.via(top, "via2", (x - STUB + INSET, drains[1] + INSET,
+                                                 x + STUB - INSET, drains[3] - INSET))
+            top.paint("metal3", x - STUB, drains[1], x + STUB, collector[1])
+            drops.append(x)
+            if leg == "b":
+                crossing.append(index)
+        if not drops or not found:
             plan.fail(f"no track joins {pair_name} to {tail_name}")
         stubs = [x for _, x in found]
-        top.paint("metal3", min(stubs) - STUB, collector[0], max(stubs) + STUB, collector[1])
+        top.paint("metal3", min(stubs + drops) - STUB, collector[0], max(stubs + drops) + STUB, collector[1])
 
         run = floor.longest_run(source[0], source[2], stubs)
         loads += [floor.Load(f"{tail_net} source bar between stubs", "metal1",
@@ -272,8 +306,9 @@ def _tails(plan, params, collector_middle):
     return loads, crossing
 
 
-def _ground(plan, params, crossing):
-    """Via stacks from each tail's lower ring side to a met4 strap; the straps join at both ends."""
+def _ground(plan, params, crossing, shield):
+    """Via stacks from each tail's lower ring side to a met4 strap; the straps join at both ends,
+    and the left one rises to the shield between the outputs."""
     top, rw = plan.top, params.ring_width
     loads, straps = [], {}
     for leg in "ab":
@@ -304,6 +339,8 @@ def _ground(plan, params, crossing):
     top.port("VSS", "metal4", *straps["b"], use="ground")
     for x0 in (rw, plan.right - rw - params.vss_width):
         top.paint("metal4", x0, straps["b"][1], x0 + params.vss_width, straps["a"][3])
+    top.paint("metal4", rw, straps["a"][3], rw + params.vss_width, shield[1])
+    top.paint("metal4", rw, shield[0], plan.right, shield[1])
     loads.append(floor.Load("VSS straps between the tails", "metal4", TAIL_MA, params.vss_width))
     return loads
 
@@ -318,8 +355,11 @@ def _reference(plan):
 
     top.port(reference, "metal3", axis - SPINE, 0, axis + SPINE, LABEL, direction="input")
     top.paint("metal3", axis - SPINE, 0, axis + SPINE, _pad_edge(plan.bar("xtaila", "IN"), 1))
+    # the via's met2 pad hangs below the gate bar, so it keeps the wide-metal space to the switch plate
     for tail_name in (LEGS["a"][1], LEGS["b"][1]):
-        floor.via(top, "via2", _on_bar(axis, SPINE - INSET, plan.bar(tail_name, "IN"), VIA2_HEIGHT))
+        bar = plan.bar(tail_name, "IN")
+        ceiling = snap(bar[3] - INSET + PLATE_CLEARANCE)
+        floor.via(top, "via2", (axis - SPINE + INSET, snap(ceiling - VIA2_HEIGHT), axis + SPINE - INSET, ceiling))
 
     # both gate bars of both cancel cells joined on met2 across the axis
     gates = [plan.bar(name, pin) for name in cancels for pin in ("INA", "INB")]
@@ -353,13 +393,44 @@ def _cancel(plan, params):
 
 
 def _inputs(plan):
-    """Gate bars of the legs joined on met2 across the axis; enables on the switch gate bars."""
-    for pin in ("INA", "INB"):
-        left, mirror = plan.bar("xpaira", pin), plan.bar("xpairb", pin)
-        if left[1] != mirror[1] or plan.net("xpaira", pin) != plan.net("xpairb", pin):
-            plan.fail(f"the {pin} bars of the legs do not meet")
-        plan.top.port(plan.net("xpaira", pin), "metal2", left[2] - LABEL, left[1], mirror[0] + LABEL,
-                      left[3], direction="input")
+    """Gate bars of the legs joined across the axis, where YP and YN cross; enables on the switch
+    gate bars."""
+    top, axis = plan.top, plan.axis
+    left, right = LEGS["a"][0], LEGS["b"][0]
+    bars = {pin: (plan.bar(left, pin), plan.bar(right, pin)) for pin in ("INA", "INB")}
+    if any(a[1:4:2] != b[1:4:2] for a, b in bars.values()):
+        plan.fail("the gate bars of the pairs are not at one height")
+    low, high = bars["INA"], bars["INB"]
+    rising, falling = plan.net(left, "INA"), plan.net(left, "INB")
+    if (plan.net(right, "INB"), plan.net(right, "INA")) != (rising, falling):
+        plan.fail("the pairs do not take their gates crossed")
+
+    # the bars end on the pairs' met2 end straps, so each net leaves its bar on met3 before a
+    # strap of the other net: the lower one over the bars, the upper one under the axis
+    start, end = high[0][2], high[1][0]
+    hop = snap(end - CROSS_REACH)
+    if hop - SPINE - plan.axis < CROSS_REACH / 2 or plan.axis - SPINE - start < MET2_SPACE:
+        plan.fail(f"the gap between the pairs' gate straps ({end - start:g} um) has no room for the crossing")
+    half = STRIPE - INSET
+    route = snap(high[0][3] + ROUTE_RISE)
+    climb = snap(low[0][2] - STRIPE)
+    land = snap(low[1][0] + STRIPE + CROSS_REACH + 2 * STRIPE)
+    floor.via(top, "via2", _on_bar(climb, half, low[0], VIA2_HEIGHT))
+    floor.via(top, "via2", _on_bar(land, half, high[1], VIA2_HEIGHT))
+    top.paint("metal3", climb - STRIPE, _pad_edge(low[0], -1), climb + STRIPE, route + STRIPE)
+    top.paint("metal3", climb - STRIPE, route - STRIPE, land + STRIPE, route + STRIPE)
+    top.paint("metal3", land - STRIPE, _pad_edge(high[1], -1), land + STRIPE, route + STRIPE)
+
+    drop = snap(low[1][0] + STRIPE)
+    top.paint("metal2", start, high[0][1], plan.axis + SPINE, high[0][3])
+    top.paint("metal2", plan.axis - SPINE, low[1][1], plan.axis + SPINE, high[0][3])
+    top.paint("metal2", plan.axis - SPINE, low[1][1], hop + STRIPE, low[1][3])
+    floor.via(top, "via2", _on_bar(hop, half, low[1], VIA2_HEIGHT))
+    floor.via(top, "via2", _on_bar(drop, half, low[1], VIA2_HEIGHT))
+    top.paint("metal3", hop - STRIPE, _pad_edge(low[1], -1), drop + STRIPE, _pad_edge(low[1], 1))
+    top.port(rising, "metal2", low[0][2] - LABEL, low[0][1], low[0][2], low[0][3], direction="input")
+    top.port(falling, "metal2", high[0][2] - LABEL, high[0][1], high[0][2], high[0][3], direction="input")
+
     for tail_name in (LEGS["a"][1], LEGS["b"][1]):
         layer, box = plan.placed[tail_name].port("EN")
-        plan.top.port(plan.net(tail_name, "EN"), layer, *box, direction="input")
+        top.port(plan.net(tail_name, "EN"), layer, *box, direction="input")
