@@ -597,6 +597,128 @@ by simulation, V9 by reasoning only.
        at least 1.86 ns.
      - data_margin_ps of the bpsk and ook benches (run of E3)
 
+The driver's extraction and its cost
+------------------------------------
+
+uwb_driver is listed in ``signoff/uwb_tx.toml`` with its layout and with the
+project's own "c" netlist, written by the build (``khoril/parasitics.py``):
+Magic extracts the flattened block with coupling capacitance, and
+ext2spice merges the parallel fingers of each device into one instance with
+m, so the netlist holds 16 instances for the 296 extracted devices. signoff
+matches it against the schematic and against its own extraction (pex
+passes). signoff simulates a listed block's extracted netlist only in the
+benches of rows whose cell it is, so the steer bench runs the extracted
+driver, while the front and startup benches (rows of uwb_front and
+uwb_bias) and the pattern benches (rows of uwb_tx) still hold the driver's
+schematic until their own cells are listed.
+
+The costs below are wall times of ``signoff sim`` at tt with ``-j 1`` on
+this machine, with signoff's own set-up and extraction included, each pair
+run back to back (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, netlist of uwb_driver
+     - devices
+     - resistors
+     - run
+     - schematic run
+     - y_floor_mv
+   * - steer, first layout, "c"
+     - 880
+     - 0
+     - 81 s
+     - 2 s
+     - 65.89
+   * - steer, redrawn at l 0.5 um, "c"
+     - 296
+     - 0
+     - 23.5 s
+     - 1.95 s
+     - 59.67
+   * - steer, redrawn at l 0.5 um, "rc" (attempt 1)
+     - 296
+     - 8,232
+     - 1330 s
+     - 1.95 s
+     - 63.96
+   * - steer, l 0.4 um, own merged "c" (listed)
+     - 16 instances
+     - 0
+     - 4.7 s
+     - 2.2 s
+     - 53.92
+   * - steer, l 0.4 um, "c" as Magic writes it
+     - 296
+     - 0
+     - not timed alone
+     - 2.2 s
+     - 53.94
+   * - front, redrawn at l 0.5 um, "c" (the cell listed in a scratch
+       configuration)
+     - 296
+     - 0
+     - 18.7 s
+     - 4.4 s
+     - 
+   * - startup, redrawn at l 0.5 um, "c" (the same)
+     - 296
+     - 0
+     - 203.5 s
+     - 48.3 s
+     - 
+
+The merged netlist and Magic's own give the same steer floor at tt (53.92
+and 53.94 mV), which is the second simulation that checks the merge. On
+the redrawn driver at l 0.5 um, "rc" needed 7.2 % more Y peak than "c" at
+tt (63.96 against 59.67 mV) and gave 6.6 % less output at 40 mV (228.5
+against 244.6 mV). At 1330 s for one corner, the steer bench alone would
+take about 2.6 hours on one core at seven corners, so "rc" is over the
+stage budget. The attempts to make it affordable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - 1, fewer devices (880 to 296)
+     - 8,232 resistors, most of them on VSS and the bulk nodes; steer at
+       tt 1330 s, against about 2.5 to 3 hours estimated for the first
+       layout (P18)
+   * - 2, NMOS rows in isolated p-wells (deep n-well)
+     - not made; the driver has no VDD pin to bias a deep n-well
+   * - 3, of the designer's choosing
+     - not made
+
+The stage table, from ``.ci/run`` on a fresh clone with ``taskset -c 0,1``
+at 35234b8 (the redrawn driver, not yet listed), against the plan's budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget
+     - measured
+   * - build of every layout and netlist
+     - 5 min
+     - about 1 min
+   * - pytest
+     - 3 min
+     - 205 s
+   * - primitives sign-off
+     - 10 min
+     - 143 s
+   * - uwb_tx sign-off with its faults
+     - 60 min
+     - 1318 s
+   * - ring_osc sign-off
+     - 5 min
+     - 0 s
+   * - ``make test`` in all
+     - 83 min
+     - 1731 s
+
 Findings from the work
 ----------------------
 
@@ -1052,17 +1174,32 @@ simulation, and are kept with the test or run that covers them.
        check of the enable figure (pulse generator manual, Energy)
    * - P39
      - The first driver layout extracted to 880 devices with 121.8 fF of
-       wiring on OUTP (46 fF of it to OUTN), and the steer bench at tt took
-       81 s on its "c" netlist against 2 s on the schematic, one thread,
-       with y_floor_mv 65.89 against 58.64 mV.
+       wiring on OUTP (46 fF of it to OUTN). The steer bench at tt took 81 s
+       on its "c" netlist against 2 s on the schematic (one thread), with
+       y_floor_mv 65.89 against 58.64 mV.
      - serious
-     - Attempt 1 of three, fewer devices: the redrawn driver has 296
-       devices and 58.8 and 59.9 fF, and the steer bench at seven corners
-       on its "c" netlist took 83 s in all on two threads, with y_floor_mv
-       59.67 at tt and 68.75 at ss_hot. Its "rc" cost is not measured yet,
-       so the driver is not listed.
-     - ``signoff sim`` of the steer bench on scratch configurations with
-       the driver's layout (2026-12-21), and the build's printed figures
+     - The redrawn driver has 296 devices and 57.8 and 59.0 fF on its
+       outputs. Its own "c" netlist with the fingers merged (16
+       instances) is what sign-off simulates. The "rc" cost is in the
+       section on the driver's extraction below.
+     - steer_floor on the listed driver at seven corners, and the build's
+       printed figures
+   * - P40
+     - On the redrawn driver at l 0.5 um the steer floor was 66.38 mV on
+       the schematic and 68.75 mV on the "c" netlist at ss_hot, over the
+       66 mV row. A wider pair lowered it (59.83 mV on the schematic at
+       187.5 um per device), but the front end's time constant passed 50 ps
+       on the extracted driver (50.22 ps at 168.8 um), and the output
+       wiring passed 60 fF (64.9 fF). A tail ratio of 45 gave only 65.18 mV
+       on the schematic.
+     - serious
+     - The pair is at l 0.4 um, below the family's matched default (short
+       True): 61.44 mV at ss_hot on the extracted driver and 41.36 ps of
+       front time constant on the schematic. The legs' offset is still far
+       inside its row (mismatch_mc 0.33 % against 10 %). l 0.35 um leaves
+       no room for the bottom gate columns beside the source runs.
+     - steer_floor and the front rows at seven corners, mismatch_mc on 40
+       samples (runs of 2026-12-21)
    * - P38
      - spread_bpsk was given as met, though the bpsk pattern skips the
        pulses after the stopped clock and has no run of over three equal

@@ -486,6 +486,9 @@ stays near 20 %.
    * - pair_ge
      - NMOS, w 4.0 um, l 0.5 um, 4 units per device, gates contacted at
        both ends
+   * - pair_gs
+     - NMOS, w 4.0 um, l 0.4 um (short), 4 units per device, gates
+       contacted at both ends
 
 Every mirror and pair has one dummy finger at each end and a 0.29 um
 p-tap or n-tap ring.

@@ -601,8 +601,11 @@ Driver (uwb_driver)
 
 Leg A has gates (YP, YN) and drains (OUTN, OUTP), and leg B has the same
 gates with crossed drains. Each pair is the pair family at w 9.38 um, 8
-units and l 0.5 um (150 um per device), with its gates contacted at both
-ends of the row (gate_ends 2). Each tail is a switched mirror (mirror
+units and l 0.4 um (150 um per device), with its gates contacted at both
+ends of the row (gate_ends 2). The length is below the family's matched
+default of 0.5 um (short True) because the pair's gate load and gain set
+both the front end's time constant and the steer floor, while the legs'
+offset has a wide margin (design review P40). Each tail is a switched mirror (mirror
 family, kind n, w 12 um, l 0.5 um, one reference unit, ratio 43, a switch
 of 14 fingers of 12.29 um at l 0.15 um), so its output has 86 fingers of
 12 um in series with a switch gated by its enable. Tail A's reference (two
@@ -688,11 +691,11 @@ choices of the layout are the typed parameters of ``Floor``.
      - range
      - use
    * - out_width
-     - 1.2 um
+     - 0.8 um
      - 0.6 to 4 um
      - width of the OUTP and OUTN buses
    * - shield_space
-     - 1 um
+     - 1.5 um
      - 0.5 to 4 um
      - space from each output bus to the VSS shield
    * - vss_width
@@ -714,11 +717,11 @@ choices of the layout are the typed parameters of ``Floor``.
 
 With the defaults the block is 77.60 um by 105.35 um (8175 um2). Magic's
 flat extraction holds 296 devices (880 in the first layout), and the wiring
-capacitance is 58.8 fF on OUTP and 59.9 fF on OUTN (121.8 and 121.4 fF), as
-printed by ``python3 -m khoril.build`` (2026-12-21). Half of it is the
-coupling of each pair's drain bars to its source stripes (TAILA and TAILB,
-15 fF each), and only 2.1 fF is left between the two outputs (46 fF
-before). Over the earlier layout, each pair has half the fingers at twice
+capacitance is 57.8 fF on OUTP and 59.0 fF on OUTN (121.8 and 121.4 fF), as
+printed by ``python3 -m khoril.build`` (2026-12-21). More than half of it is
+the coupling of each pair's drain stripes and bars to its source stripes
+(TAILA and TAILB, 17 fF each), and only 1.8 fF is left between the two
+outputs (46 fF before). Over the earlier layout, each pair has half the fingers at twice
 the width with its gates contacted at both ends, one reference serves both
 tails, the switch has 14 fingers instead of 172, and the cancel devices
 have 4 units instead of 12.
@@ -772,38 +775,38 @@ parameters, per leg, where both legs are alike.
      - 2.8 mA/um
    * - OUTP bus, OUTN bus
      - met4
-     - 1.2 um
-     - 3.33 mA/um
+     - 0.8 um
+     - 5.00 mA/um
      - 6.8 mA/um
    * - upper drain bar (OUTN) of one pair between stacks
      - met2
      - 0.32 um
-     - 0.94 mA/um
+     - 1.22 mA/um
      - 2.8 mA/um
    * - lower drain bar (OUTP) of one pair between stacks
      - met2
      - 0.32 um
-     - 1.84 mA/um
+     - 2.23 mA/um
      - 2.8 mA/um
    * - stacks on the upper and on the lower drain bar
      - via2, via3
-     - 26 and 12 cuts each
-     - 0.15 and 0.33 mA per cut
+     - 22 and 10 cuts each
+     - 0.18 and 0.40 mA per cut
      - 0.48 mA per cut
    * - pair source bar between stubs
      - met1
      - 0.4 um
-     - 1.13 mA/um
+     - 1.29 mA/um
      - 2.8 mA/um
    * - tail stubs from the source bar
      - met3
-     - 8 stubs of 0.8 um
-     - 0.62 mA/um
+     - 7 stubs of 0.8 um
+     - 0.71 mA/um
      - 6.8 mA/um
    * - the same stubs on the source bar
      - via1, via2
-     - 16 cuts each
-     - 0.25 mA per cut
+     - 14 cuts each
+     - 0.29 mA per cut
      - 0.29 (via1), 0.48 mA per cut
    * - tail collector
      - met3
@@ -826,6 +829,18 @@ current of the stubs outside the span of the switch drains. The tail
 conducts for about 1.2 ns of each 4 ns slot, so the average currents are
 about a third of the figures above. The technology LEF gives no limit at the
 125 C of the hot corners.
+
+The build also writes ``build/parasitics/uwb_driver_merged.spice``, Magic's
+C-extracted netlist of the flattened block with the parallel fingers of
+each device merged into one instance with m (16 instances).
+``signoff/uwb_tx.toml`` lists uwb_driver with its layout and this netlist,
+so ``signoff run`` checks drc, lvs and pex on the driver and runs the steer
+bench on it. The labels TAILA and TAILB on the tail collectors keep the
+schematic's names of the tail nodes, which the steer bench probes. On it
+the steer floor is 48.1 to 61.4 mV over the seven corners (ss_hot the
+highest), against 66 mV at most, in the run of the Results section. The
+planted fault tail_open_lvs (tests/faults/tail_open.patch) cuts leg A's
+drop to its tail in the layout only, and lvs fails on it.
 
 Bias (uwb_bias)
 ---------------
@@ -1633,16 +1648,17 @@ because its IBIAS varied by 16.9 % over the samples.
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff run signoff/uwb_tx.toml --only spec``
-of 2026-12-21 on the schematics after the energy work, which carry the
+The figures below are from ``signoff run signoff/uwb_tx.toml`` of
+2026-12-21 after the driver was redrawn, on the schematics, which carry the
 drain and source junctions of every device and the bias reference of the
-Bias section. Every binding row of the specification but spread_bpsk is
-met on the schematic of uwb_tx at all seven corners and on the 40 mismatch
-samples. spread_bpsk is met on the bench's pattern only (Open points).
-The rows stay open in ``signoff/pending`` until the layout is extracted,
-and the own row steer_floor is listed there as unmet on the schematic. The
-margins, energies and spreads of each corner are in the table of the
-Control section.
+Bias section. The steer bench runs the driver's extracted netlist, the
+other benches its schematic. Every binding row of the specification but
+spread_bpsk is met on the schematic of uwb_tx at all seven corners and on
+the 40 mismatch samples. spread_bpsk is met on the bench's pattern only
+(Open points). The rows stay open in ``signoff/pending`` until the layout
+is extracted. The margins, energies and spreads of each corner in the
+tables of the Control and Energy sections are from the run of E3, before
+the driver's pair was shortened to l 0.4 um.
 
 .. list-table::
    :header-rows: 1
@@ -1653,78 +1669,78 @@ Control section.
      - corner
    * - vpp_bpsk
      - at least 300 mV
-     - 407.3 mV
+     - 489.3 mV
      - ff_hot
    * - vpp_ook
      - at least 300 mV
-     - 435.8 mV
+     - 512.2 mV
      - ff_hot
    * - tau_bpsk
      - at most 600 ps
-     - 515.4 ps
+     - 507.6 ps
      - ss_hot
    * - tau_ook
      - at most 600 ps
-     - 506.0 ps
+     - 501.1 ps
      - ss_hot
    * - tau_agree_bpsk
      - at most 20 %
-     - 4.99 %
+     - 5.78 %
      - ss_hot
    * - tau_agree_ook
      - at most 20 %
-     - 6.08 %
-     - ss_hot
+     - 6.71 %
+     - ss_cold
    * - energy_bpsk
      - at most 20 pJ
-     - 14.81 pJ
+     - 15.14 pJ
      - ff_hot
    * - energy_ook
      - at most 20 pJ
-     - 15.84 pJ
+     - 16.17 pJ
      - ff_hot
    * - spread_bpsk
      - at most 5 %
-     - 2.48 % on the bench's pattern; fails after a stopped clock and
+     - 1.62 % on the bench's pattern; fails after a stopped clock and
        after a long run of equal bits
-     - ff_cold
+     - tt_cold
    * - spread_ook
      - at most 5 %
-     - 0.93 %
+     - 1.06 %
      - ss_hot
    * - mismatch_corners
      - at most 10 %
-     - 0.015 %
-     - ff_cold
+     - 0.010 %
+     - tt_cold
    * - mismatch_mc
      - at most 10 % on each of 40 samples
-     - 0.36 %
-     - tt, sample 32
+     - 0.33 %
+     - tt, sample 13
    * - residual_ook
      - at most 5 %
-     - 0.0003 %
+     - 0.0002 %
      - ss_hot
    * - fpeak (stretch)
      - at least 1.7 GHz
-     - 2.03 GHz
+     - 2.09 GHz
      - ss_hot
 
 The mismatch bench's 40 samples at tt in the same run give vpp_min_mv from
-435.6 to 454.3 mV (sigma 1.1 %), energy_pj over its four judged slots from
-13.00 to 13.86 pJ (sigma 1.3 %), lead_margin_ps from 122.8 to 203.4 ps and
-lag_margin_ps from 73.7 to 192.9 ps. Before the energy work the bpsk bench
+503.1 to 534.0 mV (sigma 1.5 %), energy_pj over its four judged slots from
+12.85 to 14.39 pJ (sigma 2.0 %), lead_margin_ps from 120.0 to 220.1 ps and
+lag_margin_ps from 73.9 to 180.7 ps. Before the energy work the bpsk bench
 on 40 samples gave 15.38 to 16.72 pJ around 16.02 pJ and a lag margin from
 84.7 ps. The same command on the first generator schematic, with the former
 bias reference and without the junctions (2026-12-20), gave 335 to 602 mV
 around 478 mV and 11.7 to 17.3 pJ around 14.2 pJ.
 
 The first judged OOK slot, a '1' after the operating point, is one of the
-pulses of spread_ook, which is at most 0.93 % (ss_hot). The supply current
+pulses of spread_ook, which is at most 1.06 % (ss_hot). The supply current
 of uwb_bias is 185.8 uA at tt and 253.2 uA at ff_hot, and IBIAS goes from
 61.3 uA (ss_cold) to 120.8 uA (ff_hot), 84.6 uA at tt (Bias).
 
 The front end's own figures below are from the front and steer benches of
-the same run.
+the same run, y_floor_mv on the driver's extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1740,85 +1756,85 @@ the same run.
      - first_pulse_pct
      - y_floor_mv
    * - tt
-     - 92.3
-     - 1404
-     - 34.3
-     - 3.5
+     - 93.0
+     - 1405
+     - 34.8
+     - 3.4
      - 195
-     - 408
-     - 4.9
+     - 406
+     - 5.2
      - 0.00
-     - 58.6
+     - 53.9
    * - tt_cold
-     - 94.0
-     - 1357
-     - 34.7
-     - 0.7
+     - 94.8
+     - 1358
+     - 34.6
+     - 0.6
      - 195
-     - 397
-     - 5.0
+     - 396
+     - 5.1
      - 0.02
-     - 56.3
+     - 52.9
    * - tt_hot
-     - 87.4
+     - 88.0
      - 1439
-     - 35.7
-     - 7.6
+     - 36.3
+     - 7.5
      - 195
-     - 430
-     - 4.6
+     - 429
+     - 4.7
      - 0.15
-     - 63.5
+     - 57.4
    * - ss_cold
-     - 99.3
-     - 1233
-     - 39.7
-     - 1.5
+     - 100.3
+     - 1234
+     - 39.0
+     - 1.7
      - 230
-     - 467
-     - 6.3
+     - 466
+     - 6.4
      - 0.03
-     - 60.9
+     - 57.5
    * - ss_hot
-     - 93.2
-     - 1340
-     - 40.6
-     - 11.0
+     - 93.7
+     - 1341
+     - 41.4
+     - 10.8
      - 228
-     - 499
-     - 5.4
-     - 0.46
-     - 67.7
+     - 498
+     - 5.5
+     - 0.45
+     - 61.4
    * - ff_cold
-     - 84.7
-     - 1495
+     - 85.3
+     - 1496
      - 29.9
-     - 2.6
+     - 2.5
      - 170
-     - 345
-     - 3.6
+     - 344
+     - 3.7
      - 0.08
-     - 51.6
+     - 48.1
    * - ff_hot
-     - 78.1
-     - 1533
-     - 30.8
+     - 78.7
+     - 1534
+     - 31.1
      - 6.1
      - 173
-     - 379
-     - 3.2
+     - 378
+     - 3.3
      - 0.12
-     - 59.1
+     - 53.1
 
-With the tail settled, the steer bench gives 426 mV at tt, 408 mV at
-ss_cold and 425 mV at ff_hot for a 70 mV Y peak. As a check of the small
-signal figure, the DC steering curve at tt gives 0.399 of the 3.97 mA tail
-at 100 mV of differential input, a transconductance near 15.8 mS, so a 40 mV
-Y peak should give about 4 x 15.8 mS x 40 mV x 100 ohm = 253 mV
-peak-to-peak. The bench prints 249 mV, 2 % less, as the drain junctions
-load the outputs. The settled tail carries 3.97 mA at tt, 2.88 mA at
-ss_cold and 5.54 mA at ff_hot, with the tail node between 0.28 and 0.31 V
-at every corner.
+With the tail settled, the steer bench on the extracted driver gives 459 mV
+at tt, 427 mV at ss_cold and 470 mV at ff_hot for a 70 mV Y peak. As a check
+of the small signal figure, the DC steering curve at tt gives 0.447 of the
+3.98 mA tail at 100 mV of differential input, a transconductance near
+17.8 mS, so a 40 mV Y peak should give about 4 x 17.8 mS x 40 mV x 100 ohm
+= 284 mV peak-to-peak. The bench prints 270 mV, 5 % less, as the drain
+junctions and the wiring load the outputs. The settled tail carries 3.98 mA
+at tt, 2.85 mA at ss_cold and 5.62 mA at ff_hot, with the tail node between
+0.31 and 0.33 V at every corner.
 
 Bias figures from the startup bench of ``signoff run signoff/uwb_tx.toml
 --only spec`` on the schematics (2026-12-21), with the reference of the Bias
@@ -2046,9 +2062,10 @@ at ss_hot.
 Open points
 -----------
 
-energy_ook is at most 15.84 pJ and energy_bpsk at most 14.81 pJ on the
-schematic (ff_hot), with the margins of the window at 33 ps (lead) and
-51 ps (lag) at ff_hot. Wiring, mismatch and extraction will add to the
+energy_ook is at most 16.17 pJ and energy_bpsk at most 15.14 pJ on the
+schematic (ff_hot), with the margins of the window at 30 ps (lead) and
+63 ps (lag) at ff_hot. energy_ook is over the 16 pJ that the energy work
+held on the schematic, since the driver's pair was shortened. Wiring, mismatch and extraction will add to the
 energy and move the margins, and both are to be read again on the
 extracted netlist. The enables rise 96 to 140 ps after WIN, so the tail has
 171 ps before the first lobe at ff_hot, where the row lead_margin counts
@@ -2059,8 +2076,11 @@ node keeps rising, and the amplitude with it, by up to 5.6 % after 40
 equal bits at ff_hot (design review, V2). For the same reason the first
 pulse after a stopped clock is larger than the pulses after it, and the
 first 16 pulses of a burst fail spread_bpsk. The enable inputs take 1.4 to
-1.6 pJ per pulse against 0.5 pJ in the plan's energy table. The steer floor is 67.7 mV at ss_hot against the own
-row's 66 mV, while the front's Y peak is 93.2 mV at that corner.
+1.6 pJ per pulse against 0.5 pJ in the plan's energy table. The steer
+floor on the extracted driver is 61.4 mV at ss_hot against the own row's
+66 mV, while the front's Y peak is 93.7 mV at that corner. The driver's
+"rc" netlist is not affordable yet, and the "c" netlist reads about 7 %
+high against it (design review, the section on the driver's extraction).
 
 VBN and VBP have no decoupling capacitor. The whole generator's runs include
 the kicks of the delay stages on them and the coupling of the tail into VBP

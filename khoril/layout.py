@@ -64,6 +64,11 @@ class Cell:
             f"label {net} c {layer}\n"
             f"port make {index}\nport use {use}\nport class {direction}")
 
+    def label(self, net, layer, x0, y0, x1, y1):
+        """A net name on metal that is not a port, so that extraction keeps the schematic's name."""
+        self.paint(layer, x0, y0, x1, y1)
+        self.lines.append(f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}\nlabel {net} c {layer}")
+
     def device(self, instance, model, w, l, nf, x, y, extra=None):
         """Place a kit device with its lower-left reference at (x, y)."""
         geometry = magic.probe(model, w, l, nf, self.build_dir, extra)

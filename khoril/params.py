@@ -5,6 +5,7 @@ GRID_UM = 0.005
 W_MIN_UM = 0.42
 L_MIN_UM = 0.15
 L_MATCHED_MIN_UM = 0.5
+L_PAIR_SHORT_MIN_UM = 0.4
 RING_WIDTH_MIN_UM = 0.29
 W_MAX_UM = 20.0
 L_MAX_UM = 20.0
@@ -225,7 +226,9 @@ class PairParams:
 
     kind "p" draws PFETs in an n-well with the bulk and ring on VDD.
     gate_ends 2 contacts every real gate at the bottom of the row as well as
-    at the top, for wide fingers whose gate resistance matters.
+    at the top, for wide fingers whose gate resistance matters. short lets l
+    go down to L_PAIR_SHORT_MIN_UM, for a pair whose gate load and gain matter
+    more than its offset, which grows as 1 / sqrt(w l).
     """
 
     w: float
@@ -235,11 +238,15 @@ class PairParams:
     ring_width: float = RING_WIDTH_MIN_UM
     kind: str = "n"
     gate_ends: int = 1
+    short: bool = False
 
     def __post_init__(self):
         kind("kind", self.kind)
+        if not isinstance(self.short, bool):
+            raise ParameterError(f"short = {self.short!r}: allowed values are False and True")
+        shortest = L_PAIR_SHORT_MIN_UM if self.short else L_MATCHED_MIN_UM
         object.__setattr__(self, "w", length("w", self.w, 1.0, W_MAX_UM))
-        object.__setattr__(self, "l", length("l", self.l, L_MATCHED_MIN_UM, L_MAX_UM))
+        object.__setattr__(self, "l", length("l", self.l, shortest, L_MAX_UM))
         count("units", self.units, 2, 32, even=True)
         count("dummies", self.dummies, 1, 4)
         object.__setattr__(self, "ring_width", length("ring_width", self.ring_width, RING_WIDTH_MIN_UM, 5.0))

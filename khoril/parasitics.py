@@ -31,13 +31,18 @@ class Extracted:
         return self.wiring_ff[net]
 
 
-def extract(gds, cell, build_dir="build"):
-    """Extract CELL from its GDS into build/parasitics/CELL.spice and return the path."""
+def extract(gds, cell, build_dir="build", merged=False):
+    """Extract CELL from its GDS into build/parasitics/CELL.spice and return the path.
+
+    merged writes CELL_merged.spice instead, with the parallel fingers of each
+    device merged into one instance with m, under the subcircuit name CELL, as
+    the netlist that sign-off is given for a block.
+    """
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ParasiticsError(f"{cell}: no GDS at {gds}")
     folder = Path(build_dir).resolve() / "parasitics"
-    netlist = folder / f"{cell}.spice"
+    netlist = folder / (f"{cell}_merged.spice" if merged else f"{cell}.spice")
     netlist.unlink(missing_ok=True)
     # on uwb_driver the flattened cell took about 2.5 s and a hierarchical extraction 11 s
     flat = f"{cell}_flat"
@@ -53,10 +58,16 @@ def extract(gds, cell, build_dir="build"):
             "ext2spice hierarchy off\n"
             "ext2spice subcircuit top on\n"
             "ext2spice cthresh 0\n"
-            f"ext2spice -o {netlist.name}\n")
-    magic.run(body, folder, f"{cell}.extract")
+            + ("ext2spice merge conservative\n" if merged else "")
+            + f"ext2spice -o {netlist.name}\n")
+    magic.run(body, folder, f"{cell}.extract" + ("_merged" if merged else ""))
     if not netlist.is_file():
         raise ParasiticsError(f"{cell}: ext2spice wrote no netlist at {netlist}")
+    if merged:
+        text = netlist.read_text()
+        if text.count(f".subckt {flat} ") != 1:
+            raise ParasiticsError(f"{cell}: {netlist} has no single subcircuit {flat}")
+        netlist.write_text(text.replace(f".subckt {flat} ", f".subckt {cell} "))
     return netlist
 
 

@@ -100,10 +100,11 @@ def test_bias_copies_of_pbias(netlists):
 
 def test_wrong_size_in_the_netlist_is_named(netlists):
     block, text = netlists["uwb_driver"]
-    width = block.cells["drv_pair"][1].w * 2 * block.cells["drv_pair"][1].units
-    line = f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W={width:g} "
+    pair = block.cells["drv_pair"][1]
+    width = pair.w * 2 * pair.units
+    line = f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L={pair.l:g} W={width:g} "
     assert text.count(line) == 1
-    changed = text.replace(line, f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L=0.5 W={2 * width:g} ")
+    changed = text.replace(line, f"XA DA INA S VSS sky130_fd_pr__nfet_01v8 L={pair.l:g} W={2 * width:g} ")
     assert f"W={2 * width:g}, expected {width:g}" in sheet.check_netlist(changed, block)
 
 

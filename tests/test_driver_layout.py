@@ -38,7 +38,8 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(driver):
     _, _, layout = driver
     top = layout.top_cell()
     texts = _texts(layout, top)
-    names = [port for port, _ in uwb_driver.PORTS]
+    # the tail nodes carry labels of their own, for the benches' probes
+    names = [port for port, _ in uwb_driver.PORTS] + ["TAILA", "TAILB"]
     assert sorted(text for text, _, _ in texts) == sorted(names)
     layers = {text: LABEL_LAYERS.get(layer) for text, layer, _ in texts}
     assert None not in layers.values(), layers

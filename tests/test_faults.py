@@ -149,3 +149,23 @@ def test_unpatched_copy_passes_on_the_driver(tmp_path):
     assert checked.returncode == 0
 
 
+
+
+def _tail_switches(copy):
+    text = (copy / "build" / "parasitics" / "uwb_driver_merged.spice").read_text()
+    devices = [line.split()[1:5] for line in text.splitlines() if line.startswith("X")]
+    return [nets for nets in devices if nets[1] == "EN_A" and "TAILA" in (nets[0], nets[2])]
+
+
+def test_tail_open_cuts_leg_a_from_its_switch_in_the_layout_only(tmp_path):
+    clean = _copy(tmp_path / "clean")
+    patched = _copy(tmp_path / "patched")
+    applied = _patch("tail_open", patched)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    for copy in (clean, patched):
+        built = _run([sys.executable, "-m", "khoril.build", "--build-dir", "build", "--block", "uwb_driver"], copy)
+        assert built.returncode == 0, built.stdout + built.stderr
+    assert _tail_switches(clean) and not _tail_switches(patched)
+    schematics = [[line for line in (copy / "build" / "spice" / "uwb_driver.spice").read_text().splitlines()
+                   if not line.startswith("*")] for copy in (clean, patched)]
+    assert schematics[0] == schematics[1]

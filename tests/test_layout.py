@@ -176,7 +176,7 @@ def test_gate_contacts_keep_their_size_off_the_grid(family, wn, wp, tmp_path):
 
 def test_sweep_has_three_sizes_per_family():
     typed = {"inv": ["inv_sg"], "dly": ["dly_r"], "mirror": ["mirror_sw", "mirror_swf", "mirror_swo"],
-             "pair": ["pair_p", "pair_ge"]}
+             "pair": ["pair_p", "pair_ge", "pair_gs"]}
     for family, members in sweep.SWEEP.items():
         assert sorted(members) == sorted([f"{family}_{size}" for size in "sml"] + typed.get(family, []))
 

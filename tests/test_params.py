@@ -268,6 +268,8 @@ PAST_LIMIT = [
     (PairParams, "gate_ends", "2", "gate_ends = '2': allowed values are 1"),
     (PairParams, "gate_ends", True, "gate_ends = True: allowed values are 1"),
     (PairParams, "gate_ends", None, "gate_ends = None: allowed values are 1"),
+    (PairParams, "short", 1, "short = 1: allowed values are False and True"),
+    (PairParams, "short", "yes", "short = 'yes': allowed values are False and True"),
     (CapArrayParams, "unit_l", 3.995, "4 to 30"),
     (CapArrayParams, "unit_w", 30.005, "2 to 30"),
     (CapArrayParams, "units", 3, "even"),
@@ -365,6 +367,16 @@ def test_pair_gates_are_contacted_at_one_end_by_default():
     assert PairParams(w=2.0).gate_ends == 1
     assert PairParams(**dict(SIZES[PairParams], gate_ends=1)).gate_ends == 1
     assert PairParams(**dict(SIZES[PairParams], gate_ends=2)).gate_ends == 2
+
+
+def test_a_short_pair_goes_down_to_its_own_least_length():
+    assert PairParams(**dict(SIZES[PairParams], short=True, l=0.4)).l == 0.4
+    assert PairParams(**dict(SIZES[PairParams], short=True, l=0.5)).short is True
+    with pytest.raises(ParameterError, match="0.4 to 20"):
+        PairParams(**dict(SIZES[PairParams], short=True, l=0.395))
+    with pytest.raises(ParameterError, match="0.5 to 20"):
+        PairParams(**dict(SIZES[PairParams], l=0.4))
+    assert PairParams(w=2.0).short is False
 
 
 # switch fingers, an odd count of output units, and an output without its reference

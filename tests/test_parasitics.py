@@ -172,3 +172,26 @@ def test_build_prints_the_drivers_devices_and_output_wiring(tmp_path, capsys):
     drawn = sum(fingers(*block.cells[instance.cell]) for instance in block.instances)
     assert int(found.group(1)) == drawn
     assert float(found.group(2)) > 0 and float(found.group(3)) > 0
+
+
+def test_merged_netlist_keeps_every_finger_and_the_capacitance(tmp_path):
+    family, params = SWEEP["pair_s"]
+    gds = families.layout(family, "pair_s", params, tmp_path).write()
+    plain = parasitics.read_file(parasitics.extract(gds, "pair_s", tmp_path), "pair_s")
+    path = parasitics.extract(gds, "pair_s", tmp_path, merged=True)
+    assert path.name == "pair_s_merged.spice"
+    text = path.read_text()
+    assert ".subckt pair_s " in text and ".subckt pair_s_flat" not in text
+    merged = parasitics.read(text, "pair_s")
+
+    # two pair devices and the shorted dummies, each one instance carrying m
+    multipliers = [int(re.search(r"\bm=(\d+)", line, re.IGNORECASE).group(1)) if re.search(r"\bm=", line, re.IGNORECASE)
+                   else 1 for line in text.splitlines() if line.startswith("X")]
+    assert merged.devices == len(multipliers) < plain.devices
+    assert sum(multipliers) == plain.devices == fingers(family, params)
+    assert sum(merged.wiring_ff.values()) == pytest.approx(sum(plain.wiring_ff.values()), rel=1e-3)
+
+
+def test_merged_netlist_of_a_missing_gds_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="no GDS"):
+        parasitics.extract(tmp_path / "none.gds", "pair_s", tmp_path, merged=True)

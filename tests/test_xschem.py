@@ -520,7 +520,7 @@ def test_pair_kind_picks_the_symbol(tmp_path):
     text = xschem.write_wrapper("pair_t", "pair", {"w": 2.0, "units": 4, "kind": "p"},
                                 build_dir=tmp_path).read_text()
     assert "C {pair_pfet.sym}" in text
-    assert "schematic=pair_t_core w=2 l=0.5 units=4 dummies=1 ring_width=0.29 kind=p gate_ends=1}" in text
+    assert "schematic=pair_t_core w=2 l=0.5 units=4 dummies=1 ring_width=0.29 kind=p gate_ends=1 short=False}" in text
     assert "C {pair.sym}" in xschem.write_wrapper("pair_t", "pair", ANALOG["pair"][1],
                                                   build_dir=tmp_path).read_text()
     assert xschem.ports_of("pair", ANALOG["pair_pfet"][1]) == ("INA", "INB", "DA", "DB", "S", "VDD")

@@ -13,7 +13,7 @@ PORTS = (("YP", "in"), ("YN", "in"), ("EN_A", "in"), ("EN_B", "in"), ("EN_AN", "
 TAIL = MirrorParams(kind="n", w=12.0, l=0.5, ref_units=1, ratio=43, switch_w=12.29, switch_l=0.15,
                     switch_fingers=14)
 CELLS = {
-    "drv_pair": ("pair", PairParams(w=9.38, l=0.5, units=8, gate_ends=2)),
+    "drv_pair": ("pair", PairParams(w=9.38, l=0.4, units=8, gate_ends=2, short=True)),
     "drv_tail": ("mirror", TAIL),
     "drv_tailb": ("mirror", replace(TAIL, reference=False)),
     "drv_cancel": ("pair", PairParams(w=19.5, l=0.5, units=2)),
@@ -50,8 +50,8 @@ class Floor:
     between cells and to the outer ring.
     """
 
-    out_width: float = 1.2
-    shield_space: float = 1.0
+    out_width: float = 0.8
+    shield_space: float = 1.5
     vss_width: float = 4.0
     pitch: float = 1.6
     gap: float = 2.0
@@ -293,6 +293,8 @@ def _tails(plan, params, collector_middle):
             plan.fail(f"no track joins {pair_name} to {tail_name}")
         stubs = [x for _, x in found]
         top.paint("metal3", min(stubs + drops) - STUB, collector[0], max(stubs + drops) + STUB, collector[1])
+        # the benches probe the tail node by its schematic name
+        top.label(tail_net, "metal3", min(stubs) - STUB, collector[0], min(stubs) + STUB, collector[1])
 
         run = floor.longest_run(source[0], source[2], stubs)
         loads += [floor.Load(f"{tail_net} source bar between stubs", "metal1",

@@ -28,6 +28,8 @@ DUMMY_ENCLOSURE = 0.06
 # the 0.06 um overlap above it (met1.4 and met1.5)
 BOTTOM_COLUMN_HALF_WIDTH = 0.115
 MCON_END_OVERHANG = 0.06
+# leaves a run of 0.14 um, the met1 minimum, on a 0.23 um stripe
+SOURCE_RUN_INSET = 0.045
 MET1_SPACE = 0.14
 MET2_SPACE = 0.14
 
@@ -118,10 +120,11 @@ def place(cell, instance, model, w, l, units, source, dummies, x, y,
     row = Row(placed, stripes, gates)
     diff = placed.diff
 
-    # sources down to the rail or source bar
+    # sources down to the rail or source bar; beside bottom gate columns the runs are narrower
+    inset = SOURCE_RUN_INSET if gate_ends == 2 else 0.0
     for stripe, net in zip(placed.stripes, stripes):
         if net == source:
-            cell.paint("metal1", stripe[0], source_to, stripe[2], stripe[1] + 0.05)
+            cell.paint("metal1", stripe[0] + inset, source_to, stripe[2] - inset, stripe[1] + 0.05)
 
     # drains on met2 bars inside the diffusion
     for stripe, net in zip(placed.stripes, stripes):
@@ -218,9 +221,13 @@ def _bottom_gates(cell, row, source, gate_order):
         if net not in bar_y:
             raise LayoutError(f"{cell.name}: gate {net} has no bar")
         centre = snap((pad[0] + pad[2]) / 2)
-        # stripes index and index + 1 flank gate index; a source stripe runs past the column
-        room = min(centre - PAD_HALF_WIDTH - stripes[index][2],
-                   stripes[index + 1][0] - centre - PAD_HALF_WIDTH)
+        # stripes index and index + 1 flank gate index; only a source stripe runs on below the row,
+        # narrowed, past the column and its via pad
+        flanks = [(stripes[side], side > index) for side in (index, index + 1)
+                  if row.stripe_nets[side] == source]
+        room = min([centre - PAD_HALF_WIDTH - (stripe[2] - SOURCE_RUN_INSET) for stripe, right in flanks if not right]
+                   + [(stripe[0] + SOURCE_RUN_INSET) - centre - PAD_HALF_WIDTH for stripe, right in flanks if right]
+                   + [MET1_SPACE])
         if room < MET1_SPACE - 1e-9:
             raise LayoutError(f"{cell.name}: no room for a bottom gate column between the stripes "
                               f"({room:.3f} um, met1 spacing {MET1_SPACE} um)")

@@ -49,6 +49,8 @@ SWEEP = {
         "pair_p": PairParams(kind="p", w=2.0, l=1.0, units=4),
         # gates contacted at both ends, as the driver pair's wide fingers need
         "pair_ge": PairParams(w=4.0, l=0.5, units=4, gate_ends=2),
+        # the shortest pair that draws its bottom gate columns beside the narrowed source runs
+        "pair_gs": PairParams(w=4.0, l=0.4, units=4, gate_ends=2, short=True),
     },
     "capcc": {
         "capcc_s": CapArrayParams(unit_w=4.0, unit_l=4.0, units=2),
