@@ -114,7 +114,8 @@ level, so a test that belongs to a later block is marked as not written yet.
        check 305 s, most of it the inv, pair and new dly benches. The uwb_tx
        sign-off alone took 21 s on two cores (front and steer benches on
        the schematics at seven corners) against its 30 minute budget. The
-       extracted generator is not timed yet.
+       stage table with the driver's extracted netlist is in the section on
+       the driver's extraction.
    * - R8
      - xschem comments out the ``.subckt`` and ``.ends`` lines of the top
        cell, so netgen finds no ports and every cell fails lvs.
@@ -606,11 +607,10 @@ Magic extracts the flattened block with coupling capacitance, and
 ext2spice merges the parallel fingers of each device into one instance with
 m, so the netlist holds 16 instances for the 296 extracted devices. signoff
 matches it against the schematic and against its own extraction (pex
-passes). signoff simulates a listed block's extracted netlist only in the
-benches of rows whose cell it is, so the steer bench runs the extracted
-driver, while the front and startup benches (rows of uwb_front and
-uwb_bias) and the pattern benches (rows of uwb_tx) still hold the driver's
-schematic until their own cells are listed.
+passes). signoff puts a listed block's extracted netlist into every bench
+that instantiates the block itself, so the front, steer and startup benches
+run the extracted driver, while the pattern benches instantiate uwb_tx,
+whose schematic holds the driver's schematic until the top is listed.
 
 The costs below are wall times of ``signoff sim`` at tt with ``-j 1`` on
 this machine, with signoff's own set-up and extraction included, each pair
@@ -655,6 +655,18 @@ run back to back (2026-12-21).
      - not timed alone
      - 2.2 s
      - 53.94
+   * - front, l 0.4 um, own merged "c" (listed)
+     - 16 instances
+     - 0
+     - 7.5 s
+     - 4.6 s
+     - 
+   * - startup, l 0.4 um, own merged "c" (listed)
+     - 16 instances
+     - 0
+     - 50.9 s
+     - 42.2 s
+     - 
    * - front, redrawn at l 0.5 um, "c" (the cell listed in a scratch
        configuration)
      - 296
@@ -690,6 +702,50 @@ stage budget. The attempts to make it affordable:
      - not made; the driver has no VDD pin to bias a deep n-well
    * - 3, of the designer's choosing
      - not made
+
+The "rc" steer runs on the listed layout (l 0.4 um), beside its merged "c"
+netlist from the same day's ``signoff run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - y_floor_mv "c"
+     - y_floor_mv "rc"
+     - vpp_40 "c"
+     - vpp_40 "rc"
+     - "rc" run
+   * - tt
+     - 53.92
+     - 57.94
+     - 270.2 mV
+     - 252.1 mV
+     - 1078 s
+   * - ss_cold
+     - 57.53
+     - 61.81
+     - 258.0 mV
+     - 241.6 mV
+     - 1056 s
+   * - ff_hot
+     - 53.14
+     - 57.38
+     - 272.4 mV
+     - 252.6 mV
+     - 968 s
+   * - ss_hot (after the own rows were set)
+     - 61.44
+     - 65.83
+     - 237.1 mV
+     - 221.5 mV
+     - 1229 s
+
+The worst ratio is 1.080 (the steer floor at ff_hot), so the own rows
+steer_floor_rc (at most 66 / 1.08 = 61.1 mV), vpp_bpsk_rc and vpp_ook_rc
+(at least 300 x 1.08 = 324 mV) hold the "c" netlists to it, and the
+locked rows stay as they are. steer_floor_rc is unmet at ss_hot (61.44 mV
+on "c"), while the "rc" run there gives 65.83 mV, inside steer_floor's
+66 mV by 0.3 %.
 
 The stage table, from ``.ci/run`` on a fresh clone with ``taskset -c 0,1``
 at 35234b8 (the redrawn driver, not yet listed), against the plan's budget:
@@ -1200,6 +1256,21 @@ simulation, and are kept with the test or run that covers them.
        no room for the bottom gate columns beside the source runs.
      - steer_floor and the front rows at seven corners, mismatch_mc on 40
        samples (runs of 2026-12-21)
+   * - P41
+     - A series group of resarr is one resistor of L = units x l in its
+       schematic, whose model counts one pair of contact heads, while the
+       layout has a body with its own heads for each unit. LVS merges the
+       series bodies and passes, but the extracted resarr_s (two units of
+       2 um) simulates about 19 % above its schematic, so the steer
+       bench's reference, scaled to the schematic's 4943.1 ohm, gave 3.30
+       against 3.98 mA of tail at tt, and steer_floor 66.94 mV at ss_hot.
+       The bias dividers are series groups too.
+     - serious
+     - None in this work. resarr_s is not listed with its layout in
+       signoff/uwb_tx.toml, and the family's schematic is to count each
+       unit's heads before uwb_bias is laid out.
+     - ``signoff run --only spec`` with resarr_s listed (2026-12-21),
+       and signoff/pending (uwb_tx:spec:steer_floor)
    * - P38
      - spread_bpsk was given as met, though the bpsk pattern skips the
        pulses after the stopped clock and has no run of over three equal

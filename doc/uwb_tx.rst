@@ -834,11 +834,14 @@ The build also writes ``build/parasitics/uwb_driver_merged.spice``, Magic's
 C-extracted netlist of the flattened block with the parallel fingers of
 each device merged into one instance with m (16 instances).
 ``signoff/uwb_tx.toml`` lists uwb_driver with its layout and this netlist,
-so ``signoff run`` checks drc, lvs and pex on the driver and runs the steer
-bench on it. The labels TAILA and TAILB on the tail collectors keep the
+so ``signoff run`` checks drc, lvs and pex on the driver and runs the
+front, steer and startup benches, which instantiate the driver, on it. The labels TAILA and TAILB on the tail collectors keep the
 schematic's names of the tail nodes, which the steer bench probes. On it
 the steer floor is 48.1 to 61.4 mV over the seven corners (ss_hot the
-highest), against 66 mV at most, in the run of the Results section. The
+highest), against 66 mV at most, in the run of the Results section, with
+the bench's resarr_s on its schematic (design review P41). The "c"
+netlist reads about 8 % high against "rc" (65.83 mV at ss_hot on "rc"),
+so the own row steer_floor_rc holds it to 61.1 mV, which ss_hot misses. The
 planted fault tail_open_lvs (tests/faults/tail_open.patch) cuts leg A's
 drop to its tail in the layout only, and lvs fails on it.
 
@@ -1566,7 +1569,8 @@ gate voltage. VB is unloaded.
      - the same with the drain at 0.9 V
 
 The project's own rows hold the front, the bias, the generator's spread over
-mismatch and its window to the plan's design targets.
+mismatch and its window to the plan's design targets, and the driver's
+"c" netlist to limits moved by its measured ratio to "rc".
 
 .. list-table::
    :header-rows: 1
@@ -1579,7 +1583,7 @@ mismatch and its window to the plan's design targets.
      - at most 50 ps
    * - front_y_peak
      - front.y_peak_mv
-     - at least 66 mV, the steer bench's floor at ss_hot (65.7 mV)
+     - at least 66 mV, the bound of steer_floor
    * - front_skew
      - front.xp_xn_skew_ps
      - at most 15 ps
@@ -1589,6 +1593,12 @@ mismatch and its window to the plan's design targets.
    * - steer_floor
      - steer.y_floor_mv
      - at most 66 mV
+   * - steer_floor_rc
+     - steer.y_floor_mv
+     - at most 61.1 mV, 66 mV over the worst "c" to "rc" ratio of 1.08
+   * - vpp_bpsk_rc, vpp_ook_rc
+     - bpsk.vpp_min_mv, ook.vpp_min_mv
+     - at least 324 mV, 300 mV times 1.08
    * - bias_startup
      - startup.ibias_ua
      - at least 40 uA, against at least 61.3 uA started and about 0 stuck
@@ -1651,8 +1661,9 @@ Results on the schematic
 The figures below are from ``signoff run signoff/uwb_tx.toml`` of
 2026-12-21 after the driver was redrawn, on the schematics, which carry the
 drain and source junctions of every device and the bias reference of the
-Bias section. The steer bench runs the driver's extracted netlist, the
-other benches its schematic. Every binding row of the specification but
+Bias section. The front, steer and startup benches run the driver's
+extracted netlist, and the pattern benches the schematic of uwb_tx with the
+driver's schematic in it. Every binding row of the specification but
 spread_bpsk is met on the schematic of uwb_tx at all seven corners and on
 the 40 mismatch samples. spread_bpsk is met on the bench's pattern only
 (Open points). The rows stay open in ``signoff/pending`` until the layout
@@ -1740,7 +1751,7 @@ of uwb_bias is 185.8 uA at tt and 253.2 uA at ff_hot, and IBIAS goes from
 61.3 uA (ss_cold) to 120.8 uA (ff_hot), 84.6 uA at tt (Bias).
 
 The front end's own figures below are from the front and steer benches of
-the same run, y_floor_mv on the driver's extracted netlist.
+the same run, both on the driver's extracted netlist.
 
 .. list-table::
    :header-rows: 1
