@@ -408,7 +408,8 @@ def _inputs(plan):
         plan.fail("the pairs do not take their gates crossed")
 
     # the bars end on the pairs' met2 end straps, so each net leaves its bar on met3 before a
-    # strap of the other net: the lower one over the bars, the upper one under the axis
+    # strap of the other net: the lower one rises over both bars, and the upper one drops down
+    # the axis on met2 and hops over the right pair's strap
     start, end = high[0][2], high[1][0]
     hop = snap(end - CROSS_REACH)
     if hop - SPINE - plan.axis < CROSS_REACH / 2 or plan.axis - SPINE - start < MET2_SPACE:
