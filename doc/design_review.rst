@@ -747,33 +747,44 @@ locked rows stay as they are. steer_floor_rc is unmet at ss_hot (61.44 mV
 on "c"), while the "rc" run there gives 65.83 mV, inside steer_floor's
 66 mV by 0.3 %.
 
-The stage table, from ``.ci/run`` on a fresh clone with ``taskset -c 0,1``
-at 35234b8 (the redrawn driver, not yet listed), against the plan's budget:
+The stage table, from ``.ci/run`` on fresh clones with ``taskset -c 0,1``,
+against the plan's budget: at 35234b8, with the redrawn driver not yet
+listed, and at 53cc7ad, with the driver listed and its fault
+tail_open_lvs.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - budget
-     - measured
+     - not listed
+     - listed
    * - build of every layout and netlist
      - 5 min
+     - about 1 min
      - about 1 min
    * - pytest
      - 3 min
      - 205 s
+     - 214 s
    * - primitives sign-off
      - 10 min
      - 143 s
+     - 152 s
    * - uwb_tx sign-off with its faults
      - 60 min
      - 1318 s
+     - 1300 s
    * - ring_osc sign-off
      - 5 min
      - 0 s
+     - 1 s
    * - ``make test`` in all
      - 83 min
      - 1731 s
+     - 1741 s
+
+pytest is over its 3 minute budget in both runs.
 
 Findings from the work
 ----------------------
