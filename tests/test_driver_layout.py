@@ -254,3 +254,20 @@ def test_unequal_legs_are_refused_before_the_block_is_written(tmp_path, monkeypa
 def test_unknown_block_on_the_command_line(tmp_path, capsys):
     assert build.main(["--build-dir", str(tmp_path), "--block", "uwb_nothing"]) == 1
     assert "no layout for block 'uwb_nothing', expected one of uwb_driver" in capsys.readouterr().err
+
+
+def test_a_shield_with_no_room_between_the_buses_is_refused(tmp_path):
+    # the drain bars are about 9 um apart, less than two 0.8 um buses and 2 x 4 um of space
+    with pytest.raises(LayoutError, match="too close for two buses of 0.8 um and a shield"):
+        uwb_driver.layout(uwb_driver.Floor(shield_space=4.0), build_dir=tmp_path)
+
+
+def test_output_buses_over_the_vss_strap_are_refused(tmp_path, monkeypatch):
+    # pairs wider than the tails put the left pair's first stack over a wide left VSS strap
+    design = uwb_driver.block()
+    wide = ("pair", dataclasses.replace(design.cells["drv_pair"][1], units=12))
+    monkeypatch.setattr(uwb_driver, "block",
+                        lambda: sheet.Block(design.name, design.ports, dict(design.cells, drv_pair=wide),
+                                            design.instances))
+    with pytest.raises(LayoutError, match="over the VSS strap"):
+        uwb_driver.layout(uwb_driver.Floor(vss_width=10.0), build_dir=tmp_path)

@@ -951,3 +951,19 @@ def test_driver_dummy_deleted_fails(driver_built, tmp_path, capsys):
                         "(4 units of two fingers and dummies 1 + 1)")
     assert status == 1
 
+
+
+def test_tail_b_read_unmirrored_fails_at_its_reference_dummies(driver_built, tmp_path, capsys):
+    # tail B is placed mirrored, so its reference dummies are checked where the mirror puts them
+    build_dir = _driver_copy(driver_built, tmp_path)
+    record = _driver_record(build_dir)
+    for member in record["members"]:
+        if member["instance"] == "xtailb":
+            assert member["flip"] is True
+            member["flip"] = False
+    (build_dir / "cells" / "uwb_driver.json").write_text(json.dumps(record))
+    status, lines = _check(capsys, build_dir, "uwb_driver")
+    assert lines[0].startswith("uwb_driver: FAIL xtailb (drv_tailb): ")
+    assert "is not a dummy" in lines[0] and "is tied as a dummy inside the row" in lines[0]
+    assert "xtaila" not in lines[0]
+    assert status == 1

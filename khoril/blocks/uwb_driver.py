@@ -218,7 +218,7 @@ def _outputs(plan, params):
 
     # buses centred on the drain bars, the shield centred between them
     half = params.out_width / 2
-    (low_net, low), (high_net, high) = sorted(levels.items(), key=lambda item: item[1])
+    (low_net, low), (_, high) = sorted(levels.items(), key=lambda item: item[1])
     shield = (snap(low + half + params.shield_space), snap(high - half - params.shield_space))
     if shield[1] - shield[0] < SHIELD_MIN - 1e-9:
         plan.fail(f"the drain bars are {high - low:g} um apart, too close for two buses of "
