@@ -13,6 +13,9 @@ SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
+JUNCTION_PARAMETERS = {"ad": ("d", "area"), "pd": ("d", "perimeter"), "as": ("s", "area"), "ps": ("s", "perimeter")}
+
+
 class ParasiticsError(RuntimeError):
     pass
 
@@ -71,13 +74,18 @@ def extract(gds, cell, build_dir="build", merged=False):
     return netlist
 
 
-def value_ff(text):
-    """A SPICE value such as 15.98f, 0.17p, 0 or 1.2e-15, in fF."""
+def number(text):
+    """A SPICE value such as 15.98f, 2.3351k or 1.2e-15, in its own unit."""
     found = NUMBER.match(text)
     if found is None:
         raise ParasiticsError(f"{text!r} is not a SPICE number")
     scale = found.group(2).lower() if found.group(2) else None
-    return float(found.group(1)) * SCALE[scale] * 1e15
+    return float(found.group(1)) * SCALE[scale]
+
+
+def value_ff(text):
+    """A SPICE value such as 15.98f, 0.17p, 0 or 1.2e-15, in fF."""
+    return number(text) * 1e15
 
 
 def _lines(text):
@@ -127,7 +135,7 @@ def read(text, cell="netlist"):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) < 2:
                 raise ParasiticsError(f"{where}: a device with no terminals or model")
-            if head[0] == "m" or MOS_MODEL.match(nodes[-1]):
+            if _is_mos(head, nodes):
                 if len(nodes) != 5:
                     raise ParasiticsError(f"{where}: a MOS with {len(nodes) - 1} terminals, expected 4")
                 devices += 1
@@ -153,6 +161,56 @@ def read(text, cell="netlist"):
     if not ended:
         raise ParasiticsError(f"{cell}: the subcircuit has no .ends")
     return Extracted(cell, devices, dict(wiring))
+
+
+def _is_mos(head, nodes):
+    return head[0] == "m" or MOS_MODEL.match(nodes[-1]) is not None
+
+
+def _parameters(words, where):
+    found = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise ParasiticsError(f"{where}: {word!r} is not NAME=VALUE")
+        key = key.lower()
+        if key in found:
+            raise ParasiticsError(f"{where}: {key} given twice")
+        found[key] = value
+    return found
+
+
+def junctions(text, cell="netlist"):
+    """Total source and drain area (um2) and perimeter (um) of the MOS devices on each net,
+    each device counted m times, as {net: {"area": ..., "perimeter": ...}}."""
+    read(text, cell)
+    totals = defaultdict(lambda: {"area": 0.0, "perimeter": 0.0})
+    for number_, line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head[0] not in "xm":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not _is_mos(head, nodes):
+            continue
+        where = f"{cell}: line {number_} ({line[:60]})"
+        parameters = _parameters([word for word in words[1:] if "=" in word], where)
+        missing = [key for key in JUNCTION_PARAMETERS if key not in parameters]
+        if missing:
+            raise ParasiticsError(f"{where}: no {', '.join(missing)}")
+        try:
+            values = {key: number(parameters[key]) for key in (*JUNCTION_PARAMETERS, "m") if key in parameters}
+        except ParasiticsError as error:
+            raise ParasiticsError(f"{where}: {error}") from None
+        multiplier = values.get("m", 1.0)
+        if multiplier < 1 or multiplier != int(multiplier):
+            raise ParasiticsError(f"{where}: m={parameters['m']} is not a whole number of devices")
+        terminals = {"d": nodes[0], "s": nodes[2]}
+        for key, (terminal, kind) in JUNCTION_PARAMETERS.items():
+            if values[key] < 0:
+                raise ParasiticsError(f"{where}: a negative {key}")
+            totals[terminals[terminal]][kind] += multiplier * values[key]
+    return dict(totals)
 
 
 def read_file(path, cell=None):

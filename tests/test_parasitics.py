@@ -11,6 +11,7 @@ from khoril.primitives import families, sweep
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURE = (CASES / "parasitics_inv.spice").read_text()
+FINGERS = (CASES / "parasitics_fingers.spice").read_text()
 SWEEP = {cell: (family, params) for family, cell, params in sweep.cells()}
 LINE = re.compile(r"^built uwb_driver: [\d.]+ x [\d.]+ um, \d+ um2, (\d+) extracted devices, "
                   r"OUTP ([\d.]+) fF, OUTN ([\d.]+) fF$")
@@ -195,3 +196,54 @@ def test_merged_netlist_keeps_every_finger_and_the_capacitance(tmp_path):
 def test_merged_netlist_of_a_missing_gds_fails(tmp_path):
     with pytest.raises(parasitics.ParasiticsError, match="no GDS"):
         parasitics.extract(tmp_path / "none.gds", "pair_s", tmp_path, merged=True)
+
+
+def test_junctions_add_each_nets_drain_and_source_sides():
+    found = parasitics.junctions(FINGERS, "fix_fingers_flat")
+    # D: ad of X0 and X2, as of X1 and X3; S: the other sides; the dummy puts both sides on VSS
+    assert found == {"D": pytest.approx({"area": 3 * 0.29 + 1.16, "perimeter": 3 * 2.58 + 9.16}),
+                     "S": pytest.approx({"area": 3 * 0.29, "perimeter": 3 * 2.58}),
+                     "VSS": pytest.approx({"area": 0.29 + 2.32, "perimeter": 2.58 + 18.32})}
+
+
+def test_junctions_count_each_device_m_times():
+    text = FINGERS.replace("w=1 l=0.15\nX1", "w=1 l=0.15 m=3\nX1")
+    found = parasitics.junctions(text, "fix_fingers_flat")
+    assert found["D"]["area"] == pytest.approx(5 * 0.29 + 1.16)
+    assert found["S"]["perimeter"] == pytest.approx(5 * 2.58)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("ad=0 pd=0 as=1.16", "pd=0 as=1.16", "no ad"),
+    ("ad=0 pd=0 as=1.16 ps=9.16", "ad=0 pd=0", "no as, ps"),
+    ("as=1.16", "as=1.16u2", "not a SPICE number"),
+    ("as=1.16", "as=-1.16", "negative as"),
+    ("as=1.16", "as=", "not NAME=VALUE"),
+    ("as=1.16", "as=1.16 as=1.16", "given twice"),
+    ("l=0.15\nX4", "l=0.15 m=0\nX4", "not a whole number"),
+    ("l=0.15\nX4", "l=0.15 m=1.5\nX4", "not a whole number"),
+    (".ends", "", "no .ends"),
+])
+def test_garbled_junctions_fail(old, new, reason):
+    assert old in FINGERS
+    with pytest.raises(parasitics.ParasiticsError, match=re.escape(reason)):
+        parasitics.junctions(FINGERS.replace(old, new, 1), "fix_fingers_flat")
+
+
+@pytest.fixture(scope="module")
+def driver_netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("driver_netlists")
+    cell, _ = uwb_driver.layout(build_dir=folder)
+    gds = cell.write()
+    flat = parasitics.extract(gds, "uwb_driver", folder)
+    merged = parasitics.extract(gds, "uwb_driver", folder, merged=True)
+    return flat.read_text(), merged.read_text()
+
+
+def test_merged_driver_keeps_every_nets_junctions(driver_netlists):
+    flat, merged = (parasitics.junctions(text, "uwb_driver") for text in driver_netlists)
+    assert sorted(merged) == sorted(flat)
+    differ = [f"{net} {kind} {merged[net][kind]:.4g} against {flat[net][kind]:.4g}"
+              for net in sorted(flat) for kind in ("area", "perimeter")
+              if merged[net][kind] != pytest.approx(flat[net][kind], rel=1e-6)]
+    assert not differ, "; ".join(differ)
