@@ -71,8 +71,8 @@ level, so a test that belongs to a later block is marked as not written yet.
      - serious
      - R (C + Cg) at or below about 50 ps, tau budgeted at the worse of
        ss_cold and ss_hot, and the impulse width taken from plain inverters.
-     - The front bench's rc_ps (row front_rc, at most 50 ps): 29.7 to
-       41.4 ps on the schematic, ss_hot the largest, with both driver legs
+     - The front bench's rc_ps (row front_rc, at most 50 ps): 29.8 to
+       41.1 ps on the schematic, ss_hot the largest, with both driver legs
        as load. The fit and FFT tau of YP - YN agree within 1.3 to 3.0 %.
        The tau and tau_agree rows of the whole generator are not written
        yet.
@@ -219,8 +219,8 @@ schematics". Figures below are from ``signoff run signoff/uwb_tx.toml`` and
      - The front bench loads the Y nodes with uwb_driver, leg A on and leg B
        off. Cg in that state is 0.643 pF per Y node in antiphase (an AC run
        of the sizing study at tt).
-     - rc_ps at all seven corners, 41.4 ps at ss_hot (row front_rc). At tt
-       the fit gives 35.0 ps against R (C + Cg) = 46.0 ohm x (142.8 fF +
+     - rc_ps at all seven corners, 41.1 ps at ss_hot (row front_rc). At tt
+       the fit gives 34.7 ps against R (C + Cg) = 46.0 ohm x (142.8 fF +
        643 fF) = 36.1 ps from the separately simulated R, C and Cg.
    * - D3
      - Delays made only of starved cells shrink at ff_hot while the plain
@@ -602,15 +602,20 @@ The driver's extraction and its cost
 ------------------------------------
 
 uwb_driver is listed in ``signoff/uwb_tx.toml`` with its layout and with the
-project's own "c" netlist, written by the build (``khoril/parasitics.py``):
-Magic extracts the flattened block with coupling capacitance, and
-ext2spice merges the parallel fingers of each device into one instance with
-m, so the netlist holds 16 instances for the 296 extracted devices. signoff
-matches it against the schematic and against its own extraction (pex
-passes). signoff puts a listed block's extracted netlist into every bench
-that instantiates the block itself, so the front, steer and startup benches
-run the extracted driver, while the pattern benches instantiate uwb_tx,
-whose schematic holds the driver's schematic until the top is listed.
+project's own "c" netlist, written by the build (``khoril/parasitics.py``).
+Magic extracts the flattened block with coupling capacitance, and the build
+merges parallel fingers into one instance with m where they agree in every
+terminal, in width and length, and in drain and source area and perimeter.
+Magic gives the whole shared diffusion of a net to one finger and zero to
+the others, so such fingers stay apart, and the netlist holds 25 instances
+for the 296 extracted devices. Each instance also carries mult, by which the
+kit's mismatch models divide, so that one draw has the spread of its m
+fingers. signoff matches the netlist against the schematic and against its
+own extraction (pex passes). signoff puts a listed block's extracted netlist
+into every bench that instantiates the block itself, so the front, steer and
+startup benches run the extracted driver, while the pattern benches
+instantiate uwb_tx, whose schematic holds the driver's schematic until the
+top is listed.
 
 The costs below are wall times of ``signoff sim`` at tt with ``-j 1`` on
 this machine, with signoff's own set-up and extraction included, each pair
@@ -644,11 +649,11 @@ run back to back (2026-12-21).
      - 1.95 s
      - 63.96
    * - steer, l 0.4 um, own merged "c" (listed)
-     - 16 instances
+     - 25 instances
      - 0
-     - 4.7 s
-     - 2.2 s
-     - 53.92
+     - 5.6 s
+     - 1.8 s
+     - 53.94
    * - steer, l 0.4 um, "c" as Magic writes it
      - 296
      - 0
@@ -656,16 +661,16 @@ run back to back (2026-12-21).
      - 2.2 s
      - 53.94
    * - front, l 0.4 um, own merged "c" (listed)
-     - 16 instances
+     - 25 instances
      - 0
-     - 7.5 s
-     - 4.6 s
+     - 7.9 s
+     - 4.1 s
      - 
    * - startup, l 0.4 um, own merged "c" (listed)
-     - 16 instances
+     - 25 instances
      - 0
-     - 50.9 s
-     - 42.2 s
+     - 57.7 s
+     - 49.4 s
      - 
    * - front, redrawn at l 0.5 um, "c" (the cell listed in a scratch
        configuration)
@@ -681,13 +686,29 @@ run back to back (2026-12-21).
      - 48.3 s
      - 
 
-The merged netlist and Magic's own give the same steer floor at tt (53.92
-and 53.94 mV), which is the second simulation that checks the merge. On
-the redrawn driver at l 0.5 um, "rc" needed 7.2 % more Y peak than "c" at
+``tests/test_parasitics.py`` extracts the driver and holds the merged
+netlist to Magic's flat one: every net keeps its capacitance and its total
+drain and source area and perimeter, the multipliers add up to the 296
+devices, and each instance's mult equals its m. A second simulation checks
+the merge at tt. The front, steer and startup benches give the same figures
+on the merged netlist as on signoff's own "c" extraction of the same layout
+(front time constant 34.683 ps, steer floor 53.936 mV and bias_spread
+0.01345 on both). The decks of the mismatch bench, run with ngspice outside
+signoff on the schematic of uwb_tx with each netlist in place of the
+driver's schematic, give 475.23 mV of least peak-to-peak and 13.866 pJ on
+both with nominal devices. On the 40 seeds of the bench the worst polarity
+mismatch is 0.47 % on the merged netlist and 0.54 % on the flat one, and
+4.52 % on the merged netlist with mult left out. The seeds give other draws
+on the two netlists, because the flat one draws for each finger. The spread
+of the least peak-to-peak is 1.49 % against 1.71 % and that of the energy
+2.13 % against 1.63 %, and a ratio of two spreads of 40 samples is below
+1.38 at 95 % for equal spreads (runs of 2026-12-21).
+
+On the redrawn driver at l 0.5 um, "rc" needed 7.2 % more Y peak than "c" at
 tt (63.96 against 59.67 mV) and gave 6.6 % less output at 40 mV (228.5
 against 244.6 mV). At 1330 s for one corner, the steer bench alone would
-take about 2.6 hours on one core at seven corners, so "rc" is over the
-stage budget. The attempts to make it affordable:
+take about 2.6 hours on one core at seven corners, so "rc" is over the stage
+budget. The attempts to make it affordable:
 
 .. list-table::
    :header-rows: 1
@@ -716,15 +737,15 @@ netlist from the same day's ``signoff run``:
      - vpp_40 "rc"
      - "rc" run
    * - tt
-     - 53.92
+     - 53.94
      - 57.94
      - 270.2 mV
      - 252.1 mV
      - 1078 s
    * - ss_cold
-     - 57.53
+     - 57.60
      - 61.81
-     - 258.0 mV
+     - 257.9 mV
      - 241.6 mV
      - 1056 s
    * - ff_hot
@@ -1246,7 +1267,7 @@ simulation, and are kept with the test or run that covers them.
        y_floor_mv 65.89 against 58.64 mV.
      - serious
      - The redrawn driver has 296 devices and 57.8 and 59.0 fF on its
-       outputs. Its own "c" netlist with the fingers merged (16
+       outputs. Its own "c" netlist with equal fingers merged (25
        instances) is what sign-off simulates. The "rc" cost is in the
        section on the driver's extraction below.
      - steer_floor on the listed driver at seven corners, and the build's
@@ -1289,3 +1310,9 @@ simulation, and are kept with the test or run that covers them.
      - serious
      - Stated as unmet; CLK's least low time added.
      - signoff/pending
+   * - P42
+     - The driver's merged "c" netlist multiplied one finger's lumped
+       junctions by m (EN_BN 525.9 against 93.3 um2).
+     - minor
+     - Only fingers with equal junctions merge, and mult is added.
+     - tests/test_parasitics.py

@@ -831,8 +831,9 @@ about a third of the figures above. The technology LEF gives no limit at the
 125 C of the hot corners.
 
 The build also writes ``build/parasitics/uwb_driver_merged.spice``, Magic's
-C-extracted netlist of the flattened block with the parallel fingers of
-each device merged into one instance with m (16 instances).
+C-extracted netlist of the flattened block, in which parallel fingers with
+equal terminals, sizes and junctions are merged into one instance with m
+(25 instances).
 ``signoff/uwb_tx.toml`` lists uwb_driver with its layout and this netlist,
 so ``signoff run`` checks drc, lvs and pex on the driver and runs the
 front, steer and startup benches, which instantiate the driver, on it. The labels TAILA and TAILB on the tail collectors keep the
@@ -1769,7 +1770,7 @@ the same run, both on the driver's extracted netlist.
    * - tt
      - 93.0
      - 1405
-     - 34.8
+     - 34.7
      - 3.4
      - 195
      - 406
@@ -1779,17 +1780,17 @@ the same run, both on the driver's extracted netlist.
    * - tt_cold
      - 94.8
      - 1358
-     - 34.6
+     - 34.4
      - 0.6
      - 195
      - 396
      - 5.1
      - 0.02
-     - 52.9
+     - 53.0
    * - tt_hot
-     - 88.0
+     - 88.1
      - 1439
-     - 36.3
+     - 36.0
      - 7.5
      - 195
      - 429
@@ -1805,21 +1806,21 @@ the same run, both on the driver's extracted netlist.
      - 466
      - 6.4
      - 0.03
-     - 57.5
+     - 57.6
    * - ss_hot
-     - 93.7
+     - 93.8
      - 1341
-     - 41.4
-     - 10.8
+     - 41.1
+     - 10.9
      - 228
      - 498
-     - 5.5
+     - 5.6
      - 0.45
      - 61.4
    * - ff_cold
      - 85.3
      - 1496
-     - 29.9
+     - 29.8
      - 2.5
      - 170
      - 344
@@ -1827,12 +1828,12 @@ the same run, both on the driver's extracted netlist.
      - 0.08
      - 48.1
    * - ff_hot
-     - 78.7
-     - 1534
-     - 31.1
+     - 78.8
+     - 1533
+     - 30.9
      - 6.1
      - 173
-     - 378
+     - 377
      - 3.3
      - 0.12
      - 53.1
@@ -2089,7 +2090,7 @@ pulse after a stopped clock is larger than the pulses after it, and the
 first 16 pulses of a burst fail spread_bpsk. The enable inputs take 1.4 to
 1.6 pJ per pulse against 0.5 pJ in the plan's energy table. The steer
 floor on the extracted driver is 61.4 mV at ss_hot against the own row's
-66 mV, while the front's Y peak is 93.7 mV at that corner. The driver's
+66 mV, while the front's Y peak is 93.8 mV at that corner. The driver's
 "rc" netlist is not affordable yet, and the "c" netlist reads about 7 %
 high against it (design review, the section on the driver's extraction).
 

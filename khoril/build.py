@@ -39,8 +39,8 @@ def lay_out_blocks(only=None, build_dir="build"):
                            for net, value in parasitics.outputs(block, extracted).items())
         print(f"built {block.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
               f"{extracted.devices} extracted devices, {wiring}")
-        # the netlist that sign-off simulates for the block, with its fingers merged
-        parasitics.extract(Path(build_dir) / "gds" / f"{block.name}.gds", block.name, build_dir, merged=True)
+        # the netlist that sign-off simulates for the block
+        parasitics.write_merged(Path(build_dir) / "parasitics" / f"{block.name}.spice", block.name)
         if only is not None:
             for load in loads:
                 print(f"  {load.text()}")

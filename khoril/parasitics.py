@@ -37,16 +37,15 @@ class Extracted:
 def extract(gds, cell, build_dir="build", merged=False):
     """Extract CELL from its GDS into build/parasitics/CELL.spice and return the path.
 
-    merged writes CELL_merged.spice instead, with the parallel fingers of each
-    device merged into one instance with m, under the subcircuit name CELL, as
-    the netlist that sign-off is given for a block.
+    merged also writes CELL_merged.spice from it (see merge) and returns that path.
     """
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ParasiticsError(f"{cell}: no GDS at {gds}")
     folder = Path(build_dir).resolve() / "parasitics"
-    netlist = folder / (f"{cell}_merged.spice" if merged else f"{cell}.spice")
+    netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
+    (folder / f"{cell}_merged.spice").unlink(missing_ok=True)
     # on uwb_driver the flattened cell took about 2.5 s and a hierarchical extraction 11 s
     flat = f"{cell}_flat"
     body = (f"gds read {gds}\n"
@@ -61,17 +60,21 @@ def extract(gds, cell, build_dir="build", merged=False):
             "ext2spice hierarchy off\n"
             "ext2spice subcircuit top on\n"
             "ext2spice cthresh 0\n"
-            + ("ext2spice merge conservative\n" if merged else "")
-            + f"ext2spice -o {netlist.name}\n")
-    magic.run(body, folder, f"{cell}.extract" + ("_merged" if merged else ""))
+            f"ext2spice -o {netlist.name}\n")
+    magic.run(body, folder, f"{cell}.extract")
     if not netlist.is_file():
         raise ParasiticsError(f"{cell}: ext2spice wrote no netlist at {netlist}")
-    if merged:
-        text = netlist.read_text()
-        if text.count(f".subckt {flat} ") != 1:
-            raise ParasiticsError(f"{cell}: {netlist} has no single subcircuit {flat}")
-        netlist.write_text(text.replace(f".subckt {flat} ", f".subckt {cell} "))
-    return netlist
+    return write_merged(netlist, cell) if merged else netlist
+
+
+def write_merged(netlist, cell):
+    """Write CELL_merged.spice beside a flat netlist, merged under the subcircuit name CELL."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ParasiticsError(f"no netlist at {netlist}")
+    path = netlist.with_name(f"{cell}_merged.spice")
+    path.write_text(merge(netlist.read_text(), cell))
+    return path
 
 
 def number(text):
@@ -180,28 +183,36 @@ def _parameters(words, where):
     return found
 
 
+def _junction_parameters(words, where):
+    """The NAME=VALUE words of a MOS line as text and as numbers; ad, as, pd and ps must be there."""
+    parameters = _parameters([word for word in words[1:] if "=" in word], where)
+    missing = [key for key in JUNCTION_PARAMETERS if key not in parameters]
+    if missing:
+        raise ParasiticsError(f"{where}: no {', '.join(missing)}")
+    try:
+        values = {key: number(value) for key, value in parameters.items()}
+    except ParasiticsError as error:
+        raise ParasiticsError(f"{where}: {error}") from None
+    return parameters, values
+
+
+def _mos_lines(text):
+    """(where, words, nodes) of each MOS line."""
+    for line_number, line in _lines(text):
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() in "xm" and _is_mos(words[0].lower(), nodes):
+            yield f"line {line_number} ({line[:60]})", words, nodes
+
+
 def junctions(text, cell="netlist"):
     """Total source and drain area (um2) and perimeter (um) of the MOS devices on each net,
     each device counted m times, as {net: {"area": ..., "perimeter": ...}}."""
     read(text, cell)
     totals = defaultdict(lambda: {"area": 0.0, "perimeter": 0.0})
-    for number_, line in _lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head[0] not in "xm":
-            continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        if not _is_mos(head, nodes):
-            continue
-        where = f"{cell}: line {number_} ({line[:60]})"
-        parameters = _parameters([word for word in words[1:] if "=" in word], where)
-        missing = [key for key in JUNCTION_PARAMETERS if key not in parameters]
-        if missing:
-            raise ParasiticsError(f"{where}: no {', '.join(missing)}")
-        try:
-            values = {key: number(parameters[key]) for key in (*JUNCTION_PARAMETERS, "m") if key in parameters}
-        except ParasiticsError as error:
-            raise ParasiticsError(f"{where}: {error}") from None
+    for where, words, nodes in _mos_lines(text):
+        where = f"{cell}: {where}"
+        parameters, values = _junction_parameters(words, where)
         multiplier = values.get("m", 1.0)
         if multiplier < 1 or multiplier != int(multiplier):
             raise ParasiticsError(f"{where}: m={parameters['m']} is not a whole number of devices")
@@ -211,6 +222,48 @@ def junctions(text, cell="netlist"):
                 raise ParasiticsError(f"{where}: a negative {key}")
             totals[terminals[terminal]][kind] += multiplier * values[key]
     return dict(totals)
+
+
+def merge(text, cell):
+    """One instance with m for each set of parallel MOS fingers that agree in every terminal,
+    size and junction, under the subcircuit name CELL.
+
+    Magic gives the whole shared diffusion of a net to one finger and zero to the others, so
+    only fingers with equal ad, as, pd and ps may share an instance; otherwise m multiplies
+    the lumped junction. mult goes with m because the kit's mismatch models divide by it.
+    """
+    read(text, cell)
+    mos = {where: (words, nodes) for where, words, nodes in _mos_lines(text)}
+    out = [f"* {cell}: Magic's flat netlist with equal parallel fingers merged, written by khoril/parasitics.py"]
+    groups = {}
+    for line_number, line in _lines(text):
+        where = f"line {line_number} ({line[:60]})"
+        words = line.split()
+        if where not in mos:
+            out.append(" ".join([words[0], cell, *words[2:]]) if words[0].lower() == ".subckt" else line)
+            continue
+        words, (drain, gate, source, bulk, model) = mos[where]
+        parameters, values = _junction_parameters(words, f"{cell}: {where}")
+        if "m" in parameters or "mult" in parameters:
+            raise ParasiticsError(f"{cell}: {where}: a device that is already multiplied")
+        sides = sorted([(drain, values["ad"], values["pd"], "d"), (source, values["as"], values["ps"], "s")])
+        sizes = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTION_PARAMETERS))
+        key = (words[0][0].lower(), model, gate, bulk, sizes, tuple(side[:3] for side in sides))
+        if key in groups:
+            groups[key][1] += 1
+            continue
+
+        # the first finger's text, drain and source in the sorted order
+        written = {"d": (drain, parameters["ad"], parameters["pd"]), "s": (source, parameters["as"], parameters["ps"])}
+        (net_d, ad, pd), (net_s, as_, ps) = written[sides[0][3]], written[sides[1][3]]
+        rest = [f"{name}={value}" for name, value in parameters.items() if name not in JUNCTION_PARAMETERS]
+        groups[key] = [len(out), 1]
+        out.append([words[0], net_d, gate, net_s, bulk, model, f"ad={ad}", f"pd={pd}", f"as={as_}", f"ps={ps}", *rest])
+    for index, count in groups.values():
+        if count > 1:
+            out[index] += [f"mult={count}", f"m={count}"]
+        out[index] = " ".join(out[index])
+    return "\n".join(out) + "\n"
 
 
 def read_file(path, cell=None):

@@ -230,6 +230,55 @@ def test_garbled_junctions_fail(old, new, reason):
         parasitics.junctions(FINGERS.replace(old, new, 1), "fix_fingers_flat")
 
 
+def _instances(text):
+    """(drain, gate, source, m, mult) of each X line of a merged netlist."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            values = dict(word.split("=") for word in words if "=" in word)
+            found.append((*words[1:4], int(values.get("m", 1)), int(values.get("mult", 1))))
+    return found
+
+
+def test_merge_joins_equal_fingers_in_either_orientation_and_keeps_the_rest():
+    text = parasitics.merge(FINGERS, "fix_fingers")
+    assert ".subckt fix_fingers D G S VSS" in text and "fix_fingers_flat" not in text
+    # X0 to X2, X1 with drain and source swapped; X3 holds the lumped diffusion of D
+    assert _instances(text) == [("D", "G", "S", 3, 3), ("D", "G", "S", 1, 1),
+                                ("VSS", "VSS", "VSS", 1, 1), ("D", "a_10_20#", "VSS", 1, 1)]
+    assert "X3 D G S VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=9.16 as=0 ps=0 w=1 l=0.15" in text
+    assert parasitics.junctions(text, "fix_fingers") == parasitics.junctions(FINGERS, "fix_fingers_flat")
+    assert parasitics.read(text, "fix_fingers").wiring_ff == parasitics.read(FINGERS, "fix_fingers").wiring_ff
+
+
+@pytest.mark.parametrize("old, new", [("X2 D G S VSS", "X2 D S S VSS"), ("w=1 l=0.15\nX3", "w=2 l=0.15\nX3"),
+                                      ("as=0.29 ps=2.58 w=1 l=0.15\nX3", "as=0.3 ps=2.58 w=1 l=0.15\nX3"),
+                                      ("ad=0.29\n+ pd=2.58", "ad=0.29\n+ pd=2.6")])
+def test_merge_keeps_a_finger_apart_where_anything_differs(old, new):
+    assert old in FINGERS
+    text = parasitics.merge(FINGERS.replace(old, new, 1), "fix_fingers")
+    assert [instance[3] for instance in _instances(text)] == [2, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("l=0.15\nX4", "l=0.15 m=2\nX4", "already multiplied"),
+    ("l=0.15\nX4", "l=0.15 mult=2\nX4", "already multiplied"),
+    ("X3 S G D VSS sky130_fd_pr__nfet_01v8 ad=0 pd=0", "X3 S G D VSS sky130_fd_pr__nfet_01v8 pd=0", "no ad"),
+    ("as=1.16", "as=1.16x", "not a SPICE number"),
+    ("X3 S G D VSS", "X3 S G D", "3 terminals"),
+    (".ends", "", "no .ends"),
+])
+def test_garbled_netlist_fails_the_merge(old, new, reason):
+    with pytest.raises(parasitics.ParasiticsError, match=re.escape(reason)):
+        parasitics.merge(FINGERS.replace(old, new, 1), "fix_fingers")
+
+
+def test_merged_file_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="no netlist"):
+        parasitics.write_merged(tmp_path / "absent.spice", "absent")
+
+
 @pytest.fixture(scope="module")
 def driver_netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("driver_netlists")
@@ -247,3 +296,13 @@ def test_merged_driver_keeps_every_nets_junctions(driver_netlists):
               for net in sorted(flat) for kind in ("area", "perimeter")
               if merged[net][kind] != pytest.approx(flat[net][kind], rel=1e-6)]
     assert not differ, "; ".join(differ)
+
+
+def test_merged_driver_keeps_every_nets_capacitance_and_finger(driver_netlists):
+    flat, merged = driver_netlists
+    assert parasitics.read(merged, "uwb_driver").wiring_ff == parasitics.read(flat, "uwb_driver").wiring_ff
+    instances = _instances(merged)
+    assert sum(instance[3] for instance in instances) == parasitics.read(flat, "uwb_driver").devices
+    assert all(instance[3] == instance[4] for instance in instances)
+    # small enough for the stage budget: 25 instances for the 296 fingers as drawn now
+    assert len(instances) <= 40
