@@ -193,6 +193,9 @@ def _junction_parameters(words, where):
         values = {key: number(value) for key, value in parameters.items()}
     except ParasiticsError as error:
         raise ParasiticsError(f"{where}: {error}") from None
+    negative = [key for key in JUNCTION_PARAMETERS if values[key] < 0]
+    if negative:
+        raise ParasiticsError(f"{where}: a negative {', '.join(negative)}")
     return parameters, values
 
 
@@ -218,8 +221,6 @@ def junctions(text, cell="netlist"):
             raise ParasiticsError(f"{where}: m={parameters['m']} is not a whole number of devices")
         terminals = {"d": nodes[0], "s": nodes[2]}
         for key, (terminal, kind) in JUNCTION_PARAMETERS.items():
-            if values[key] < 0:
-                raise ParasiticsError(f"{where}: a negative {key}")
             totals[terminals[terminal]][kind] += multiplier * values[key]
     return dict(totals)
 

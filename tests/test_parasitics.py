@@ -213,23 +213,6 @@ def test_junctions_count_each_device_m_times():
     assert found["S"]["perimeter"] == pytest.approx(5 * 2.58)
 
 
-@pytest.mark.parametrize("old, new, reason", [
-    ("ad=0 pd=0 as=1.16", "pd=0 as=1.16", "no ad"),
-    ("ad=0 pd=0 as=1.16 ps=9.16", "ad=0 pd=0", "no as, ps"),
-    ("as=1.16", "as=1.16u2", "not a SPICE number"),
-    ("as=1.16", "as=-1.16", "negative as"),
-    ("as=1.16", "as=", "not NAME=VALUE"),
-    ("as=1.16", "as=1.16 as=1.16", "given twice"),
-    ("l=0.15\nX4", "l=0.15 m=0\nX4", "not a whole number"),
-    ("l=0.15\nX4", "l=0.15 m=1.5\nX4", "not a whole number"),
-    (".ends", "", "no .ends"),
-])
-def test_garbled_junctions_fail(old, new, reason):
-    assert old in FINGERS
-    with pytest.raises(parasitics.ParasiticsError, match=re.escape(reason)):
-        parasitics.junctions(FINGERS.replace(old, new, 1), "fix_fingers_flat")
-
-
 def _instances(text):
     """(drain, gate, source, m, mult) of each X line of a merged netlist."""
     found = []
@@ -261,17 +244,28 @@ def test_merge_keeps_a_finger_apart_where_anything_differs(old, new):
     assert [instance[3] for instance in _instances(text)] == [2, 1, 1, 1, 1]
 
 
-@pytest.mark.parametrize("old, new, reason", [
-    ("l=0.15\nX4", "l=0.15 m=2\nX4", "already multiplied"),
-    ("l=0.15\nX4", "l=0.15 mult=2\nX4", "already multiplied"),
-    ("X3 S G D VSS sky130_fd_pr__nfet_01v8 ad=0 pd=0", "X3 S G D VSS sky130_fd_pr__nfet_01v8 pd=0", "no ad"),
-    ("as=1.16", "as=1.16x", "not a SPICE number"),
-    ("X3 S G D VSS", "X3 S G D", "3 terminals"),
-    (".ends", "", "no .ends"),
+BOTH = ("junctions", "merge")
+
+
+@pytest.mark.parametrize("old, new, reason, readers", [
+    ("ad=0 pd=0 as=1.16", "pd=0 as=1.16", "no ad", BOTH),
+    ("ad=0 pd=0 as=1.16 ps=9.16", "ad=0 pd=0", "no as, ps", BOTH),
+    ("as=1.16", "as=1.16u2", "not a SPICE number", BOTH),
+    ("as=1.16", "as=", "not NAME=VALUE", BOTH),
+    ("as=1.16", "as=1.16 as=1.16", "given twice", BOTH),
+    ("X3 S G D VSS", "X3 S G D", "3 terminals", BOTH),
+    (".ends", "", "no .ends", BOTH),
+    ("as=1.16", "as=-1.16", "negative as", BOTH),
+    ("l=0.15\nX4", "l=0.15 m=0\nX4", "not a whole number", ("junctions",)),
+    ("l=0.15\nX4", "l=0.15 m=1.5\nX4", "not a whole number", ("junctions",)),
+    ("l=0.15\nX4", "l=0.15 m=2\nX4", "already multiplied", ("merge",)),
+    ("l=0.15\nX4", "l=0.15 mult=2\nX4", "already multiplied", ("merge",)),
 ])
-def test_garbled_netlist_fails_the_merge(old, new, reason):
-    with pytest.raises(parasitics.ParasiticsError, match=re.escape(reason)):
-        parasitics.merge(FINGERS.replace(old, new, 1), "fix_fingers")
+def test_garbled_netlist_fails(old, new, reason, readers):
+    assert old in FINGERS
+    for reader in readers:
+        with pytest.raises(parasitics.ParasiticsError, match=re.escape(reason)):
+            getattr(parasitics, reader)(FINGERS.replace(old, new, 1), "fix_fingers")
 
 
 def test_merged_file_of_a_missing_netlist_fails(tmp_path):
