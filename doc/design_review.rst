@@ -770,8 +770,8 @@ on "c"), while the "rc" run there gives 65.83 mV, inside steer_floor's
 
 The stage table, from ``.ci/run`` on fresh clones with ``taskset -c 0,1``,
 against the plan's budget: at 35234b8, with the redrawn driver not yet
-listed, and at 53cc7ad, with the driver listed and its fault
-tail_open_lvs.
+listed, and at bbbb668, with the driver listed on its merged netlist of 25
+instances and with its fault tail_open_lvs.
 
 .. list-table::
    :header-rows: 1
@@ -787,25 +787,28 @@ tail_open_lvs.
    * - pytest
      - 3 min
      - 205 s
-     - 214 s
+     - 263 s
    * - primitives sign-off
      - 10 min
      - 143 s
-     - 152 s
+     - 203 s
    * - uwb_tx sign-off with its faults
      - 60 min
      - 1318 s
-     - 1300 s
+     - 1526 s
    * - ring_osc sign-off
      - 5 min
      - 0 s
-     - 1 s
+     - 0 s
    * - ``make test`` in all
      - 83 min
      - 1731 s
-     - 1741 s
+     - 2069 s
 
-pytest is over its 3 minute budget in both runs.
+pytest is over its 3 minute budget in both runs. The primitives stage,
+which is the same in both, took 42 % longer in the second run, more than
+the 16 % by which the uwb_tx stage grew, so that rise is within the
+machine's variation between runs.
 
 Findings from the work
 ----------------------
