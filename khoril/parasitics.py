@@ -199,13 +199,12 @@ def _junction_parameters(words, where):
     return parameters, values
 
 
-def _mos_lines(text):
-    """(where, words, nodes) of each MOS line."""
-    for line_number, line in _lines(text):
-        words = line.split()
-        nodes = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() in "xm" and _is_mos(words[0].lower(), nodes):
-            yield f"line {line_number} ({line[:60]})", words, nodes
+def _mos_nodes(words):
+    """The terminals and model of a MOS line, or None for any other line."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    if words[0][0].lower() in "xm" and nodes and _is_mos(words[0].lower(), nodes):
+        return nodes
+    return None
 
 
 def junctions(text, cell="netlist"):
@@ -213,8 +212,12 @@ def junctions(text, cell="netlist"):
     each device counted m times, as {net: {"area": ..., "perimeter": ...}}."""
     read(text, cell)
     totals = defaultdict(lambda: {"area": 0.0, "perimeter": 0.0})
-    for where, words, nodes in _mos_lines(text):
-        where = f"{cell}: {where}"
+    for line_number, line in _lines(text):
+        words = line.split()
+        nodes = _mos_nodes(words)
+        if nodes is None:
+            continue
+        where = f"{cell}: line {line_number} ({line[:60]})"
         parameters, values = _junction_parameters(words, where)
         multiplier = values.get("m", 1.0)
         if multiplier < 1 or multiplier != int(multiplier):
@@ -234,19 +237,19 @@ def merge(text, cell):
     the lumped junction. mult goes with m because the kit's mismatch models divide by it.
     """
     read(text, cell)
-    mos = {where: (words, nodes) for where, words, nodes in _mos_lines(text)}
     out = [f"* {cell}: Magic's flat netlist with equal parallel fingers merged, written by khoril/parasitics.py"]
     groups = {}
     for line_number, line in _lines(text):
-        where = f"line {line_number} ({line[:60]})"
         words = line.split()
-        if where not in mos:
+        nodes = _mos_nodes(words)
+        if nodes is None:
             out.append(" ".join([words[0], cell, *words[2:]]) if words[0].lower() == ".subckt" else line)
             continue
-        words, (drain, gate, source, bulk, model) = mos[where]
-        parameters, values = _junction_parameters(words, f"{cell}: {where}")
+        where = f"{cell}: line {line_number} ({line[:60]})"
+        drain, gate, source, bulk, model = nodes
+        parameters, values = _junction_parameters(words, where)
         if "m" in parameters or "mult" in parameters:
-            raise ParasiticsError(f"{cell}: {where}: a device that is already multiplied")
+            raise ParasiticsError(f"{where}: a device that is already multiplied")
         sides = sorted([(drain, values["ad"], values["pd"], "d"), (source, values["as"], values["ps"], "s")])
         sizes = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTION_PARAMETERS))
         key = (words[0][0].lower(), model, gate, bulk, sizes, tuple(side[:3] for side in sides))
