@@ -832,19 +832,19 @@ about a third of the figures above. The technology LEF gives no limit at the
 
 The build also writes ``build/parasitics/uwb_driver_merged.spice``, Magic's
 C-extracted netlist of the flattened block, in which parallel fingers with
-equal terminals, sizes and junctions are merged into one instance with m
-(25 instances).
-``signoff/uwb_tx.toml`` lists uwb_driver with its layout and this netlist,
-so ``signoff run`` checks drc, lvs and pex on the driver and runs the
-front, steer and startup benches, which instantiate the driver, on it. The labels TAILA and TAILB on the tail collectors keep the
-schematic's names of the tail nodes, which the steer bench probes. On it
-the steer floor is 48.1 to 61.4 mV over the seven corners (ss_hot the
-highest), against 66 mV at most, in the run of the Results section, with
-the bench's resarr_s on its schematic (design review P41). The "c"
-netlist reads about 8 % high against "rc" (65.83 mV at ss_hot on "rc"),
-so the own row steer_floor_rc holds it to 61.1 mV, which ss_hot misses. The
-planted fault tail_open_lvs (tests/faults/tail_open.patch) cuts leg A's
-drop to its tail in the layout only, and lvs fails on it.
+equal terminals, sizes and junctions are merged into one instance with m (25
+instances). ``signoff/uwb_tx.toml`` lists uwb_driver with its layout and
+this netlist, so ``signoff run`` checks drc, lvs and pex on the driver and
+runs the front, steer and startup benches, which instantiate the driver, on
+it. The labels TAILA and TAILB on the tail collectors keep the schematic's
+names of the tail nodes, which the steer bench probes. On it the steer floor
+is 48.1 to 61.4 mV over the seven corners (ss_hot the highest), against 66
+mV at most, in the run of the Results section, with the bench's resarr_s on
+its schematic (design review P41). The "c" netlist reads about 8 % high
+against "rc" (65.83 mV at ss_hot on "rc"), so the own row steer_floor_rc
+holds it to 61.1 mV, which ss_hot misses. The planted fault tail_open_lvs
+(tests/faults/tail_open.patch) cuts leg A's drop to its tail in the layout
+only, and lvs fails on it.
 
 Bias (uwb_bias)
 ---------------
