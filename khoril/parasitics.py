@@ -34,17 +34,15 @@ class Extracted:
         return self.wiring_ff[net]
 
 
-def extract(gds, cell, build_dir="build", merged=False):
-    """Extract CELL from its GDS into build/parasitics/CELL.spice and return the path.
-
-    merged also writes CELL_merged.spice from it (see merge) and returns that path.
-    """
+def extract(gds, cell, build_dir="build"):
+    """Extract CELL from its GDS into build/parasitics/CELL.spice and return the path."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ParasiticsError(f"{cell}: no GDS at {gds}")
     folder = Path(build_dir).resolve() / "parasitics"
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
+    # a merged netlist of an earlier layout must not outlive a failed extraction
     (folder / f"{cell}_merged.spice").unlink(missing_ok=True)
     # on uwb_driver the flattened cell took about 2.5 s and a hierarchical extraction 11 s
     flat = f"{cell}_flat"
@@ -64,7 +62,7 @@ def extract(gds, cell, build_dir="build", merged=False):
     magic.run(body, folder, f"{cell}.extract")
     if not netlist.is_file():
         raise ParasiticsError(f"{cell}: ext2spice wrote no netlist at {netlist}")
-    return write_merged(netlist, cell) if merged else netlist
+    return netlist
 
 
 def write_merged(netlist, cell):

@@ -135,9 +135,11 @@ def test_extraction_of_a_missing_gds_or_cell_fails(tmp_path):
     stale = tmp_path / "parasitics" / "other_name.spice"
     stale.parent.mkdir()
     stale.write_text(FIXTURE)
+    stale_merged = stale.with_name("other_name_merged.spice")
+    stale_merged.write_text(FIXTURE)
     with pytest.raises(magic.MagicError, match="no cell other_name"):
         parasitics.extract(gds, "other_name", tmp_path)
-    assert not stale.exists()
+    assert not stale.exists() and not stale_merged.exists()
 
 
 def _tiny_driver(build_dir="build"):
@@ -178,24 +180,19 @@ def test_build_prints_the_drivers_devices_and_output_wiring(tmp_path, capsys):
 def test_merged_netlist_keeps_every_finger_and_the_capacitance(tmp_path):
     family, params = SWEEP["pair_s"]
     gds = families.layout(family, "pair_s", params, tmp_path).write()
-    plain = parasitics.read_file(parasitics.extract(gds, "pair_s", tmp_path), "pair_s")
-    path = parasitics.extract(gds, "pair_s", tmp_path, merged=True)
+    flat = parasitics.extract(gds, "pair_s", tmp_path)
+    plain = parasitics.read_file(flat, "pair_s")
+    path = parasitics.write_merged(flat, "pair_s")
     assert path.name == "pair_s_merged.spice"
     text = path.read_text()
     assert ".subckt pair_s " in text and ".subckt pair_s_flat" not in text
     merged = parasitics.read(text, "pair_s")
 
-    # two pair devices and the shorted dummies, each one instance carrying m
-    multipliers = [int(re.search(r"\bm=(\d+)", line, re.IGNORECASE).group(1)) if re.search(r"\bm=", line, re.IGNORECASE)
-                   else 1 for line in text.splitlines() if line.startswith("X")]
+    # fingers with equal junctions share one instance carrying m
+    multipliers = [instance[3] for instance in _instances(text)]
     assert merged.devices == len(multipliers) < plain.devices
     assert sum(multipliers) == plain.devices == fingers(family, params)
     assert sum(merged.wiring_ff.values()) == pytest.approx(sum(plain.wiring_ff.values()), rel=1e-3)
-
-
-def test_merged_netlist_of_a_missing_gds_fails(tmp_path):
-    with pytest.raises(parasitics.ParasiticsError, match="no GDS"):
-        parasitics.extract(tmp_path / "none.gds", "pair_s", tmp_path, merged=True)
 
 
 def test_junctions_add_each_nets_drain_and_source_sides():
@@ -279,7 +276,7 @@ def driver_netlists(tmp_path_factory):
     cell, _ = uwb_driver.layout(build_dir=folder)
     gds = cell.write()
     flat = parasitics.extract(gds, "uwb_driver", folder)
-    merged = parasitics.extract(gds, "uwb_driver", folder, merged=True)
+    merged = parasitics.write_merged(flat, "uwb_driver")
     return flat.read_text(), merged.read_text()
 
 
